@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it and
+reported only faults they could show. The plan was then fixed. A second review of the plan and the
+specification added the cases S1 to S4, which were taken with the first closed loop. Each case
+below names the test or run that covers it. Where that test belongs to a part not built yet, the
+part is listed in signoff/pending and the case waits for it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The first filter (C1 20 pF, C2 0.7 pF, R1 22 kΩ, R3 20 kΩ, C3 0.35 pF) gave 60° at tt
+       once C3 loaded C2, 53° at ss and 50° at 3.5 MHz, before any sampling delay.
+     - high
+     - Filter recomputed from its full impedance with the vtune load and a delay of T/2 + 1 ns:
+       C1 28 pF, C2 0.4 pF, R1 16 kΩ, R3 6 kΩ, C3 0.06 pF.
+     - benches/filter_ac.sp against the formula at tt, ss and ff. The sweep of fc and margin over
+       corners and N waits for the model.
+   * - R2
+     - A buffer on ref only was a static offset of 100 to 250 ps at the flip-flops.
+     - high
+     - Identical buffers with equal loads on ref and fb inside pfd.
+     - benches/pfdcp.sp at tt, ss and ff, five window points, 10 mismatch samples.
+   * - R3
+     - A band unit from the beta multiplier scaled as 1/µR² while the span scaled as 1/R, so the
+       overlap fell to 16 to 25% at ss and 125 °C.
+     - high
+     - Band unit and floor from a reference voltage across a res_high_po matched to the
+       degeneration resistor.
+     - benches/ring.sp overlap_pct at tt, ss and ff. The locked vtune over N waits for the model.
+   * - R4
+     - The band plan sat too high and too narrow for extraction at ss and for N = 8 at ff.
+     - high
+     - Band plan set at the corners on the schematic with junctions and wire loads.
+     - benches/ring.sp at every corner. The model and logic cases and the extracted ring wait for
+       their parts.
+   * - R5
+     - The 10 µA reference noise, common to all stages, gave L(1 MHz) near −83 dBc/Hz.
+     - high
+     - Band and floor mirror gate line filtered at 30 kHz or below, legs switched on the drain
+       side, filter bypassed while en is low or hold is high.
+     - The band-step transient in benches/ring.sp. The .noise term waits for the jitter estimate.
+   * - R6
+     - The pump ran during hold and moved vtune by 0.25 V through the precharge divider.
+     - high
+     - Pump parked and pfd held in reset while hold is high, both released with hold.
+     - benches/pfdcp_hold.sp. The logic and model case waits for those parts.
+   * - R7
+     - A preset frequency offset of 0.3% alone moved the compared response by 21%.
+     - medium
+     - The loop settles from the preset, holds 20 cycles, and only the 1 ns step that follows is
+       compared.
+     - The loop bench applies the step and records start_offset_ppm. The comparison waits for the
+       model.
+   * - R8
+     - Duty judged at every band at vdd/2 is set by bands that never reach the output.
+     - medium
+     - Duty measured at each output frequency, in the band and at the vtune that give it.
+     - The duty bench, not built yet.
+   * - R9
+     - One script fitting every block and running the whole transistor loop took 13 to 33 minutes
+       a corner.
+     - medium
+     - A model mode and a loop mode, the loop bench with fixed lengths and its minutes set.
+     - The loop bench records ngspice's own analysis time as loop_cpu_s.
+   * - R10
+     - Mode changes while locked changed band or pump code with hold low, and ICP accepted 0 and
+       15 at N = 8.
+     - medium
+     - Such writes restart from the precharge, and ICP accepts 0.6 N to 1.25 N.
+     - The logic bench, not built yet.
