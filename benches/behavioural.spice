@@ -39,6 +39,8 @@ c1 zero vss {c1}
 c2 vctrl vss {c2}
 r3 vctrl vtune {r3}
 c3 vtune vss {c3}
+* precharge of c1 to vdd/2 through 5 kohm while hold is high
+bhold zero vss i=(v(zero)-{vdd/2})/5k*(v(hold)>{vdd/2})
 .ends loop_filter_behavioural
 
 * frequency is f_zero + f_step * band + kvco * (vtune - vdd/2)

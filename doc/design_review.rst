@@ -80,3 +80,65 @@ First review
      - medium
      - Such writes restart from the precharge, and ICP accepts 0.6 N to 1.25 N.
      - The logic bench, not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - At tt and N = 14 the loop locks at −40 °C and the chip heats to 125 °C with the band
+       frozen. A band left 37 MHz off centre by the search allows only 5.4% of drift, and every row
+       locks at one temperature.
+     - high
+     - See the ring_drift row of the datasheet for the measured drift and margin.
+     - benches/ring_drift.sp, the band chosen at each extreme checked at the other.
+   * - S2
+     - The bias may take its whole 1 µs to start, and ending the filter bypass when vco_en rises
+       leaves the 5 µs band line filter unsettled through the search.
+     - high
+     - ring_vco takes hold, and bypasses the filter while en is low or hold is high, so the lines
+       settle during the precharge and stay settled through the search.
+     - The loop bench starts with hold high and releases it on a reference edge. A bias and ring
+       run from pd falling through the first count waits for the controller's sequence.
+   * - S3
+     - The jitter estimate converts device noise to κ, which holds white noise only. A ring at the
+       κ limit with a 1/f³ corner at 4 MHz adds at least 13 ps that no row would see.
+     - high
+     - The estimate carries the ring's flicker as its own 1/f³ term through the closed-loop
+       integral, with its own budget line.
+     - The jitter estimate, not built yet, tested on a spectrum with a known corner.
+   * - S4
+     - With auto_icp clear, ICP = 15 accepted at N = 14 stays in use after NDIV = 8 (1.9 N,
+       margin about 41° at ff), and ICP had no reset value.
+     - medium
+     - The stored ICP is checked against N again whenever NDIV or auto_icp changes, N is used and
+       icp_error set when it is out of range, and ICP resets to 8.
+     - Logic bench cases, not built yet.
+
+Changes to the plan after review
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Test or run
+   * - ring_vco has a hold port, placed before osc.
+     - Case S2.
+     - As S2.
+   * - The precharge divider ties the top plate of C1 to vdd/2, switched at the rails, in place of
+       transmission gates on vctrl and vtune.
+     - With gates on vctrl and vtune, C1 charges through R1 and 4.6 R1 C1 alone is 2.1 µs, so the
+       filter settled in 3.1 µs at tt and 4.0 µs at ss. A gate on the top plate at vdd/2 had too
+       little drive at ss and −40 °C.
+     - benches/filter_hold.sp, settle_us at every corner.
