@@ -54,151 +54,173 @@ cspine clk_out 0 200f
 .control
 * every vector below lives in the const plot, so the transient plots do not hide it
 let half = supply/2
-let window = vector(2)
-let window[0] = 0.5
-let window[1] = supply - 0.5
-let flo = vector(16)
-let fhi = vector(16)
-let fguess = 50e6
+let points = vector(3)
+let points[0] = 0.5
+let points[1] = supply/2
+let points[2] = supply - 0.5
+let freq = vector(48)
+let fguess = 100e6
 let fnow = 0
 let vnow = 0
 let tries = 0
 let edge = 0
+let index = 0
 let band_index = 0
 let next = 0
 let overlap_pct = 0
+let monotonic = 1
 let best = 0
 let best_error = 1e12
-let centre = 0
 let error = 0
 let vt700 = 0
+let segment = 0
+let f_a = 0
+let f_b = 0
+let value = 0
+let word = 0
+let f_700_mhz = 0
+let power_mw = 0
+let kvco_700_mhz_per_v = 0
+let band_700 = 0
+let vtune_700 = 0
+set suffix = ( _lo_mhz _mid_mhz _hi_mhz )
 
-* each run lasts 12 cycles of a lower bound on the frequency (the band below, or the low edge
-* of the same band), with 50 steps a cycle, and is repeated with a finer step when the ring
-* turns out faster than the bound
+* each run is measured over 4 cycles from the second rising edge, lasts 7 cycles of a guess
+* extrapolated from the bands below, and is repeated with the measured frequency when it comes
+* out more than 20% faster than the guess, so the step stays near 50 a cycle
 while band_index < 16
   let edge = 0
-  while edge < 2
-    let vnow = window[edge]
+  while edge < 3
+    let vnow = points[edge]
+    let index = 3*band_index + edge
+    if band_index > 1
+      let fguess = 0.95*freq[index - 3]*freq[index - 3]/freq[index - 6]
+    end
+    if band_index = 1
+      if edge = 0
+        let fguess = 1.3*freq[0]
+      else
+        let fguess = 0.95*freq[edge]*freq[3]/freq[0]
+      end
+    end
+    if band_index = 0
+      if edge = 1
+        let fguess = 1.3*freq[0]
+      end
+      if edge = 2
+        let fguess = 0.95*freq[1]*freq[1]/freq[0]
+      end
+    end
     alterparam band = $&band_index
     alterparam vt = $&vnow
     let tries = 0
     while tries < 3
       reset
       let period = 1/fguess
-      let tstop = 12*period
+      let tstop = 7*period
       let tmax = period/50
       tran $&tmax $&tstop 0 $&tmax
-      meas tran tfirst when v(osc)=$&half rise=3
-      meas tran tlast when v(osc)=$&half rise=7
+      meas tran tfirst when v(osc)=$&half rise=2
+      meas tran tlast when v(osc)=$&half rise=6
       let fnow = 4/(tlast - tfirst)
-      if fnow > 1.25*fguess
+      if fnow > 1.2*fguess
         let fguess = fnow
         let tries = tries + 1
       else
         let tries = 3
       end
     end
-    if edge = 0
-      let flo[band_index] = fnow
-    else
-      let fhi[band_index] = fnow
-    end
-    let fguess = flo[band_index]
+    let freq[index] = fnow
     let edge = edge + 1
   end
   let band_index = band_index + 1
 end
 
-* figures
-let f_b00_lo_mhz = flo[0]/1e6
-let f_b00_hi_mhz = fhi[0]/1e6
-let f_b01_lo_mhz = flo[1]/1e6
-let f_b01_hi_mhz = fhi[1]/1e6
-let f_b02_lo_mhz = flo[2]/1e6
-let f_b02_hi_mhz = fhi[2]/1e6
-let f_b03_lo_mhz = flo[3]/1e6
-let f_b03_hi_mhz = fhi[3]/1e6
-let f_b04_lo_mhz = flo[4]/1e6
-let f_b04_hi_mhz = fhi[4]/1e6
-let f_b05_lo_mhz = flo[5]/1e6
-let f_b05_hi_mhz = fhi[5]/1e6
-let f_b06_lo_mhz = flo[6]/1e6
-let f_b06_hi_mhz = fhi[6]/1e6
-let f_b07_lo_mhz = flo[7]/1e6
-let f_b07_hi_mhz = fhi[7]/1e6
-let f_b08_lo_mhz = flo[8]/1e6
-let f_b08_hi_mhz = fhi[8]/1e6
-let f_b09_lo_mhz = flo[9]/1e6
-let f_b09_hi_mhz = fhi[9]/1e6
-let f_b10_lo_mhz = flo[10]/1e6
-let f_b10_hi_mhz = fhi[10]/1e6
-let f_b11_lo_mhz = flo[11]/1e6
-let f_b11_hi_mhz = fhi[11]/1e6
-let f_b12_lo_mhz = flo[12]/1e6
-let f_b12_hi_mhz = fhi[12]/1e6
-let f_b13_lo_mhz = flo[13]/1e6
-let f_b13_hi_mhz = fhi[13]/1e6
-let f_b14_lo_mhz = flo[14]/1e6
-let f_b14_hi_mhz = fhi[14]/1e6
-let f_b15_lo_mhz = flo[15]/1e6
-let f_b15_hi_mhz = fhi[15]/1e6
-print f_b00_lo_mhz f_b00_hi_mhz
-print f_b01_lo_mhz f_b01_hi_mhz
-print f_b02_lo_mhz f_b02_hi_mhz
-print f_b03_lo_mhz f_b03_hi_mhz
-print f_b04_lo_mhz f_b04_hi_mhz
-print f_b05_lo_mhz f_b05_hi_mhz
-print f_b06_lo_mhz f_b06_hi_mhz
-print f_b07_lo_mhz f_b07_hi_mhz
-print f_b08_lo_mhz f_b08_hi_mhz
-print f_b09_lo_mhz f_b09_hi_mhz
-print f_b10_lo_mhz f_b10_hi_mhz
-print f_b11_lo_mhz f_b11_hi_mhz
-print f_b12_lo_mhz f_b12_hi_mhz
-print f_b13_lo_mhz f_b13_hi_mhz
-print f_b14_lo_mhz f_b14_hi_mhz
-print f_b15_lo_mhz f_b15_hi_mhz
-let f_low_mhz = flo[0]/1e6
-let f_high_mhz = fhi[15]/1e6
-print f_low_mhz f_high_mhz
+* band table
+let band_index = 0
+while band_index < 16
+  let edge = 0
+  while edge < 3
+    let index = 3*band_index + edge
+    let value = freq[index]/1e6
+    let word = edge + 1
+    if band_index < 10
+      echo f_b0$&band_index$suffix[$&word] = $&value
+    else
+      echo f_b$&band_index$suffix[$&word] = $&value
+    end
+    let edge = edge + 1
+  end
+  if freq[index - 1] <= freq[index - 2]
+    let monotonic = 0
+  end
+  if freq[index] <= freq[index - 1]
+    let monotonic = 0
+  end
+  let band_index = band_index + 1
+end
+
+* limits of the band plan, with f_b00_mid_mhz and f_b15_mid_mhz in the table above
+let f_low_mhz = freq[0]/1e6
+let f_high_mhz = freq[47]/1e6
+let tuning_monotonic = monotonic
+print f_low_mhz f_high_mhz tuning_monotonic
 let band_index = 0
 while band_index < 15
-  let next = band_index + 1
-  let overlap_pct = 100*(fhi[band_index] - flo[next])/(fhi[band_index] - flo[band_index])
+  let index = 3*band_index
+  let next = index + 3
+  let overlap_pct = 100*(freq[index + 2] - freq[next])/(freq[index + 2] - freq[index])
   echo overlap_pct = $&overlap_pct
   let band_index = band_index + 1
 end
 
-* power at 700 MHz, in the band whose window centre is closest, at the vtune interpolated
-* between the window edges
+* 700 MHz in the band whose vdd/2 point is closest, as the band search would choose it,
+* at the vtune interpolated between the two points around it
 let band_index = 0
 while band_index < 16
-  let centre = (flo[band_index] + fhi[band_index])/2
-  let error = abs(centre - 700e6)
+  let index = 3*band_index + 1
+  let error = abs(freq[index] - 700e6)
   if error < best_error
     let best = band_index
     let best_error = error
   end
   let band_index = band_index + 1
 end
-let vt700 = window[0] + (700e6 - flo[best])*(window[1] - window[0])/(fhi[best] - flo[best])
+let index = 3*best + 1
+let segment = 0
+if freq[index] > 700e6
+  let segment = -1
+end
+let index = index + segment
+let f_a = freq[index]
+let f_b = freq[index + 1]
+let edge = segment + 1
+let vt700 = points[edge] + (700e6 - f_a)*(points[edge + 1] - points[edge])/(f_b - f_a)
+
+* power and gain there, the gain over 50 mV above that vtune
 alterparam band = $&best
 alterparam vt = $&vt700
 reset
-let fguess = 700e6
+let fguess = 0.95*700e6
 let period = 1/fguess
-let tstop = 12*period
+let tstop = 7*period
 let tmax = period/50
 tran $&tmax $&tstop 0 $&tmax
-meas tran tfirst when v(osc)=$&half rise=3
-meas tran tlast when v(osc)=$&half rise=7
+meas tran tfirst when v(osc)=$&half rise=2
+meas tran tlast when v(osc)=$&half rise=6
 meas tran iring avg i(vddring) from=tfirst to=tlast
 let f_700_mhz = 4/(tlast - tfirst)/1e6
 let power_mw = -iring*supply*1e3
+let vnow = vt700 + 0.05
+alterparam vt = $&vnow
+reset
+tran $&tmax $&tstop 0 $&tmax
+meas tran tfirst when v(osc)=$&half rise=2
+meas tran tlast when v(osc)=$&half rise=6
+let kvco_700_mhz_per_v = (4/(tlast - tfirst)/1e6 - f_700_mhz)/0.05
 let band_700 = best
 let vtune_700 = vt700
-print band_700 vtune_700 f_700_mhz power_mw
+print band_700 vtune_700 f_700_mhz power_mw kvco_700_mhz_per_v
 .endc
 
 .end

@@ -8,7 +8,7 @@ ring drift bench, a band frozen at one temperature extreme and used at the other
 .option method=trap
 .csparam supply = {vdd}
 
-* supplies, the ring on its own source for its power
+* supplies, the ring on its own source
 vdd vdd 0 {vdd}
 vddring vddring 0 {vdd}
 
@@ -52,8 +52,9 @@ cspine clk_out 0 200f
 .ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd} v(xring.n5)={vdd}
 
 .control
-* the deck sets its own temperatures, -40 and 125 C, because the case is a change of temperature
-* under a frozen band; reset restores the default, so the temperature is set after each reset
+* the deck sets its own temperatures, -40 C and 125 C, because the case is a change of
+* temperature under a frozen band, and sets them again after every reset, which restores
+* the default
 let half = supply/2
 let low_edge = 0.5
 let high_edge = supply - 0.5
@@ -65,65 +66,112 @@ let temps[1] = 125
 let fmid = vector(32)
 let chosen = vector(2)
 let margin = vector(2)
-let fguess = 100e6
+let fguess = 0
 let fnow = 0
 let tnow = 0
 let vnow = 0
+let bnow = 0
 let tries = 0
 let side = 0
 let other = 0
-let band_index = 0
-let best_error = 1e12
-let error = 0
+let bit = 0
+let code = 0
+let trial = 0
+let last_code = 0
+let last_f = 0
 let flow_edge = 0
 let fhigh_edge = 0
 let run_band = 0
+let edge = 0
+let band_cold = 0
+let band_hot = 0
+let margin_cold_to_hot_pct = 0
+let margin_hot_to_cold_pct = 0
+let drift_margin_pct = 0
+let f_cold_mhz = 0
+let f_hot_mhz = 0
+let drift_ppm_per_c = 0
 
-* band sweep at vdd/2 at each temperature
+* band search at vdd/2 at each temperature, binary over four bits and then against the upper
+* neighbour, as the controller makes it
+* each run guesses its frequency from the last one, as linear in the code plus three units of
+* floor and tuning, and is repeated when it comes out more than 20% faster than the guess
 let side = 0
 while side < 2
   let tnow = temps[side]
-  let fguess = 100e6
-  let band_index = 0
-  while band_index < 16
-    alterparam band = $&band_index
-    alterparam vt = $&mid
+  let last_code = 8
+  let last_f = target
+  let code = 0
+  let bit = 8
+  while bit >= 1
+    let trial = code + bit
+    let bnow = trial
+    let vnow = mid
+    let fguess = 0.9*last_f*(trial + 3)/(last_code + 3)
     let tries = 0
+    alterparam band = $&bnow
+    alterparam vt = $&vnow
     while tries < 3
       reset
       option temp = $&tnow
       let period = 1/fguess
-      let tstop = 12*period
+      let tstop = 8*period
       let tmax = period/50
       tran $&tmax $&tstop 0 $&tmax
-      meas tran tfirst when v(osc)=$&half rise=3
-      meas tran tlast when v(osc)=$&half rise=7
+      meas tran tfirst when v(osc)=$&half rise=2
+      meas tran tlast when v(osc)=$&half rise=6
       let fnow = 4/(tlast - tfirst)
-      if fnow > 1.25*fguess
+      if fnow > 1.2*fguess
         let fguess = fnow
         let tries = tries + 1
       else
         let tries = 3
       end
     end
-    let fmid[16*side + band_index] = fnow
-    let fguess = fnow
-    let band_index = band_index + 1
-  end
-  let best_error = 1e12
-  let band_index = 0
-  while band_index < 16
-    let error = abs(fmid[16*side + band_index] - target)
-    if error < best_error
-      let best_error = error
-      let chosen[side] = band_index
+    let fmid[16*side + trial] = fnow
+    let last_code = trial
+    let last_f = fnow
+    if fnow <= target
+      let code = trial
     end
-    let band_index = band_index + 1
+    let bit = bit/2
   end
+  if code < 15
+    let trial = code + 1
+    if fmid[16*side + trial] = 0
+      let bnow = trial
+      let fguess = 0.9*last_f*(trial + 3)/(last_code + 3)
+      let tries = 0
+      alterparam band = $&bnow
+      alterparam vt = $&mid
+      while tries < 3
+        reset
+        option temp = $&tnow
+        let period = 1/fguess
+        let tstop = 8*period
+        let tmax = period/50
+        tran $&tmax $&tstop 0 $&tmax
+        meas tran tfirst when v(osc)=$&half rise=2
+        meas tran tlast when v(osc)=$&half rise=6
+        let fnow = 4/(tlast - tfirst)
+        if fnow > 1.2*fguess
+          let fguess = fnow
+          let tries = tries + 1
+        else
+          let tries = 3
+        end
+      end
+      let fmid[16*side + trial] = fnow
+    end
+    if abs(fmid[16*side + trial] - target) < abs(fmid[16*side + code] - target)
+      let code = trial
+    end
+  end
+  let chosen[side] = code
   let side = side + 1
 end
 
-* window of each chosen band at the other temperature
+* window of each chosen band at the other temperature, and the cold band at vdd/2 when hot
 let side = 0
 while side < 2
   let other = 1 - side
@@ -131,26 +179,32 @@ while side < 2
   let run_band = chosen[side]
   alterparam band = $&run_band
   let edge = 0
-  while edge < 2
+  while edge < 3
     if edge = 0
       let vnow = low_edge
-    else
+      let fguess = 0.75*target
+    end
+    if edge = 1
       let vnow = high_edge
+      let fguess = 0.95*target
+    end
+    if edge = 2
+      let vnow = mid
+      let fguess = 0.8*fmid[16*side + run_band]
     end
     alterparam vt = $&vnow
-    let fguess = 0.5*target
     let tries = 0
     while tries < 3
       reset
       option temp = $&tnow
       let period = 1/fguess
-      let tstop = 12*period
+      let tstop = 8*period
       let tmax = period/50
       tran $&tmax $&tstop 0 $&tmax
-      meas tran tfirst when v(osc)=$&half rise=3
-      meas tran tlast when v(osc)=$&half rise=7
+      meas tran tfirst when v(osc)=$&half rise=2
+      meas tran tlast when v(osc)=$&half rise=6
       let fnow = 4/(tlast - tfirst)
-      if fnow > 1.25*fguess
+      if fnow > 1.2*fguess
         let fguess = fnow
         let tries = tries + 1
       else
@@ -159,10 +213,19 @@ while side < 2
     end
     if edge = 0
       let flow_edge = fnow
-    else
+    end
+    if edge = 1
       let fhigh_edge = fnow
     end
+    if edge = 2
+      let fmid[16*other + run_band] = fnow
+    end
     let edge = edge + 1
+    if side = 1
+      if edge = 2
+        let edge = 3
+      end
+    end
   end
   let margin[side] = 100*min(target - flow_edge, fhigh_edge - target)/target
   let side = side + 1

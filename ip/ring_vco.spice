@@ -1,95 +1,67 @@
 .subckt ring_vco_stage in out tap vnb vpb vnt vpt sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b on on_b reset_n reset_p vdd vss
-* inverter, minimum length because 800 MHz at ss needs it
-xpsw out in sp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2x xnsw, evens rise and fall
-xnsw out in sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drops under 50 mV at band 15
+* inverter
+xpsw out in sp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twice xnsw, evens rise and fall
+xnsw out in sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ node load, 700 MHz at about 0.4 mA of starving
 
 * nmos legs, switched on the drain side
-* every band unit carries a tuning companion, so the vtune span grows with the code as
-* the charge shared from the legs' drains does
-xnband0_sw sn sel0 dn_band0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1x switch unit
-xnband0_0 dn_band0 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband0_c0 dn_band0 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband1_sw sn sel1 dn_band1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x switch unit
-xnband1_0 dn_band1 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband1_1 dn_band1 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband1_c0 dn_band1 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband1_c1 dn_band1 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband2_sw sn sel2 dn_band2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4x switch unit
-xnband2_0 dn_band2 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband2_1 dn_band2 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband2_2 dn_band2 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband2_3 dn_band2 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband2_c0 dn_band2 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband2_c1 dn_band2 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband2_c2 dn_band2 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband2_c3 dn_band2 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband3_sw sn sel3 dn_band3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8x switch unit
-xnband3_0 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband3_1 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband3_2 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband3_3 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband3_4 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband3_5 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband3_6 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband3_7 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnband3_c0 dn_band3 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband3_c1 dn_band3 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband3_c2 dn_band3 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband3_c3 dn_band3 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband3_c4 dn_band3 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband3_c5 dn_band3 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband3_c6 dn_band3 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnband3_c7 dn_band3 vnt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ companion
-xnfloor_sw sn on dn_floor vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x switch unit
-xnfloor_0 dn_floor vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnfloor_1 dn_floor vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xntune_sw sn on dn_tune vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3x switch unit
-xntune_t0 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xntune_t1 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xntune_t2 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+* units and switches are kept short, because their channel and junction charge on sn and sp
+* is shared with the node at every edge and, when large, puts the ring into a fast state that
+* the starving current no longer sets
+* every unit carries the reference current, about 33 uA at tt
+xnband0_sw sn sel0 dn_band0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 1x switch unit
+xnband0_0 dn_band0 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband1_sw sn sel1 dn_band1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 2x switch unit
+xnband1_0 dn_band1 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband1_1 dn_band1 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband2_sw sn sel2 dn_band2 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 4x switch unit
+xnband2_0 dn_band2 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband2_1 dn_band2 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband2_2 dn_band2 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband2_3 dn_band2 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband3_sw sn sel3 dn_band3 vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 8x switch unit
+xnband3_0 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband3_1 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband3_2 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband3_3 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband3_4 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband3_5 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband3_6 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnband3_7 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnfloor_sw sn on dn_floor vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 2x switch unit
+xnfloor_0 dn_floor vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnfloor_1 dn_floor vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xntune_sw sn on dn_tune vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 3x switch unit
+xntune_0 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xntune_1 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xntune_2 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * pmos legs, switched on the drain side
-xpband0_sw sp sel0_b dp_band0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1x switch unit
-xpband0_0 dp_band0 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband0_c0 dp_band0 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband1_sw sp sel1_b dp_band1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x switch unit
-xpband1_0 dp_band1 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband1_1 dp_band1 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband1_c0 dp_band1 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband1_c1 dp_band1 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband2_sw sp sel2_b dp_band2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x switch unit
-xpband2_0 dp_band2 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband2_1 dp_band2 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband2_2 dp_band2 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband2_3 dp_band2 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband2_c0 dp_band2 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband2_c1 dp_band2 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband2_c2 dp_band2 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband2_c3 dp_band2 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband3_sw sp sel3_b dp_band3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8x switch unit
-xpband3_0 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband3_1 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband3_2 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband3_3 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband3_4 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband3_5 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband3_6 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband3_7 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpband3_c0 dp_band3 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband3_c1 dp_band3 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband3_c2 dp_band3 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband3_c3 dp_band3 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband3_c4 dp_band3 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband3_c5 dp_band3 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband3_c6 dp_band3 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpband3_c7 dp_band3 vpt vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ companion
-xpfloor_sw sp on_b dp_floor vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x switch unit
-xpfloor_0 dp_floor vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpfloor_1 dp_floor vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xptune_sw sp on_b dp_tune vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x switch unit
-xptune_t0 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xptune_t1 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xptune_t2 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband0_sw sp sel0_b dp_band0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1x switch unit
+xpband0_0 dp_band0 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband1_sw sp sel1_b dp_band1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x switch unit
+xpband1_0 dp_band1 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband1_1 dp_band1 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband2_sw sp sel2_b dp_band2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 4x switch unit
+xpband2_0 dp_band2 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband2_1 dp_band2 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband2_2 dp_band2 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband2_3 dp_band2 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband3_sw sp sel3_b dp_band3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8x switch unit
+xpband3_0 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband3_1 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband3_2 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband3_3 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband3_4 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband3_5 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband3_6 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpband3_7 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpfloor_sw sp on_b dp_floor vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x switch unit
+xpfloor_0 dp_floor vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpfloor_1 dp_floor vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xptune_sw sp on_b dp_tune vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 3x switch unit
+xptune_0 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xptune_1 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xptune_2 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
 
 * tap, the same on every node
 xptap tap out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives divider, buffer and 8 fF
@@ -140,53 +112,52 @@ xpsel3 sel3 sel3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xnsel3 sel3 sel3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 
 * band reference, the vgs of xnm1 across xrref
-* xnctl closes the loop that holds ref_a at the vgs of xnm1, and xnstart starts it from ibias.
-* ref_b must be the dominant pole by far. With 50 fF there the loop rang at 25 MHz once the
-* bypass left vpr without the line capacitors.
+* xnm1 runs at about 48 uA/um, where its vgs rises with temperature about as fast as the
+* resistor, so the unit current stays nearly flat.
+* its current comes from ibias, because fed from vpr it let the loop latch with vpr near ground.
 xnib ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA user diode
-xnstart vpr ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA, 2% of the reference
-xpref vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xnctl vpr ref_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ loop gain
-xpra ref_a vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit, feeds xrref
-xrref0 ref_a rref_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ 28 units in series, matched to xrdeg
-xrref1 rref_1 rref_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref2 rref_2 rref_3 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref3 rref_3 rref_4 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref4 rref_4 rref_5 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref5 rref_5 rref_6 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref6 rref_6 rref_7 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref7 rref_7 rref_8 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref8 rref_8 rref_9 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref9 rref_9 rref_10 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref10 rref_10 rref_11 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref11 rref_11 rref_12 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref12 rref_12 rref_13 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref13 rref_13 rref_14 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref14 rref_14 rref_15 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref15 rref_15 rref_16 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref16 rref_16 rref_17 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref17 rref_17 rref_18 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref18 rref_18 rref_19 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref19 rref_19 rref_20 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref20 rref_20 rref_21 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref21 rref_21 rref_22 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref22 rref_22 rref_23 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref23 rref_23 rref_24 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref24 rref_24 rref_25 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref25 rref_25 rref_26 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref26 rref_26 rref_27 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrref27 rref_27 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xprb ref_b vpr vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half unit into xnm1
-xnm1 ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density sets the temperature slope
-xccomp0 vss ref_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 pF in three, dominant pole of the reference loop
-xccomp1 vss ref_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xccomp0
-xccomp2 vss ref_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xccomp0
-xpnr vnr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xnnr vnr vnr vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+xpref vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit, diode of the pmos line
+xnctl vpr ref_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ loop gain
+xpra ref_a vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit, feeds xrref
+xrref0 ref_a rref_1 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ 27 units in series, matched to xrdeg
+xrref1 rref_1 rref_2 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref2 rref_2 rref_3 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref3 rref_3 rref_4 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref4 rref_4 rref_5 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref5 rref_5 rref_6 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref6 rref_6 rref_7 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref7 rref_7 rref_8 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref8 rref_8 rref_9 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref9 rref_9 rref_10 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref10 rref_10 rref_11 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref11 rref_11 rref_12 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref12 rref_12 rref_13 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref13 rref_13 rref_14 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref14 rref_14 rref_15 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref15 rref_15 rref_16 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref16 rref_16 rref_17 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref17 rref_17 rref_18 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref18 rref_18 rref_19 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref19 rref_19 rref_20 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref20 rref_20 rref_21 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref21 rref_21 rref_22 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref22 rref_22 rref_23 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref23 rref_23 rref_24 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref24 rref_24 rref_25 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref25 rref_25 rref_26 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref26 rref_26 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xnbm bias_d ibias bias_s vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xnib, 20 uA
+xnbmen bias_s en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while en is low
+xpbd bias_d bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror
+xpbm ref_b bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, feeds xnm1
+xnm1 ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 48 uA/um, sets the temperature slope
+* xccomp keeps the loop stable once the filter capacitors leave vpr when hold falls.
+xccomp ref_b vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, dominant pole
+xpnr vnr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xnnr vnr vnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xnrefoff ref_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, stops the loop
 
-* band line filters, 27 kHz
-* the resistors are shorted while en is low or hold is high, so the lines settle before the search.
+* band line filters, 27 kHz, settled while en is low or hold is high
 xrfp vpr vpb vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 600 kohm
 xnbyp_p vpr bypass vpb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass
 xpbyp_p vpr bypass_b vpb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
@@ -203,8 +174,10 @@ xpcap9 vdd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 xpcap10 vdd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
 xpcap11 vdd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
 xrfn vnr vnb vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 600 kohm
-xnbyp_n vnr bypass vnb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass
-xpbyp_n vnr bypass_b vnb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
+* vnb sits near 1 V, where both pass devices are near threshold at ss and -40 C, so they are
+* made wide, and their channels carry no current to leak once the line has settled.
+xnbyp_n vnr bypass vnb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ settles vnb within 1 us at ss, -40 C
+xpbyp_n vnr bypass_b vnb vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ settles vnb within 1 us at ss, -40 C
 xncap0 vss vnb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
 xncap1 vss vnb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
 xncap2 vss vnb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
@@ -219,29 +192,23 @@ xncap10 vss vnb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58
 xncap11 vss vnb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
 
 * V-to-I
-xnvt vt_d vtune vt_s vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 90 fF on vtune
-xrdeg0 vt_s rdeg_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ 7 units in series
-xrdeg1 rdeg_1 rdeg_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrdeg2 rdeg_2 rdeg_3 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrdeg3 rdeg_3 rdeg_4 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrdeg4 rdeg_4 rdeg_5 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrdeg5 rdeg_5 rdeg_6 vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xrdeg6 rdeg_6 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.4 $ unit
-xnbleed vt_d vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ keeps the tuning lines biased at 0.5 V
+xnvt vt_d vtune vt_s vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the resistors set the gain
+xrdeg0 vt_s rdeg_1 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ 4 units in series
+xrdeg1 rdeg_1 rdeg_2 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrdeg2 rdeg_2 rdeg_3 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrdeg3 rdeg_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xnbleed vt_d vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 12 uA, keeps the tuning lines biased below 0.5 V
 xnvten vt_top en vt_d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mV drop
 * xnshift lifts vt_top a vgs above vpt, because a pmos diode would leave xnvt no headroom.
-xpvt0 vt_top vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpvt1 vt_top vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpvt2 vt_top vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpvt0 vt_top vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpvt1 vt_top vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
 xnshift vdd vt_top vpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift
-xnshift_bias vpt vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 10 uA
+xnshift_bias vpt vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 12 uA
 xcvt vt_top vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, dominant pole of the shift loop
-xpvtm0 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpvtm1 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpvtm2 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xnvtd0 vnt vnt vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnvtd1 vnt vnt vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-xnvtd2 vnt vnt vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+xpvtm0 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpvtm1 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xnvtd0 vnt vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnvtd1 vnt vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * ring, reset to n1 low, n2 high, n3 low, n4 high, n5 low
 xstage1 n5 n1 tap1 vnb vpb vnt vpt sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b en en_b en_b vdd vdd vss ring_vco_stage

@@ -17,5 +17,6 @@ has no valid ff parameters.
 Fix
 ---
 
-Every MOSFET of ring_vco is a single finger. The inverter switches carry the junction areas of a
-single finger, which is pessimistic by about 5 fF a node against a drawn two-finger device.
+Every MOSFET of ring_vco is a single finger. The inverter switches (12 µm and 24 µm) carry the
+junction areas of a single finger, which is pessimistic by 5 to 10 fF a node against a drawn
+two-finger device.

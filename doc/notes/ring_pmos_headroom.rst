@@ -13,7 +13,7 @@ V-to-I drain near 0.53 V.
 Cause
 -----
 
-The long PMOS devices of the kit need about 1.1 V of |Vgs| at low density and 1.3 V at the unit
+The long PMOS devices of the kit need a vsg of about 1.1 V at low density and 1.3 V at the unit
 density of the legs. A node under a PMOS diode therefore sits near 0.4 V at 1.71 V supply.
 
 Fix

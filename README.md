@@ -1,0 +1,68 @@
+# lulring
+
+lulring is a clock-multiplier IP for a many-core inference accelerator. It is an integer-N
+charge-pump PLL on SKY130 that multiplies a 50 MHz reference by N = 8 to 14 and drives 400 to
+700 MHz into the chip's clock spine (200 fF), from 1.8 V ±5% and −40 to 125 °C. Every analog block
+is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and
+res_high_po. The oscillator is a five-stage current-starved ring whose range is set by a 4-bit
+band code, because corner spread moves a SKY130 ring by a factor of 2 to 2.5.
+
+```
+ref_clk ─► pfd ─up/down─► charge_pump ─vctrl─► loop_filter ─vtune─► ring_vco ─osc─┬─► clock_buffer ─► clk_out
+            ▲                  ▲                    ▲                   ▲          │
+            │ hold             │ icp[3:0], hold_b   │ hold, hold_b      │ band[3:0], vco_en, hold
+            │              bias ─ ibias_cp      bias ─ ibias_vco ───────┘          │
+            └──── fb_clk ◄── divider (N = 8 + n[2:0]) ◄────────────────────────────┘
+```
+
+The blocks are in ip/, one file each, and ip/pll_core.spice connects them. doc/datasheet.rst
+describes the design, doc/design_review.rst the review of the plan and doc/notes/ each design
+failure met on the way, with its cause and fix.
+
+## Results
+
+All figures come from the schematic (SPICE netlists with junction areas and estimated wire
+loads); no block is drawn yet. Each names the run that made it.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| phase error over the last 20 reference cycles, tt | ≤ 150 ps | 18.5 ps | `signoff sim signoff/lulring.toml loop --corner tt` |
+| phase error at the start of the run, tt | ≥ 1000 ps | 1510 ps | same run |
+| reference spur at 700 MHz, tt | ≤ −35 dBc | −66.2 dBc | same run |
+| power of all blocks at 700 MHz, tt | ≤ 9 mW (6 mW stretch) | 1.94 mW | same run |
+| ngspice analysis time of the closed loop, tt | 20 min aim | 880 s | same run |
+
+The loop run starts from the band that the search chooses at vdd/2 (band 7 at tt, 1.9% above
+700 MHz) and the precharged filter, releases hold with the first compared edges 1.5 ns apart,
+settles for 120 reference cycles, holds 20, and then takes a 1 ns step of the reference.
+
+The ring bench and the other block benches are in the datasheet. The rows that are not met yet,
+and the parts not built yet (the real-number model and jitter estimate, the control logic, its
+flow, the ring's layout, the duty-cycle bench and three of the planted faults), are listed in
+signoff/pending with their reasons.
+
+## Use
+
+The project needs these tools, which the machine provides:
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off command; it runs every bench at the corners and holds each figure to the specification |
+| ngspice 45 | every simulation |
+| sky130A under $PDK_ROOT | device models |
+| Python 3 with NumPy | the loop bench and the measurement code |
+
+Two commands do the set-up and the main work:
+
+```
+make        # the closed loop on transistors at the typical corner, with its figures
+make test   # the tests of the project's measurement code
+```
+
+`make` prints each row that the loop bench serves. It exits non-zero while one of them is unmet:
+until the real-number model exists, model_agreement has no value.
+
+`make signoff` runs `signoff run signoff/lulring.toml`, the whole sign-off at tt, ss and ff, with
+mismatch where a row asks for it; it takes about half an hour on 8 cores. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list. `make bench BENCH=ring CORNER=ss` runs one bench at one corner.
