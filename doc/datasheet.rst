@@ -1,6 +1,212 @@
 lulring datasheet
 =================
 
+lulring is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 8 to 14 and
+drives 400 to 700 MHz into a 200 fF clock spine. A NAND-based tri-state detector drives a
+current-steering charge pump into a passive third-order filter, which tunes a five-stage
+current-starved ring. A Vaucher divider of TSPC 2/3 cells closes the loop, and a tapered buffer
+drives the spine. A beta-multiplier bias feeds the pump and the ring. The ring's range is set by a
+4-bit band code, which the control logic chooses by a binary search while the filter is
+precharged, because a SKY130 ring moves by a factor of 2 to 2.5 over the corners.
+
+Every figure in this datasheet comes from the schematic: the SPICE netlists of ip/, with junction
+areas and estimated wire loads, simulated in ngspice with the kit's models. No block is drawn yet.
+Each figure names the run that made it. ``signoff sim`` runs are the sign-off command's own runs of
+a bench at one corner. Runs called scratch runs were made by hand on the same netlists and are not
+repeated by CI.
+
+Loop
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - Reference
+     - 50 MHz
+     -
+   * - Division ratio N
+     - 8 to 14 (the divider counts 8 to 15)
+     -
+   * - Tuning window
+     - 0.5 V to vdd − 0.5 V on vtune
+     -
+   * - Oscillator gain near 700 MHz
+     - 216 MHz/V at tt, 114 MHz/V at ss, 323 MHz/V at ff
+     - ring bench, ``signoff sim`` at each corner
+   * - Pump current
+     - icp × 4 µA, icp = N by default (56.0 µA at icp = 14, tt)
+     - pfdcp_dc bench, ``signoff sim`` at tt
+   * - R1, C1, C2
+     - 15.96 kΩ, 28.13 pF, 0.400 pF at tt
+     - filter_ac bench, ``signoff sim`` at tt
+   * - R3, C3
+     - 5.98 kΩ, 0.060 pF at tt, plus 24 to 43 fF of ring input on vtune
+     - filter_ac bench, and a scratch ac run of ring_vco at tt
+
+The bandwidth and phase margin over corners and N come from the loop model, which is not built
+yet. The oscillator gain spreads by a factor of 2.8 over the corners, which the model must take
+into account.
+
+Ports of pll_core
+~~~~~~~~~~~~~~~~~
+
+ip/pll_core.spice connects the blocks and their estimated wire loads. It is not a sign-off cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V ±5%
+   * - pd
+     - input
+     - powers the bias down while high
+   * - ref_clk
+     - input
+     - 50 MHz reference
+   * - hold, hold_b
+     - input
+     - precharge and band search while hold is high: the filter is tied to vdd/2, the pump is
+       parked, the pfd is held in reset and the ring's band line filters are bypassed
+   * - vco_en
+     - input
+     - runs the ring while high
+   * - band0 to band3
+     - input
+     - band code
+   * - icp0 to icp3
+     - input
+     - pump code, 4 µA a step
+   * - n0 to n2
+     - input
+     - N − 8
+   * - clk_out
+     - output
+     - clock spine, 200 fF
+   * - fb_clk
+     - output
+     - divided clock, for the lock detector's counter
+   * - ibias_amp
+     - output
+     - spare 10 µA from the bias, may be left open
+
+Operation
+~~~~~~~~~
+
+The control logic lowers pd, waits 50 reference cycles for the bias, raises vco_en and holds hold
+high for 100 cycles of precharge and for the band search. The ring's band lines settle while hold
+keeps their filters bypassed. The ring bench's start deck (benches/ring_start.sp, ``signoff sim``
+at tt) follows this sequence from pd falling and finds the ring within 0.006% of its settled
+frequency (665.26 MHz against 665.22 MHz at band 8) at the start of the first count. hold falls
+on a reference edge, which releases the pfd, the pump and the ring's filters together and closes
+the loop.
+
+Closed loop at the typical corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench (model/pll.py in loop mode) runs the whole loop on transistors. It first finds the
+band that the search would choose, binary over four bits with vtune at vdd/2 and then against the
+upper neighbour. The closed-loop run then starts from the operating point with hold high, so the
+filter is precharged to vdd/2 and the ring runs with its band lines settled. hold falls on the
+reference's falling edge before the first compared rising edge, which leads the divider's edge by
+1.5 ns. The loop settles for 120 reference cycles and holds 20, over which the phase error, the
+reference spur and the power are measured, and the reference is then delayed by 1 ns for 100
+cycles. The reference comes through 200 Ω with 100 ps edges, and the control inputs through
+200 Ω.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - start_error_ps, phase error at the first compared edges
+     - at least 1000
+     - 1504
+   * - lock_error_ps, largest phase error over the 20 held cycles
+     - at most 150
+     - 10.5
+   * - spur_dbc, reference spur at clk_out
+     - at most −35
+     - −70.1
+   * - power_mw, all blocks at 700 MHz with the spine
+     - at most 9 (stretch 6)
+     - 2.66
+   * - band
+     -
+     - 9
+   * - start_offset_ppm, frequency of band 9 at vdd/2 against 700 MHz
+     -
+     - +26970
+   * - settle_us, from the first compared edge to the last excursion over 150 ps
+     -
+     - 1.16
+   * - loop_cpu_s, ngspice's own analysis time
+     - 20 minutes a corner
+     - 638
+
+These come from ``signoff sim signoff/lulring.toml loop --corner tt`` (``make``), on the
+schematic. The spur is taken from the timing of clk_out's rising edges over the 20 held cycles,
+as the 50 MHz component of their phase. ngspice's devices are silent in transient, so this run
+says nothing about random jitter.
+
+The loop was closed on behavioural stand-ins first (benches/behavioural.spice), and the blocks were
+put on transistors a few at a time. These were scratch runs of the same script at tt, on earlier
+versions of the ring and the start. The first three used a vtune preset by initial condition in
+place of the precharge, so their figures are not comparable with the last rows in every column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks on transistors
+     - Ring
+     - lock_error_ps
+     - spur_dbc
+     - power_mw
+     - loop_cpu_s
+   * - none
+     - stand-in
+     - 4.0
+     - −81.3
+     - 0.04
+     - 5.9
+   * - bias, loop_filter
+     - stand-in
+     - 2.8
+     - −93.0
+     - 0.06
+     - 53
+   * - and pfd, charge_pump
+     - stand-in
+     - 12.2
+     - −83.6
+     - 0.24
+     - 335
+   * - and divider, clock_buffer
+     - stand-in
+     - 4.1
+     - −76.4
+     - 1.20
+     - 734
+   * - all seven
+     - first pass
+     - 18.5
+     - −66.2
+     - 1.94
+     - 922
+   * - all seven
+     - final
+     - 10.5
+     - −70.1
+     - 2.66
+     - 638
+
 Ring oscillator (ring_vco)
 --------------------------
 
@@ -371,3 +577,613 @@ searches the band at vdd/2 as the controller does, binary over four bits and the
 upper neighbour, and then measures the window of that band at the other temperature. It prints
 drift_margin_pct, the worse of the two distances of 700 MHz inside the window as a share of
 700 MHz (negative outside), and drift_ppm_per_c at the cold band and vdd/2.
+
+Phase-frequency detector
+------------------------
+
+The pfd is a tri-state phase-frequency detector of NAND gates. Each input
+passes through its own inverter into an edge-set latch of four gates, which
+raises the output of that side on the rising edge of its input. When both
+sides are set, a four-input NAND starts the reset, which clears both latches
+after a delay of a poly resistor charging a gate capacitor. The outputs then
+stay high together for the reset pulse, so the charge pump never sits in a
+dead zone. Each side drives a complementary output pair for the pump's
+steering switches.
+
+=======  =========  ==========================================
+Port     Direction  Function
+=======  =========  ==========================================
+vdd      supply     1.8 V
+vss      supply     ground
+ref      input      reference clock, 50 MHz
+fb       input      divided clock from the divider
+hold     input      holds both latches cleared while high
+up       output     high while ref leads, and during the reset
+up_b     output     complement of up
+down     output     high while fb leads, and during the reset
+down_b   output     complement of down
+=======  =========  ==========================================
+
+Input paths
+~~~~~~~~~~~
+
+The ref and fb paths are identical. Each input sees one inverter (NMOS
+0.65 um, PMOS 1.3 um, l 0.15 um), and each inverter drives one NAND input of
+its latch and nothing else, so both latches see the same buffer delay and the
+same load. The input capacitance at fb is 2.3 to 2.4 fF at every corner
+(pfdcp_dc, run by hand at tt, ss, ff and both crossings, schematic), and ref
+has the same buffer.
+
+Reset delay
+~~~~~~~~~~~
+
+The reset pulse is the time that up and down are both high. A chain of
+inverters in the reset path gave 222 ps at ff and 382 ps at ss, a spread that
+does not fit the 200 to 350 ps window (pfd_reset_spread). The delay therefore
+comes mostly from an RC ramp. The four-input NAND turns on a PMOS (w 3 um),
+which charges a gate capacitor (PMOS, w 1 um, l 1 um, in inversion) through a
+res_high_po of w 0.35 um and l 8.5 um (about 8.2 kOhm). The ramp drives a NOR
+with a wide NMOS (w 2 um) and a weak series pull-up (w 1 um), which trips near
+0.4 vdd, where the ramp is steep and the trip point matters least. The second
+NOR input is hold, so hold high keeps both latches cleared. An NMOS (w 1 um)
+empties the ramp as soon as the NAND output rises, so each cycle starts from
+0 V and only the rising ramp sets the pulse.
+
+The gate capacitor follows the oxide thickness, which moves less over the
+corners than the MIM capacitance, and its value does not depend on the
+resistor and capacitor corners. The resistor still moves with them, and the
+logic around it moves with the transistors, so the ratio of the slowest to the
+fastest corner is about 1.5.
+
+Outputs
+~~~~~~~
+
+Each latch output goes through an inverter and then splits into two paths of
+equal depth. One path is an inverter (PMOS widened to 1.8 um), the other a
+transmission gate (NMOS 0.5 um, PMOS 1 um), and each ends in a driver inverter
+(NMOS 1 um, PMOS 2 um). The transmission gate stands in for an inverter delay,
+so up and up_b switch together. Skew between a pair and its complement turns
+into charge in the pump at about 1 to 2 ps of phase error for each ps of skew,
+because the pump's steering switches cross at the wrong moment. An untuned
+version of this stage, with 12 to 14 ps of skew on one edge, moved the static
+phase error by 20 ps at tt.
+
+Results
+~~~~~~~
+
+The figures come from the schematic, with junction areas and wire loads, on
+the pfdcp deck (pfd, charge_pump and loop_filter, icp = 14, vctrl at the
+centre of the window). The nominal rows were run by hand at the corner's
+models, the mismatch rows by ``signoff sim`` with 10 samples. The skew is the
+larger of the rising and falling crossing differences of a pair.
+
+==================  ===========  ===========  =========  ===========
+Corner              Reset pulse  Reset pulse  up skew    down skew
+                    nominal ps   10 samples   ps         ps
+==================  ===========  ===========  =========  ===========
+tt                  263          250 to 265   2.8        6.0
+ss                  328          310 to 331   5.0        9.6
+ff                  215          206 to 217   1.9        3.8
+ss, -40 C           303          285 to 305   13.6       9.7
+ff, 125 C, 1.71 V   252          240 to 255   1.6        2.5
+==================  ===========  ===========  =========  ===========
+
+The pfd draws about 20 uA at 50 MHz (36 uW at tt), most of it in switching.
+
+Charge pump
+-----------
+
+The charge pump steers two constant currents. An UP source of PMOS legs and a
+DOWN sink of NMOS legs conduct all the time, and a pair of switches under each
+of them sends the current either to vctrl or to a dummy node. A follower
+amplifier holds the dummy node at vctrl, so the switch nodes stay at the same
+voltage whichever way the current goes, and no charge is shared when a pulse
+starts or ends. With en low, every steering switch opens and two park devices
+take both currents into the dummy node, so vctrl sees no current whatever up
+and down do.
+
+=======  =========  ==================================================
+Port     Direction  Function
+=======  =========  ==================================================
+vdd      supply     1.8 V
+vss      supply     ground
+up       input      UP current to vctrl while high
+up_b     input      complement of up
+down     input      DOWN current from vctrl while high
+down_b   input      complement of down
+ibias    input      10 uA sourced by the bias block
+icp0     input      code bit, 1 unit
+icp1     input      code bit, 2 units
+icp2     input      code bit, 4 units
+icp3     input      code bit, 8 units
+en       input      hold_b, low parks both currents in the dummy node
+vctrl    output     loop filter node
+=======  =========  ==================================================
+
+The pump current is icp x 4 uA in each direction. The logic uses codes 5 to
+15, which give 20 to 60 uA.
+
+Legs and references
+~~~~~~~~~~~~~~~~~~~
+
+A unit leg carries 4 uA. The NMOS cell is a source device of w 8 um and l 2 um
+in four fingers under a cascode of w 4 um and l 0.5 um, and the PMOS cell is a
+source device of w 32 um and l 2 um in eight fingers under a cascode of w 16 um
+and l 0.5 um. Both source devices run at the same overdrive, and the cascode
+gate lines hold their drains 0.12 to 0.19 V from the rail at every corner.
+The DOWN sink has 15 NMOS cells and the UP source 15 PMOS cells, wired as legs
+of 1, 2, 4 and 8 cells to icp0 to icp3.
+
+ibias flows into a low-voltage cascode diode of 2.5 NMOS cells (ten 2 um
+fingers). Two NMOS cells from it feed a PMOS low-voltage cascode diode of two
+PMOS cells, which sets the gate line of the UP legs. Every current device uses
+2 um (NMOS) or 4 um (PMOS) fingers, because the kit bins its models on finger
+width (charge_pump_finger_bins). The cascode gate lines, vcn and vcp, come from
+plain mirrors of ibias, so that they do not depend on the cascoded reference
+that they bias (charge_pump_bias_startup).
+
+A leg is selected on its cascode gate, which is switched between vcn (or vcp)
+and the rail. The source gate lines never move with the code.
+
+Steering and parking
+~~~~~~~~~~~~~~~~~~~~
+
+=================  ==============================  ===========================
+Switch             Device                          Gate
+=================  ==============================  ===========================
+UP to vctrl        PMOS, w 12 um, l 0.15 um        NAND(up, en)
+UP to dummy        PMOS, w 12 um, l 0.15 um        NAND(up_b, en)
+UP park            PMOS, w 1 um, l 0.15 um         en
+DOWN to vctrl      NMOS, w 4 um, l 0.15 um         NOR(down_b, en_b)
+DOWN to dummy      NMOS, w 4 um, l 0.15 um         NOR(down, en_b)
+DOWN park          NMOS, w 0.5 um, l 0.15 um       en_b
+=================  ==============================  ===========================
+
+The NAND gates fall fast and rise slowly, and the NOR gates rise fast and fall
+slowly, so that both switches of a pair conduct while their gates cross and
+the switch node never floats.
+
+Dummy follower
+~~~~~~~~~~~~~~
+
+The follower is two five-transistor amplifiers in parallel, an NMOS pair
+(w 24 um, l 0.5 um, 8 uA tail) for the upper part of the window and a PMOS
+pair (w 32 um, l 0.5 um, 8 uA tail) for the lower part. Their outputs and
+their inverting inputs are the dummy node, and their non-inverting inputs are
+vctrl. The NMOS pair's loads have a low gate voltage (w 32 um, l 0.5 um), which
+keeps the pair saturated up to about vdd - 0.4 V. Two MIM capacitors of 1.25
+pF hold the dummy node while one current is steered away during a phase
+error.
+
+The follower's error matters more than its speed, because each millivolt
+between dummy and vctrl moves the static phase error by roughly 1 ps at
+icp = 14. The follower also has to carry the difference of the UP and DOWN
+currents whenever both sit in the dummy node, and its transconductance turns
+that difference into an offset (charge_pump_dummy_offset). With both currents
+steered to the dummy node, the offset stays within 11 mV over the window at
+tt, ss, ff and both crossings (pfdcp_dc, schematic).
+
+The pump presents 66 to 96 fF at vctrl with both currents in the dummy node
+(pfdcp_dc, schematic, every corner), mostly the follower's input gates
+(charge_pump_vctrl_load). With UP steered to vctrl at the top of the window,
+its switch node brings this to 179 to 201 fF.
+
+Results
+~~~~~~~
+
+The figures come from the schematic, with junction areas and wire loads.
+pfdcp_dc holds vctrl at five points of the window (0.5 V to vdd - 0.5 V) with
+static inputs and was run by hand at the corner's models. The mismatch is
+(UP - DOWN) over their mean.
+
+==================  ======  ======  ======  ======  ===============
+Corner              icp 5   icp 8   icp 14  icp 15  Mismatch over
+                    uA      uA      uA      uA      window, %
+==================  ======  ======  ======  ======  ===============
+tt                  20.0    32.0    56.0    60.0    -0.24 to 0.06
+ss                  19.9    31.9    55.8    59.7    -0.12 to 0.13
+ff                  20.1    32.2    56.3    60.3    -0.39 to 0.06
+ss, -40 C           19.8    31.7    55.4    59.4    -0.43 to -0.21
+ff, 125 C, 1.71 V   20.1    32.2    56.3    60.3    0.01 to 0.79
+==================  ======  ======  ======  ======  ===============
+
+The currents are UP at the centre of the window, and the mismatch range covers
+all four codes.
+
+pfdcp runs pfd, charge_pump and loop_filter at icp = 14 with 50 MHz on both
+inputs. The nominal rows were run by hand, the sample rows by ``signoff sim``
+with 10 samples (50 values each). The limit is 150 ps either way. The DC
+mismatch comes from a second pump in the deck, which is a sample of its own
+under mismatch. Power is that of the pfd and the pump at the centre of the
+window, with the 10 uA of ibias counted in the bias block.
+
+==================  ==============  ==============  ============  ========
+Corner              Phase error     Phase error     DC mismatch   Power
+                    nominal, ps     10 samples, ps  10 samples %  uW
+==================  ==============  ==============  ============  ========
+tt                  4.1 to 10.2     -29.8 to 37.2   -1.2 to 2.2   192
+ss                  -0.4 to 9.4     -29.8 to 41.9   -0.9 to 1.9   189
+ff                  1.7 to 11.7     -25.7 to 38.8   -1.5 to 2.6   201
+ss, -40 C           0.8 to 11.4     -41.8 to 32.6   -1.6 to 2.3   173
+ff, 125 C, 1.71 V   -7.1 to 8.0     -28.2 to 34.0   -0.8 to 2.5   196
+==================  ==============  ==============  ============  ========
+
+pfdcp_hold runs the loop's precharge for 2 us: hold high, en low, ref at
+50 MHz and fb at 45 MHz, with the filter's divider holding vctrl near vdd/2.
+A second copy leaves its pfd running, so that up and down toggle, with en low.
+The runs are by ``signoff sim`` at each corner.
+
+=======  ===============  =================  ==============
+Corner   hold_drift_mv    parked_drift_mv    Pump supply uA
+=======  ===============  =================  ==============
+tt       2.0e-8           6.6e-5             83.5
+ss       3.4e-9           6.2e-5             87.0
+ff       2.4e-8           6.5e-5             82.4
+=======  ===============  =================  ==============
+
+A copy of pfdcp_hold with the pfd running and en high, as in the plan before
+the review, moved vctrl by 328 mV at tt.
+
+Testbenches
+~~~~~~~~~~~
+
+pfdcp holds vctrl at each window point with a voltage source and reads the
+charge of each reference cycle as the integral of that source's current. One
+transient per point runs a warm-up cycle and then four cycles with fb about
+80 and 30 ps early and 30 and 80 ps late. The offsets are measured at the pfd's
+pins. The two early points give the line of the DOWN side and the two late
+points the line of the UP side, and the static phase error is the zero of
+whichever line holds there. The reset pulse, the output skew and the power
+come from the warm-up cycle at the centre point. A 25 ps time step keeps the
+charge integral within 0.2 ps of a 10 ps step. A 50 ps step read 4.7 ps high at
+tt. One sample takes about 35 s.
+
+pfdcp_hold takes about 45 s and pfdcp_dc about 6 s at tt.
+
+Loop filter
+-----------
+
+The loop filter is a passive third-order network. The charge pump drives vctrl.
+R1 in series with C1 runs from vctrl to vss, C2 sits on vctrl, R3 runs from vctrl
+to vtune, and C3 sits on vtune beside the ring's tuning input. The capacitors are
+cap_mim_m3_1 with their bottom plates on vss, and the resistors are res_high_po.
+
+========  ==============================  ====================
+Port      Direction                       Function
+========  ==============================  ====================
+vdd       supply                          1.8 V
+vss       supply                          ground
+hold      input                           precharge while high
+hold_b    input                           complement of hold
+vctrl     input                           charge pump output
+vtune     output                          ring tuning voltage
+========  ==============================  ====================
+
+=======  =====================================  ===============
+Element  Device                                 Value at tt
+=======  =====================================  ===============
+R1       res_high_po, w 0.69 um, l 32.8 um      16.0 kOhm
+C1       16 cap_mim_m3_1 of 29.5 x 29.5 um      28.1 pF
+C2       cap_mim_m3_1, 14 x 14 um               0.40 pF
+R3       res_high_po, w 0.69 um, l 11.6 um      6.0 kOhm
+C3       cap_mim_m3_1, 5.33 x 5.33 um           0.060 pF
+=======  =====================================  ===============
+
+C1 is split into units because the kit's device generator draws MiM plates up
+to 30 um on a side. The resistors are 0.69 um wide to keep their substrate
+capacitance near 3 fF. Each element is its own subcircuit (loop_filter_r1,
+loop_filter_c1 and so on), so that a testbench can measure it alone.
+
+Precharge
+~~~~~~~~~
+
+While hold is high, a divider of two 10 kOhm res_high_po resistors holds the top
+plate of C1 at vdd/2. The divider is switched at the rails by a PMOS (w 20 um,
+l 0.5 um, gate hold_b) and an NMOS (w 4 um, l 0.5 um, gate hold), where both
+switches see the full gate drive at every corner. vctrl and vtune follow through
+R1 and R3 within a few nanoseconds. With hold low, both switches are off, the
+divider draws no current and no switch junction loads vctrl or vtune. The
+filter must settle within 2 us to within 10 mV of the divider's value from any
+starting voltage between 0 and vdd. The divider current counts only during
+precharge and band search, because hold is low in lock.
+
+Results
+~~~~~~~
+
+The figures below come from the schematic, with junction areas and wire loads,
+run by ``signoff sim`` on the decks filter_ac and filter_hold. The crossings
+(ss at -40 C, and ff at 125 C and 1.71 V) were run once in the same way,
+outside CI.
+
+filter_ac drives vctrl with an ac current, loads vtune with 0.1 pF for the ring
+input, and compares vctrl/i and vtune/i from 10 kHz to 100 MHz with the ideal
+network built from the element values that the same deck measures. The error
+columns are the largest magnitude and phase errors over that band
+(z_error_pct and phase_error_deg).
+
+==================  ======  ======  ======  ======  ======  ======  ======
+Corner              R1      C1      C2      R3      C3      Error   Phase
+                    kOhm    pF      pF      kOhm    pF      %       deg
+==================  ======  ======  ======  ======  ======  ======  ======
+tt                  15.96   28.13   0.400   5.983   0.0601  2.65    0.78
+ss                  18.97   31.57   0.453   7.091   0.0693  2.64    0.72
+ff                  13.46   24.88   0.352   5.058   0.0516  2.67    0.83
+ss, -40 C           17.40   31.57   0.453   6.529   0.0693  2.59    0.73
+ff, 125 C, 1.71 V   14.67   24.88   0.352   5.493   0.0516  2.72    0.83
+==================  ======  ======  ======  ======  ======  ======  ======
+
+The error grows with frequency and is largest at 100 MHz. It comes from the
+vctrl wire estimate (cw_vctrl, 10 fF) and the resistors' substrate capacitance,
+together about 3% of C2. A run of the same deck at tt that lists the error at
+each frequency gives under 0.15% from 10 kHz to 3.5 MHz, the top of the loop
+bandwidth range.
+
+filter_hold raises hold at t = 0 with vctrl, vtune and the C1 top plate at 0 V
+in one instance and at vdd in another. The settling time is the last time at
+which any of these nodes is more than 10 mV from the divider's final value.
+The leakage is the net current that the switched divider delivers into vctrl
+held at vdd/2 with hold low, and positive values flow into vctrl.
+
+==================  =========  ==========  ========  =========
+Corner              Settling   Hold        Divider   Leakage
+                    us         current uA  V         pA
+==================  =========  ==========  ========  =========
+tt                  0.69       85.8        0.901     -0.25
+ss                  0.92       68.0        0.864     70.8
+ff                  0.52       107.4       0.943     -0.001
+ss, -40 C           0.83       75.2        0.851     -0.0004
+ff, 125 C, 1.71 V   0.57       87.0        0.865     30.1
+==================  =========  ==========  ========  =========
+
+The largest leakage, 71 pA at ss, against the smallest pump current of 32 uA
+gives a static phase error of about 0.04 ps at the 20 ns reference period.
+Lowering ngspice's gmin to 1e-15 S leaves these figures unchanged at tt and
+ss. With hold low the supply current of the filter
+stays below 0.16 nA at every corner (idle_current_na).
+
+Bias
+----
+
+The bias is a beta multiplier on res_high_po. Its NMOS pair has a 1:4 ratio
+(xnref against xndeg1 to xndeg4, each w 2 um, l 2 um), a 17.6 kOhm degeneration
+resistor sits under the wide side, and a 1:1 PMOS mirror (w 4 um, l 2 um)
+closes the loop. Each core branch carries 5 uA. Every output is two PMOS units
+on the core's gate line (pbias) and sources 10 uA into a diode-connected NMOS in
+the user block. There is no cascode, because the unit length of 2 um already
+holds an output within 2% for output voltages from 0.3 to 1.3 V (a dc sweep of
+one output at the kit's tt, ss and ff sections at 25 C).
+
+=========  ==============  =========================================
+Port       Direction       Function
+=========  ==============  =========================================
+vdd        supply          1.8 V
+vss        supply          ground
+pd         input           power-down while high
+ibias_cp   output          10 uA into the charge pump's diode
+ibias_vco  output          10 uA into the ring's diode
+ibias_amp  output          10 uA spare, may be left open
+=========  ==============  =========================================
+
+Start-up
+~~~~~~~~
+
+A weak PMOS (w 0.42 um, l 15 um, gate pd) pulls a sense node high while nbias is
+low, and the sense node turns on a kick NMOS that pulls pbias down. Once nbias
+has risen, the sense NMOS holds the sense node near vss and the kick device is
+off. The pull-up draws about 0.7 uA in operation, which is the only static cost
+of the start-up. The kick device is 8 um long so that the outputs overshoot by
+less than a factor of 2 while the loop settles. The outputs must be within 2% of their final value 1 us after
+pd falls.
+
+Power-down
+~~~~~~~~~~
+
+With pd high, pbias is pulled to vdd, nbias and the sense node to vss, and each
+output to vss through a long NMOS (w 0.42 um, l 0.5 um). Every branch is then
+off and the user's mirrors are held off. Leaving ibias_amp open does not move
+the other outputs measurably (open_amp_shift_pct stays below 1e-8 %).
+
+Results
+~~~~~~~
+
+The figures come from the schematic, with junction areas and wire loads, run by
+``signoff sim`` on the bias deck. The rows at -40 C and 125 C and the crossings
+were run once in the same way, outside CI. The deck loads each output with an
+NMOS diode (w 2 um, l 1 um) and 20 fF of wire, and drives pd through 200 Ohm
+with a 100 ps edge. The three outputs give the same current to five digits, so one value is
+listed. The peak is the largest output current during start-up, taken from the
+same netlist and corner in a 1 us run.
+
+==================  =======  ========  ========  ======  ===========
+Corner              Output   Start-up  Peak      Power   Off current
+                    uA       us        uA        mW      nA
+==================  =======  ========  ========  ======  ===========
+tt                  9.98     0.194     13.7      0.073   0.04
+ss                  10.32    0.180     10.3      0.071   0.89
+ff                  10.26    0.162     19.2      0.080   0.03
+tt, -40 C           8.20     0.194     15.0      0.060   0.03
+tt, 125 C           12.36    0.126     12.4      0.090   3.3
+ss, -40 C           6.88     0.235     11.6      0.048   0.03
+ff, 125 C, 1.71 V   15.27    0.196     15.3      0.106   13.1
+==================  =======  ========  ========  ======  ===========
+
+The power includes the three output currents. At the fast and hot crossing it
+exceeds the 0.1 mW share of bias and loop filter, which is budgeted at tt.
+
+Dependence on resistor and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output does not follow 1/(mu R^2) closely, because the wide side of the
+NMOS pair runs in moderate inversion (about 0.1 V above threshold in an
+operating-point run at tt). Runs of bias.sp by hand at the kit's hh and ll
+sections (typical transistors, resistors high or low) at 25 C give 8.13 uA and
+13.04 uA. Against the resistor's value at those sections (+13.8% and -14.7%,
+from an operating-point run of the resistor alone), the output goes as about
+R^-1.6. The slope over temperature at tt is +0.25%/C from -40 C to 125 C. With
+the resistor's own temperature coefficient taken out as R^-1.6, the rest goes
+as about T^1.0 in kelvin, where the square law with a mobility falling as
+T^-1.5 would give T^1.5.
+
+The transistor corners move the output little. Runs of bias.sp by hand at the
+kit's ss and ff sections at 25 C give 10.42 uA and 9.57 uA, which is +1.9% and
+-1.6% once the small resistor change of those sections (-1.6% and +1.6%) is
+taken out. Most of the spread over the crossings therefore comes from the
+resistor and the temperature. The crossings give 6.9 to 15.3 uA, and every
+current scaled from the bias (the pump current, for instance) moves with it.
+
+Divider
+-------
+
+The divider is a chain of three 2/3 cells in the modular form of Vaucher, built from true
+single-phase clock (TSPC) flip-flops with the mode logic in their first stage. It divides osc by
+N = 8 + 4 n2 + 2 n1 + n0, which covers 8 to 15 (the loop uses 8 to 14). Two inverters bring clk into
+the first cell, and fb is the mode output of the first cell through two more inverters. fb is high
+for one clk cycle in every N, and its rising edge is the one the pfd uses.
+
+=========  ==========  ===============================================
+Port       Direction   Function
+=========  ==========  ===============================================
+vdd        supply      1.8 V
+vss        supply      ground
+clk        input       ring tap (osc), full swing
+n0         input       ratio bit, weight 1
+n1         input       ratio bit, weight 2
+n2         input       ratio bit, weight 4
+fb         output      divided clock to the pfd and the lock counter
+=========  ==========  ===============================================
+
+The ratio bits are CMOS levels from the control logic, which changes them only while hold is high.
+
+2/3 cell
+~~~~~~~~
+
+Each cell (divider_cell) has three flops on the rising edge of its clock ck.
+
+=========  ======================  ==============================================
+Flop       Next value              Use
+=========  ======================  ==============================================
+toggle     not(fo + delayed.m.p)   buffered to fo, the clock of the next cell
+delayed    toggle                  marks the second cycle of each output cycle
+mode       delayed.m               mo, the mode output to the previous cell
+=========  ======================  ==============================================
+
+With m low, toggle alternates and fo lasts two ck cycles. When m and p are both high in the cycle
+in which delayed is set, toggle stays low for one more cycle and that output cycle lasts three.
+The mode flop raises mo for one ck cycle in each cycle of m, and the previous cell takes it as m
+for one of its own output cycles. The last cell has m tied to vdd, so it swallows in every cycle
+when n2 is set and the cycles add up to N at the first cell.
+
+Each flop is a TSPC flip-flop of three stages: a first stage with a clocked PMOS in series that
+holds the logic function, a second stage precharged while ck is low, and a clocked output stage.
+The toggle flop, which sets the speed, has 2.2 um PMOS in its first stage, a 1.26 um NMOS swallow
+stack, and about 1 um devices behind them. The delayed and mode flops use 0.42 to 1 um devices.
+fo is buffered by two inverters (2 um and 1 um at the output) because it clocks about 15 fF of
+gates in the next cell.
+
+The dynamic nodes of a TSPC flop hold their level by charge, and the later cells see clock phases
+of up to 20 ns at the bottom of the ring's range. The following measures keep the count right at
+low frequency and at every corner:
+
+- The toggle flop takes its own state back from fo, two inverters after its output, so that the
+  feedback moves only after ck is fully high.
+- The delayed and mode flops take their inputs three inverters after the flop that drives them,
+  which gives them hold time against the edge that changes those inputs.
+- Every PMOS that isolates a floating node is 0.18 um long, which cuts its leakage at ff and
+  125 °C by about 25 times.
+- In the swallow stack, delayed, which switches while ck is high, is next to vss.
+- The mode flop holds mo and not its complement, so its output is never high across an edge, and
+  fb shows no dip.
+
+The failures behind these measures are described in divider_toggle_feedback_race.rst,
+divider_floating_nodes.rst and divider_hold_race.rst.
+
+Results
+~~~~~~~
+
+The figures below come from benches/divider.sp on the schematic. The tt, ss and ff columns were run
+with the sign-off command. The two crossings were run with ngspice on a copy of the deck at the
+kit's ss and ff sections with the temperature and supply shown. The block contains no resistor or
+capacitor of the kit, so the resistor and capacitor corners do not apply to it.
+
+The bench drives eight dividers, one for each N, from a 0 to vdd pulse with 80 ps edges through
+200 ohm, with 10 fF on each fb. A ratio is read from the fb rising edges between input cycles 15
+and 60, and a divider counts right when its ratio is within 0.05 of N. fb_high_ns is the shortest
+fb pulse of the eight at 700 MHz, power_mw is taken at N = 14 and 700 MHz, and cin_ff is the charge
+drawn from clk over a rising half cycle divided by vdd. f_max_mhz is the highest frequency of a
+five-step bisection between 700 MHz and 5 GHz at which all eight count right, so it is a lower
+bound within about 6%. miscounts_50mhz is the number of dividers that miscount at 50 MHz.
+
+======================  ======  ======  ======  ================  =================
+Figure                  tt      ss      ff      ss, -40 °C        ff, 125 °C, 1.71 V
+======================  ======  ======  ======  ================  =================
+ratio_n08 to ratio_n15  N       N       N       N                 N
+fb_high_ns              1.359   1.348   1.377   1.320             1.374
+power_mw                0.199   0.186   0.215   0.171             0.192
+cin_ff                  1.87    1.89    1.89    1.73              1.98
+f_max_mhz               3058    2249    3910    2249              3252
+miscounts_50mhz         0       0       0       0                 0
+======================  ======  ======  ======  ================  =================
+
+At ff, 125 °C and 1.89 V the same bench gave the same ratios, f_max_mhz = 3910 and
+miscounts_50mhz = 0. The first failing step of the bisection was 3252 MHz at tt, 2392 MHz at ss and
+4158 MHz at ff.
+
+Start-up
+~~~~~~~~
+
+The divider has no reset. One-transient copies of the bench at 700 MHz were started at tt, ss and
+ff from four initial states of every flop node and every net between the cells (all low, all high,
+and two random sets). In each of the 96 starts, every divider counted right from input cycle 15 on.
+
+Clock buffer
+------------
+
+The clock buffer is a chain of four inverters from osc to clk_out, which drives the 200 fF clock
+spine. The stages taper by about 3, and the even count keeps clk_out in phase with osc. The first
+stage is small because osc is a ring tap shared with the divider. The PMOS to NMOS ratio of the
+third stage is 2.8, against 2.3 to 2.7 in the others, which brings the rise and fall delays of the
+chain within a few picoseconds of each other at tt. Every device has minimum length, and each
+internal net carries an estimated wire load of 1 to 2 fF.
+
+=========  ==========  ===================================
+Port       Direction   Function
+=========  ==========  ===================================
+vdd        supply      1.8 V
+vss        supply      ground
+osc        input       ring tap, full swing
+clk_out    output      clock spine, 200 fF
+=========  ==========  ===================================
+
+=====  =================  =================  ==========
+Stage  NMOS w (um)        PMOS w (um)        Output net
+=====  =================  =================  ==========
+1      0.6                1.4                stage1
+2      1.8                4.4                stage2
+3      4.6 (2 fingers)    13 (2 fingers)     stage3
+4      12 (4 fingers)     32 (4 fingers)     clk_out
+=====  =================  =================  ==========
+
+Results
+~~~~~~~
+
+The figures below come from benches/buffer.sp on the schematic, run with the sign-off command at
+each corner (ss at -40 °C and ff at 125 °C and 1.71 V through its temperature and supply options).
+The input is a 700 MHz, 50% pulse with 80 ps edges through 200 ohm, and the spine is an ideal
+200 fF capacitor. Edges are 20 to 80% at clk_out, the delay mismatch is the difference of the
+rising and falling delays from osc to clk_out, and the input capacitance is the charge drawn from
+osc over a rising half cycle divided by vdd.
+
+======================  ======  ======  ======  ================  =================
+Figure                  tt      ss      ff      ss, -40 °C        ff, 125 °C, 1.71 V
+======================  ======  ======  ======  ================  =================
+rise_ps                 55.0    65.0    46.1    70.7              55.2
+fall_ps                 49.1    66.8    39.0    52.1              53.2
+duty_pct                50.17   49.72   50.74   50.13             50.33
+delay_mismatch_ps       2.4     3.9     10.6    1.8               4.7
+power_mw                0.763   0.698   0.834   0.677             0.711
+cin_ff                  2.51    2.54    2.54    2.33              2.66
+======================  ======  ======  ======  ================  =================
+
+With ten mismatch samples at each corner (the same bench, sign-off command, fixed seeds) duty_pct
+stays between 49.06% and 50.98%, and delay_mismatch_ps reaches 14.0 ps at ff. Of the 0.76 mW at
+tt, about 0.45 mW charges the spine itself.

@@ -22,24 +22,29 @@ failure met on the way, with its cause and fix.
 ## Results
 
 All figures come from the schematic (SPICE netlists with junction areas and estimated wire
-loads); no block is drawn yet. Each names the run that made it.
+loads), simulated by the sign-off command on the benches in benches/; no block is drawn yet. Each
+row names its run.
 
-| Figure | Limit | Value | Run |
-|---|---|---|---|
-| phase error over the last 20 reference cycles, tt | ≤ 150 ps | 18.5 ps | `signoff sim signoff/lulring.toml loop --corner tt` |
-| phase error at the start of the run, tt | ≥ 1000 ps | 1510 ps | same run |
-| reference spur at 700 MHz, tt | ≤ −35 dBc | −66.2 dBc | same run |
-| power of all blocks at 700 MHz, tt | ≤ 9 mW (6 mW stretch) | 1.94 mW | same run |
-| ngspice analysis time of the closed loop, tt | 20 min aim | 880 s | same run |
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| lowest band at vtune = 0.5 V | ≤ 400 MHz | 146 | 140 | 160 | `signoff sim signoff/lulring.toml ring --corner C` |
+| highest band at vtune = vdd − 0.5 V | ≥ 700 MHz | 1098 | 930 | 1364 | same runs |
+| worst overlap of adjacent bands | ≥ 20% | 56.9 | 39.6 | 64.5 | same runs |
+| static phase error, 10 mismatch samples | ±150 ps | −29.8 to 37.2 | −29.8 to 41.9 | −25.7 to 38.8 | `signoff sim signoff/lulring.toml pfdcp --corner C --samples 10` |
+| phase error over the last 20 reference cycles | ≤ 150 ps | 10.5 | | | `signoff sim signoff/lulring.toml loop --corner tt` (`make`) |
+| phase error at the start of the run | ≥ 1000 ps | 1504 | | | same run |
+| reference spur at 700 MHz | ≤ −35 dBc | −70.1 | | | same run |
+| power of all blocks at 700 MHz | ≤ 9 mW (6 mW stretch) | 2.66 | | | same run |
+| ngspice analysis time of the closed loop | 20 min aim | 638 s | | | same run |
 
-The loop run starts from the band that the search chooses at vdd/2 (band 7 at tt, 1.9% above
-700 MHz) and the precharged filter, releases hold with the first compared edges 1.5 ns apart,
-settles for 120 reference cycles, holds 20, and then takes a 1 ns step of the reference.
+The closed loop at ss and ff is run by `make signoff`; its figures are in the datasheet once
+measured. The loop run starts from the band that the search chooses at vdd/2 (band 9 at tt, 2.7%
+above 700 MHz) with the filter precharged, releases hold with the first compared edges 1.5 ns
+apart, settles for 120 reference cycles, holds 20, and then takes a 1 ns step of the reference.
 
-The ring bench and the other block benches are in the datasheet. The rows that are not met yet,
-and the parts not built yet (the real-number model and jitter estimate, the control logic, its
-flow, the ring's layout, the duty-cycle bench and three of the planted faults), are listed in
-signoff/pending with their reasons.
+The rows that are not met yet, and the parts not built yet (the real-number model and the jitter
+estimate, the control logic, its flow, the ring's layout, the duty-cycle bench and three of the
+planted faults), are listed in signoff/pending with their reasons.
 
 ## Use
 
