@@ -1,7 +1,7 @@
 CONFIG := signoff/lulring.toml
 CORNER ?= tt
 
-.PHONY: loop test signoff bench clean
+.PHONY: loop test signoff bench crossings plots clean
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt
@@ -17,3 +17,17 @@ bench:
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at slow and cold, and at fast and hot with low supply
+CROSSING_BENCHES := bias filter_ac filter_hold pfdcp_dc pfdcp_hold buffer divider ring ring_start
+
+crossings:
+	mkdir -p build
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner ss --at temp=-40; \
+	  signoff sim $(CONFIG) $$bench --corner ff --at temp=125 --at vdd=1.71; \
+	done 2>&1 | tee build/crossings.log
+
+# redraws doc/*.png from the runs that the last `make signoff` left; needs matplotlib
+plots:
+	python3 doc/plots.py

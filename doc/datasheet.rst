@@ -156,6 +156,66 @@ schematic. The spur is taken from the timing of clk_out's rising edges over the 
 as the 50 MHz component of their phase. ngspice's devices are silent in transient, so this run
 says nothing about random jitter.
 
+The same bench runs at ss and ff in ``make signoff``. The figures below are from one such run
+(``signoff run signoff/lulring.toml``, schematic). The tt column repeats the run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - lock_error_ps
+     - at most 150
+     - 10.5
+     - 6.4
+     - 31.9
+   * - start_error_ps
+     - at least 1000
+     - 1504
+     - 1502
+     - 1483
+   * - spur_dbc
+     - at most −35
+     - −70.1
+     - −86.7
+     - −49.8
+   * - power_mw
+     - at most 9, at tt
+     - 2.66
+     - 2.55
+     - 2.97
+   * - band
+     -
+     - 9
+     - 10
+     - 7
+   * - start_offset_ppm
+     -
+     - +26970
+     - −26275
+     - +29487
+   * - settle_us
+     -
+     - 1.16
+     - 1.48
+     - 0.84
+   * - loop_cpu_s
+     - 20 minutes a corner
+     - 675
+     - 579
+     - 913
+
+The spur is highest at ff, where the oscillator gain near 700 MHz is 323 MHz/V.
+
+.. image:: lock_transient.png
+
+The lock transient at tt (from the run above, drawn by doc/plots.py): the phase error at each
+compared reference edge up to the step, and vtune over the whole run with the 1 ns step of the
+reference at 2.9 µs.
+
 The loop was closed on behavioural stand-ins first (benches/behavioural.spice), and the blocks were
 put on transistors a few at a time. These were scratch runs of the same script at tt, on earlier
 versions of the ring and the start. The first three used a vtune preset by initial condition in
@@ -452,6 +512,11 @@ The crossings and the hot typical corner were run once in the same way, outside 
 The slow and cold crossing is the slowest case of the ring. The unit current at ss is nearly the
 same when cold (30.9 µA at −40 °C, 30.6 µA at 125 °C), while the ring and the V-to-I give less
 frequency for it.
+
+.. image:: tuning_curves.png
+
+Tuning curves of the sixteen bands at tt, ss and ff (ring bench in ``make signoff``, schematic,
+drawn by doc/plots.py), with the output range shaded.
 
 Temperature drift
 ~~~~~~~~~~~~~~~~~

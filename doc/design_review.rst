@@ -142,3 +142,38 @@ Changes to the plan after review
        filter settled in 3.1 µs at tt and 4.0 µs at ss. A gate on the top plate at vdd/2 had too
        little drive at ss and −40 °C.
      - benches/filter_hold.sp, settle_us at every corner.
+
+Review of the changes
+---------------------
+
+The two changes above were reviewed in the same way as the plan, by a reviewer who had no part in
+them and read only the requirements, the plan and the changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The 600 kΩ band line resistor adds its own thermal noise, 115 nV/√Hz at 125 °C, whole below
+       the 27 kHz corner. At 0.9 f0 gm/I of line gain this puts 2.3 to 6.3 ps of closed-loop jitter
+       on that path at fc = 1.2 to 2 MHz, against its share of 2 ps.
+     - medium
+     - Raise R C² rather than lower R, for example a larger line capacitor or a higher resistance,
+       once the jitter estimate measures the term. The bypass settles the line, so a lower corner
+       costs no lock time.
+     - The jitter estimate carries the filter resistor as its own term, at most 3 ps at
+       fc = 1.2 MHz at ss. It waits for the model.
+   * - C2
+     - Precharge switches of equal width at 0.3 µm leave the C1 plate 166 to 344 mV below vdd/2,
+       and balanced switches at minimum length leak 139 to 424 nA into it at ff, 125 °C, which is
+       183 to 293 ps of static phase error at N = 8.
+     - medium
+     - Already handled: the switches are 20 µm and 4 µm wide at 0.5 µm.
+     - benches/filter_hold.sp: settle_us (within 10 mV of the divider) and leak_pa at every corner
+       and at the crossings, 30 pA at ff, 125 °C and 1.71 V. pfdcp at that crossing gives −28 to
+       34 ps over 10 samples.

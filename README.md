@@ -31,14 +31,14 @@ row names its run.
 | highest band at vtune = vdd − 0.5 V | ≥ 700 MHz | 1098 | 930 | 1364 | same runs |
 | worst overlap of adjacent bands | ≥ 20% | 56.9 | 39.6 | 64.5 | same runs |
 | static phase error, 10 mismatch samples | ±150 ps | −29.8 to 37.2 | −29.8 to 41.9 | −25.7 to 38.8 | `signoff sim signoff/lulring.toml pfdcp --corner C --samples 10` |
-| phase error over the last 20 reference cycles | ≤ 150 ps | 10.5 | | | `signoff sim signoff/lulring.toml loop --corner tt` (`make`) |
-| phase error at the start of the run | ≥ 1000 ps | 1504 | | | same run |
-| reference spur at 700 MHz | ≤ −35 dBc | −70.1 | | | same run |
-| power of all blocks at 700 MHz | ≤ 9 mW (6 mW stretch) | 2.66 | | | same run |
-| ngspice analysis time of the closed loop | 20 min aim | 638 s | | | same run |
+| phase error over the last 20 reference cycles | ≤ 150 ps | 10.5 | 6.4 | 31.9 | `signoff sim signoff/lulring.toml loop --corner C`; tt is `make` |
+| phase error at the start of the run | ≥ 1000 ps | 1504 | 1502 | 1483 | same runs |
+| reference spur at 700 MHz | ≤ −35 dBc | −70.1 | −86.7 | −49.8 | same runs |
+| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 2.66 | 2.55 | 2.97 | same runs |
+| ngspice analysis time of the closed loop | 20 min aim | 675 s | 579 s | 913 s | same runs |
 
-The closed loop at ss and ff is run by `make signoff`; its figures are in the datasheet once
-measured. The loop run starts from the band that the search chooses at vdd/2 (band 9 at tt, 2.7%
+The ring, pfdcp and loop figures at all three corners come from one run of `make signoff`. The
+loop run starts from the band that the search chooses at vdd/2 (band 9 at tt, 2.7%
 above 700 MHz) with the filter precharged, releases hold with the first compared edges 1.5 ns
 apart, settles for 120 reference cycles, holds 20, and then takes a 1 ns step of the reference.
 
@@ -70,4 +70,7 @@ until the real-number model exists, model_agreement has no value.
 `make signoff` runs `signoff run signoff/lulring.toml`, the whole sign-off at tt, ss and ff, with
 mismatch where a row asks for it; it takes about half an hour on 8 cores. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list. `make bench BENCH=ring CORNER=ss` runs one bench at one corner.
+the pending list. `make bench BENCH=ring CORNER=ss` runs one bench at one corner. `make crossings`
+runs each block's shortest bench at slow and cold and at fast and hot with low supply, outside CI,
+and `make plots` redraws the datasheet's plots from the last sign-off run (it needs matplotlib,
+`python3 -m pip install matplotlib`).
