@@ -55,8 +55,8 @@ cspine clk_out 0 200f
 tran 10p 3.22u 0 40p
 let half = v(vdd)[0] / 2
 meas tran count_first when v(clk_out)=$&half rise=1 td=3.08u
-meas tran count_last when v(clk_out)=$&half rise=81 td=3.08u
-let f_count_mhz = 80 / (count_last - count_first) / 1e6
+meas tran count_last when v(clk_out)=$&half rise=41 td=3.08u
+let f_count_mhz = 40 / (count_last - count_first) / 1e6
 let high = 2 * half
 alter @vpd[pwl] = [ 0 0 1 0 ]
 alter @ven[pwl] = [ 0 $&high 1 $&high ]
@@ -64,8 +64,8 @@ set count = $&f_count_mhz
 tran 10p 220n 0 40p
 let half = v(vdd)[0] / 2
 meas tran settled_first when v(clk_out)=$&half rise=1 td=40n
-meas tran settled_last when v(clk_out)=$&half rise=81 td=40n
-let f_settled_mhz = 80 / (settled_last - settled_first) / 1e6
+meas tran settled_last when v(clk_out)=$&half rise=41 td=40n
+let f_settled_mhz = 40 / (settled_last - settled_first) / 1e6
 let f_count_mhz = $count
 let count_error_pct = 100 * (f_count_mhz / f_settled_mhz - 1)
 print f_count_mhz f_settled_mhz count_error_pct

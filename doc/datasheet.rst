@@ -1252,3 +1252,72 @@ cin_ff                  2.51    2.54    2.54    2.33              2.66
 With ten mismatch samples at each corner (the same bench, sign-off command, fixed seeds) duty_pct
 stays between 49.06% and 50.98%, and delay_mismatch_ps reaches 14.0 ps at ff. Of the 0.76 mW at
 tt, about 0.45 mW charges the spine itself.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs each block's shortest bench once, outside CI, at slow and cold (ss,
+−40 °C, 1.71 V, resistors and capacitors high) and at fast and hot with low supply (ff, 125 °C,
+1.71 V, resistors and capacitors low), with ``signoff sim`` on the schematic. Every row held in
+the run recorded here. The start deck failed at slow and cold at first, because its count window
+was too short for the slowest band 8 (doc/notes/ring_start_count_window.rst), and the figure below
+is from the mended deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Limit
+     - ss, −40 °C
+     - ff, 125 °C, 1.71 V
+   * - bias, start_us
+     - at most 1
+     - 0.235
+     - 0.196
+   * - bias, ibias_ua
+     -
+     - 6.88
+     - 15.27
+   * - filter_ac, z_error_pct
+     - at most 5
+     - 2.59
+     - 2.72
+   * - filter_hold, settle_us
+     - at most 2
+     - 0.83
+     - 0.57
+   * - filter_hold, leak_pa
+     -
+     - 0.0004
+     - 30.1
+   * - pfdcp_hold, hold_drift_mv
+     - at most 1
+     - 8.4e-9
+     - 3.7e-9
+   * - buffer, rise_ps and fall_ps
+     - at most 100
+     - 70.7, 52.1
+     - 55.2, 53.2
+   * - divider, miscounts_50mhz
+     - 0
+     - 0
+     - 0
+   * - ring, f_low_mhz
+     - at most 400
+     - 130.9
+     - 154.9
+   * - ring, f_high_mhz
+     - at least 700
+     - 838.4
+     - 1189.1
+   * - ring, worst overlap_pct
+     - at least 20
+     - 53.6
+     - 46.4
+   * - ring_start, count_error_pct
+     - within ±1
+     - −0.091
+     - 0.002
+
+The bias current spreads from 6.9 µA to 15.3 µA over the crossings, and the pump current with it.
+The loop model must carry that spread into the bandwidth.

@@ -98,16 +98,21 @@ Second review
        frozen. A band left 37 MHz off centre by the search allows only 5.4% of drift, and every row
        locks at one temperature.
      - high
-     - See the ring_drift row of the datasheet for the measured drift and margin.
-     - benches/ring_drift.sp, the band chosen at each extreme checked at the other.
+     - The ring's band reference holds its unit current nearly flat over temperature (32.9 µA to
+       32.1 µA from −40 °C to 125 °C at tt), so the ring drifts by +304 ppm/°C at a fixed band and
+       vtune, and band 9 is chosen at both extremes.
+     - benches/ring_drift.sp, the band chosen at each extreme checked at the other:
+       drift_margin_pct of 6.2% at tt, held by the row band_temperature_drift.
    * - S2
      - The bias may take its whole 1 µs to start, and ending the filter bypass when vco_en rises
        leaves the 5 µs band line filter unsettled through the search.
      - high
      - ring_vco takes hold, and bypasses the filter while en is low or hold is high, so the lines
        settle during the precharge and stay settled through the search.
-     - The loop bench starts with hold high and releases it on a reference edge. A bias and ring
-       run from pd falling through the first count waits for the controller's sequence.
+     - benches/ring_start.sp runs bias and ring from pd falling through the start of the first
+       count, and holds the ring within 1% of its settled frequency (row search_start; 0.006% at
+       tt, −0.036% at ff). The loop bench starts with hold high and releases it on a reference
+       edge.
    * - S3
      - The jitter estimate converts device noise to κ, which holds white noise only. A ring at the
        κ limit with a 1/f³ corner at 4 MHz adds at least 13 ps that no row would see.

@@ -1,11 +1,4 @@
-"""Closed-loop bench of lulring on transistors, run by the sign-off command as a command bench.
-
-python3 -m model.pll loop [--behavioural BLOCK,...]
-
-The corner comes from the sign-off environment: SIGNOFF_HEADER (models, temperature, vdd),
-SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (the run folder) and SIGNOFF_VDD. Figures are printed
-as 'name = value' lines and nothing else goes to standard output.
-"""
+"""Closed-loop bench of lulring on transistors: python3 -m model.pll loop, from the sign-off command."""
 
 import argparse
 import dataclasses
@@ -37,9 +30,10 @@ EDGE_S = 100e-12
 MAXIMUM_STEP_S = 40e-12
 RING_NODE = "n1"
 
-# ngspice's own words for a run that failed; a failed run is never read
-FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                      r"no such vector|unable to open|too (few|many) parameters|singular matrix", re.I | re.M)
+# ngspice's own words for a run that failed. It only warns of an initial condition on a missing node,
+# which would leave the ring unstarted, so that counts too.
+FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|"
+                      r"unable to open|too (few|many) parameters|singular matrix|ic on non-existent node", re.I | re.M)
 
 
 @dataclasses.dataclass
@@ -265,6 +259,7 @@ def loop(corner, behavioural):
         "settle_us": (settled - ref_rise[0]) * 1e6 if settled is not None else float("nan"),
         "loop_cpu_s": analysis_seconds(text),
     }
+    # the sign-off command reads every line of standard output as a figure or an error
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

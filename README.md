@@ -68,7 +68,7 @@ make test   # the tests of the project's measurement code
 until the real-number model exists, model_agreement has no value.
 
 `make signoff` runs `signoff run signoff/lulring.toml`, the whole sign-off at tt, ss and ff, with
-mismatch where a row asks for it; it takes about half an hour on 8 cores. Its last line is the
+mismatch where a row asks for it, and the planted faults; it took 22 minutes on 8 cores. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list. `make bench BENCH=ring CORNER=ss` runs one bench at one corner. `make crossings`
 runs each block's shortest bench at slow and cold and at fast and hot with low supply, outside CI,
