@@ -101,9 +101,10 @@ Operation
 
 The control logic lowers pd, waits 50 reference cycles for the bias, raises vco_en and holds hold
 high for 100 cycles of precharge and for the band search. The ring's band lines settle while hold
-keeps their filters bypassed. The ring bench's start deck (benches/ring_start.sp, ``signoff sim``
-at tt) follows this sequence from pd falling and finds the ring within 0.006% of its settled
-frequency (665.26 MHz against 665.22 MHz at band 8) at the start of the first count. hold falls
+keeps their filters bypassed. The start deck (benches/ring_start.sp) follows this sequence from pd
+falling and finds the ring within 0.08% of its settled frequency at the start of the first count
+at every corner (665.23 MHz against 665.26 MHz at band 8 at tt, and −0.005%, +0.007% and −0.079%
+at tt, ss and ff, from the CI run of ``signoff run signoff/lulring.toml``). hold falls
 on a reference edge, which releases the pfd, the pump and the ring's filters together and closes
 the loop.
 
@@ -1260,8 +1261,8 @@ Crossings of the ranges
 −40 °C, 1.71 V, resistors and capacitors high) and at fast and hot with low supply (ff, 125 °C,
 1.71 V, resistors and capacitors low), with ``signoff sim`` on the schematic. Every row held in
 the run recorded here. The start deck failed at slow and cold at first, because its count window
-was too short for the slowest band 8 (doc/notes/ring_start_count_window.rst), and the figure below
-is from the mended deck.
+was too short for the slowest band 8 (doc/notes/ring_start_count_window.rst), and both of its
+figures below are from the mended deck.
 
 .. list-table::
    :header-rows: 1
@@ -1317,7 +1318,7 @@ is from the mended deck.
    * - ring_start, count_error_pct
      - within ±1
      - −0.091
-     - 0.002
+     - 0.003
 
 The bias current spreads from 6.9 µA to 15.3 µA over the crossings, and the pump current with it.
 The loop model must carry that spread into the bandwidth.

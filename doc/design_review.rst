@@ -110,8 +110,8 @@ Second review
      - ring_vco takes hold, and bypasses the filter while en is low or hold is high, so the lines
        settle during the precharge and stay settled through the search.
      - benches/ring_start.sp runs bias and ring from pd falling through the start of the first
-       count, and holds the ring within 1% of its settled frequency (row search_start; 0.006% at
-       tt, −0.036% at ff). The loop bench starts with hold high and releases it on a reference
+       count, and holds the ring within 1% of its settled frequency (row search_start; −0.079%
+       at ff is the largest of the corners, −0.091% at ss and −40 °C of the crossings). The loop bench starts with hold high and releases it on a reference
        edge.
    * - S3
      - The jitter estimate converts device noise to κ, which holds white noise only. A ring at the
