@@ -1,6 +1,7 @@
 pfd and charge pump, static phase error across the tuning window
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.spice
 .include ../ip/pfd.spice
 .include ../ip/charge_pump.spice
 .include ../ip/loop_filter.spice
@@ -50,8 +51,12 @@ ricp2 icp2_drive icp2 200
 vicp3 icp3_drive 0 {vdd}
 ricp3 icp3_drive icp3 200
 
-* 10 uA from the bias block
-ibias vdd_bench ibias 10u
+vpd pd_drive 0 0
+rpd pd_drive pd 200
+* the bias cell, its other outputs into the diodes that take them in the chip
+xbias vdd_bench 0 pd ibias bias_vco bias_amp bias
+xvco_diode bias_vco bias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_diode bias_amp bias_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xpfd vdd_pfd 0 ref fb hold up up_b down down_b pfd
 xpump vdd_pump 0 up up_b down down_b ibias icp0 icp1 icp2 icp3 en vctrl charge_pump
@@ -83,7 +88,10 @@ vcheck_down check_down_drive 0 0
 rcheck_down check_down_drive check_down 200
 vcheck_down_b check_down_b_drive 0 {vdd}
 rcheck_down_b check_down_b_drive check_down_b 200
-icheck vdd_check check_ibias 10u
+* the bias cell, its other outputs into the diodes that take them in the chip
+xbias_check vdd_check 0 pd check_ibias bias_vco_check bias_amp_check bias
+xvco_diode_check bias_vco_check bias_vco_check 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_diode_check bias_amp_check bias_amp_check 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcheck vdd_check 0 check_up check_up_b check_down check_down_b check_ibias icp0 icp1 icp2 icp3 en check_vctrl charge_pump
 vcheck_vctrl check_vctrl 0 {0.5+frac*(vdd-1)}
 

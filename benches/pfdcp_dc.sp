@@ -1,6 +1,7 @@
 charge pump dc currents by code, and the loads that pfd and pump present
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.spice
 .include ../ip/pfd.spice
 .include ../ip/charge_pump.spice
 .param vdd=1.8
@@ -27,7 +28,12 @@ vicp2 icp2_drive 0 {bit2*vdd}
 ricp2 icp2_drive icp2 200
 vicp3 icp3_drive 0 {bit3*vdd}
 ricp3 icp3_drive icp3 200
-ibias vdd_bench ibias 10u
+vpd pd_drive 0 0
+rpd pd_drive pd 200
+* the bias cell, its other outputs into the diodes that take them in the chip
+xbias vdd_bench 0 pd ibias bias_vco bias_amp bias
+xvco_diode bias_vco bias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_diode bias_amp bias_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_ibias ibias 0 10f
 
 xpump vdd_bench 0 up up_b down down_b ibias icp0 icp1 icp2 icp3 en vctrl charge_pump

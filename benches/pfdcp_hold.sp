@@ -1,6 +1,7 @@
 pfd and charge pump held, vctrl drift during precharge
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.spice
 .include ../ip/pfd.spice
 .include ../ip/charge_pump.spice
 .include ../ip/loop_filter.spice
@@ -37,7 +38,12 @@ ricp3 icp3_drive icp3 200
 * precharge as in the loop, the filter's divider holds vctrl near vdd/2
 vdd_pfd vdd_pfd 0 {vdd}
 vdd_pump vdd_pump 0 {vdd}
-ibias vdd_bench ibias 10u
+vpd pd_drive 0 0
+rpd pd_drive pd 200
+* the bias cell, its other outputs into the diodes that take them in the chip
+xbias vdd_bench 0 pd ibias bias_vco bias_amp bias
+xvco_diode bias_vco bias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_diode bias_amp bias_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfd vdd_pfd 0 ref fb hold up up_b down down_b pfd
 xpump vdd_pump 0 up up_b down down_b ibias icp0 icp1 icp2 icp3 hold_b vctrl charge_pump
 xfilter vdd_bench 0 hold hold_b vctrl vtune loop_filter
@@ -55,7 +61,10 @@ cring vtune 0 0.1p
 vrun_low run_low_drive 0 0
 rrun_low run_low_drive run_low 200
 vdd_free vdd_free 0 {vdd}
-ibias_free vdd_bench ibias_free 10u
+* the bias cell, its other outputs into the diodes that take them in the chip
+xbias_free vdd_bench 0 pd ibias_free bias_vco_free bias_amp_free bias
+xvco_diode_free bias_vco_free bias_vco_free 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_diode_free bias_amp_free bias_amp_free 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfd_free vdd_free 0 ref fb run_low free_up free_up_b free_down free_down_b pfd
 xpump_free vdd_free 0 free_up free_up_b free_down free_down_b ibias_free icp0 icp1 icp2 icp3 hold_b free_vctrl charge_pump
 xfilter_free vdd_bench 0 hold hold_b free_vctrl free_vtune loop_filter

@@ -1,5 +1,6 @@
 ring bench, band plan of ring_vco loaded by clock_buffer and divider
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.spice
 .include ../ip/ring_vco.spice
 .include ../ip/clock_buffer.spice
 .include ../ip/divider.spice
@@ -12,8 +13,13 @@ ring bench, band plan of ring_vco loaded by clock_buffer and divider
 vdd vdd 0 {vdd}
 vddring vddring 0 {vdd}
 
-* stand-in for the bias block output
-ibias vdd ibias 10u
+* bias cell, its other outputs into the diodes that take them in the chip
+vpd pd_drive 0 0
+rpd pd_drive pd 200
+xbias vdd 0 pd ibias_cp ibias ibias_amp bias
+xpump_diode ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_diode ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_ibias ibias 0 10f
 
 * controls through 200 ohm
 ven en_drive 0 {vdd}

@@ -1,59 +1,38 @@
 """Closed-loop bench of lulring on transistors: python3 -m model.pll loop, from the sign-off command."""
 
 import argparse
-import dataclasses
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
 
 from model import measure
+from model.spice import Corner, analysis_seconds, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ("bias", "pfd", "charge_pump", "loop_filter", "ring_vco", "divider", "clock_buffer")
 
 REFERENCE_HZ = 50e6
 RATIO = 14
-PUMP_CODE = 14
+RATIOS = range(8, 15)
 OUTPUT_HZ = REFERENCE_HZ * RATIO
+# as lulring_control's ICP_SCALE, in sixteenths
+ICP_SCALE = 80
+SEARCH_RATIO = 8
+COUNT_CYCLES = 64
 START_ERROR_S = 1.5e-9
 STEP_S = 1e-9
-SETTLE_CYCLES = 120
+SETTLE_CYCLES = int(os.environ.get("LULRING_SETTLE_CYCLES", 120))
 HELD_CYCLES = 20
 STEP_CYCLES = 100
 LOCK_BOUND_S = 150e-12
 HOLD_S = 60e-9
 EDGE_S = 100e-12
-MAXIMUM_STEP_S = 40e-12
+# 50 steps a cycle at 700 MHz
+MAXIMUM_STEP_S = 28e-12
 RING_NODE = "n1"
-
-# ngspice's own words for a run that failed. It only warns of an initial condition on a missing node,
-# which would leave the ring unstarted, so that counts too.
-FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|"
-                      r"unable to open|too (few|many) parameters|singular matrix|ic on non-existent node", re.I | re.M)
-
-
-@dataclasses.dataclass
-class Corner:
-    name: str
-    header: pathlib.Path
-    netlist: pathlib.Path
-    folder: pathlib.Path
-    vdd: float
-
-    @classmethod
-    def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-                   if not os.environ.get(key)]
-        if missing:
-            raise SystemExit(f"pll: the sign-off environment lacks {', '.join(missing)}")
-        return cls(os.environ["SIGNOFF_CORNER"], pathlib.Path(os.environ["SIGNOFF_HEADER"]),
-                   pathlib.Path(os.environ["SIGNOFF_NETLIST"]), pathlib.Path(os.environ["SIGNOFF_DIR"]),
-                   float(os.environ["SIGNOFF_VDD"]))
-
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
@@ -69,28 +48,6 @@ def core_text(behavioural):
     for block in behavioural:
         text = re.sub(rf"(?m)^(x\w+ .*) {block}$", rf"\1 {block}_behavioural", text)
     return text
-
-
-def run_ngspice(deck, name, corner):
-    """Run one deck in the corner's folder; returns the log's text, or stops the bench on any failure."""
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    path.write_text(deck)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    failure = FAILURES.search(text)
-    if done.returncode or failure:
-        raise SystemExit(f"pll: ngspice failed in {path.name} ({failure[0].strip() if failure else f'exit {done.returncode}'}); see {log}")
-    return text
-
-
-def analysis_seconds(text):
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
-    if not found:
-        raise SystemExit("pll: ngspice printed no analysis time")
-    return float(found[-1])
 
 
 def sources(corner, band, pump_code, ratio, release=None):
@@ -138,14 +95,12 @@ def transient(stop, vectors, tag):
     ]
 
 
-def ring_frequency(corner, band, behavioural):
-    """Output frequency with vtune at vdd/2 and hold high, as the band search counts it."""
-    tag = f"band{band}"
-    lines = preamble(corner, "band search", behavioural)
-    lines += sources(corner, band, PUMP_CODE, RATIO)
+def ring_deck(corner, band, behavioural, vtune, stop, tag):
+    lines = preamble(corner, "free-running ring", behavioural)
+    lines += sources(corner, band, 8, RATIO)
     lines += [
         f"xbias vdd 0 pd ibias_cp ibias_vco ibias_amp {subcircuit('bias', behavioural)}",
-        f"vtune vtune 0 {corner.vdd / 2:g}",
+        f"vtune vtune 0 {vtune:.6g}",
         f"xring vdd 0 vtune band0 band1 band2 band3 ibias_vco vco_en hold osc {subcircuit('ring_vco', behavioural)}",
         f"xdivider vdd 0 osc n0 n1 n2 fb_clk {subcircuit('divider', behavioural)}",
         f"xbuffer vdd 0 osc clk_out {subcircuit('clock_buffer', behavioural)}",
@@ -153,20 +108,41 @@ def ring_frequency(corner, band, behavioural):
         "cspine clk_out 0 200f",
         "cfb fb_clk 0 10f",
         *kick("xring", behavioural),
-        *transient(60e-9, ["v(clk_out)"], tag),
+        *transient(stop, ["v(clk_out)"], tag),
     ]
     run_ngspice("\n".join(lines) + "\n", tag, corner)
     waves = measure.read_wrdata(corner.folder / f"{tag}.txt")
-    edges = measure.crossings(waves["time"], waves["v(clk_out)"], corner.vdd / 2, "rise")
+    return measure.crossings(waves["time"], waves["v(clk_out)"], corner.vdd / 2, "rise")
+
+
+def spur_floor(corner, band, vtune, behavioural):
+    """The spur read on a ring that nothing modulates, at the loop's time step: the numerical floor
+    under which a noiseless run's spur means nothing."""
+    edges = ring_deck(corner, band, behavioural, vtune, 60e-9 + (HELD_CYCLES + 1) / REFERENCE_HZ, "floor")
+    return measure.spur_dbc(edges[edges > 60e-9][: round(HELD_CYCLES * OUTPUT_HZ / REFERENCE_HZ)], REFERENCE_HZ)
+
+
+def ring_frequency(corner, band, behavioural):
+    """Output frequency with vtune at vdd/2, as the band search counts it."""
+    edges = ring_deck(corner, band, behavioural, corner.vdd / 2, 60e-9, f"band{band}")
     edges = edges[edges > 20e-9]
     if len(edges) < 4:
         raise SystemExit(f"pll: the ring gave {len(edges)} edges at band {band}")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def pump_code(step_counts, ratio):
+    """The controller's pump code: it follows N over the measured band step, which tracks the
+    oscillator gain."""
+    if step_counts < 1:
+        return min(ratio, 15)
+    return max(1, min(15, (2 * ICP_SCALE * ratio + 16 * step_counts) // (32 * step_counts)))
+
+
 def preset(corner, behavioural):
-    """The band that the search would choose: binary over four bits, then the closer of it and its
-    upper neighbour."""
+    """The band that the search would choose, binary over four bits and then the closer of it and its
+    upper neighbour, and the band step in counts of the divided-by-8 clock over 64 reference cycles,
+    as the controller measures it."""
     found = {}
 
     def frequency(band):
@@ -180,13 +156,15 @@ def preset(corner, behavioural):
             band += bit
     if band < 15 and abs(frequency(band + 1) - OUTPUT_HZ) < abs(frequency(band) - OUTPUT_HZ):
         band += 1
-    return band, frequency(band)
+    lower = min(band, 14)
+    step = round(COUNT_CYCLES * (frequency(lower + 1) - frequency(lower)) / (SEARCH_RATIO * REFERENCE_HZ))
+    return band, frequency(band), step
 
 
-def loop_deck(corner, band, behavioural, release, ref_edges, stop, tag):
+def loop_deck(corner, band, code, behavioural, release, ref_edges, stop, tag):
     lines = preamble(corner, "closed loop", behavioural)
     lines.append(core_text(behavioural))
-    lines += sources(corner, band, PUMP_CODE, RATIO, release)
+    lines += sources(corner, band, code, RATIO, release)
     half = 0.5 / REFERENCE_HZ
     points = ["0 0"]
     for start in ref_edges:
@@ -200,17 +178,18 @@ def loop_deck(corner, band, behavioural, release, ref_edges, stop, tag):
         "cspine clk_out 0 200f",
         "cfb fb_clk 0 2f",
         *kick("xcore.xring", behavioural),
-        *transient(stop, ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xcore.vtune)", "i(vdd)"], tag),
+        *transient(stop, ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xcore.vtune)", "v(xcore.vctrl)",
+                          "v(xcore.xfilter.c1_top)", "i(vdd)"], tag),
     ]
     return "\n".join(lines) + "\n"
 
 
-def start(corner, band, behavioural):
+def start(corner, band, code, behavioural):
     """Reference edges and the release of hold. The divider runs from an arbitrary count while hold
     is high, so its edges are found in a first run with hold never released; the first compared
     reference edge then leads a divider edge by the start error, and hold falls on the reference's
     falling edge before it, as the controller releases it."""
-    run_ngspice(loop_deck(corner, band, behavioural, None, [], HOLD_S + 2 / REFERENCE_HZ, "start"), "start", corner)
+    run_ngspice(loop_deck(corner, band, code, behavioural, None, [], HOLD_S + 2 / REFERENCE_HZ, "start"), "start", corner)
     waves = measure.read_wrdata(corner.folder / "start.txt")
     edges = measure.crossings(waves["time"], waves["v(fb_clk)"], corner.vdd / 2, "rise")
     edges = edges[edges > HOLD_S]
@@ -224,13 +203,14 @@ def start(corner, band, behavioural):
 
 
 def loop(corner, behavioural):
-    band, frequency = preset(corner, behavioural)
-    release, before, first = start(corner, band, behavioural)
+    band, frequency, step = preset(corner, behavioural)
+    code = pump_code(step, RATIO)
+    release, before, first = start(corner, band, code, behavioural)
     period = 1 / REFERENCE_HZ
     step_at = SETTLE_CYCLES + HELD_CYCLES
     compared = [first + k * period + STEP_S * (k >= step_at) for k in range(step_at + STEP_CYCLES)]
     stop = compared[-1] + period / 2
-    text = run_ngspice(loop_deck(corner, band, behavioural, release, before + compared, stop, "loop"), "loop", corner)
+    text = run_ngspice(loop_deck(corner, band, code, behavioural, release, before + compared, stop, "loop"), "loop", corner)
 
     waves = measure.read_wrdata(corner.folder / "loop.txt")
     time = waves["time"]
@@ -244,6 +224,8 @@ def loop(corner, behavioural):
     held_from, held_to = ref_rise[SETTLE_CYCLES], ref_rise[step_at]
     out_rise = measure.crossings(time, waves["v(clk_out)"], level, "rise")
     spur = measure.spur_dbc(out_rise[(out_rise > held_from) & (out_rise < held_to)], REFERENCE_HZ)
+    held_vtune = waves["v(xcore.vtune)"][(time > held_from) & (time < held_to)].mean()
+    floor = spur_floor(corner, band, held_vtune, behavioural)
     power = measure.average_power(time, -waves["i(vdd)"], corner.vdd, held_from, held_to)
     settled = measure.settled_after(ref_rise[:step_at], errors, LOCK_BOUND_S)
     numpy.savetxt(corner.folder / "phase_error.txt", numpy.column_stack([ref_rise[:len(errors)], errors]),
@@ -252,9 +234,13 @@ def loop(corner, behavioural):
     figures = {
         "start_error_ps": abs(errors[0]) * 1e12,
         "lock_error_ps": abs(measure.worst_phase_error(held)) * 1e12,
-        "spur_dbc": spur,
+        "spur_dbc": max(spur, floor),
+        "spur_raw_dbc": spur,
+        "spur_floor_dbc": floor,
         "power_mw": power * 1e3,
         "band": band,
+        "band_step_counts": step,
+        "pump_code": code,
         "start_offset_ppm": (frequency / OUTPUT_HZ - 1) * 1e6,
         "settle_us": (settled - ref_rise[0]) * 1e6 if settled is not None else float("nan"),
         "loop_cpu_s": analysis_seconds(text),
@@ -264,15 +250,66 @@ def loop(corner, behavioural):
         print(f"{name} = {value:.6g}")
 
 
+def model_bench(corner):
+    """Fits every block at the corner, runs the real-number model from reset for N = 8 to 14, reads
+    the linear loop at each locked state, and estimates the jitter at 700 MHz."""
+    from model import fit, jitter, loop as linear, run
+
+    path = corner.folder / "fit.txt"
+    fit.write_fit(fit.measure(corner), path)
+    table = fit.read_fit(path)
+    executable = run.build(corner.folder / "model_build")
+
+    figures = {"lock_us": [], "bandwidth_mhz": [], "phase_margin_deg": []}
+    details = {}
+    assertions = 0
+    for ratio in RATIOS:
+        locked = run.lock(executable, path, ratio, corner.folder / f"lock_{ratio}")
+        assertions += locked["assertions"]
+        loop = linear.figures(table, ratio, locked["band"], locked["vtune"], locked["icp"])
+        figures["lock_us"].append(locked["lock_us"])
+        figures["bandwidth_mhz"].append(loop["bandwidth_mhz"])
+        figures["phase_margin_deg"].append(loop["phase_margin_deg"])
+        details |= {f"band_n{ratio}": locked["band"], f"icp_n{ratio}": locked["icp"],
+                    f"vtune_n{ratio}": locked["vtune"], f"cal_fail_n{ratio}": int(locked["cal_fail"]),
+                    f"kvco_mhz_per_v_n{ratio}": loop["kvco_mhz_per_v"], f"pump_ua_n{ratio}": loop["pump_ua"]}
+        if ratio == RATIO:
+            top = locked
+
+    pump = linear.pump_current(table, top["icp"], top["vtune"])
+    kvco = linear.kvco_at(table, top["band"], top["vtune"])
+    loop = linear.Loop(pump, kvco, RATIO, table["r1_ohm"], table["c1_f"], table["c2_f"], table["r3_ohm"],
+                       table["c3_f"], table["reference_hz"])
+    noise = jitter.estimate(corner, table, loop, corner.folder / "jitter")
+
+    # the sign-off command reads every line of standard output as a figure or an error
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
+    print(f"jitter_ps = {noise['jitter_ps']:.6g}")
+    for name, value in noise.items():
+        if name != "jitter_ps" and isinstance(value, (int, float)):
+            print(f"jitter_{name} = {value:.6g}" if not name.startswith("jitter") else f"{name} = {value:.6g}")
+    for name, value in details.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model_assertions = {assertions}")
+    if assertions:
+        raise SystemExit(f"pll: the model's assertions failed {assertions} times; see {corner.folder}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.pll")
-    parser.add_argument("mode", choices=["loop"])
+    parser.add_argument("mode", choices=["loop", "model"])
     parser.add_argument("--behavioural", default="", help="blocks to run as their stand-ins, with commas between them")
     args = parser.parse_args(argv)
     behavioural = [name for name in args.behavioural.split(",") if name]
     if unknown := [name for name in behavioural if name not in BLOCKS]:
         parser.error(f"no block {', '.join(unknown)}")
-    loop(Corner.from_environment(), behavioural)
+    corner = Corner.from_environment()
+    if args.mode == "model":
+        model_bench(corner)
+    else:
+        loop(corner, behavioural)
 
 
 if __name__ == "__main__":
