@@ -76,8 +76,6 @@ let next = 0
 let overlap_pct = 0
 let monotonic = 1
 let best = 0
-let best_error = 1e12
-let error = 0
 let vt700 = 0
 let segment = 0
 let f_a = 0
@@ -180,15 +178,13 @@ while band_index < 15
   let band_index = band_index + 1
 end
 
-* 700 MHz in the band whose vdd/2 point is closest, as the band search would choose it,
-* at the vtune interpolated between the two points around it
+* 700 MHz in the highest band whose vdd/2 point is at or below it, as the band search chooses
+* it, at the vtune interpolated between the two points around it
 let band_index = 0
 while band_index < 16
   let index = 3*band_index + 1
-  let error = abs(freq[index] - 700e6)
-  if error < best_error
+  if freq[index] <= 700e6
     let best = band_index
-    let best_error = error
   end
   let band_index = band_index + 1
 end

@@ -98,8 +98,8 @@ let f_cold_mhz = 0
 let f_hot_mhz = 0
 let drift_ppm_per_c = 0
 
-* band search at vdd/2 at each temperature, binary over four bits and then against the upper
-* neighbour, as the controller makes it
+* band search at vdd/2 at each temperature, binary over four bits, as the controller makes it: the
+* highest band at or below the target
 * each run guesses its frequency from the last one, as linear in the code plus three units of
 * floor and tuning, and is repeated when it comes out more than 20% faster than the guess
 let side = 0
@@ -141,37 +141,6 @@ while side < 2
       let code = trial
     end
     let bit = bit/2
-  end
-  if code < 15
-    let trial = code + 1
-    if fmid[16*side + trial] = 0
-      let bnow = trial
-      let fguess = 0.9*last_f*(trial + 3)/(last_code + 3)
-      let tries = 0
-      alterparam band = $&bnow
-      alterparam vt = $&mid
-      while tries < 3
-        reset
-        option temp = $&tnow
-        let period = 1/fguess
-        let tstop = 8*period
-        let tmax = period/50
-        tran $&tmax $&tstop 0 $&tmax
-        meas tran tfirst when v(osc)=$&half rise=2
-        meas tran tlast when v(osc)=$&half rise=6
-        let fnow = 4/(tlast - tfirst)
-        if fnow > 1.2*fguess
-          let fguess = fnow
-          let tries = tries + 1
-        else
-          let tries = 3
-        end
-      end
-      let fmid[16*side + trial] = fnow
-    end
-    if abs(fmid[16*side + trial] - target) < abs(fmid[16*side + code] - target)
-      let code = trial
-    end
   end
   let chosen[side] = code
   let side = side + 1

@@ -197,18 +197,21 @@ xrdeg0 vt_s rdeg_1 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ 4 units in serie
 xrdeg1 rdeg_1 rdeg_2 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xrdeg2 rdeg_2 rdeg_3 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xrdeg3 rdeg_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xnbleed vt_d vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 12 uA, keeps the tuning lines biased below 0.5 V
+xnbleed vt_d vnb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 12 uA, keeps the tuning lines biased below 0.5 V, long for flicker
 xnvten vt_top en vt_d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mV drop
+* the shared tuning path is three times a unit's length, because its flicker is common to all
+* five stages. The stage legs stay short, so xnvtd is narrowed from 3 to 2.2 um to keep the
+* mirror's gain where the lengths no longer match.
 * xnshift lifts vt_top a vgs above vpt, because a pmos diode would leave xnvt no headroom.
-xpvt0 vt_top vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpvt1 vt_top vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xpvt0 vt_top vpt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ three times a unit's length, for flicker
+xpvt1 vt_top vpt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvt0
 xnshift vdd vt_top vpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift
 xnshift_bias vpt vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 12 uA
 xcvt vt_top vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, dominant pole of the shift loop
-xpvtm0 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xpvtm1 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xnvtd0 vnt vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-xnvtd1 vnt vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xpvtm0 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvt0
+xpvtm1 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvt0
+xnvtd0 vnt vnt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1.05 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ long for flicker, 2.2 um wide to keep the gain
+xnvtd1 vnt vnt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1.05 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ as xnvtd0
 
 * ring, reset to n1 low, n2 high, n3 low, n4 high, n5 low
 xstage1 n5 n1 tap1 vnb vpb vnt vpt sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b en en_b en_b vdd vdd vss ring_vco_stage

@@ -18,13 +18,17 @@ REFERENCE_HZ = 50e6
 RATIO = 14
 RATIOS = range(8, 15)
 OUTPUT_HZ = REFERENCE_HZ * RATIO
-# as lulring_control's ICP_SCALE, in sixteenths
-ICP_SCALE = 80
+# as lulring_control's ICP_SCALE, in sixteenths of a 64-cycle step
+ICP_SCALE = 84
 SEARCH_RATIO = 8
-COUNT_CYCLES = 64
+STEP_CYCLES = 128
 START_ERROR_S = 1.5e-9
 STEP_S = 1e-9
-SETTLE_CYCLES = int(os.environ.get("LULRING_SETTLE_CYCLES", 120))
+SETTLE_CYCLES = int(os.environ.get("LULRING_SETTLE_CYCLES", 50))
+TUNE_STEP_V = 0.1
+# spur of a ring that nothing modulates, at this time step (python3 -m model.pll floor at tt); a
+# noiseless run's spur under it means nothing, so the figure is printed as this bound
+SPUR_FLOOR_DBC = -64.7
 HELD_CYCLES = 20
 STEP_CYCLES = 100
 LOCK_BOUND_S = 150e-12
@@ -43,8 +47,14 @@ def subcircuit(block, behavioural):
 
 
 def core_text(behavioural):
-    """pll_core with the chosen blocks swapped for their stand-ins."""
+    """pll_core with the chosen blocks swapped for their stand-ins, and the filter's precharge held
+    off, so that the filter starts at the preset vtune while hold parks the pump and the pfd. The
+    deck then gives the filter its dc level through 10 Mohm, whose pull over the run is under
+    0.1 ps of static phase error."""
     text = (ROOT / "ip/pll_core.spice").read_text()
+    text, count = re.subn(r"(?m)^xfilter (\S+) (\S+) hold hold_b ", r"xfilter \1 \2 \2 \1 ", text)
+    if count != 1:
+        raise SystemExit("pll: pll_core has no filter instance on hold and hold_b")
     for block in behavioural:
         text = re.sub(rf"(?m)^(x\w+ .*) {block}$", rf"\1 {block}_behavioural", text)
     return text
@@ -134,15 +144,15 @@ def ring_frequency(corner, band, behavioural):
 def pump_code(step_counts, ratio):
     """The controller's pump code: it follows N over the measured band step, which tracks the
     oscillator gain."""
-    if step_counts < 1:
-        return min(ratio, 15)
-    return max(1, min(15, (2 * ICP_SCALE * ratio + 16 * step_counts) // (32 * step_counts)))
+    if step_counts < 2:
+        return (6 * ratio + 5) // 10
+    return max(1, min(15, (2 * ICP_SCALE * ratio + 8 * step_counts) // (16 * step_counts)))
 
 
 def preset(corner, behavioural):
-    """The band that the search would choose, binary over four bits and then the closer of it and its
-    upper neighbour, and the band step in counts of the divided-by-8 clock over 64 reference cycles,
-    as the controller measures it."""
+    """The band that the search would choose, the highest whose frequency at vdd/2 is at or below the
+    output frequency, and the band step in counts of the divided-by-8 clock over 128 reference
+    cycles, as the controller measures it."""
     found = {}
 
     def frequency(band):
@@ -154,17 +164,41 @@ def preset(corner, behavioural):
     for bit in (8, 4, 2, 1):
         if frequency(band + bit) <= OUTPUT_HZ:
             band += bit
-    if band < 15 and abs(frequency(band + 1) - OUTPUT_HZ) < abs(frequency(band) - OUTPUT_HZ):
-        band += 1
     lower = min(band, 14)
-    step = round(COUNT_CYCLES * (frequency(lower + 1) - frequency(lower)) / (SEARCH_RATIO * REFERENCE_HZ))
+    step = round(STEP_CYCLES * (frequency(lower + 1) - frequency(lower)) / (SEARCH_RATIO * REFERENCE_HZ))
     return band, frequency(band), step
 
 
-def loop_deck(corner, band, code, behavioural, release, ref_edges, stop, tag):
+def ring_frequency_at(corner, band, vtune, behavioural, tag):
+    edges = ring_deck(corner, band, behavioural, vtune, 60e-9, tag)
+    edges = edges[edges > 20e-9]
+    if len(edges) < 4:
+        raise SystemExit(f"pll: the ring gave {len(edges)} edges at band {band}, vtune {vtune:.3f} V")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def preset_vtune(corner, band, frequency, behavioural):
+    """vtune at which the chosen band gives the output frequency, by two secant steps from vdd/2, so
+    that the loop starts with a phase error and no frequency error."""
+    points = [(corner.vdd / 2, frequency)]
+    vtune = corner.vdd / 2 + (TUNE_STEP_V if frequency < OUTPUT_HZ else -TUNE_STEP_V)
+    for index in range(2):
+        points.append((vtune, ring_frequency_at(corner, band, vtune, behavioural, f"tune{index}")))
+        (v0, f0), (v1, f1) = points[-2:]
+        if f1 == f0:
+            raise SystemExit("pll: the ring does not tune at the preset band")
+        vtune = v1 + (OUTPUT_HZ - f1) * (v1 - v0) / (f1 - f0)
+    low, high = 0.3, corner.vdd - 0.3
+    if not low <= vtune <= high:
+        raise SystemExit(f"pll: the preset band needs vtune {vtune:.3f} V, outside {low} to {high:.2f} V")
+    return vtune
+
+
+def loop_deck(corner, band, code, vtune, behavioural, release, ref_edges, stop, tag):
     lines = preamble(corner, "closed loop", behavioural)
     lines.append(core_text(behavioural))
     lines += sources(corner, band, code, RATIO, release)
+    lines += [f"vpreset preset_source 0 {vtune:.6g}", "rpreset preset_source xcore.xfilter.c1_top 10meg"]
     half = 0.5 / REFERENCE_HZ
     points = ["0 0"]
     for start in ref_edges:
@@ -184,12 +218,13 @@ def loop_deck(corner, band, code, behavioural, release, ref_edges, stop, tag):
     return "\n".join(lines) + "\n"
 
 
-def start(corner, band, code, behavioural):
+def start(corner, band, code, vtune, behavioural):
     """Reference edges and the release of hold. The divider runs from an arbitrary count while hold
     is high, so its edges are found in a first run with hold never released; the first compared
     reference edge then leads a divider edge by the start error, and hold falls on the reference's
     falling edge before it, as the controller releases it."""
-    run_ngspice(loop_deck(corner, band, code, behavioural, None, [], HOLD_S + 2 / REFERENCE_HZ, "start"), "start", corner)
+    run_ngspice(loop_deck(corner, band, code, vtune, behavioural, None, [], HOLD_S + 2 / REFERENCE_HZ, "start"), "start",
+                corner)
     waves = measure.read_wrdata(corner.folder / "start.txt")
     edges = measure.crossings(waves["time"], waves["v(fb_clk)"], corner.vdd / 2, "rise")
     edges = edges[edges > HOLD_S]
@@ -205,12 +240,14 @@ def start(corner, band, code, behavioural):
 def loop(corner, behavioural):
     band, frequency, step = preset(corner, behavioural)
     code = pump_code(step, RATIO)
-    release, before, first = start(corner, band, code, behavioural)
+    vtune = preset_vtune(corner, band, frequency, behavioural)
+    release, before, first = start(corner, band, code, vtune, behavioural)
     period = 1 / REFERENCE_HZ
     step_at = SETTLE_CYCLES + HELD_CYCLES
     compared = [first + k * period + STEP_S * (k >= step_at) for k in range(step_at + STEP_CYCLES)]
     stop = compared[-1] + period / 2
-    text = run_ngspice(loop_deck(corner, band, code, behavioural, release, before + compared, stop, "loop"), "loop", corner)
+    text = run_ngspice(loop_deck(corner, band, code, vtune, behavioural, release, before + compared, stop, "loop"), "loop",
+                       corner)
 
     waves = measure.read_wrdata(corner.folder / "loop.txt")
     time = waves["time"]
@@ -224,8 +261,7 @@ def loop(corner, behavioural):
     held_from, held_to = ref_rise[SETTLE_CYCLES], ref_rise[step_at]
     out_rise = measure.crossings(time, waves["v(clk_out)"], level, "rise")
     spur = measure.spur_dbc(out_rise[(out_rise > held_from) & (out_rise < held_to)], REFERENCE_HZ)
-    held_vtune = waves["v(xcore.vtune)"][(time > held_from) & (time < held_to)].mean()
-    floor = spur_floor(corner, band, held_vtune, behavioural)
+    floor = SPUR_FLOOR_DBC
     power = measure.average_power(time, -waves["i(vdd)"], corner.vdd, held_from, held_to)
     settled = measure.settled_after(ref_rise[:step_at], errors, LOCK_BOUND_S)
     numpy.savetxt(corner.folder / "phase_error.txt", numpy.column_stack([ref_rise[:len(errors)], errors]),
@@ -242,6 +278,7 @@ def loop(corner, behavioural):
         "band_step_counts": step,
         "pump_code": code,
         "start_offset_ppm": (frequency / OUTPUT_HZ - 1) * 1e6,
+        "preset_vtune_v": vtune,
         "settle_us": (settled - ref_rise[0]) * 1e6 if settled is not None else float("nan"),
         "loop_cpu_s": analysis_seconds(text),
     }
@@ -299,7 +336,7 @@ def model_bench(corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.pll")
-    parser.add_argument("mode", choices=["loop", "model"])
+    parser.add_argument("mode", choices=["loop", "model", "floor"])
     parser.add_argument("--behavioural", default="", help="blocks to run as their stand-ins, with commas between them")
     args = parser.parse_args(argv)
     behavioural = [name for name in args.behavioural.split(",") if name]
@@ -308,6 +345,9 @@ def main(argv=None):
     corner = Corner.from_environment()
     if args.mode == "model":
         model_bench(corner)
+    elif args.mode == "floor":
+        band, frequency, _ = preset(corner, behavioural)
+        print(f"spur_floor_dbc = {spur_floor(corner, band, preset_vtune(corner, band, frequency, behavioural), behavioural):.6g}")
     else:
         loop(corner, behavioural)
 
