@@ -182,3 +182,139 @@ them and read only the requirements, the plan and the changes.
      - benches/filter_hold.sp: settle_us (within 10 mV of the divider) and leak_pa at every corner
        and at the crossings, 30 pA at ff, 125 °C and 1.71 V. pfdcp at that crossing gives −28 to
        34 ps over 10 samples.
+
+Review after the first loop
+---------------------------
+
+The landed loop (every block on transistors, locked at tt, ss and ff at N = 14) was read against
+the rows still to come by a reviewer who read the netlists, the datasheet and the loop bench and
+ran short scratch simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The ring, pfdcp and pfdcp_dc benches fed ibias from an ideal 10 µA source. At ss, −40 °C,
+       1.71 V the bias block gives 6.9 µA, so the pump ran near 38 µA where the bench showed
+       55 µA.
+     - high
+     - Every bench whose figure feeds a row or the model takes ibias from the bias cell, with the
+       cell's other outputs loaded by diodes as in the chip.
+     - benches/ring.sp, ring_drift.sp, pfdcp.sp, pfdcp_dc.sp and pfdcp_hold.sp, the model bench
+       (model/fit.py) and the loop bench, at every corner and both temperature ends.
+   * - R12
+     - With the real bias, fc at ss, −40 °C, 1.71 V, N = 14 was about 1.0 MHz, under the 1.2 MHz
+       floor, and a drawn ring at 0.8 of the schematic lowers it further.
+     - high
+     - The pump's reference is a vgs across resistors of R1's geometry, so Icp·R1 no longer
+       follows the beta multiplier, and the controller sets the pump code from the band step it
+       measures, which tracks the oscillator gain (doc/notes/loop_gain_spread.rst).
+     - The model bench's bandwidth and phase_margin rows at tt, ss and ff, each at −40 and 125 °C,
+       for N = 8 to 14, and the same runs with every band at 0.8 of its frequency
+       (bandwidth_drawn_mhz, not a row).
+   * - R13
+     - The jitter budget counted the ring's thermal noise only. The shared tuning path's flicker
+       put L(1 MHz) near −93 dBc/Hz with a 1/f³ corner above fc.
+     - high
+     - Flicker is its own term in the estimate. The shared tuning path (xnvtd, xpvtm, xpvt,
+       xnbleed) is three times a unit's length, which took the estimate at tt, −40 °C and
+       fc = 1.2 MHz from 12.2 to 9.8 ps in scratch runs.
+     - The model bench's jitter row at every corner and temperature, tests/test_jitter.py on
+       spectra of known κ and known 1/f³ corner, and doc/phase_noise.png.
+   * - R14
+     - A clean-clone CI run on a loaded machine ended SIGNOFF FAIL: the ff loop passed its
+       25-minute time-out, against 913 s recorded on a quiet machine.
+     - high
+     - The loop starts at the vtune where the preset band gives 700 MHz, found by two secant
+       runs of the ring, so it settles in 7 reference cycles in place of 60. It settles 50 cycles
+       in place of 120. The fit for the comparison runs beside the transistor loop. The time-out
+       is 40 minutes.
+     - The clean-clone CI run, with its wall time and each loop run's analysis time in the README.
+   * - R15
+     - The loop ran at 36 points a cycle, and the tt and ss spurs lay at or under the numerical
+       floor of a noiseless run.
+     - medium
+     - The whole loop run steps at 28 ps, 51 points a cycle at 700 MHz. The spur of a ring that
+       nothing modulates, read over 20 reference cycles as the loop's spur is, is −67.8 dBc at
+       28 ps and −57.3 dBc at 40 ps at tt. spur_dbc is printed as that bound where the measured
+       spur lies under it.
+     - ``python3 -m model.pll floor`` at tt at both steps, once, outside CI.
+
+Changes to the plan after the first loop
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Test or run
+   * - The bias cell's ibias_cp is a voltage-over-resistor reference of three PMOS units, about
+       16 µA at tt, in place of two units of the beta multiplier.
+     - R12. Icp·R1 for a 10 µA reference lies within 0.165 to 0.197 V over the corners and
+       temperatures, against a spread of 1.8 before.
+     - benches/bias.sp and pfdcp_dc.sp at every corner and both temperature ends.
+   * - The band search counts with the divider at 8, and the chosen band and its upper
+       neighbour are counted over 128 cycles to measure the band step. The pump code is
+       round(ICP_SCALE N / (8 STEP)), ICP_SCALE = 84.
+     - R12, and the review of the change below (D1).
+     - The model bench at every condition, and the logic bench.
+   * - The search keeps the highest band whose vdd/2 count is at or below the target, with no
+       closer-neighbour choice.
+     - The tuning curve is convex, and the closer band put the lock at the V-to-I's knee at ss,
+       −40 °C (doc/notes/band_choice_knee.rst).
+     - The ring bench's band_700 and kvco_700 figures, and the model bench's band and vtune
+       for each N.
+   * - A manual ICP is accepted from 0.8 to 1.25 times the code the controller computes.
+     - D2 below: one code is now 6 to 8 µA, and no fixed range in N holds the bandwidth.
+     - Logic bench cases.
+   * - The shared tuning path of ring_vco is three times a unit's length.
+     - R13.
+     - benches/ring.sp at every corner and temperature, and the jitter row.
+
+Review of the changes after the first loop
+------------------------------------------
+
+The pump reference and the band-step code were reviewed in the same way as the plan, by a
+reviewer who had no part in them, working cases through with scratch simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Kvco over the band step spread by 2.3 over the conditions, and a band step of 6 to 11
+       counts of 64 cycles can be off by one count. With a ring at 0.8 of the schematic at ss,
+       125 °C, N = 12, a one-count error gave fc = 1.16 MHz.
+     - high
+     - The step is counted over 128 cycles, and ICP_SCALE is 84. The search also keeps the
+       highest band under the target, which puts the lock in the part of the band where the gain
+       tracks the step.
+     - The model bench at every condition, which runs the controller's own counts, with the
+       drawn-ring figures beside the rows.
+   * - D2
+     - The manual ICP range of 0.6 N to 1.25 N was set for 4 µA a code. ICP = 10 at N = 8 gave
+       fc = 6.25 MHz and 43° at ff, −40 °C, and the controller's own code was refused.
+     - medium
+     - A manual code is accepted from 0.8 to 1.25 times the auto code, or 0.4 N to 0.8 N before
+       the first calibration, and the stored code is checked again at the end of every
+       calibration.
+     - Logic bench cases.
+   * - D3
+     - The bias cell takes 0.14 mW at tt, over the 0.1 mW share of bias and filter.
+     - low
+     - None. The loop's power stays near 2.8 mW against 9 mW, and the budget line is raised to
+       0.15 mW.
+     - The loop bench's power_mw.

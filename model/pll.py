@@ -1,6 +1,8 @@
 """Closed-loop bench of lulring on transistors: python3 -m model.pll loop, from the sign-off command."""
 
 import argparse
+import concurrent.futures
+import dataclasses
 import os
 import pathlib
 import re
@@ -17,6 +19,7 @@ BLOCKS = ("bias", "pfd", "charge_pump", "loop_filter", "ring_vco", "divider", "c
 REFERENCE_HZ = 50e6
 RATIO = 14
 RATIOS = range(8, 15)
+DRAWN_SCALE = 0.8
 OUTPUT_HZ = REFERENCE_HZ * RATIO
 # as lulring_control's ICP_SCALE, in sixteenths of a 64-cycle step
 ICP_SCALE = 84
@@ -28,7 +31,7 @@ SETTLE_CYCLES = int(os.environ.get("LULRING_SETTLE_CYCLES", 50))
 TUNE_STEP_V = 0.1
 # spur of a ring that nothing modulates, at this time step (python3 -m model.pll floor at tt); a
 # noiseless run's spur under it means nothing, so the figure is printed as this bound
-SPUR_FLOOR_DBC = -64.7
+SPUR_FLOOR_DBC = -67.8
 HELD_CYCLES = 20
 STEP_CYCLES = 100
 LOCK_BOUND_S = 150e-12
@@ -237,10 +240,62 @@ def start(corner, band, code, vtune, behavioural):
     return release, [first + k * period for k in range(-early, 0)], first
 
 
+def fit_model(corner):
+    """The block fit and the model's build, for the comparison, in a folder of their own."""
+    from model import fit, run
+
+    folder = corner.folder / "fit"
+    folder.mkdir(exist_ok=True)
+    path = folder / "fit.txt"
+    fit.write_fit(fit.measure(dataclasses.replace(corner, folder=folder)), path)
+    return path, run.build(corner.folder / "model_build")
+
+
+def model_error(corner, waves, ref_rise, errors, band, code, fitted):
+    """Starts the model at the transistors' state at the first held cycle and compares the two responses
+    to the reference step, each taken from its own mean over the last five held cycles, as a share of
+    the step."""
+    from model import fit, run
+
+    path, executable = fitted
+    table = fit.read_fit(path)
+    first = SETTLE_CYCLES
+    time = waves["time"]
+    fb_edge = ref_rise[first] + errors[first]
+    out_rise = measure.crossings(time, waves["v(clk_out)"], corner.vdd / 2, "rise")
+    near = out_rise[(out_rise > fb_edge - 20 / OUTPUT_HZ) & (out_rise < fb_edge)]
+    if len(near) < 4:
+        raise SystemExit("pll: too few output edges before the first held cycle")
+    ring_period = (near[-1] - near[0]) / (len(near) - 1)
+    # the model starts one oscillator cycle before the edge that the divider turns into this fb edge
+    begin = fb_edge - table["divider_delay_s"] - ring_period
+    state = {"band": band, "icp": code, "ratio": RATIO, "cycles_to_fb": 1.0,
+             "reference_s": ref_rise[first] - begin}
+    for key, vector in (("vctrl", "v(xcore.vctrl)"), ("c1_top", "v(xcore.xfilter.c1_top)"), ("vtune", "v(xcore.vtune)")):
+        state[key] = float(numpy.interp(begin, time, waves[vector]))
+    if state["reference_s"] < 0:
+        raise SystemExit("pll: the model would start after the first compared reference edge")
+    cycles = HELD_CYCLES + STEP_CYCLES
+    modelled = run.step(executable, path, state, corner.folder / "step", step_cycle=HELD_CYCLES, cycles=cycles)
+    measured = errors[first:first + cycles]
+    if len(measured) != cycles:
+        raise SystemExit(f"pll: {len(measured)} transistor cycles to compare, {cycles} needed")
+    base = slice(HELD_CYCLES - 5, HELD_CYCLES)
+    difference = (measured - measured[base].mean()) - (modelled - modelled[base].mean())
+    numpy.savetxt(corner.folder / "model_step.txt", numpy.column_stack([measured, modelled]),
+                  header="transistor_phase_error_s model_phase_error_s")
+    return float(numpy.max(numpy.abs(difference[HELD_CYCLES:])) / STEP_S * 100)
+
+
 def loop(corner, behavioural):
     band, frequency, step = preset(corner, behavioural)
     code = pump_code(step, RATIO)
     vtune = preset_vtune(corner, band, frequency, behavioural)
+
+    # the fit runs beside the transistor loop, each on its own ngspice
+    fitting = concurrent.futures.ThreadPoolExecutor(1)
+    fitted = fitting.submit(fit_model, corner)
+
     release, before, first = start(corner, band, code, vtune, behavioural)
     period = 1 / REFERENCE_HZ
     step_at = SETTLE_CYCLES + HELD_CYCLES
@@ -255,15 +310,17 @@ def loop(corner, behavioural):
     ref_rise = measure.crossings(time, waves["v(ref_clk)"], level, "rise")
     ref_rise = ref_rise[ref_rise > release]
     fb_rise = measure.crossings(time, waves["v(fb_clk)"], level, "rise")
-    fb_rise = fb_rise[(fb_rise > release) & (fb_rise < ref_rise[step_at] - period / 2)]
-    errors = measure.phase_errors(ref_rise[:step_at], fb_rise)
+    fb_rise = fb_rise[fb_rise > release]
+    errors = measure.phase_errors(ref_rise[:step_at + STEP_CYCLES], fb_rise)
     held = errors[SETTLE_CYCLES:step_at]
     held_from, held_to = ref_rise[SETTLE_CYCLES], ref_rise[step_at]
     out_rise = measure.crossings(time, waves["v(clk_out)"], level, "rise")
     spur = measure.spur_dbc(out_rise[(out_rise > held_from) & (out_rise < held_to)], REFERENCE_HZ)
     floor = SPUR_FLOOR_DBC
     power = measure.average_power(time, -waves["i(vdd)"], corner.vdd, held_from, held_to)
-    settled = measure.settled_after(ref_rise[:step_at], errors, LOCK_BOUND_S)
+    settled = measure.settled_after(ref_rise[:step_at], errors[:step_at], LOCK_BOUND_S)
+    agreement = model_error(corner, waves, ref_rise, errors, band, code, fitted.result())
+    fitting.shutdown()
     numpy.savetxt(corner.folder / "phase_error.txt", numpy.column_stack([ref_rise[:len(errors)], errors]),
                   header="reference_edge_s phase_error_s")
 
@@ -274,6 +331,7 @@ def loop(corner, behavioural):
         "spur_raw_dbc": spur,
         "spur_floor_dbc": floor,
         "power_mw": power * 1e3,
+        "model_error_pct": agreement,
         "band": band,
         "band_step_counts": step,
         "pump_code": code,
@@ -313,11 +371,28 @@ def model_bench(corner):
         if ratio == RATIO:
             top = locked
 
+    # the same loop with every band at 0.8 of the schematic, the slowest that a drawn ring is expected
+    # to run; printed beside the rows, which the schematic's figures judge
+    drawn_path = corner.folder / "fit_drawn.txt"
+    drawn_table = dict(table, vco=table["vco"] * DRAWN_SCALE)
+    fit.write_fit(drawn_table, drawn_path, f"the fit of {path.name} with every band at {DRAWN_SCALE} of its frequency")
+    drawn = {"bandwidth_drawn_mhz": [], "phase_margin_drawn_deg": [], "lock_drawn_us": []}
+    unlocked = 0
+    for ratio in RATIOS:
+        locked = run.lock(executable, drawn_path, ratio, corner.folder / f"lock_drawn_{ratio}")
+        if not locked["locked"] or locked["cal_fail"]:
+            unlocked += 1
+            continue
+        loop = linear.figures(drawn_table, ratio, locked["band"], locked["vtune"], locked["icp"])
+        drawn["lock_drawn_us"].append(locked["lock_us"])
+        drawn["bandwidth_drawn_mhz"].append(loop["bandwidth_mhz"])
+        drawn["phase_margin_drawn_deg"].append(loop["phase_margin_deg"])
+
     pump = linear.pump_current(table, top["icp"], top["vtune"])
     kvco = linear.kvco_at(table, top["band"], top["vtune"])
     loop = linear.Loop(pump, kvco, RATIO, table["r1_ohm"], table["c1_f"], table["c2_f"], table["r3_ohm"],
                        table["c3_f"], table["reference_hz"])
-    noise = jitter.estimate(corner, table, loop, corner.folder / "jitter")
+    noise = jitter.estimate(corner, table, loop, corner.folder / "jitter", band=top["band"], pump_code=top["icp"])
 
     # the sign-off command reads every line of standard output as a figure or an error
     for name, values in figures.items():
@@ -329,6 +404,10 @@ def model_bench(corner):
             print(f"jitter_{name} = {value:.6g}" if not name.startswith("jitter") else f"{name} = {value:.6g}")
     for name, value in details.items():
         print(f"{name} = {value:.6g}")
+    for name, values in drawn.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
+    print(f"drawn_uncalibrated = {unlocked}")
     print(f"model_assertions = {assertions}")
     if assertions:
         raise SystemExit(f"pll: the model's assertions failed {assertions} times; see {corner.folder}")
