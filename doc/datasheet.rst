@@ -112,14 +112,29 @@ Closed loop at the typical corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loop bench (model/pll.py in loop mode) runs the whole loop on transistors. It first finds the
-band that the search would choose, binary over four bits with vtune at vdd/2 and then against the
-upper neighbour. The closed-loop run then starts from the operating point with hold high, so the
-filter is precharged to vdd/2 and the ring runs with its band lines settled. hold falls on the
-reference's falling edge before the first compared rising edge, which leads the divider's edge by
-1.5 ns. The loop settles for 120 reference cycles and holds 20, over which the phase error, the
-reference spur and the power are measured, and the reference is then delayed by 1 ns for 100
-cycles. The reference comes through 200 Ω with 100 ps edges, and the control inputs through
-200 Ω.
+band that the search would choose, the highest whose frequency at vdd/2 is at or below 700 MHz,
+and the band step in the controller's counts, from which it takes the pump code as the controller
+does. Two more runs of the ring find the vtune at which that band gives 700 MHz. The closed-loop
+run starts from the operating point with hold high, the pump parked and the pfd in reset, and the
+filter at that vtune: its precharge switches are held open and a bench source sets its level
+through 10 MΩ, which moves the static phase error by under 0.1 ps. hold falls on the reference's
+falling edge before the first compared rising edge, which leads the divider's edge by 1.5 ns. The
+loop settles for 50 reference cycles and holds 20, over which the phase error, the reference spur
+and the power are measured, and the reference is then delayed by 1 ns for 100 cycles. The whole
+run steps at most 28 ps, 51 points a cycle at 700 MHz. The reference comes through 200 Ω with
+100 ps edges, and the control inputs through 200 Ω.
+
+Beside the transistor run the bench fits every block at the same corner (model/fit.py) and builds
+the real-number model. The model then starts from the transistors' state at the first held cycle
+(band, code, vctrl, the C1 plate and vtune, and the divider's phase) and takes the same 1 ns step.
+model_error_pct is the largest difference of the two responses over the 100 cycles after the
+step, each taken from its own mean over the last five held cycles, as a share of the step.
+
+A noiseless run has a numerical floor under which its spur means nothing. The spur of a ring
+that nothing modulates, read over 20 reference cycles at the loop's time step, is −67.8 dBc at
+28 ps and −57.3 dBc at 40 ps (``python3 -m model.pll floor`` at tt, once, outside CI). spur_dbc
+is printed as that floor where the spur read in the held window lies under it, and spur_raw_dbc
+keeps the reading.
 
 .. list-table::
    :header-rows: 1
@@ -396,128 +411,109 @@ Devices
 Band plan
 ~~~~~~~~~
 
-.. list-table:: Band plan figures, ring bench run by signoff sim at each corner, schematic with junctions and ``cw_`` loads
+The ring's range rows run at both ends of the temperature range at every corner, because the
+slow ring is slowest cold and the bias spreads with temperature. The figures below are from the
+ring with the lengthened tuning path and the bias cell feeding ibias.
+
+.. list-table:: Band plan figures, ``signoff sim signoff/lulring.toml ring --corner C --at temp=T``, schematic with junctions and ``cw_`` loads, ibias from the bias cell
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
-     - ff
-   * - f_low_mhz (band 0, vtune 0.5 V)
-     - 146
-     - 140
-     - 160
-   * - f_high_mhz (band 15, vtune vdd − 0.5 V)
-     - 1098
-     - 930
-     - 1364
-   * - f_b00_mid_mhz (band 0, vdd/2)
-     - 230
-     - 202
-     - 271
-   * - f_b15_mid_mhz (band 15, vdd/2)
-     - 1037
-     - 898
-     - 1260
-   * - worst overlap_pct
-     - 56.9
-     - 39.6
-     - 64.5
-   * - tuning_monotonic
-     - 1
-     - 1
-     - 1
-   * - band_700 and vtune_700
-     - 9, 0.78 V
-     - 10, 1.02 V
-     - 7, 0.86 V
-   * - Kvco near 700 MHz (50 mV above vtune_700)
-     - 216 MHz/V
-     - 114 MHz/V
-     - 323 MHz/V
-   * - Kvco of band_700, window average
-     - 181 MHz/V
-     - 121 MHz/V
-     - 256 MHz/V
-   * - power_mw at 700 MHz
-     - 1.42
-     - 1.43
-     - 1.63
-
-Band 15 reaches 898 MHz at vdd/2 at ss, against at least 800 MHz, and band 0 stays at 271 MHz at
-vdd/2 at ff, against at most 350 MHz. At tt, 700 MHz lies in band 9 at vtune = 0.78 V, where the
-ring draws 1.42 mW with its reference and V-to-I.
-
-.. csv-table:: Band frequencies in MHz at vtune 0.5 V, vdd/2 and vdd − 0.5 V, ring bench run by signoff sim, schematic
-   :header: "Band", "tt 0.5", "tt 0.9", "tt 1.3", "ss 0.5", "ss 0.855", "ss 1.21", "ff 0.5", "ff 0.945", "ff 1.39"
-
-   0, 146, 230, 325, 140, 202, 265, 160, 271, 408
-   1, 200, 284, 377, 189, 250, 310, 221, 332, 468
-   2, 256, 338, 428, 239, 298, 356, 284, 394, 527
-   3, 311, 392, 480, 289, 345, 402, 348, 457, 589
-   4, 368, 447, 533, 340, 395, 449, 414, 522, 653
-   5, 424, 501, 586, 389, 443, 495, 480, 587, 716
-   6, 481, 556, 638, 439, 491, 541, 547, 653, 779
-   7, 538, 611, 691, 488, 538, 586, 616, 719, 844
-   8, 595, 667, 744, 540, 588, 634, 686, 788, 910
-   9, 651, 721, 796, 588, 634, 678, 756, 855, 975
-   10, 708, 775, 848, 636, 680, 722, 825, 923, 1041
-   11, 763, 829, 899, 683, 725, 764, 895, 990, 1106
-   12, 819, 882, 950, 730, 771, 808, 966, 1060, 1171
-   13, 874, 934, 1000, 775, 814, 850, 1036, 1126, 1236
-   14, 927, 986, 1050, 820, 857, 891, 1106, 1193, 1300
-   15, 980, 1037, 1098, 863, 898, 930, 1175, 1260, 1364
-
-The crossings and the hot typical corner were run once in the same way, outside CI.
-
-.. list-table:: Crossings and tt at 125 °C, ring bench run by signoff sim, schematic
-   :header-rows: 1
-
-   * - Figure
-     - ss, −40 °C, 1.71 V
-     - ff, 125 °C, 1.71 V
+     - tt, −40 °C
      - tt, 125 °C
-   * - f_low_mhz
-     - 131
-     - 155
-     - 141
-   * - f_high_mhz
-     - 838
-     - 1189
-     - 1117
-   * - f_b00_mid_mhz
-     - 178
-     - 244
-     - 225
-   * - f_b15_mid_mhz
-     - 791
-     - 1140
-     - 1068
+     - ss, −40 °C
+     - ss, 125 °C
+     - ff, −40 °C
+     - ff, 125 °C
+   * - f_low_mhz (band 0, vtune 0.5 V)
+     - 147
+     - 156
+     - 126
+     - 146
+     - 167
+     - 170
+   * - f_high_mhz (band 15, vtune vdd − 0.5 V)
+     - 1035
+     - 1147
+     - 800
+     - 933
+     - 1359
+     - 1368
+   * - band 0 at vdd/2 (MHz)
+     - 211
+     - 246
+     - 163
+     - 206
+     - 271
+     - 293
+   * - band 15 at vdd/2 (MHz)
+     - 964
+     - 1095
+     - 754
+     - 898
+     - 1251
+     - 1296
    * - worst overlap_pct
-     - 53.6
-     - 46.4
-     - 47.2
+     - 58.5
+     - 50.1
+     - 49.7
+     - 42.4
+     - 63.8
+     - 57.2
    * - tuning_monotonic
      - 1
      - 1
      - 1
-   * - band_700 and vtune_700
-     - 13, 0.68 V
-     - 8, 0.74 V
-     - 9, 0.74 V
-   * - Kvco near 700 MHz
-     - 129 MHz/V
-     - 244 MHz/V
-     - 202 MHz/V
+     - 1
+     - 1
+     - 1
+   * - band for 700 MHz, and its vtune
+     - 9, 1.06 V
+     - 8, 0.91 V
+     - 13, 1.00 V
+     - 10, 1.01 V
+     - 6, 1.12 V
+     - 6, 1.05 V
+   * - upper-half gain of that band (MHz/V)
+     - 203
+     - 179
+     - 137
+     - 126
+     - 287
+     - 231
 
-The slow and cold crossing is the slowest case of the ring. The unit current at ss is nearly the
-same when cold (30.9 µA at −40 °C, 30.6 µA at 125 °C), while the ring and the V-to-I give less
-frequency for it.
+.. csv-table:: Band frequencies in MHz at vdd/2, same runs
+   :header: "Band", "tt, −40 °C", "tt, 125 °C", "ss, −40 °C", "ss, 125 °C", "ff, −40 °C", "ff, 125 °C"
+
+   0, 211, 246, 163, 206, 271, 293
+   1, 261, 299, 205, 254, 332, 354
+   2, 312, 354, 247, 302, 393, 415
+   3, 362, 409, 288, 349, 456, 478
+   4, 413, 466, 329, 398, 519, 543
+   5, 463, 523, 369, 445, 583, 609
+   6, 514, 580, 409, 492, 648, 676
+   7, 565, 638, 449, 539, 714, 744
+   8, 617, 697, 489, 589, 782, 812
+   9, 667, 756, 528, 635, 848, 881
+   10, 717, 814, 567, 681, 915, 951
+   11, 767, 871, 605, 725, 982, 1021
+   12, 817, 929, 643, 771, 1051, 1091
+   13, 867, 985, 681, 814, 1118, 1160
+   14, 916, 1041, 718, 857, 1185, 1229
+   15, 964, 1095, 754, 898, 1251, 1296
+
+Band 15 at vdd/2 stays above 750 MHz at ss and −40 °C, the slowest case, and band 0 at vdd/2
+stays under 300 MHz at ff. The band search keeps the highest band whose vdd/2 frequency is at or
+below the target, so the lock point lies between vdd/2 and one band step above it, where the
+gain is highest. At ss and −40 °C the lower half of a band gains about half as much as the upper
+half (doc/notes/band_choice_knee.rst). A drawn ring at 0.8 of the schematic would not reach
+700 MHz at ss and −40 °C (band 15 at vdd − 0.5 V gives 800 MHz here), which the layout's band
+plan must take back.
 
 .. image:: tuning_curves.png
 
-Tuning curves of the sixteen bands at tt, ss and ff (ring bench in ``make signoff``, schematic,
-drawn by doc/plots.py), with the output range shaded.
+Tuning curves of the sixteen bands at tt, ss and ff, each at −40 and 125 °C (the ring bench runs
+of the table above, schematic, drawn by doc/plots.py), with the output range shaded.
 
 Temperature drift
 ~~~~~~~~~~~~~~~~~
@@ -1013,11 +1009,22 @@ Bias
 The bias is a beta multiplier on res_high_po. Its NMOS pair has a 1:4 ratio
 (xnref against xndeg1 to xndeg4, each w 2 um, l 2 um), a 17.6 kOhm degeneration
 resistor sits under the wide side, and a 1:1 PMOS mirror (w 4 um, l 2 um)
-closes the loop. Each core branch carries 5 uA. Every output is two PMOS units
-on the core's gate line (pbias) and sources 10 uA into a diode-connected NMOS in
-the user block. There is no cascode, because the unit length of 2 um already
-holds an output within 2% for output voltages from 0.3 to 1.3 V (a dc sweep of
-one output at the kit's tt, ss and ff sections at 25 C).
+closes the loop. Each core branch carries 5 uA. ibias_vco and ibias_amp are two
+PMOS units each on the core's gate line (pbias) and source 10 uA into a
+diode-connected NMOS in the user block. There is no cascode, because the unit
+length of 2 um already holds an output within 2% for output voltages from 0.3 to
+1.3 V (a dc sweep of one output at the kit's tt, ss and ff sections at 25 C).
+
+ibias_cp, the charge pump's reference, is a voltage over a resistor instead, so
+that the pump current times the loop filter's R1 holds over process and
+temperature. Two beta-multiplier units run 10 uA through xnsense_ref (w 0.42 um,
+l 1 um), whose gate sits on ref_top. xnctl and the PMOS diode line pline close a
+loop that sets the current into six series units of R1's own geometry
+(res_high_po, w 0.69 um, l 32.8 um) so that ref_top equals that vgs, about 1.0 V.
+Three PMOS units on pline give about 16 uA at tt. A 4 pF capacitor on the
+sensing node sets the loop's dominant pole. The product of this current and R1
+moves by 19% over the nine corner and temperature points, where the beta
+multiplier's moved by a factor of 1.8 (doc/notes/loop_gain_spread.rst).
 
 =========  ==============  =========================================
 Port       Direction       Function
@@ -1025,7 +1032,8 @@ Port       Direction       Function
 vdd        supply          1.8 V
 vss        supply          ground
 pd         input           power-down while high
-ibias_cp   output          10 uA into the charge pump's diode
+ibias_cp   output          16 uA at tt into the charge pump's diode,
+                           the vgs of xnsense_ref over 6 R1 units
 ibias_vco  output          10 uA into the ring's diode
 ibias_amp  output          10 uA spare, may be left open
 =========  ==============  =========================================
@@ -1053,28 +1061,32 @@ Results
 ~~~~~~~
 
 The figures come from the schematic, with junction areas and wire loads, run by
-``signoff sim`` on the bias deck. The rows at -40 C and 125 C and the crossings
-were run once in the same way, outside CI. The deck loads each output with an
-NMOS diode (w 2 um, l 1 um) and 20 fF of wire, and drives pd through 200 Ohm
-with a 100 ps edge. The three outputs give the same current to five digits, so one value is
-listed. The peak is the largest output current during start-up, taken from the
-same netlist and corner in a 1 us run.
+``signoff sim signoff/lulring.toml bias --corner C`` (with ``--at temp=T`` for the
+rows at -40 C and 125 C). The deck loads each output with an NMOS diode (w 2 um,
+l 1 um) and 20 fF of wire, and drives pd through 200 Ohm with a 100 ps edge.
+ibias_vco and ibias_amp give the same current to five digits, so one value is
+listed. The ss and ff rows run at their corners' own temperatures, 125 C and
+-40 C, so they repeat two of the temperature rows.
 
-==================  =======  ========  ========  ======  ===========
-Corner              Output   Start-up  Peak      Power   Off current
-                    uA       us        uA        mW      nA
-==================  =======  ========  ========  ======  ===========
-tt                  9.98     0.194     13.7      0.073   0.04
-ss                  10.32    0.180     10.3      0.071   0.89
-ff                  10.26    0.162     19.2      0.080   0.03
-tt, -40 C           8.20     0.194     15.0      0.060   0.03
-tt, 125 C           12.36    0.126     12.4      0.090   3.3
-ss, -40 C           6.88     0.235     11.6      0.048   0.03
-ff, 125 C, 1.71 V   15.27    0.196     15.3      0.106   13.1
-==================  =======  ========  ========  ======  ===========
+=================  ========  =========  ========  ======  ===========
+Corner             ibias_cp  ibias_vco  Start-up  Power   Off current
+                   uA        uA         us        mW      nA
+=================  ========  =========  ========  ======  ===========
+tt                 16.40     9.98       0.464     0.142   0.05
+ss                 15.01     10.32      0.585     0.131   1.08
+ff                 18.46     10.26      0.358     0.161   0.04
+tt, -40 C          15.91     8.20       0.513     0.127   0.04
+tt, 125 C          16.93     12.36      0.433     0.161   3.5
+ss, -40 C          14.22     6.88       0.709     0.105   0.04
+ss, 125 C          15.01     10.32      0.585     0.131   1.08
+ff, -40 C          18.46     10.26      0.358     0.161   0.04
+ff, 125 C          20.08     15.67      0.314     0.209   15.1
+=================  ========  =========  ========  ======  ===========
 
-The power includes the three output currents. At the fast and hot crossing it
-exceeds the 0.1 mW share of bias and loop filter, which is budgeted at tt.
+The power includes the three output currents. It exceeds the 0.1 mW share of
+bias and loop filter in the plan at every point, because the pump's reference
+adds about 0.07 mW, and that share is raised to 0.15 mW at tt. The loop's total
+stays far under its limit.
 
 Dependence on resistor and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1094,8 +1106,10 @@ The transistor corners move the output little. Runs of bias.sp by hand at the
 kit's ss and ff sections at 25 C give 10.42 uA and 9.57 uA, which is +1.9% and
 -1.6% once the small resistor change of those sections (-1.6% and +1.6%) is
 taken out. Most of the spread over the crossings therefore comes from the
-resistor and the temperature. The crossings give 6.9 to 15.3 uA, and every
-current scaled from the bias (the pump current, for instance) moves with it.
+resistor and the temperature. The crossings give 6.9 to 15.3 uA on ibias_vco and
+ibias_amp. This is why the pump no longer takes its reference from the beta
+multiplier: that dependence belongs to the ring's reference current and the
+spare output, while ibias_cp follows only the vgs of xnsense_ref over R1.
 
 Divider
 -------

@@ -1,9 +1,11 @@
 """Plots of the datasheet, drawn from the runs that `make signoff` leaves in build/signoff/lulring.
 
-python3 doc/plots.py
+python3 doc/plots.py [RUNS]
 
-Writes doc/tuning_curves.png and doc/lock_transient.png. Both are generated files: they are redrawn
-by this script after a sign-off run and committed with it.
+RUNS is a folder laid out as the sign-off run's spec folder (ring/CORNER_temp_T/run.log and
+loop/tt/), by default build/signoff/lulring/spec. Writes doc/tuning_curves.png and
+doc/lock_transient.png. Both are generated files: they are redrawn by this script after a sign-off
+run and committed with it.
 """
 
 import pathlib
@@ -22,6 +24,7 @@ from model import measure  # noqa: E402
 
 RUNS = ROOT / "build/signoff/lulring/spec"
 CORNERS = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
+TEMPERATURES = (-40, 125)
 
 
 def figures(log):
@@ -29,25 +32,26 @@ def figures(log):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)$", text)}
 
 
-def tuning_curves():
-    axes = pyplot.subplots(1, 3, figsize=(10, 3.6), sharey=True)[1]
-    for axis, (corner, vdd) in zip(axes, CORNERS.items()):
-        found = figures(RUNS / "ring" / corner / "run.log")
-        vtune = [0.5, vdd / 2, vdd - 0.5]
-        for band in range(16):
-            points = [found[f"f_b{band:02d}_{where}_mhz"] for where in ("lo", "mid", "hi")]
-            axis.plot(vtune, points, color="tab:blue" if band % 2 else "tab:orange", linewidth=1)
-        axis.axhspan(400, 700, color="0.9", zorder=0)
-        axis.set_title(corner)
-        axis.set_xlabel("vtune (V)")
-    axes[0].set_ylabel("frequency (MHz)")
+def tuning_curves(runs):
+    axes = pyplot.subplots(2, 3, figsize=(10, 6.4), sharey=True)[1]
+    for row, temp in enumerate(TEMPERATURES):
+        for axis, (corner, vdd) in zip(axes[row], CORNERS.items()):
+            found = figures(runs / "ring" / f"{corner}_temp_{temp:.1f}" / "run.log")
+            vtune = [0.5, vdd / 2, vdd - 0.5]
+            for band in range(16):
+                points = [found[f"f_b{band:02d}_{where}_mhz"] for where in ("lo", "mid", "hi")]
+                axis.plot(vtune, points, color="tab:blue" if band % 2 else "tab:orange", linewidth=1)
+            axis.axhspan(400, 700, color="0.9", zorder=0)
+            axis.set_title(f"{corner}, {temp:g} C")
+            axis.set_xlabel("vtune (V)")
+        axes[row][0].set_ylabel("frequency (MHz)")
     pyplot.tight_layout()
     pyplot.savefig(ROOT / "doc/tuning_curves.png", dpi=90)
     pyplot.close()
 
 
-def lock_transient():
-    folder = RUNS / "loop/tt"
+def lock_transient(runs):
+    folder = runs / "loop/tt"
     errors = numpy.loadtxt(folder / "phase_error.txt")
     waves = measure.read_wrdata(folder / "loop.txt")
     axes = pyplot.subplots(2, 1, figsize=(8, 5), sharex=True)[1]
@@ -63,5 +67,6 @@ def lock_transient():
 
 
 if __name__ == "__main__":
-    tuning_curves()
-    lock_transient()
+    runs = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS
+    tuning_curves(runs)
+    lock_transient(runs)

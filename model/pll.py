@@ -24,7 +24,7 @@ OUTPUT_HZ = REFERENCE_HZ * RATIO
 # as lulring_control's ICP_SCALE, in sixteenths of a 64-cycle step
 ICP_SCALE = 84
 SEARCH_RATIO = 8
-STEP_CYCLES = 128
+BAND_STEP_CYCLES = 128
 START_ERROR_S = 1.5e-9
 STEP_S = 1e-9
 SETTLE_CYCLES = int(os.environ.get("LULRING_SETTLE_CYCLES", 50))
@@ -168,7 +168,7 @@ def preset(corner, behavioural):
         if frequency(band + bit) <= OUTPUT_HZ:
             band += bit
     lower = min(band, 14)
-    step = round(STEP_CYCLES * (frequency(lower + 1) - frequency(lower)) / (SEARCH_RATIO * REFERENCE_HZ))
+    step = round(BAND_STEP_CYCLES * (frequency(lower + 1) - frequency(lower)) / (SEARCH_RATIO * REFERENCE_HZ))
     return band, frequency(band), step
 
 

@@ -1,0 +1,1024 @@
+import argparse
+import dataclasses
+import math
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+from model.measure import crossings, read_wrdata
+from model.spice import Corner, SimulationError, analysis_seconds, preamble, run_ngspice
+
+REFERENCE_HZ = 50e6
+EDGE_S = 100e-12
+BANDS = 16
+CODES = 16
+SCALARS = ("corner", "temp_c", "vdd_v", "reference_hz", "pfd_delay_s", "reset_delay_s", "divider_delay_s",
+           "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "precharge_v", "precharge_ohm", "bias_start_s",
+           "window_low_v", "window_high_v")
+
+# grids and the pump's compliance window
+GRID_MARGIN_V = 0.3
+VTUNE_STEP_V = 0.1
+VCTRL_STEP_V = 0.2
+WINDOW_MARGIN_V = 0.5
+
+# ring table schedule. vtune is held at its operating point through each transient and only the band
+# steps, because a step of vtune rang in the shared tuning path for over 10 ns at tt, while a band
+# change settled within the guards below (runs at tt and 25 C).
+STEPS_PER_CYCLE = 50
+STARTUP_CYCLES = 2.0
+WINDOW_CYCLES = 1.2
+BAND_GUARD_S = 0.25e-9
+UNIT_GUARD_S = 0.16e-9
+GROUP_RATIO = 1.6
+GROUP_LEAST = 3
+TMAX_MARGIN = 1.05
+MAXIMUM_TIERS = 8
+MAXIMUM_ATTEMPTS = 3
+STAGES = ("n1", "n2", "n3", "n4", "n5")
+KICK_NODE = "xring.n1"
+
+# ramps of bands 0 and 15 that seed the schedule
+PROBE_BANDS = (15, 0)
+PROBE_HIGH_HZ = (1.8e9, 0.55e9)
+PROBE_START_S = (2.5e-9, 6e-9)
+PROBE_RAMP_S = (12e-9, 30e-9)
+PROBE_STEPS_PER_CYCLE = 25
+PROBE_LAG_S = 1.5e-9
+
+# divider delay, taken where the ring runs within this share of N times the reference
+DIVIDER_RATIOS = (8, 14)
+DIVIDER_TOLERANCE = 0.3
+
+# bias start-up
+BIAS_STOP_S = 4e-6
+BIAS_PD_FALL_S = 10e-9
+BIAS_TOLERANCE = 0.02
+
+# pfd cases: fb against ref in each reference cycle, the first one a warm-up
+PFD_OFFSETS_S = (0.0, 0.5e-9, -0.5e-9, 0.0)
+
+# filter fit, with the precharge probe current
+AC_POINTS_PER_DECADE = 20
+AC_START_HZ = 1e4
+AC_STOP_HZ = 1e8
+FIT_TOLERANCE = 0.03
+PROBE_CURRENT_A = 2e-6
+
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+# fit file
+
+def write_fit(values, path, comment=None):
+    """Write a fit file. values holds every scalar key and the tables vtune, vco, vctrl, up and down as
+    read_fit returns them; comment, if given, becomes the leading comment lines."""
+    vtune, vco = _grid_and_table(values, "vtune", "vco")
+    vctrl, up = _grid_and_table(values, "vctrl", "up")
+    _, down = _grid_and_table(values, "vctrl", "down")
+    lines = [f"# {line}".rstrip() for line in comment.splitlines()] if comment else []
+    for key in SCALARS:
+        if key not in values:
+            raise ValueError(f"fit value {key} is missing")
+        if key == "corner":
+            name = str(values[key])
+            if not name or len(name.split()) != 1 or name.startswith("#"):
+                raise ValueError(f"corner name {name!r} is not one word")
+            lines.append(f"corner {name}")
+        else:
+            lines.append(f"{key} {_finite(values[key], key):.7g}")
+    if np.any(vco <= 0):
+        raise ValueError("vco frequencies must be positive")
+    if np.any(up < 0) or np.any(down < 0):
+        raise ValueError("pump currents must not be negative")
+    for band in range(BANDS):
+        lines += [f"vco {band} {v:.6g} {f:.7g}" for v, f in zip(vtune, vco[band])]
+    for code in range(CODES):
+        lines += [f"pump {code} {v:.6g} {i:.6g} {j:.6g}" for v, i, j in zip(vctrl, up[code], down[code])]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
+def read_fit(path):
+    """Read a fit file into a dict: the scalar keys (corner as a string), and the tables as numpy
+    arrays, vtune and vctrl grids with vco, up and down of shape (16, grid points).
+
+    Raises ValueError on a missing, unknown or repeated key, a field that is not a finite number, a
+    band or code outside 0 to 15, and a table that is ragged, off a common ascending grid or has
+    fewer than two points a row. A missing file raises OSError."""
+    scalars = {}
+    rows = {"vco": {}, "pump": {}}
+    widths = {"vco": 3, "pump": 4}
+    with open(path, encoding="utf-8") as stream:
+        for number, line in enumerate(stream, 1):
+            where = f"{path}:{number}"
+            fields = line.split()
+            for index, field in enumerate(fields):
+                if field.startswith("#"):
+                    fields = fields[:index]
+                    break
+            if not fields:
+                continue
+            key, rest = fields[0], fields[1:]
+            if key in rows:
+                if len(rest) != widths[key]:
+                    raise ValueError(f"{where}: {key} takes {widths[key]} fields, not {len(rest)}")
+                row = _code(rest[0], where)
+                rows[key].setdefault(row, []).append([_number(field, where) for field in rest[1:]])
+            elif key in SCALARS:
+                if key in scalars:
+                    raise ValueError(f"{where}: {key} is repeated")
+                if len(rest) != 1:
+                    raise ValueError(f"{where}: {key} takes one value, not {len(rest)}")
+                scalars[key] = rest[0] if key == "corner" else _number(rest[0], where)
+            else:
+                raise ValueError(f"{where}: unknown key {key!r}")
+
+    missing = [key for key in SCALARS if key not in scalars]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    fit = dict(scalars)
+    fit["vtune"], (fit["vco"],) = _table(rows["vco"], "vco", path)
+    fit["vctrl"], (fit["up"], fit["down"]) = _table(rows["pump"], "pump", path)
+    if np.any(fit["vco"] <= 0):
+        raise ValueError(f"{path}: a vco frequency is not positive")
+    if np.any(fit["up"] < 0) or np.any(fit["down"] < 0):
+        raise ValueError(f"{path}: a pump current is negative")
+    return fit
+
+
+def _number(field, where):
+    try:
+        value = float(field)
+    except ValueError:
+        raise ValueError(f"{where}: {field!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {field!r} is not finite")
+    return value
+
+
+def _code(field, where):
+    try:
+        code = int(field)
+    except ValueError:
+        raise ValueError(f"{where}: {field!r} is not a band or code") from None
+    if not 0 <= code < BANDS:
+        raise ValueError(f"{where}: {code} is outside 0 to {BANDS - 1}")
+    return code
+
+
+def _table(rows, name, path):
+    if sorted(rows) != list(range(BANDS)):
+        absent = sorted(set(range(BANDS)) - set(rows))
+        raise ValueError(f"{path}: {name} table lacks rows {absent}")
+    data = [np.array(rows[row]) for row in range(BANDS)]
+    grid = data[0][:, 0]
+    for row, table in enumerate(data):
+        if table.shape != data[0].shape or not np.array_equal(table[:, 0], grid):
+            raise ValueError(f"{path}: {name} row {row} is not on the grid of row 0")
+    if len(grid) < 2 or np.any(np.diff(grid) <= 0):
+        raise ValueError(f"{path}: {name} grid must ascend with at least two points")
+    columns = tuple(np.array([table[:, column] for table in data]) for column in range(1, data[0].shape[1]))
+    return grid, columns
+
+
+def _grid_and_table(values, grid_key, table_key):
+    grid = np.asarray(values[grid_key], dtype=float)
+    table = np.asarray(values[table_key], dtype=float)
+    if grid.ndim != 1 or len(grid) < 2 or np.any(np.diff(grid) <= 0):
+        raise ValueError(f"{grid_key} must ascend with at least two points")
+    if table.shape != (BANDS, len(grid)):
+        raise ValueError(f"{table_key} must have shape (16, {len(grid)}), not {table.shape}")
+    if not (np.all(np.isfinite(grid)) and np.all(np.isfinite(table))):
+        raise ValueError(f"{grid_key} and {table_key} must be finite")
+    return grid, table
+
+
+def _finite(value, key):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"fit value {key} is {value}")
+    return value
+
+
+# grids
+
+def span_grid(vdd, step):
+    """From 0.3 V to vdd - 0.3 V in equal steps of at most step."""
+    low, high = GRID_MARGIN_V, vdd - GRID_MARGIN_V
+    count = math.ceil((high - low) / step - 1e-9)
+    return np.linspace(low, high, count + 1)
+
+
+# waveform measurements
+
+def stage_periods(time, waves, level):
+    """Every complete period of every wave, rising to rising and falling to falling, as rows of
+    (start, end)."""
+    periods = []
+    for wave in waves:
+        for edge in ("rise", "fall"):
+            edges = crossings(time, wave, level, edge)
+            periods.append(np.column_stack((edges[:-1], edges[1:])))
+    return np.concatenate(periods)
+
+
+def window_frequencies(periods, windows):
+    """Mean frequency of the periods that lie wholly inside each (start, stop) window; nan where none does."""
+    result = []
+    for start, stop in windows:
+        inside = periods[(periods[:, 0] >= start) & (periods[:, 1] <= stop)]
+        result.append(1 / np.mean(inside[:, 1] - inside[:, 0]) if len(inside) else math.nan)
+    return np.array(result)
+
+
+def divider_delays(osc_rises, fb_rises, target_hz, after):
+    """Time from each fb rising edge back to the osc rising edge before it, where the osc period before
+    that edge is within the tolerance of target_hz."""
+    osc_rises = np.asarray(osc_rises, dtype=float)
+    delays = []
+    for edge in np.asarray(fb_rises, dtype=float):
+        index = np.searchsorted(osc_rises, edge) - 1
+        if edge < after or index < 1:
+            continue
+        frequency = 1 / (osc_rises[index] - osc_rises[index - 1])
+        if abs(frequency / target_hz - 1) <= DIVIDER_TOLERANCE:
+            delays.append(edge - osc_rises[index])
+    return np.array(delays)
+
+
+def pulse_timing(reference_rise, feedback_rise, up_rise, up_fall, down_rise, down_fall):
+    """Detector timing of one reference cycle, all times of vdd/2 crossings: the delay from the earlier
+    input to its own output rising, and the time both outputs are high."""
+    if reference_rise <= feedback_rise:
+        delay = up_rise - reference_rise
+    else:
+        delay = down_rise - feedback_rise
+    both = min(up_fall, down_fall) - max(up_rise, down_rise)
+    return delay, both
+
+
+def settling_time(time, currents, start, tolerance):
+    """Time after start from which every current stays within tolerance of its final value, the mean
+    over the last tenth of the run. Each current is first averaged over neighbouring samples, because
+    trapezoidal integration leaves an alternating error on the charge currents of the loads."""
+    time = np.asarray(time, dtype=float)
+    middle = (time[1:] + time[:-1]) / 2
+    tail = middle >= time[0] + 0.9 * (time[-1] - time[0])
+    late = start
+    for current in currents:
+        current = np.asarray(current, dtype=float)
+        smooth = (current[1:] + current[:-1]) / 2
+        final = np.mean(smooth[tail])
+        if final == 0:
+            raise ValueError("a bias output ends at zero current")
+        outside = np.flatnonzero(np.abs(smooth / final - 1) > tolerance)
+        if len(outside) and middle[outside[-1]] >= middle[tail][0]:
+            raise ValueError("a bias output is still moving in the last tenth of the run")
+        if len(outside):
+            late = max(late, middle[outside[-1] + 1])
+    return late - start
+
+
+def fit_filter(frequency, z):
+    """Loop filter elements from its two-port impedance, z[k] = [[v(vctrl), v(vtune)] for a unit
+    current into vctrl, [v(vctrl), v(vtune)] for a unit current into vtune] at frequency[k].
+
+    The network is C2 from vctrl to ground, R1 and C1 in series beside it, and R3 from vctrl to vtune
+    with C3 from vtune to ground. R3 comes from the transfer admittance, C3 from what remains at vtune,
+    and R1, C1 and C2 from a least-squares fit of the vctrl admittance over R1 C1, which leaves C1 and
+    C2 linear. Returns r1_ohm, c1_f, c2_f, r3_ohm, c3_f and error, the largest relative error of the
+    fitted network's v(vctrl) and v(vtune) for a current into vctrl."""
+    frequency = np.asarray(frequency, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if frequency.ndim != 1 or z.shape != (len(frequency), 2, 2) or len(frequency) < 4:
+        raise ValueError("need at least four frequencies, each with a 2 x 2 impedance")
+    omega = 2 * np.pi * frequency
+    y = np.linalg.inv(np.swapaxes(z, 1, 2))
+
+    conductance = -np.mean(y[:, 0, 1].real)
+    if conductance <= 0:
+        raise ValueError("the transfer admittance gives no positive R3")
+    c3 = np.sum(omega * (y[:, 1, 1].imag)) / np.sum(omega ** 2)
+    rest = y[:, 0, 0] - conductance
+
+    def solve(tau):
+        columns = np.column_stack((1j * omega / (1 + 1j * omega * tau), 1j * omega))
+        design = np.concatenate((columns.real, columns.imag))
+        target = np.concatenate((rest.real, rest.imag))
+        weights = 1 / np.concatenate((np.abs(rest), np.abs(rest)))
+        solution, *_ = np.linalg.lstsq(design * weights[:, None], target * weights, rcond=None)
+        residual = np.sum(((design @ solution - target) * weights) ** 2)
+        return residual, solution
+
+    # golden-section search over log R1 C1, bracketed by the sweep
+    low, high = math.log(0.1 / omega[-1]), math.log(10 / omega[0])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(100):
+        left = high - golden * (high - low)
+        right = low + golden * (high - low)
+        if solve(math.exp(left))[0] < solve(math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    c1, c2 = solve(tau)[1]
+    if min(c1, c2, c3) <= 0:
+        raise ValueError(f"the filter fit gave a capacitance that is not positive ({c1}, {c2}, {c3})")
+    values = {"r1_ohm": tau / c1, "c1_f": c1, "c2_f": c2, "r3_ohm": 1 / conductance, "c3_f": c3}
+
+    model = filter_impedance(frequency, **values)
+    error = max(np.max(np.abs(model[0] / z[:, 0, 0] - 1)), np.max(np.abs(model[1] / z[:, 0, 1] - 1)))
+    return values | {"error": float(error)}
+
+
+def filter_impedance(frequency, r1_ohm, c1_f, c2_f, r3_ohm, c3_f):
+    """v(vctrl) and v(vtune) for a unit current into vctrl."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    tune = 1 / (1 + s * r3_ohm * c3_f)
+    admittance = s * c2_f + s * c1_f / (1 + s * r1_ohm * c1_f) + s * c3_f * tune
+    control = 1 / admittance
+    return control, control * tune
+
+
+# ring table
+
+@dataclasses.dataclass
+class Segment:
+    band: int
+    start: float
+    measure_from: float
+    stop: float
+
+
+@dataclasses.dataclass
+class Transient:
+    index: int
+    ratio: int
+    tmax: float
+    segments: list
+
+
+def units_turned_on(old, new):
+    return sum(1 << bit for bit in range(4) if (new >> bit) & 1 and not (old >> bit) & 1)
+
+
+def schedule(bands, frequencies):
+    """Segments for one transient through bands, highest first, at estimated frequencies. The first
+    starts from the operating point; each later one waits a guard that grows with the band legs its
+    change turns on. Each window holds WINDOW_CYCLES of the estimate."""
+    segments = []
+    time_s = 0.0
+    for band, frequency in sorted(zip(bands, frequencies), key=lambda pair: -pair[0]):
+        if not segments:
+            wait = STARTUP_CYCLES / frequency
+        else:
+            wait = BAND_GUARD_S + UNIT_GUARD_S * units_turned_on(segments[-1].band, band)
+        stop = time_s + wait + WINDOW_CYCLES / frequency
+        segments.append(Segment(band, time_s, time_s + wait, stop))
+        time_s = stop
+    return segments
+
+
+def step_source(times, values, stop, edge=EDGE_S):
+    """PWL points for a source that takes values[k] from times[k], with edges of the given length."""
+    points = [(0.0, values[0])]
+    for moment, before, after in zip(times[1:], values[:-1], values[1:]):
+        if after != before:
+            points += [(moment, before), (moment + edge, after)]
+    points.append((stop, values[-1]))
+    return " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points)
+
+
+def level_source(name, value):
+    return [f"v{name} {name}_source 0 {value}", f"r{name} {name}_source {name} 200"]
+
+
+def ring_deck(corner, title, runs, tag, voltages=None):
+    """The ring, loaded as in the loop and fed by the bias cell, through a list of runs. Each run gives
+    vtune, N, the band sources' PWL points, the stop time and the time step, and writes TAG_K.txt.
+    With voltages, a .nodeset of them guides each operating point; without, a first 2 ps run writes
+    every node voltage to TAG_op.txt."""
+    vdd = corner.vdd
+    lines = preamble(corner, title) + [".option method=trap klu"]
+    lines += level_source("pd", 0)
+    lines += [
+        "xbias vdd 0 pd ibias_cp ibias_vco ibias_amp bias",
+        # the pump's reference stands as a diode, since it takes no part in the ring's frequency
+        f"xpump_load ibias_cp ibias_cp 0 0 {NFET} w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "cw_ibias_cp ibias_cp 0 10f",
+        "cw_ibias_vco ibias_vco 0 10f",
+    ]
+    lines += level_source("vco_en", f"{vdd:g}")
+    # hold high drives the band lines directly, so that a band change settles within a period. Static
+    # runs with hold low, the lines filtered, came within 0.08% at tt and 25 C (bands 4 and 12).
+    lines += level_source("hold", f"{vdd:g}")
+    for bit in range(4):
+        lines += level_source(f"band{bit}", "pwl(0 0 1 0)")
+    for bit in range(3):
+        lines += level_source(f"n{bit}", "dc 0")
+    lines += level_source("vtune", "pwl(0 0 1 0)")
+    lines += [
+        "xring vdd 0 vtune band0 band1 band2 band3 ibias_vco vco_en hold osc ring_vco",
+        "xdivider vdd 0 osc n0 n1 n2 fb_clk divider",
+        "xbuffer vdd 0 osc clk_out clock_buffer",
+        "cw_osc osc 0 8f",
+        "cspine clk_out 0 200f",
+        "cfb fb_clk 0 10f",
+        f".ic v({KICK_NODE})=0",
+    ]
+    if voltages:
+        driven = {line.split()[1] for line in lines if line.startswith("v")} | {KICK_NODE}
+        lines += nodeset_lines({name: value for name, value in voltages.items() if name not in driven})
+    vectors = " ".join([f"v(xring.{stage})" for stage in STAGES] + ["v(osc)", "v(fb_clk)"])
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for number, (vtune, ratio, bands, stop, tmax) in enumerate(runs):
+        lines += [f"alter @vvtune[pwl] = [ {vtune} ]"]
+        lines += [f"alter @vband{bit}[pwl] = [ {points} ]" for bit, points in enumerate(bands)]
+        lines += [f"alter vn{bit} dc = {((ratio - 8) >> bit & 1) * vdd:g}" for bit in range(3)]
+        if number == 0 and not voltages:
+            lines += ["tran 1e-12 2e-12", f"wrdata {tag}_op.txt all", "destroy all"]
+        lines += [
+            f"save {vectors}",
+            f"tran {tmax:.4e} {stop:.6e} 0 {tmax:.4e}",
+            f"wrdata {tag}_{number}.txt {vectors}",
+            "destroy all",
+        ]
+    lines += ["rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nodeset_lines(voltages, per_line=10):
+    names = list(voltages)
+    return [".nodeset " + " ".join(f"v({name})={voltages[name]:.6g}" for name in names[start:start + per_line])
+            for start in range(0, len(names), per_line)]
+
+
+def read_operating_point(path):
+    """Node voltages at the first time point of a wrdata file of all vectors. Device nodes and branch
+    currents, whose names hold # or parentheses, are left out."""
+    with open(path, encoding="ascii") as stream:
+        names = stream.readline().split()
+        values = stream.readline().split()
+    if len(names) < 2 or len(names) != len(values):
+        raise SimulationError(f"fit: {path} holds no operating point")
+    return {name: float(value) for name, value in zip(names[1:], values[1:]) if "#" not in name and "(" not in name}
+
+
+def band_bits(bands):
+    return [[(band >> bit) & 1 for band in bands] for bit in range(4)]
+
+
+def transient_sources(corner, transient, grid):
+    """vtune, N, band PWL points, stop time and time step of a transient, as ring_deck takes them."""
+    stop = transient.segments[-1].stop
+    times = [segment.start for segment in transient.segments]
+    bits = band_bits([segment.band for segment in transient.segments])
+    bands = [step_source(times, [level * corner.vdd for level in levels], stop) for levels in bits]
+    vtune = f"0 {grid[transient.index]:.6g} {stop:.6e} {grid[transient.index]:.6g}"
+    return vtune, transient.ratio, bands, stop, transient.tmax
+
+
+def probe(corner, grid):
+    """Bands 0 and 15 each down a vtune ramp at a coarse step, for the schedule's first estimates. Each
+    period is placed at the vtune of its middle, taken PROBE_LAG_S earlier because the ring lags."""
+    runs = []
+    for band, high, start, ramp in zip(PROBE_BANDS, PROBE_HIGH_HZ, PROBE_START_S, PROBE_RAMP_S):
+        stop = start + ramp
+        vtune = f"0 {grid[-1]:.6g} {start:.6e} {grid[-1]:.6g} {stop:.6e} {grid[0]:.6g}"
+        levels = [(band >> bit & 1) * corner.vdd for bit in range(4)]
+        bands = [f"0 {level:g} {stop:.6e} {level:g}" for level in levels]
+        runs.append((vtune, 8, bands, stop, 1 / (PROBE_STEPS_PER_CYCLE * high)))
+    text = run_ngspice(ring_deck(corner, "ring probe", runs, "ring_probe"), "ring_probe", corner)
+    voltages = read_operating_point(corner.folder / "ring_probe_op.txt")
+
+    curves = []
+    for number, (vtune, *_) in enumerate(runs):
+        waves = read_wrdata(corner.folder / f"ring_probe_{number}.txt")
+        times = [float(field) for field in vtune.split()[0::2]]
+        periods = stage_periods(waves["time"], [waves[f"v(xring.{stage})"] for stage in STAGES], corner.vdd / 2)
+        periods = periods[periods[:, 0] > times[1] / 2]
+        middle = periods.mean(axis=1) - PROBE_LAG_S
+        ramp = np.interp(middle, times, [grid[-1], grid[-1], grid[0]])
+        curves.append(probe_curve(grid, ramp, 1 / (periods[:, 1] - periods[:, 0])))
+    return curves[0], curves[1], voltages, analysis_seconds(text)
+
+
+def probe_curve(grid, vtune, frequency):
+    """Mean frequency of the samples within half a grid step of each grid point, interpolated where a
+    point has none."""
+    half = (grid[1] - grid[0]) / 2
+    means = np.array([np.mean(frequency[np.abs(vtune - v) <= half]) if np.any(np.abs(vtune - v) <= half)
+                      else math.nan for v in grid])
+    known = np.isfinite(means)
+    if np.count_nonzero(known) < 2:
+        raise SimulationError("fit: a band probe gave too few periods")
+    return np.interp(grid, grid[known], means[known])
+
+
+def extrapolate(measured, band0, band15):
+    """Estimates of every point: measured where it is, otherwise along the band from the nearest
+    measured bands at the same vtune, with the probes' band step where fewer than two are measured."""
+    prior_step = (band15 - band0) / 15
+    result = band0[None, :] + prior_step[None, :] * np.arange(BANDS)[:, None]
+    for index in range(measured.shape[1]):
+        known = np.flatnonzero(np.isfinite(measured[:, index]))
+        for band in range(BANDS):
+            if np.isfinite(measured[band, index]):
+                result[band, index] = measured[band, index]
+            elif len(known) >= 2:
+                nearest = known[np.argsort(np.abs(known - band), kind="stable")[:2]]
+                slope = (measured[nearest[1], index] - measured[nearest[0], index]) / (nearest[1] - nearest[0])
+                result[band, index] = measured[nearest[0], index] + slope * (band - nearest[0])
+            elif len(known) == 1:
+                result[band, index] = measured[known[0], index] + prior_step[index] * (band - known[0])
+    return np.maximum(result, 0.5 * np.minimum(band0, band15)[None, :])
+
+
+def choose_ratio(floor, top):
+    """N = 14 or 8, whichever target's tolerance band overlaps the run's range more, so that the divider
+    delay is seen at both."""
+    def overlap(ratio):
+        target = ratio * REFERENCE_HZ
+        low, high = target * (1 - DIVIDER_TOLERANCE), target * (1 + DIVIDER_TOLERANCE)
+        return max(0.0, min(high, top) - max(low, floor))
+    return max(DIVIDER_RATIOS, key=lambda ratio: (overlap(ratio), -ratio))
+
+
+def tier(estimates, remaining):
+    """One transient for every vtune with points left: its highest band left and the bands below
+    it down to GROUP_RATIO under it, or all of them when at most GROUP_LEAST would be left over."""
+    transients = []
+    for index in range(estimates.shape[1]):
+        left = np.flatnonzero(remaining[:, index])
+        if not len(left):
+            continue
+        top = estimates[left, index].max()
+        bands = [band for band in left if estimates[band, index] >= top / GROUP_RATIO]
+        # the last few bands join this transient, which saves a start of the ring
+        if len(left) - len(bands) <= GROUP_LEAST:
+            bands = list(left)
+        frequencies = [estimates[band, index] for band in bands]
+        ratio = choose_ratio(min(frequencies), top)
+        transients.append(Transient(index, ratio, 1 / (STEPS_PER_CYCLE * TMAX_MARGIN * top),
+                                    schedule(bands, frequencies)))
+    return transients
+
+
+def ring_table(corner, log):
+    """The ring's frequency for every band on the vtune grid, and the divider delay at N = 8 and 14.
+
+    Ramps of bands 0 and 15 seed estimates of every point. Each tier then runs one transient for each
+    vtune, which holds vtune at its operating point and steps down from the highest band left through
+    the bands within GROUP_RATIO of it, at 50 time steps a period of the highest. Every period of the
+    five stage nodes inside a band's window is timed. A point whose window held no whole period, or
+    which ran faster than its time step allows, is tried again in a later tier, and the estimates of
+    the rest follow the measured bands."""
+    grid = span_grid(corner.vdd, VTUNE_STEP_V)
+    band15, band0, voltages, seconds = probe(corner, grid)
+    log.append(f"ring probe: band 0 from {band0[0] / 1e6:.1f} to {band0[-1] / 1e6:.1f} MHz, "
+               f"band 15 from {band15[0] / 1e6:.1f} to {band15[-1] / 1e6:.1f} MHz, {seconds:.1f} s")
+
+    measured = np.full((BANDS, len(grid)), math.nan)
+    correction = np.ones_like(measured)
+    observed = np.full_like(measured, math.nan)
+    attempts = np.zeros(measured.shape, dtype=int)
+    delays = {ratio: [] for ratio in DIVIDER_RATIOS}
+    estimates = extrapolate(measured, band0, band15)
+    level = corner.vdd / 2
+    for number in range(MAXIMUM_TIERS):
+        remaining = np.isnan(measured)
+        if not remaining.any():
+            break
+        transients = tier(estimates, remaining)
+        tag = f"ring_{number}"
+        runs = [transient_sources(corner, transient, grid) for transient in transients]
+        text = run_ngspice(ring_deck(corner, f"ring table, tier {number}", runs, tag, voltages), tag, corner)
+
+        missed, steps, errors = 0, 0, []
+        for count, transient in enumerate(transients):
+            waves = read_wrdata(corner.folder / f"{tag}_{count}.txt")
+            steps += len(waves["time"])
+            periods = stage_periods(waves["time"], [waves[f"v(xring.{stage})"] for stage in STAGES], level)
+            windows = [(segment.measure_from, segment.stop) for segment in transient.segments]
+            found = window_frequencies(periods, windows)
+            for segment, frequency in zip(transient.segments, found):
+                point = segment.band, transient.index
+                attempts[point] += 1
+                errors.append(frequency / estimates[point] - 1)
+                if not math.isfinite(frequency):
+                    correction[point] *= 0.8
+                    missed += 1
+                elif 1 / (transient.tmax * frequency) < STEPS_PER_CYCLE:
+                    observed[point] = frequency
+                    missed += 1
+                else:
+                    measured[point] = frequency
+            osc = crossings(waves["time"], waves["v(osc)"], level, "rise")
+            fb = crossings(waves["time"], waves["v(fb_clk)"], level, "rise")
+            target = transient.ratio * REFERENCE_HZ
+            delays[transient.ratio] += list(divider_delays(osc, fb, target, transient.segments[0].measure_from))
+        log.append(f"{tag}: {len(transients)} transients, {sum(len(t.segments) for t in transients)} points, "
+                   f"{steps} steps, {analysis_seconds(text):.1f} s, {missed} to repeat, "
+                   f"estimates off by {np.nanmin(errors):+.1%} to {np.nanmax(errors):+.1%}")
+        if attempts.max() > MAXIMUM_ATTEMPTS:
+            raise SimulationError(f"fit: a ring point failed {MAXIMUM_ATTEMPTS} times (see {tag}.log)")
+        estimates = extrapolate(measured, band0, band15)
+        estimates = np.where(np.isfinite(observed), observed, estimates) * correction
+    else:
+        raise SimulationError(f"fit: the ring table took more than {MAXIMUM_TIERS} tiers")
+
+    if np.any(np.diff(measured, axis=1) <= 0):
+        log.append("ring table: some band does not rise with vtune everywhere")
+    divider = {}
+    for ratio, values in delays.items():
+        if not values:
+            raise SimulationError(f"fit: no divider edge was seen near N = {ratio}")
+        divider[ratio] = float(np.mean(values))
+        log.append(f"divider delay at N = {ratio}: {divider[ratio] * 1e12:.1f} ps, "
+                   f"{len(values)} edges, spread {np.ptp(values) * 1e12:.1f} ps")
+    return grid, measured, divider
+
+
+# pump
+
+def pump_deck(corner, grid):
+    step = grid[1] - grid[0]
+    # noopiter skips the plain Newton try at each point. Under ngbehavior=hsa, which the sign-off
+    # start-up file sets, every dc sweep point starts its operating point afresh, and the bias cell
+    # converges only by gmin stepping.
+    lines = preamble(corner, "pump currents") + [".option method=trap klu noopiter"]
+    lines += level_source("pd", 0)
+    lines += [
+        "xbias vdd 0 pd ibias_cp ibias_vco ibias_amp bias",
+        "cw_ibias_cp ibias_cp 0 10f",
+        f"xvco_load ibias_vco ibias_vco 0 0 {NFET} w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ]
+    for name in ("up", "up_b", "down", "down_b", "icp0", "icp1", "icp2", "icp3"):
+        lines += level_source(name, 0)
+    lines += level_source("en", f"{corner.vdd:g}")
+    lines += [
+        "xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 en vctrl charge_pump",
+        f"vctrl vctrl 0 {corner.vdd / 2:g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    steering = {"up": (1, 0, 0, 1), "down": (0, 1, 1, 0)}
+    for code in range(CODES):
+        lines += [f"alter vicp{bit} dc = {((code >> bit) & 1) * corner.vdd:g}" for bit in range(4)]
+        for direction, levels in steering.items():
+            names = ("up", "up_b", "down", "down_b")
+            lines += [f"alter v{name} dc = {level * corner.vdd:g}" for name, level in zip(names, levels)]
+            lines += [f"dc vctrl {grid[0]:.10g} {grid[-1] + step / 4:.10g} {step:.10g}",
+                      f"wrdata pump_{code}_{direction}.txt i(vctrl)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_table(corner, log):
+    grid = span_grid(corner.vdd, VCTRL_STEP_V)
+    run_ngspice(pump_deck(corner, grid), "pump", corner)
+    up = np.zeros((CODES, len(grid)))
+    down = np.zeros_like(up)
+    for code in range(CODES):
+        for table, direction, sign in ((up, "up", 1), (down, "down", -1)):
+            waves = read_wrdata(corner.folder / f"pump_{code}_{direction}.txt")
+            sweep = next(iter(waves.values()))
+            if len(sweep) != len(grid) or np.max(np.abs(sweep - grid)) > 1e-5:
+                raise SimulationError(f"fit: the pump sweep did not land on the vctrl grid (code {code})")
+            table[code] = sign * waves["i(vctrl)"]
+    up, down = leakage_floor(up), leakage_floor(down)
+    middle = np.argmin(np.abs(grid - corner.vdd / 2))
+    log.append(f"pump at vdd/2: code 1 {up[1, middle] * 1e6:.3f}/{down[1, middle] * 1e6:.3f} uA, "
+               f"code 8 {up[8, middle] * 1e6:.3f}/{down[8, middle] * 1e6:.3f} uA, "
+               f"code 15 {up[15, middle] * 1e6:.3f}/{down[15, middle] * 1e6:.3f} uA (up/down)")
+    return grid, up, down
+
+
+def leakage_floor(current, limit=1e-9):
+    """Currents as measured, with a leakage of either sign under limit written as zero. Code 0 turns
+    every leg off, so only leakage is left there."""
+    if np.any(current < -limit):
+        raise SimulationError(f"fit: a pump current runs the wrong way ({current.min():.3g} A)")
+    return np.maximum(current, 0.0)
+
+
+# detector
+
+def pfd_deck(corner, stop):
+    period = 1 / REFERENCE_HZ
+
+    def clock(offsets):
+        points = ["0 0"]
+        for cycle, offset in enumerate(offsets):
+            edge = 5e-9 + cycle * period + offset
+            fall = edge + period / 2
+            points += [f"{edge - EDGE_S / 2:.6e} 0", f"{edge + EDGE_S / 2:.6e} {corner.vdd:g}",
+                       f"{fall - EDGE_S / 2:.6e} {corner.vdd:g}", f"{fall + EDGE_S / 2:.6e} 0"]
+        return "pwl(" + " ".join(points) + ")"
+
+    lines = preamble(corner, "detector timing") + [".option method=trap klu"]
+    lines += level_source("pd", 0)
+    lines += [
+        "xbias vdd 0 pd ibias_cp ibias_vco ibias_amp bias",
+        "cw_ibias_cp ibias_cp 0 10f",
+        f"xvco_load ibias_vco ibias_vco 0 0 {NFET} w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ]
+    lines += level_source("ref", clock([0.0] * len(PFD_OFFSETS_S)))
+    lines += level_source("fb", clock(PFD_OFFSETS_S))
+    lines += level_source("hold", 0)
+    lines += level_source("en", f"{corner.vdd:g}")
+    for bit in range(4):
+        lines += level_source(f"icp{bit}", f"{(8 >> bit & 1) * corner.vdd:g}")
+    # the filter's own precharge holds vctrl near vdd/2 while the pump runs
+    lines += level_source("filter_hold", f"{corner.vdd:g}")
+    lines += level_source("filter_hold_b", 0)
+    lines += [
+        "xpfd vdd 0 ref fb hold up up_b down down_b pfd",
+        "xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 en vctrl charge_pump",
+        "xfilter vdd 0 filter_hold filter_hold_b vctrl vtune loop_filter",
+        "cw_fb fb 0 10f",
+        "cw_up up 0 3f",
+        "cw_up_b up_b 0 3f",
+        "cw_down down 0 3f",
+        "cw_down_b down_b 0 3f",
+        "cw_vctrl vctrl 0 10f",
+        "cw_vtune vtune 0 10f",
+        ".save v(ref) v(fb) v(up) v(down)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {stop:.6e} 0 50p",
+        "wrdata pfd.txt v(ref) v(fb) v(up) v(down)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_timing(corner, log):
+    period = 1 / REFERENCE_HZ
+    stop = 5e-9 + len(PFD_OFFSETS_S) * period
+    run_ngspice(pfd_deck(corner, stop), "pfd", corner)
+    waves = read_wrdata(corner.folder / "pfd.txt")
+    level = corner.vdd / 2
+    edges = {(name, edge): crossings(waves["time"], waves[f"v({name})"], level, edge)
+             for name in ("ref", "fb", "up", "down") for edge in ("rise", "fall")}
+
+    def first(name, edge, start):
+        after = edges[name, edge][edges[name, edge] > start]
+        if not len(after) or after[0] > start + period / 2:
+            raise SimulationError(f"fit: no {name} {edge} in the detector cycle from {start:.3e} s")
+        return after[0]
+
+    delays, pulses = [], []
+    for cycle in range(1, len(PFD_OFFSETS_S)):
+        start = 5e-9 + cycle * period - 2e-9
+        times = [first(name, edge, start) for name, edge in
+                 (("ref", "rise"), ("fb", "rise"), ("up", "rise"), ("up", "fall"), ("down", "rise"), ("down", "fall"))]
+        delay, both = pulse_timing(*times)
+        if PFD_OFFSETS_S[cycle]:
+            delays.append(delay)
+        pulses.append(both)
+    log.append("detector: delay " + ", ".join(f"{value * 1e12:.1f}" for value in delays)
+               + " ps, reset " + ", ".join(f"{value * 1e12:.1f}" for value in pulses) + " ps")
+    return float(np.mean(delays)), float(np.mean(pulses))
+
+
+# filter
+
+def filter_deck(corner):
+    lines = preamble(corner, "loop filter small signal") + [".option method=trap klu"]
+    lines += level_source("pd", 0)
+    lines += ["xbias vdd 0 pd ibias_cp ibias_vco ibias_amp bias", "cw_ibias_cp ibias_cp 0 10f",
+              "cw_ibias_vco ibias_vco 0 10f"]
+    for name, level in (("up", 0), ("up_b", 1), ("down", 0), ("down_b", 1), ("en", 1), ("hold", 0), ("hold_b", 1),
+                        ("vco_en", 1), ("band0", 0), ("band1", 0), ("band2", 0), ("band3", 1)):
+        lines += level_source(name, f"{level * corner.vdd:g}")
+    for bit in range(4):
+        lines += level_source(f"icp{bit}", f"{(8 >> bit & 1) * corner.vdd:g}")
+    lines += [
+        "xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 en vctrl charge_pump",
+        "xfilter vdd 0 hold hold_b vctrl vtune loop_filter",
+        "xring vdd 0 vtune band0 band1 band2 band3 ibias_vco vco_en hold osc ring_vco",
+        "cw_vctrl vctrl 0 10f",
+        "cw_vtune vtune 0 10f",
+        "cw_osc osc 0 8f",
+        # the inductor sets vctrl's operating point and is open above 1 kHz
+        f"vhalf half 0 {corner.vdd / 2:g}",
+        "lfeed half vctrl 1e6",
+        "ictrl 0 vctrl dc 0 ac 1",
+        "itune 0 vtune dc 0 ac 0",
+        # each element alone, for the log
+        "vr1 r1_end 0 dc 0 ac 1",
+        "xr1 r1_end 0 0 loop_filter_r1",
+        "vr3 r3_end 0 dc 0 ac 1",
+        "xr3 r3_end 0 0 loop_filter_r3",
+        "vc1 c1_end 0 dc 0 ac 1",
+        "xc1 c1_end 0 loop_filter_c1",
+        "vc2 c2_end 0 dc 0 ac 1",
+        "xc2 c2_end 0 loop_filter_c2",
+        "vc3 c3_end 0 dc 0 ac 1",
+        "xc3 c3_end 0 loop_filter_c3",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
+        "let r1_alone = 1/mag(i(vr1))",
+        "let r3_alone = 1/mag(i(vr3))",
+        "let c1_alone = mag(i(vc1))/(2*pi*real(frequency))",
+        "let c2_alone = mag(i(vc2))/(2*pi*real(frequency))",
+        "let c3_alone = mag(i(vc3))/(2*pi*real(frequency))",
+        "let ctrl_re = real(v(vctrl))",
+        "let ctrl_im = imag(v(vctrl))",
+        "let tune_re = real(v(vtune))",
+        "let tune_im = imag(v(vtune))",
+        "wrdata filter_alone.txt r1_alone r3_alone c1_alone c2_alone c3_alone",
+        "wrdata filter_ctrl.txt ctrl_re ctrl_im tune_re tune_im",
+        "alter @ictrl[acmag] = 0",
+        "alter @itune[acmag] = 1",
+        f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
+        "let ctrl_re = real(v(vctrl))",
+        "let ctrl_im = imag(v(vctrl))",
+        "let tune_re = real(v(vtune))",
+        "let tune_im = imag(v(vtune))",
+        "wrdata filter_tune.txt ctrl_re ctrl_im tune_re tune_im",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def filter_elements(corner, log):
+    run_ngspice(filter_deck(corner), "filter", corner)
+    into_ctrl = read_wrdata(corner.folder / "filter_ctrl.txt")
+    into_tune = read_wrdata(corner.folder / "filter_tune.txt")
+    alone = read_wrdata(corner.folder / "filter_alone.txt")
+    frequency = next(iter(into_ctrl.values()))
+    z = np.empty((len(frequency), 2, 2), dtype=complex)
+    for column, waves in enumerate((into_ctrl, into_tune)):
+        z[:, column, 0] = waves["ctrl_re"] + 1j * waves["ctrl_im"]
+        z[:, column, 1] = waves["tune_re"] + 1j * waves["tune_im"]
+    values = fit_filter(frequency, z)
+    log.append("filter fit: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()))
+    log.append("elements alone: " + ", ".join(f"{name} {alone[name][0]:.4g}" for name in
+                                               ("r1_alone", "r3_alone", "c1_alone", "c2_alone", "c3_alone")))
+    if values["error"] > FIT_TOLERANCE:
+        raise SimulationError(f"fit: the filter network misses the simulated impedance by {values['error']:.1%}")
+    return {key: value for key, value in values.items() if key != "error"}
+
+
+# precharge tap
+
+def precharge_deck(corner):
+    lines = preamble(corner, "precharge tap") + [".option method=trap klu"]
+    lines += level_source("hold", f"{corner.vdd:g}")
+    lines += level_source("hold_b", 0)
+    lines += [
+        "xfilter vdd 0 hold hold_b vctrl vtune loop_filter",
+        "iprobe 0 vctrl dc 0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc iprobe {-PROBE_CURRENT_A:g} {PROBE_CURRENT_A * 1.01:g} {PROBE_CURRENT_A:g}",
+        "wrdata precharge.txt v(xfilter.c1_top)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def precharge(corner, log):
+    run_ngspice(precharge_deck(corner), "precharge", corner)
+    waves = read_wrdata(corner.folder / "precharge.txt")
+    current = next(iter(waves.values()))
+    voltage = waves["v(xfilter.c1_top)"]
+    if len(current) != 3:
+        raise SimulationError(f"fit: the precharge sweep gave {len(current)} points, not 3")
+    resistance = (voltage[2] - voltage[0]) / (current[2] - current[0])
+    log.append(f"precharge: {voltage[1]:.4f} V, {resistance:.0f} ohm")
+    return float(voltage[1]), float(resistance)
+
+
+# bias start-up
+
+def bias_deck(corner):
+    pd = f"pwl(0 {corner.vdd:g} {BIAS_PD_FALL_S:.6e} {corner.vdd:g} {BIAS_PD_FALL_S + EDGE_S:.6e} 0)"
+    lines = preamble(corner, "bias start-up") + [".option method=trap klu"]
+    lines += level_source("pd", pd)
+    for name, level in (("up", 0), ("up_b", 1), ("down", 0), ("down_b", 1), ("hold", 1), ("hold_b", 0),
+                        ("vco_en", 0), ("band0", 0), ("band1", 0), ("band2", 0), ("band3", 1)):
+        lines += level_source(name, f"{level * corner.vdd:g}")
+    for bit in range(4):
+        lines += level_source(f"icp{bit}", f"{(8 >> bit & 1) * corner.vdd:g}")
+    lines += [
+        "xbias vdd 0 pd ibias_cp ibias_vco ibias_amp bias",
+        "vsense_cp ibias_cp pump_ibias 0",
+        "vsense_vco ibias_vco ring_ibias 0",
+        "xpump vdd 0 up up_b down down_b pump_ibias icp0 icp1 icp2 icp3 hold_b vctrl charge_pump",
+        "xfilter vdd 0 hold hold_b vctrl vtune loop_filter",
+        "xring vdd 0 vtune band0 band1 band2 band3 ring_ibias vco_en hold osc ring_vco",
+        "cw_ibias_cp ibias_cp 0 10f",
+        "cw_ibias_vco ibias_vco 0 10f",
+        "cw_vctrl vctrl 0 10f",
+        "cw_vtune vtune 0 10f",
+        "cw_osc osc 0 8f",
+        ".save v(pd) i(vsense_cp) i(vsense_vco)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 20n {BIAS_STOP_S:.6e}",
+        "wrdata bias.txt v(pd) i(vsense_cp) i(vsense_vco)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def bias_start(corner, log):
+    run_ngspice(bias_deck(corner), "bias", corner)
+    waves = read_wrdata(corner.folder / "bias.txt")
+    time_s = waves["time"]
+    falls = crossings(time_s, waves["v(pd)"], corner.vdd / 2, "fall")
+    if len(falls) != 1:
+        raise SimulationError(f"fit: pd fell {len(falls)} times in the bias run")
+    currents = [waves["i(vsense_cp)"], waves["i(vsense_vco)"]]
+    try:
+        start = settling_time(time_s, currents, falls[0], BIAS_TOLERANCE)
+    except ValueError as error:
+        raise SimulationError(f"fit: bias start-up, {error}") from None
+    finals = [np.mean(current[-20:]) * 1e6 for current in currents]
+    log.append(f"bias: ibias_cp {finals[0]:.2f} uA, ibias_vco {finals[1]:.2f} uA, "
+               f"start {start * 1e9:.0f} ns")
+    return start
+
+
+# whole corner
+
+def measure(corner):
+    """Every block at the corner, as the fit file's values. Also writes fit_log.txt in the folder."""
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    log = [f"corner {corner.name}, {corner.temp:g} C, {corner.vdd:g} V"]
+    values = {"corner": corner.name, "temp_c": corner.temp, "vdd_v": corner.vdd, "reference_hz": REFERENCE_HZ,
+              "window_low_v": WINDOW_MARGIN_V, "window_high_v": corner.vdd - WINDOW_MARGIN_V}
+    steps = [
+        ("pump", lambda: pump_table(corner, log)),
+        ("detector", lambda: pfd_timing(corner, log)),
+        ("filter", lambda: filter_elements(corner, log)),
+        ("precharge", lambda: precharge(corner, log)),
+        ("bias", lambda: bias_start(corner, log)),
+        ("ring", lambda: ring_table(corner, log)),
+    ]
+    results = {}
+    started = time.perf_counter()
+    for name, step in steps:
+        begun = time.perf_counter()
+        results[name] = step()
+        log.append(f"{name} took {time.perf_counter() - begun:.1f} s")
+    log.append(f"measure took {time.perf_counter() - started:.1f} s")
+    (corner.folder / "fit_log.txt").write_text("\n".join(log) + "\n")
+
+    values["vctrl"], values["up"], values["down"] = results["pump"]
+    values["pfd_delay_s"], values["reset_delay_s"] = results["detector"]
+    values |= results["filter"]
+    values["precharge_v"], values["precharge_ohm"] = results["precharge"]
+    values["bias_start_s"] = results["bias"]
+    values["vtune"], values["vco"], divider = results["ring"]
+    values["divider_delay_s"] = float(np.mean(list(divider.values())))
+    return values
+
+
+def summary(values):
+    """A few figures of a fit for the sign-off log: the ends of the band plan and the pump at vdd/2."""
+    middle = values["vdd_v"] / 2
+    pump = np.mean([np.interp(middle, values["vctrl"], values[side][8]) for side in ("up", "down")])
+    return {
+        "f_band0_mhz": np.interp(middle, values["vtune"], values["vco"][0]) / 1e6,
+        "f_band15_mhz": np.interp(middle, values["vtune"], values["vco"][15]) / 1e6,
+        "icp_code8_ua": pump * 1e6,
+        "r1_kohm": values["r1_ohm"] / 1e3,
+        "c1_pf": values["c1_f"] * 1e12,
+        "reset_delay_ps": values["reset_delay_s"] * 1e12,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.fit")
+    parser.add_argument("--source", default="the cells in SIGNOFF_NETLIST",
+                        help="what the netlist holds, for the fit file's first line")
+    args = parser.parse_args(argv)
+    corner = Corner.from_environment()
+    values = measure(corner)
+    comment = (f"generated by python3 -m model.fit at {corner.name}, {corner.temp:g} C, {corner.vdd:g} V, "
+               f"from {args.source}")
+    write_fit(values, corner.folder / "fit.txt", comment)
+
+    # the sign-off command reads every line of standard output as a figure
+    for name, value in summary(values).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

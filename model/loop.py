@@ -1,0 +1,151 @@
+import math
+
+import numpy as np
+
+REFERENCE_HZ = 50e6
+LOWEST_HZ = 1e4
+HIGHEST_HZ = 1e8
+SCAN_POINTS = 241
+BISECTIONS = 60
+
+# the controller's pump code rule, ICP_SCALE 80 sixteenths, from counts of its band search
+ICP_SCALE = 5.0
+SEARCH_RATIO = 8
+SEARCH_CYCLES = 64
+
+
+class Loop:
+    """Linear model of the locked loop: pump, passive third-order filter, oscillator and divider, with
+    the detector's sampling taken as a delay."""
+
+    def __init__(self, pump_a, kvco_hz_per_v, ratio, r1_ohm, c1_f, c2_f, r3_ohm, c3_f,
+                 reference_hz=REFERENCE_HZ, delay_s=None):
+        values = {"pump_a": pump_a, "kvco_hz_per_v": kvco_hz_per_v, "ratio": ratio, "r1_ohm": r1_ohm,
+                  "c1_f": c1_f, "reference_hz": reference_hz}
+        for name, value in values.items():
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"{name} must be positive, not {value}")
+        for name, value in {"c2_f": c2_f, "r3_ohm": r3_ohm, "c3_f": c3_f}.items():
+            if not (math.isfinite(value) and value >= 0):
+                raise ValueError(f"{name} must not be negative, not {value}")
+        self.pump_a = pump_a
+        self.kvco_hz_per_v = kvco_hz_per_v
+        self.ratio = ratio
+        self.r1_ohm = r1_ohm
+        self.c1_f = c1_f
+        self.c2_f = c2_f
+        self.r3_ohm = r3_ohm
+        self.c3_f = c3_f
+        self.reference_hz = reference_hz
+        self.delay_s = 0.5 / reference_hz + 1e-9 if delay_s is None else delay_s
+        if not (math.isfinite(self.delay_s) and self.delay_s >= 0):
+            raise ValueError(f"delay_s must not be negative, not {self.delay_s}")
+
+    def _parts(self, frequency_hz):
+        """The vctrl admittance and the vctrl-to-vtune transfer."""
+        s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+        tune = 1 / (1 + s * self.r3_ohm * self.c3_f)
+        admittance = s * self.c2_f + s * self.c1_f / (1 + s * self.r1_ohm * self.c1_f) + s * self.c3_f * tune
+        return admittance, tune
+
+    def impedance(self, frequency_hz):
+        """Transimpedance from the pump current to vtune, in ohms."""
+        admittance, tune = self._parts(frequency_hz)
+        return tune / admittance
+
+    def open_loop(self, frequency_hz):
+        frequency_hz = np.asarray(frequency_hz, dtype=float)
+        s = 2j * np.pi * frequency_hz
+        pump = self.pump_a / (2 * np.pi) * self.impedance(frequency_hz)
+        oscillator = 2 * np.pi * self.kvco_hz_per_v / s
+        return pump * oscillator / self.ratio * np.exp(-s * self.delay_s)
+
+    def unity_gain_hz(self):
+        """Where |G| first falls through 1, by a scan of a log grid and a bisection of the step found."""
+        grid = np.geomspace(LOWEST_HZ, HIGHEST_HZ, SCAN_POINTS)
+        above = np.abs(self.open_loop(grid)) >= 1
+        falls = np.flatnonzero(above[:-1] & ~above[1:])
+        if not len(falls):
+            raise ValueError(f"the loop gain does not cross 1 between {LOWEST_HZ:g} and {HIGHEST_HZ:g} Hz")
+        low, high = math.log(grid[falls[0]]), math.log(grid[falls[0] + 1])
+        for _ in range(BISECTIONS):
+            middle = (low + high) / 2
+            if abs(self.open_loop(math.exp(middle))) >= 1:
+                low = middle
+            else:
+                high = middle
+        return math.exp((low + high) / 2)
+
+    def phase_margin_deg(self):
+        # the phase is summed from its parts, so that a delay beyond a half turn is not wrapped
+        frequency = self.unity_gain_hz()
+        admittance, tune = self._parts(frequency)
+        phase = -np.angle(admittance, deg=True) + np.angle(tune, deg=True) - 90 - 360 * frequency * self.delay_s
+        return float(180 + phase)
+
+    def vco_transfer(self, frequency_hz):
+        gain = self.open_loop(frequency_hz)
+        return 1 / (1 + gain)
+
+    def reference_transfer(self, frequency_hz):
+        gain = self.open_loop(frequency_hz)
+        return self.ratio * gain / (1 + gain)
+
+    def pump_transfer(self, frequency_hz):
+        gain = self.open_loop(frequency_hz)
+        return 2 * np.pi / self.pump_a * self.ratio * gain / (1 + gain)
+
+
+def kvco_at(fit, band, vtune):
+    """Slope of the band's table in Hz/V: the difference over each grid step, placed at the step's
+    middle and interpolated linearly, held at the ends."""
+    grid = np.asarray(fit["vtune"], dtype=float)
+    row = np.asarray(fit["vco"][band], dtype=float)
+    middles = (grid[1:] + grid[:-1]) / 2
+    return float(np.interp(vtune, middles, np.diff(row) / np.diff(grid)))
+
+
+def pump_current(fit, code, vctrl):
+    """Mean of IUP and IDOWN at vctrl, each interpolated linearly."""
+    up = np.interp(vctrl, fit["vctrl"], fit["up"][code])
+    down = np.interp(vctrl, fit["vctrl"], fit["down"][code])
+    return float((up + down) / 2)
+
+
+def figures(fit, ratio, band, vtune, code):
+    kvco = kvco_at(fit, band, vtune)
+    pump = pump_current(fit, code, vtune)
+    loop = Loop(pump, kvco, ratio, fit["r1_ohm"], fit["c1_f"], fit["c2_f"], fit["r3_ohm"], fit["c3_f"],
+                reference_hz=fit["reference_hz"])
+    return {
+        "bandwidth_mhz": loop.unity_gain_hz() / 1e6,
+        "phase_margin_deg": loop.phase_margin_deg(),
+        "kvco_mhz_per_v": kvco / 1e6,
+        "pump_ua": pump * 1e6,
+    }
+
+
+def operating_point(fit, ratio):
+    """Band, vtune and pump code of the locked loop at N = ratio, as the controller picks them: the band
+    whose vdd/2 frequency is nearest N times the reference, the vtune where its table gives that
+    frequency, and code = round(ICP_SCALE N / STEP), held from 1 to 15, where STEP is the count step to
+    the next band (to the band below for band 15) over the search's 64 cycles at N = 8."""
+    reference = fit["reference_hz"]
+    target = ratio * reference
+    grid = np.asarray(fit["vtune"], dtype=float)
+    table = np.asarray(fit["vco"], dtype=float)
+    middle = np.array([np.interp(fit["vdd_v"] / 2, grid, row) for row in table])
+    band = int(np.argmin(np.abs(middle - target)))
+
+    row = table[band]
+    rising = np.flatnonzero((row[:-1] <= target) & (row[1:] >= target) & (row[1:] > row[:-1]))
+    if not len(rising):
+        raise ValueError(f"band {band} does not reach {target / 1e6:g} MHz")
+    k = rising[0]
+    vtune = float(grid[k] + (target - row[k]) * (grid[k + 1] - grid[k]) / (row[k + 1] - row[k]))
+
+    neighbour = band + 1 if band < len(table) - 1 else band - 1
+    spread = abs(middle[neighbour] - middle[band])
+    step = math.floor(SEARCH_CYCLES * spread / (SEARCH_RATIO * reference) + 0.5)
+    code = ratio if step < 1 else min(15, max(1, math.floor(ICP_SCALE * ratio / step + 0.5)))
+    return band, vtune, code

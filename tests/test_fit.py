@@ -1,0 +1,318 @@
+import math
+import pathlib
+import tempfile
+import unittest
+
+import numpy as np
+
+from model import fit
+
+R1, C1, C2, R3, C3 = 16e3, 28e-12, 0.5e-12, 6e3, 0.1e-12
+
+
+def fit_values():
+    vtune = fit.span_grid(1.8, fit.VTUNE_STEP_V)
+    vctrl = fit.span_grid(1.8, fit.VCTRL_STEP_V)
+    bands = np.arange(16)[:, None]
+    return {
+        "corner": "tt", "temp_c": 25.0, "vdd_v": 1.8, "reference_hz": 5e7,
+        "pfd_delay_s": 3.1e-10, "reset_delay_s": 2.7e-10, "divider_delay_s": 3.5e-10,
+        "r1_ohm": R1, "c1_f": C1, "c2_f": C2, "r3_ohm": R3, "c3_f": C3,
+        "precharge_v": 0.9013, "precharge_ohm": 5251.0, "bias_start_s": 4.76e-7,
+        "window_low_v": 0.5, "window_high_v": 1.3,
+        "vtune": vtune, "vco": 2.1e8 + 5.5e7 * bands + 1.5e8 * (vtune - 0.9),
+        "vctrl": vctrl, "up": 6.5e-6 * bands + 1e-8 * vctrl, "down": 6.6e-6 * bands + 0 * vctrl,
+    }
+
+
+def two_port(frequency):
+    s = 2j * np.pi * frequency
+    z = np.empty((len(frequency), 2, 2), dtype=complex)
+    for k, value in enumerate(s):
+        admittance = np.array([[value * C2 + 1 / (R1 + 1 / (value * C1)) + 1 / R3, -1 / R3],
+                               [-1 / R3, 1 / R3 + value * C3]])
+        z[k] = np.linalg.inv(admittance).T
+    return z
+
+
+class FitFile(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = pathlib.Path(self.folder.name) / "fit.txt"
+        fit.write_fit(fit_values(), self.path, "generated for a test")
+        self.lines = self.path.read_text().splitlines()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def rewrite(self, lines):
+        self.path.write_text("\n".join(lines) + "\n")
+
+    def test_round_trip(self):
+        values = fit_values()
+        read = fit.read_fit(self.path)
+        self.assertEqual(self.lines[0], "# generated for a test")
+        self.assertEqual(read["corner"], "tt")
+        for key in fit.SCALARS[1:]:
+            self.assertAlmostEqual(read[key] / values[key], 1, delta=1e-6, msg=key)
+        for key in ("vtune", "vco", "vctrl", "up", "down"):
+            self.assertEqual(read[key].shape, np.shape(values[key]), key)
+            np.testing.assert_allclose(read[key], values[key], rtol=1e-6, atol=1e-15)
+        self.assertEqual(read["vco"].shape, (16, 13))
+
+    def test_comments_anywhere(self):
+        lines = ["# first", ""] + [line + "  # note" for line in self.lines]
+        self.rewrite(lines)
+        self.assertAlmostEqual(fit.read_fit(self.path)["r1_ohm"], R1, delta=1e-3)
+
+    def test_missing_key(self):
+        self.rewrite([line for line in self.lines if not line.startswith("c2_f ")])
+        with self.assertRaisesRegex(ValueError, "c2_f"):
+            fit.read_fit(self.path)
+
+    def test_unknown_key(self):
+        self.rewrite(self.lines + ["c4_f 1e-13"])
+        with self.assertRaisesRegex(ValueError, "unknown"):
+            fit.read_fit(self.path)
+
+    def test_repeated_key(self):
+        self.rewrite(self.lines + ["r1_ohm 15000"])
+        with self.assertRaisesRegex(ValueError, "repeated"):
+            fit.read_fit(self.path)
+
+    def test_non_numeric_field(self):
+        for bad in ("r1_ohm 16k", "r1_ohm nan", "r1_ohm inf"):
+            self.rewrite([bad if line.startswith("r1_ohm ") else line for line in self.lines])
+            with self.assertRaises(ValueError, msg=bad):
+                fit.read_fit(self.path)
+        self.rewrite([line.replace("vco 3 0.3 ", "vco 3 0.3 x") if line.startswith("vco 3 0.3 ") else line
+                      for line in self.lines])
+        with self.assertRaises(ValueError):
+            fit.read_fit(self.path)
+
+    def test_scalar_with_two_values(self):
+        self.rewrite([line + " 1" if line.startswith("c1_f ") else line for line in self.lines])
+        with self.assertRaises(ValueError):
+            fit.read_fit(self.path)
+
+    def test_ragged_tables(self):
+        vco = [index for index, line in enumerate(self.lines) if line.startswith("vco 7 ")]
+        pump = [index for index, line in enumerate(self.lines) if line.startswith("pump 15 ")]
+        cases = {
+            "short vco row": [line for index, line in enumerate(self.lines) if index != vco[-1]],
+            "short pump row": [line for index, line in enumerate(self.lines) if index != pump[0]],
+            "missing band": [line for line in self.lines if not line.startswith("vco 15 ")],
+            "off the grid": [line.replace("vco 7 0.4 ", "vco 7 0.41 ") for line in self.lines],
+            "descending": [line for line in self.lines if not line.startswith("vco ")]
+                          + [line for line in self.lines if line.startswith("vco ")][::-1],
+            "pump field missing": [line.rsplit(" ", 1)[0] if line.startswith("pump 2 ") else line
+                                   for line in self.lines],
+            "band out of range": self.lines + ["vco 16 0.3 1e8"],
+            "band not an integer": [line.replace("vco 7 ", "vco 7.0 ") for line in self.lines],
+        }
+        for name, lines in cases.items():
+            self.rewrite(lines)
+            with self.assertRaises(ValueError, msg=name):
+                fit.read_fit(self.path)
+
+    def test_signs(self):
+        for old, new in (("vco 4 0.3 ", "vco 4 0.3 -"), ("pump 4 0.3 ", "pump 4 0.3 -")):
+            self.rewrite([line.replace(old, new) for line in self.lines])
+            with self.assertRaises(ValueError, msg=new):
+                fit.read_fit(self.path)
+
+    def test_missing_file(self):
+        with self.assertRaises(OSError):
+            fit.read_fit(pathlib.Path(self.folder.name) / "absent.txt")
+
+    def test_write_refuses_bad_values(self):
+        target = pathlib.Path(self.folder.name) / "bad.txt"
+        values = fit_values()
+        values["vco"] = values["vco"][:15]
+        with self.assertRaises(ValueError):
+            fit.write_fit(values, target)
+        values = fit_values()
+        del values["bias_start_s"]
+        with self.assertRaises(ValueError):
+            fit.write_fit(values, target)
+        values = fit_values()
+        values["corner"] = "t t"
+        with self.assertRaises(ValueError):
+            fit.write_fit(values, target)
+        self.assertFalse(target.exists())
+
+    def test_summary(self):
+        figures = fit.summary(fit_values())
+        self.assertAlmostEqual(figures["f_band0_mhz"], 210, delta=1e-6)
+        self.assertAlmostEqual(figures["f_band15_mhz"], 210 + 15 * 55, delta=1e-6)
+        self.assertAlmostEqual(figures["icp_code8_ua"], (52 + 0.009 + 52.8) / 2, delta=1e-6)
+        self.assertAlmostEqual(figures["r1_kohm"], 16, delta=1e-9)
+        self.assertAlmostEqual(figures["reset_delay_ps"], 270, delta=1e-9)
+
+
+class FilterFit(unittest.TestCase):
+    def test_elements_recovered(self):
+        frequency = np.geomspace(1e4, 1e8, 81)
+        found = fit.fit_filter(frequency, two_port(frequency))
+        for key, value in (("r1_ohm", R1), ("c1_f", C1), ("c2_f", C2), ("r3_ohm", R3), ("c3_f", C3)):
+            self.assertAlmostEqual(found[key] / value, 1, delta=0.01, msg=key)
+        self.assertLess(found["error"], 1e-3)
+
+    def test_error_shows_a_wrong_network(self):
+        frequency = np.geomspace(1e4, 1e8, 81)
+        z = two_port(frequency)
+        # a pole the network cannot hold, as a 1 kohm resistor would add in series with the pump
+        z[:, 0, 0] += 1e3
+        self.assertGreater(fit.fit_filter(frequency, z)["error"], 0.05)
+
+    def test_bad_shape(self):
+        with self.assertRaises(ValueError):
+            fit.fit_filter(np.geomspace(1e4, 1e8, 5), np.zeros((5, 2)))
+
+    def test_network(self):
+        control, tune = fit.filter_impedance([1e3], R1, C1, C2, R3, C3)
+        self.assertAlmostEqual(abs(control[0]) * 2 * math.pi * 1e3 * (C1 + C2 + C3), 1, delta=1e-3)
+        self.assertAlmostEqual(abs(tune[0] / control[0]), 1, delta=1e-6)
+
+
+def ring_waves(changes, stop, step=2e-12, stages=5):
+    """Stage waveforms of an ideal ring whose frequency takes changes[k] = (time, hz) from its time."""
+    time = np.arange(0, stop, step)
+    frequency = np.full_like(time, changes[0][1])
+    for moment, hz in changes[1:]:
+        frequency[time >= moment] = hz
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum(frequency[:-1] * step)))
+    return time, [0.9 + 0.9 * np.sin(phase - 2 * np.pi * k * 2 / stages) for k in range(stages)]
+
+
+class RingMeasurements(unittest.TestCase):
+    def test_window_frequencies(self):
+        time, waves = ring_waves([(0, 1e9), (10e-9, 1.2e9), (20e-9, 0.8e9)], 30e-9)
+        periods = fit.stage_periods(time, waves, 0.9)
+        found = fit.window_frequencies(periods, [(2e-9, 9.9e-9), (11e-9, 13e-9), (20.5e-9, 22.2e-9), (25e-9, 25.5e-9)])
+        np.testing.assert_allclose(found[:3], [1e9, 1.2e9, 0.8e9], rtol=2e-4)
+        self.assertTrue(math.isnan(found[3]))
+
+    def test_short_window_uses_every_stage(self):
+        # 1.15 periods hold a whole period of some stage node or edge, though not of one node alone
+        time, waves = ring_waves([(0, 1e9)], 10e-9)
+        periods = fit.stage_periods(time, waves, 0.9)
+        found = fit.window_frequencies(periods, [(3.37e-9 + k * 0.1e-9, 4.52e-9 + k * 0.1e-9) for k in range(10)])
+        np.testing.assert_allclose(found, 1e9, rtol=2e-4)
+
+    def test_divider_delays(self):
+        period = 1 / 700e6
+        osc = np.arange(200) * period
+        fb = osc[5::14] + 340e-12
+        delays = fit.divider_delays(osc, fb, 700e6, after=2e-9)
+        self.assertEqual(len(delays), len(fb))
+        np.testing.assert_allclose(delays, 340e-12, atol=1e-15)
+        self.assertEqual(len(fit.divider_delays(osc, fb, 400e6, after=0)), 0)
+        self.assertEqual(len(fit.divider_delays(osc, fb, 700e6, after=osc[-1])), 0)
+
+    def test_pulse_timing_both_orders(self):
+        delay, both = fit.pulse_timing(10.0, 10.5, 10.3, 11.1, 10.8, 11.12)
+        self.assertAlmostEqual(delay, 0.3, delta=1e-12)
+        self.assertAlmostEqual(both, 11.1 - 10.8, delta=1e-12)
+        delay, both = fit.pulse_timing(10.5, 10.0, 10.8, 11.12, 10.31, 11.1)
+        self.assertAlmostEqual(delay, 0.31, delta=1e-12)
+        self.assertAlmostEqual(both, 11.1 - 10.8, delta=1e-12)
+
+    def test_settling_time(self):
+        time = np.arange(0, 4e-6, 2e-9)
+        start = 10e-9
+
+        def output(tau, final):
+            rise = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+            ringing = 0.01 * final * (-1) ** np.arange(len(time))
+            return final * rise + ringing
+
+        slow, fast = output(200e-9, 16e-6), output(50e-9, 10e-6)
+        expected = 200e-9 * math.log(50)
+        for currents in ((slow, fast), (fast, slow)):
+            found = fit.settling_time(time, currents, start, 0.02)
+            self.assertAlmostEqual(found / expected, 1, delta=0.01)
+        with self.assertRaises(ValueError):
+            fit.settling_time(time, [output(5e-6, 1e-5)], start, 0.02)
+
+    def test_span_grid(self):
+        self.assertEqual(len(fit.span_grid(1.8, 0.1)), 13)
+        np.testing.assert_allclose(np.diff(fit.span_grid(1.8, 0.1)), 0.1)
+        self.assertEqual(len(fit.span_grid(1.71, 0.1)), 13)
+        self.assertAlmostEqual(fit.span_grid(1.71, 0.1)[-1], 1.41, delta=1e-12)
+        self.assertEqual(len(fit.span_grid(1.89, 0.1)), 14)
+        self.assertLessEqual(np.diff(fit.span_grid(1.89, 0.1)).max(), 0.1)
+
+    def test_schedule(self):
+        segments = fit.schedule([6, 8, 7], [0.8e9, 1e9, 0.9e9])
+        self.assertEqual([segment.band for segment in segments], [8, 7, 6])
+        self.assertAlmostEqual(segments[0].measure_from, fit.STARTUP_CYCLES / 1e9, delta=1e-18)
+        # 8 to 7 turns on the legs of one, two and four units, 7 to 6 none
+        self.assertAlmostEqual(segments[1].measure_from - segments[1].start,
+                               fit.BAND_GUARD_S + 7 * fit.UNIT_GUARD_S, delta=1e-18)
+        self.assertAlmostEqual(segments[2].measure_from - segments[2].start, fit.BAND_GUARD_S, delta=1e-18)
+        for segment, frequency in zip(segments, (1e9, 0.9e9, 0.8e9)):
+            self.assertAlmostEqual(segment.stop - segment.measure_from, fit.WINDOW_CYCLES / frequency, delta=1e-18)
+        for before, after in zip(segments, segments[1:]):
+            self.assertEqual(before.stop, after.start)
+
+    def test_tier(self):
+        estimates = 2e8 + 5e7 * np.arange(16)[:, None] + np.zeros((1, 3))
+        remaining = np.ones((16, 3), dtype=bool)
+        remaining[:, 2] = False
+        remaining[15, 1] = False
+        transients = fit.tier(estimates, remaining)
+        self.assertEqual([transient.index for transient in transients], [0, 1])
+        # 950 MHz down to 950 / 1.6 = 594 MHz is bands 15 to 8
+        self.assertEqual([segment.band for segment in transients[0].segments], list(range(15, 7, -1)))
+        self.assertEqual(transients[1].segments[0].band, 14)
+        self.assertAlmostEqual(transients[0].tmax, 1 / (fit.STEPS_PER_CYCLE * fit.TMAX_MARGIN * 9.5e8), delta=1e-18)
+        # few bands left over join the transient
+        remaining[:, 0] = False
+        remaining[:5, 0] = True
+        self.assertEqual(len(fit.tier(estimates, remaining)[0].segments), 5)
+
+    def test_units_turned_on(self):
+        self.assertEqual(fit.units_turned_on(7, 8), 8)
+        self.assertEqual(fit.units_turned_on(8, 7), 7)
+        self.assertEqual(fit.units_turned_on(4, 5), 1)
+
+    def test_step_source(self):
+        text = fit.step_source([0.0, 1e-9, 2e-9], [0.0, 1.8, 1.8], 3e-9)
+        self.assertEqual(text, "0.000000e+00 0 1.000000e-09 0 1.100000e-09 1.8 3.000000e-09 1.8")
+
+    def test_extrapolate(self):
+        band0, band15 = np.full(13, 2e8), np.full(13, 1.1e9)
+        truth = 2.2e8 + 5.5e7 * np.arange(16)[:, None] + np.zeros((1, 13))
+        measured = np.full((16, 13), math.nan)
+        measured[12:] = truth[12:]
+        np.testing.assert_allclose(fit.extrapolate(measured, band0, band15), truth, rtol=1e-9)
+        prior = fit.extrapolate(np.full((16, 13), math.nan), band0, band15)
+        self.assertAlmostEqual(prior[15, 0], 1.1e9, delta=1)
+        self.assertAlmostEqual(prior[5, 0], 2e8 + 5 * 6e7, delta=1)
+        single = np.full((16, 13), math.nan)
+        single[10, 3] = 8e8
+        self.assertAlmostEqual(fit.extrapolate(single, band0, band15)[9, 3], 8e8 - 6e7, delta=1)
+
+    def test_probe_curve(self):
+        grid = fit.span_grid(1.8, 0.1)
+        vtune = np.linspace(0.25, 1.55, 400)
+        found = fit.probe_curve(grid, vtune, 1e9 + 1e8 * vtune)
+        np.testing.assert_allclose(found, 1e9 + 1e8 * grid, rtol=1e-3)
+        with self.assertRaises(SystemExit):
+            fit.probe_curve(grid, np.array([0.9]), np.array([1e9]))
+
+    def test_choose_ratio(self):
+        self.assertEqual(fit.choose_ratio(600e6, 950e6), 14)
+        self.assertEqual(fit.choose_ratio(380e6, 600e6), 8)
+        self.assertEqual(fit.choose_ratio(450e6, 720e6), 14)
+        self.assertEqual(fit.choose_ratio(1.0e9, 1.3e9), 8)
+
+    def test_leakage_floor(self):
+        np.testing.assert_array_equal(fit.leakage_floor(np.array([-1e-12, 5e-6])), [0, 5e-6])
+        with self.assertRaises(SystemExit):
+            fit.leakage_floor(np.array([-1e-6, 5e-6]))
+
+
+if __name__ == "__main__":
+    unittest.main()
