@@ -8,11 +8,6 @@ HIGHEST_HZ = 1e8
 SCAN_POINTS = 241
 BISECTIONS = 60
 
-# the controller's pump code rule, ICP_SCALE 80 sixteenths, from counts of its band search
-ICP_SCALE = 5.0
-SEARCH_RATIO = 8
-SEARCH_CYCLES = 64
-
 
 class Loop:
     """Linear model of the locked loop: pump, passive third-order filter, oscillator and divider, with
@@ -123,29 +118,3 @@ def figures(fit, ratio, band, vtune, code):
         "kvco_mhz_per_v": kvco / 1e6,
         "pump_ua": pump * 1e6,
     }
-
-
-def operating_point(fit, ratio):
-    """Band, vtune and pump code of the locked loop at N = ratio, as the controller picks them: the band
-    whose vdd/2 frequency is nearest N times the reference, the vtune where its table gives that
-    frequency, and code = round(ICP_SCALE N / STEP), held from 1 to 15, where STEP is the count step to
-    the next band (to the band below for band 15) over the search's 64 cycles at N = 8."""
-    reference = fit["reference_hz"]
-    target = ratio * reference
-    grid = np.asarray(fit["vtune"], dtype=float)
-    table = np.asarray(fit["vco"], dtype=float)
-    middle = np.array([np.interp(fit["vdd_v"] / 2, grid, row) for row in table])
-    band = int(np.argmin(np.abs(middle - target)))
-
-    row = table[band]
-    rising = np.flatnonzero((row[:-1] <= target) & (row[1:] >= target) & (row[1:] > row[:-1]))
-    if not len(rising):
-        raise ValueError(f"band {band} does not reach {target / 1e6:g} MHz")
-    k = rising[0]
-    vtune = float(grid[k] + (target - row[k]) * (grid[k + 1] - grid[k]) / (row[k + 1] - row[k]))
-
-    neighbour = band + 1 if band < len(table) - 1 else band - 1
-    spread = abs(middle[neighbour] - middle[band])
-    step = math.floor(SEARCH_CYCLES * spread / (SEARCH_RATIO * reference) + 0.5)
-    code = ratio if step < 1 else min(15, max(1, math.floor(ICP_SCALE * ratio / step + 0.5)))
-    return band, vtune, code

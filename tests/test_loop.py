@@ -3,7 +3,7 @@ import unittest
 
 import numpy as np
 
-from model.loop import Loop, figures, kvco_at, operating_point, pump_current
+from model.loop import Loop, figures, kvco_at, pump_current
 
 PUMP_A = 40e-6
 KVCO = 200e6
@@ -134,28 +134,6 @@ class FitHelpers(unittest.TestCase):
         self.assertAlmostEqual(found["phase_margin_deg"], loop.phase_margin_deg(), delta=1e-9)
         self.assertAlmostEqual(found["kvco_mhz_per_v"], 200, delta=1e-6)
         self.assertAlmostEqual(found["pump_ua"], pump_current(fit, 9, 0.85) * 1e6, delta=1e-9)
-
-    def test_operating_point(self):
-        fit = synthetic_fit()
-        # 710 MHz at vdd/2 in band 10, so 700 MHz at 0.85 V; STEP = round(64 * 50 / 400) = 8
-        self.assertEqual(operating_point(fit, 14)[0], 10)
-        self.assertAlmostEqual(operating_point(fit, 14)[1], 0.85, delta=1e-9)
-        self.assertEqual(operating_point(fit, 14)[2], 9)
-        band, vtune, code = operating_point(fit, 8)
-        self.assertEqual((band, code), (4, 5))
-        self.assertAlmostEqual(vtune, 0.85, delta=1e-9)
-
-    def test_operating_point_code_is_held(self):
-        fit = synthetic_fit()
-        fit["vco"] = 210e6 + 5e6 * np.arange(16)[:, None] + 200e6 * (fit["vtune"] - 0.9)
-        # STEP = round(64 * 5 / 400) = 1, so 5 N is above 15
-        self.assertEqual(operating_point(fit, 8)[2], 15)
-
-    def test_operating_point_out_of_reach(self):
-        fit = synthetic_fit()
-        fit["vco"] = fit["vco"] * 0.1
-        with self.assertRaises(ValueError):
-            operating_point(fit, 14)
 
 
 if __name__ == "__main__":
