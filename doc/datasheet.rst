@@ -5,12 +5,15 @@ lulring is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N 
 drives 400 to 700 MHz into a 200 fF clock spine. A NAND-based tri-state detector drives a
 current-steering charge pump into a passive third-order filter, which tunes a five-stage
 current-starved ring. A Vaucher divider of TSPC 2/3 cells closes the loop, and a tapered buffer
-drives the spine. A beta-multiplier bias feeds the pump and the ring. The ring's range is set by a
-4-bit band code, which the control logic chooses by a binary search while the filter is
-precharged, because a SKY130 ring moves by a factor of 2 to 2.5 over the corners.
+drives the spine. A beta-multiplier bias feeds the ring, and a voltage-over-resistor reference
+matched to the filter's R1 feeds the pump. The ring's range is set by a 4-bit band code, which the
+control logic chooses by a binary search while the filter is precharged, because a SKY130 ring
+moves by a factor of 2 to 2.5 over the corners. The control logic then sets the pump code from the
+band step it has measured, which holds the loop bandwidth over process, temperature and N.
 
-Every figure in this datasheet comes from the schematic: the SPICE netlists of ip/, with junction
-areas and estimated wire loads, simulated in ngspice with the kit's models. No block is drawn yet.
+Every figure in this datasheet comes from the schematic (the SPICE netlists of ip/, with junction
+areas and estimated wire loads, simulated in ngspice with the kit's models) or from the
+real-number model fitted to it, and says which. No block is drawn yet.
 Each figure names the run that made it. ``signoff sim`` runs are the sign-off command's own runs of
 a bench at one corner. Runs called scratch runs were made by hand on the same netlists and are not
 repeated by CI.
@@ -34,10 +37,10 @@ Loop
      - 0.5 V to vdd − 0.5 V on vtune
      -
    * - Oscillator gain near 700 MHz
-     - 216 MHz/V at tt, 114 MHz/V at ss, 323 MHz/V at ff
-     - ring bench, ``signoff sim`` at each corner
+     - 126 to 287 MHz/V, the upper half of the band chosen for 700 MHz
+     - ring bench, ``signoff sim`` at each corner, −40 and 125 °C
    * - Pump current
-     - icp × 4 µA, icp = N by default (56.0 µA at icp = 14, tt)
+     - icp × 6.6 µA at tt, icp = round(5.25 N / STEP) set by the controller (52.6 µA at icp = 8, tt)
      - pfdcp_dc bench, ``signoff sim`` at tt
    * - R1, C1, C2
      - 15.96 kΩ, 28.13 pF, 0.400 pF at tt
@@ -46,9 +49,9 @@ Loop
      - 5.98 kΩ, 0.060 pF at tt, plus 24 to 43 fF of ring input on vtune
      - filter_ac bench, and a scratch ac run of ring_vco at tt
 
-The bandwidth and phase margin over corners and N come from the loop model, which is not built
-yet. The oscillator gain spreads by a factor of 2.8 over the corners, which the model must take
-into account.
+The oscillator gain near 700 MHz spreads by a factor of 2.3 over the corners and temperatures,
+and the controller's pump code takes it out. The bandwidth and phase margin over corners and N
+are in Loop gain over corners, from the model.
 
 Ports of pll_core
 ~~~~~~~~~~~~~~~~~
@@ -282,6 +285,267 @@ place of the precharge, so their figures are not comparable with the last rows i
      - −70.1
      - 2.66
      - 638
+
+Loop gain over corners
+----------------------
+
+The unity-gain frequency goes as Icp·R1·Kvco/N. Icp·R1 follows only the vgs of the pump's
+reference, and the controller sets the code from the band step it measures, which follows the
+ring's frequency per unit current as the oscillator gain does, so the product holds over process,
+temperature and N (doc/notes/loop_gain_spread.rst). The table gives the unity-gain frequency and
+the phase margin for each N at the band, code and vtune at which the model locks from reset, with
+the band search and the count errors of the controller's own counts. They come from the model
+bench, ``signoff sim signoff/lulring.toml model --corner C --at temp=T``, which fits every block of
+the schematic at that corner and temperature.
+
+.. list-table:: Unity-gain frequency (MHz) and phase margin (°), with band and code, model bench, schematic
+   :header-rows: 1
+
+   * - N
+     - tt, −40 °C
+     - tt, 125 °C
+     - ss, −40 °C
+     - ss, 125 °C
+     - ff, −40 °C
+     - ff, 125 °C
+   * - 8
+     - 2.25, 63.8° (band 3, code 5)
+     - 2.42, 63.0° (band 2, code 5)
+     - 1.95, 65.2° (band 5, code 6)
+     - 2.41, 62.5° (band 4, code 6)
+     - 2.60, 61.9° (band 2, code 4)
+     - 2.57, 62.3° (band 1, code 4)
+   * - 9
+     - 2.37, 63.3° (band 4, code 6)
+     - 2.17, 64.1° (band 3, code 5)
+     - 1.84, 65.6° (band 7, code 7)
+     - 2.07, 64.4° (band 5, code 6)
+     - 2.70, 61.6° (band 2, code 5)
+     - 2.90, 61.1° (band 2, code 5)
+   * - 10
+     - 2.45, 63.0° (band 5, code 7)
+     - 2.34, 63.4° (band 4, code 6)
+     - 2.18, 64.2° (band 8, code 9)
+     - 2.10, 64.2° (band 6, code 7)
+     - 2.45, 62.3° (band 3, code 5)
+     - 2.70, 61.8° (band 3, code 5)
+   * - 11
+     - 2.20, 64.0° (band 6, code 7)
+     - 2.12, 64.3° (band 5, code 6)
+     - 2.08, 64.7° (band 9, code 10)
+     - 1.80, 65.7° (band 7, code 7)
+     - 2.67, 61.7° (band 4, code 6)
+     - 2.97, 60.7° (band 4, code 6)
+   * - 12
+     - 1.96, 64.6° (band 7, code 7)
+     - 2.25, 63.8° (band 6, code 7)
+     - 1.91, 65.4° (band 10, code 10)
+     - 2.03, 64.6° (band 8, code 9)
+     - 2.44, 62.3° (band 5, code 6)
+     - 2.34, 63.0° (band 4, code 6)
+   * - 13
+     - 2.28, 63.7° (band 8, code 9)
+     - 2.08, 64.4° (band 7, code 7)
+     - 1.87, 65.5° (band 12, code 11)
+     - 1.78, 65.8° (band 9, code 9)
+     - 2.30, 62.6° (band 6, code 6)
+     - 2.63, 62.1° (band 5, code 7)
+   * - 14
+     - 2.08, 64.3° (band 9, code 9)
+     - 2.19, 64.0° (band 8, code 8)
+     - 1.88, 65.5° (band 13, code 12)
+     - 1.69, 66.1° (band 10, code 10)
+     - 2.33, 62.6° (band 6, code 7)
+     - 2.51, 62.5° (band 6, code 7)
+
+Over the six conditions and N = 8 to 14 the unity-gain frequency lies within 1.69 to
+2.97 MHz, against 1.2 to 3.5 MHz, and the margin within 60.7 to 66.1°, against at least 55°.
+The lock time from reset, band search included, is 16.75 to 17.39 µs against 25 µs.
+
+The same bench runs the model again with every band at 0.8 of its fitted frequency, the slowest
+that a drawn ring is expected to run (bandwidth_drawn_mhz, phase_margin_drawn_deg, not rows). Where
+the band search still brackets the target, the unity-gain frequency lies within 1.26 to
+2.82 MHz and the margin at or above 61.4°. In 2 of the 42 cases the slowed ring cannot
+reach the target (N = 13 and 14 at ss, −40 °C) and the calibration fails, which is the range
+problem that the drawn ring's band plan must solve, not a loop-gain one.
+
+
+Jitter
+------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is
+an estimate from simulated device noise (model/jitter.py), made by the model bench at every
+corner and temperature at 700 MHz, N = 14, at the band, code and vtune at which the model locks.
+The ring's impulse sensitivity comes from 24 small charge kicks (and 4 of half the charge, which
+show the kicks stay linear) on one stage node in one transient at 200 points a cycle. The noise
+of every stage device comes from .noise with the stage nodes held at the voltages of 24 points of
+the cycle. The white part is converted to κ through the impulse sensitivity, and the flicker part
+is carried as its own 1/f³ term through the sensitivity's mean, as in J. A. McNeill and D. S.
+Ricketts, *The Designer's Guide to Jitter in Ring Oscillators*, Chapters 5 to 7. The shared paths
+that set the ring's current (the band-line filter resistors, the band and floor mirrors with their
+reference, and the V-to-I with its tuning mirrors) come from .noise of each path referred to the
+ring's frequency through the measured gains of its lines. The pump's output noise is weighted by
+its duty, and the loop filter's resistors by their own transfer. The closed-loop phase noise of
+every term is integrated from 10 kHz to 25 MHz.
+
+.. list-table:: Integrated jitter in ps rms at 700 MHz, 10 kHz to 25 MHz, estimated from simulated device noise, model bench, schematic
+   :header-rows: 1
+
+   * - Term
+     - tt, −40 °C
+     - tt, 125 °C
+     - ss, −40 °C
+     - ss, 125 °C
+     - ff, −40 °C
+     - ff, 125 °C
+   * - ring, white
+     - 2.38
+     - 3.01
+     - 2.33
+     - 2.92
+     - 2.38
+     - 2.74
+   * - ring, flicker
+     - 4.17
+     - 3.00
+     - 3.78
+     - 2.90
+     - 4.25
+     - 2.73
+   * - band-line filter resistors
+     - 1.29
+     - 1.01
+     - 1.47
+     - 1.12
+     - 1.03
+     - 0.79
+   * - bias and band mirrors
+     - 2.21
+     - 1.71
+     - 2.65
+     - 2.00
+     - 1.70
+     - 1.32
+   * - V-to-I and tuning mirrors
+     - 3.12
+     - 2.86
+     - 2.39
+     - 2.39
+     - 3.75
+     - 2.96
+   * - loop filter resistors
+     - 0.77
+     - 1.04
+     - 0.57
+     - 0.77
+     - 0.96
+     - 1.15
+   * - charge pump
+     - 0.74
+     - 0.95
+     - 0.64
+     - 0.78
+     - 0.86
+     - 0.99
+   * - total
+     - 6.36
+     - 5.67
+     - 5.95
+     - 5.39
+     - 6.58
+     - 5.33
+   * - fc at N = 14 (MHz)
+     - 2.08
+     - 2.19
+     - 1.88
+     - 1.69
+     - 2.33
+     - 2.51
+   * - κ of the whole ring (√s)
+     - 1.34×10⁻⁸
+     - 1.67×10⁻⁸
+     - 1.16×10⁻⁸
+     - 1.36×10⁻⁸
+     - 1.52×10⁻⁸
+     - 1.69×10⁻⁸
+   * - L(1 MHz), free-running (dBc/Hz)
+     - -93.2
+     - -94.4
+     - -95.0
+     - -96.6
+     - -91.8
+     - -94.0
+   * - 1/f³ corner (MHz)
+     - 4.7
+     - 1.7
+     - 3.9
+     - 1.4
+     - 5.2
+     - 1.9
+
+The worst estimate is 6.58 ps at ff, −40 °C, against 15 ps (stretch 12 ps). The ring's flicker
+and the V-to-I are the largest terms. The shared tuning path is three times a unit's length for
+that reason (doc/notes/tuning_path_flicker.rst). Scratch runs of the same estimate with the loop
+forced to fc = 1.2 MHz, the bandwidth floor, gave 9.8 ps at tt, −40 °C and 8.9 ps at ff, 125 °C,
+the two conditions run that way.
+
+.. image:: phase_noise.png
+
+Closed-loop phase noise by source at ff, −40 °C, the worst condition (drawn by doc/phase_noise.py from
+the model bench's phase_noise.txt there, an estimate from simulated device noise).
+
+
+Real-number model
+-----------------
+
+The model (model/\*.sv) is a real-number SystemVerilog loop with one module a block, each taking
+its parameters from a fit file that the model bench writes at the corner and temperature. The
+controller (rtl/lulring_control.sv) is instantiated in it unchanged, so the logic bench and the
+lock-time runs close their loops around the same RTL that the chip holds. It compiles in
+Verilator and in Icarus, which give the same edge times on the same fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Equation
+     - Fitted from
+   * - bias_model
+     - the ring may run bias_start_s after pd falls
+     - the bias cell's start-up transient
+   * - pfd_model
+     - up rises pfd_delay_s after a ref_clk edge, down after an fb_clk edge; both fall
+       reset_delay_s after both are high; held in reset while hold is high
+     - a pfd transient with real edges
+   * - charge_pump_model
+     - i = IUP(icp, vctrl) up − IDOWN(icp, vctrl) down, zero while hold is high
+     - dc currents of every code on a vctrl grid, the pump fed by the bias cell
+   * - loop_filter_model
+     - C2 dvctrl/dt = i − (vctrl − c1_top)/R1 − (vctrl − vtune)/R3,
+       C1 dc1_top/dt = (vctrl − c1_top)/R1 + hold (precharge_v − c1_top)/precharge_ohm,
+       C3 dvtune/dt = (vctrl − vtune)/R3
+     - an ac fit of loop_filter loaded by the ring's vtune input, and the precharge tap
+   * - ring_model
+     - f = f(band, vtune), interpolated in the table; the phase is the integral of f
+     - one transient a group of bands with vtune stepped over a 0.3 V to vdd − 0.3 V grid
+   * - divider_model
+     - an fb_clk edge every N oscillator cycles, divider_delay_s late
+     - osc to fb_clk in the same ring transients
+
+The filter is solved exactly between events for a piecewise-constant pump current, and each
+oscillator half cycle is planned on that exact vtune, so edge times are exact to well under a
+picosecond. Assertions count any change of band or N while hold is low, vtune outside the window
+after lock, and a phase error over 1 ns or a frequency error over 1% while lock is asserted. The
+model bench fails on any of them.
+
+model/loop.py gives the linear loop from the same fit: the open-loop gain
+G(s) = (Icp/2π) Z(s) (2π Kvco/s) / N e^(−s Td), with Z(s) the pump-to-vtune impedance of the full
+filter and Td half a reference period plus 1 ns for the detector's sampling. Kvco is the table's
+local slope at the locked band and vtune, and Icp the mean of IUP and IDOWN at the locked code.
+The unity-gain frequency and the phase margin are read from G for each N at the band, vtune and
+code that the model locks at.
+
+.. include:: ../rtl/README.rst
 
 Ring oscillator (ring_vco)
 --------------------------
