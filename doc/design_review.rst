@@ -26,7 +26,8 @@ First review
      - Filter recomputed from its full impedance with the vtune load and a delay of T/2 + 1 ns:
        C1 28 pF, C2 0.4 pF, R1 16 kΩ, R3 6 kΩ, C3 0.06 pF.
      - benches/filter_ac.sp against the formula at tt, ss and ff. The sweep of fc and margin over
-       corners and N waits for the model.
+       corners and N is the model bench's bandwidth and phase_margin rows, at every corner and
+       temperature for N = 8 to 14.
    * - R2
      - A buffer on ref only was a static offset of 100 to 250 ps at the flip-flops.
      - high
@@ -38,7 +39,8 @@ First review
      - high
      - Band unit and floor from a reference voltage across a res_high_po matched to the
        degeneration resistor.
-     - benches/ring.sp overlap_pct at tt, ss and ff. The locked vtune over N waits for the model.
+     - benches/ring.sp overlap_pct at every corner and temperature, and the model bench's
+       vtune_nN figures, the locked vtune for each N.
    * - R4
      - The band plan sat too high and too narrow for extraction at ss and for N = 8 at ff.
      - high
@@ -50,19 +52,22 @@ First review
      - high
      - Band and floor mirror gate line filtered at 30 kHz or below, legs switched on the drain
        side, filter bypassed while en is low or hold is high.
-     - The band-step transient in benches/ring.sp. The .noise term waits for the jitter estimate.
+     - The band-step transient in benches/ring.sp, and the jitter estimate's bias-path term
+       (1.3 to 2.6 ps at the loop's own fc; 3.7 to 4.6 ps in scratch runs at fc = 1.2 MHz, over
+       the 3 ps asked, doc/notes/tuning_path_flicker.rst).
    * - R6
      - The pump ran during hold and moved vtune by 0.25 V through the precharge divider.
      - high
      - Pump parked and pfd held in reset while hold is high, both released with hold.
-     - benches/pfdcp_hold.sp. The logic and model case waits for those parts.
+     - benches/pfdcp_hold.sp, and the logic bench's case of vtune during hold (within 10 mV of
+       vdd/2 during every count, N = 14, two bands off).
    * - R7
      - A preset frequency offset of 0.3% alone moved the compared response by 21%.
      - medium
      - The loop settles from the preset, holds 20 cycles, and only the 1 ns step that follows is
        compared.
-     - The loop bench applies the step and records start_offset_ppm. The comparison waits for the
-       model.
+     - The loop bench's model_error_pct at tt, ss and ff, whose presets start 2.3 to 5.3% off
+       700 MHz with both signs. No separate run with a deliberate 0.3% offset was made.
    * - R8
      - Duty judged at every band at vdd/2 is set by bands that never reach the output.
      - medium
@@ -78,8 +83,9 @@ First review
      - Mode changes while locked changed band or pump code with hold low, and ICP accepted 0 and
        15 at N = 8.
      - medium
-     - Such writes restart from the precharge, and ICP accepts 0.6 N to 1.25 N.
-     - The logic bench, not built yet.
+     - Such writes restart from the precharge. ICP accepted 0.6 N to 1.25 N, and since the pump
+       step grew (D2 below) 0.8 to 1.25 times the controller's own code.
+     - Logic bench cases (restarts while locked, refused ICP).
 
 Second review
 -------------
@@ -119,14 +125,15 @@ Second review
      - high
      - The estimate carries the ring's flicker as its own 1/f³ term through the closed-loop
        integral, with its own budget line.
-     - The jitter estimate, not built yet, tested on a spectrum with a known corner.
+     - The jitter estimate's ring flicker term at every corner and temperature, and
+       tests/test_jitter.py on a spectrum with a known 1/f³ corner.
    * - S4
      - With auto_icp clear, ICP = 15 accepted at N = 14 stays in use after NDIV = 8 (1.9 N,
        margin about 41° at ff), and ICP had no reset value.
      - medium
      - The stored ICP is checked against N again whenever NDIV or auto_icp changes, N is used and
        icp_error set when it is out of range, and ICP resets to 8.
-     - Logic bench cases, not built yet.
+     - Logic bench cases (the ICP check on a change of NDIV, the reset value).
 
 Changes to the plan after review
 --------------------------------
@@ -172,7 +179,8 @@ them and read only the requirements, the plan and the changes.
        once the jitter estimate measures the term. The bypass settles the line, so a lower corner
        costs no lock time.
      - The jitter estimate carries the filter resistor as its own term, at most 3 ps at
-       fc = 1.2 MHz at ss. It waits for the model.
+       fc = 1.2 MHz at ss. The model bench gives 0.8 to 1.5 ps at the loop's own fc; scratch runs
+       at fc = 1.2 MHz gave 2.1 ps at ss, −40 °C.
    * - C2
      - Precharge switches of equal width at 0.3 µm leave the C1 plate 166 to 344 mV below vdd/2,
        and balanced switches at minimum length leak 139 to 424 nA into it at ff, 125 °C, which is
@@ -234,7 +242,7 @@ ran short scratch simulations.
      - The loop starts at the vtune where the preset band gives 700 MHz, found by two secant
        runs of the ring, so it settles in 7 reference cycles in place of 60. It settles 50 cycles
        in place of 120. The fit for the comparison runs beside the transistor loop. The time-out
-       is 40 minutes.
+       is 60 minutes.
      - The clean-clone CI run, with its wall time and each loop run's analysis time in the README.
    * - R15
      - The loop ran at 36 points a cycle, and the tt and ss spurs lay at or under the numerical

@@ -27,4 +27,6 @@ filter's precharge switches held open. The loop then only has the 1.5 ns phase e
 which it does in 7 cycles at tt, and 50 cycles of settling are kept before the 20 held ones. The
 filter's nodes have no dc path with the precharge open, so the 10 MΩ also gives the operating point
 its level. Its pull over the run is under 0.1 ps of static phase error. The block fit for the model
-comparison runs beside the transistor loop, on its own ngspice. The time-out is 40 minutes.
+comparison runs beside the transistor loop, on its own ngspice. The time-out is 60 minutes, because
+the ff run passed 40 minutes on a machine shared with ten other simulations, where the tt and ss
+runs took 34 minutes.

@@ -25,4 +25,4 @@ mirror the long diode one to one, so xnvtd is 2.2 µm wide instead of 3 µm, whi
 within a few percent. In scratch runs of the jitter estimate at fc = 1.2 MHz this took tt, −40 °C
 from 12.2 to 9.8 ps and ff, 125 °C from 11.4 to 8.9 ps. The band and floor mirrors' reference
 (xnnr, xpra, xnm1, xpnr) still gives 3.7 to 4.6 ps at fc = 1.2 MHz, over the 3 ps that the plan
-allows that path there, and about 2.2 ps at the loop's own fc of about 2 MHz.
+allows that path there, and 1.3 to 2.6 ps at the loop's own fc of 1.7 to 3.0 MHz in the model bench.
