@@ -1,5 +1,3 @@
-"""Closed-loop bench of lulring on transistors: python3 -m model.pll loop, from the sign-off command."""
-
 import argparse
 import concurrent.futures
 import dataclasses

@@ -1,5 +1,3 @@
-"""Builds and runs the real-number model of lulring in Verilator or Icarus."""
-
 import pathlib
 import re
 import subprocess
