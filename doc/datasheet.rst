@@ -144,96 +144,87 @@ keeps the reading.
 
    * - Figure
      - Limit
-     - Value
-   * - start_error_ps, phase error at the first compared edges
-     - at least 1000
-     - 1504
-   * - lock_error_ps, largest phase error over the 20 held cycles
-     - at most 150
-     - 10.5
-   * - spur_dbc, reference spur at clk_out
-     - at most −35
-     - −70.1
-   * - power_mw, all blocks at 700 MHz with the spine
-     - at most 9 (stretch 6)
-     - 2.66
-   * - band
-     -
-     - 9
-   * - start_offset_ppm, frequency of band 9 at vdd/2 against 700 MHz
-     -
-     - +26970
-   * - settle_us, from the first compared edge to the last excursion over 150 ps
-     -
-     - 1.16
-   * - loop_cpu_s, ngspice's own analysis time
-     - 20 minutes a corner
-     - 638
-
-These come from ``signoff sim signoff/lulring.toml loop --corner tt`` (``make``), on the
-schematic. The spur is taken from the timing of clk_out's rising edges over the 20 held cycles,
-as the 50 MHz component of their phase. ngspice's devices are silent in transient, so this run
-says nothing about random jitter.
-
-The same bench runs at ss and ff in ``make signoff``. The figures below are from one such run
-(``signoff run signoff/lulring.toml``, schematic). The tt column repeats the run above.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
      - tt
      - ss
      - ff
-   * - lock_error_ps
-     - at most 150
-     - 10.5
-     - 6.4
-     - 31.9
-   * - start_error_ps
+   * - start_error_ps, phase error at the first compared edges
      - at least 1000
-     - 1504
-     - 1502
-     - 1483
-   * - spur_dbc
+     - 1507
+     - 1481
+     - 1515
+   * - lock_error_ps, largest phase error over the 20 held cycles
+     - at most 150
+     - 40.1
+     - 69.8
+     - 30.5
+   * - spur_raw_dbc, reference spur at clk_out over the held cycles
      - at most −35
-     - −70.1
-     - −86.7
-     - −49.8
-   * - power_mw
-     - at most 9, at tt
-     - 2.66
-     - 2.55
-     - 2.97
+     - −59.9
+     - −56.8
+     - −56.8
+   * - spur_dbc, as judged (the floor where the reading lies under it)
+     - at most −35
+     - −59.9
+     - −56.8
+     - −56.8
+   * - power_mw, all blocks at 700 MHz with the spine
+     - at most 9 at tt (stretch 6)
+     - 2.89
+     - 2.64
+     - 3.23
+   * - model_error_pct, model against transistors after the 1 ns step
+     - at most 20
+     - 12.8
+     - 11.9
+     - 10.3
    * - band
-     -
-     - 9
+     - 
+     - 8
      - 10
+     - 6
+   * - band_step_counts, the controller's STEP
+     - 
+     - 17
+     - 14
+     - 21
+   * - pump_code
+     - 
+     - 9
+     - 11
      - 7
-   * - start_offset_ppm
-     -
-     - +26970
-     - −26275
-     - +29487
-   * - settle_us
-     -
-     - 1.16
-     - 1.48
-     - 0.84
-   * - loop_cpu_s
-     - 20 minutes a corner
-     - 675
-     - 579
-     - 913
+   * - start_offset_ppm, band at vdd/2 against 700 MHz
+     - 
+     - −53110
+     - −26497
+     - −72654
+   * - preset_vtune_v
+     - 
+     - 1.075
+     - 0.990
+     - 1.113
+   * - settle_us, from the first compared edge to the last excursion over 150 ps
+     - 
+     - 0.14
+     - 0.58
+     - 0.14
+   * - loop_cpu_s, ngspice's own analysis time
+     - 60 min time-out
+     - 1393
+     - 1265
+     - 1504
 
-The spur is highest at ff, where the oscillator gain near 700 MHz is 323 MHz/V.
+These come from the loop bench in one run of ``bash .ci/run`` on a clean clone
+(``signoff run signoff/lulring.toml``, schematic). One corner alone runs as ``signoff sim
+signoff/lulring.toml loop --corner C``, and tt is ``make``. The spur is taken from the timing of
+clk_out's rising edges over the 20 held cycles, as the 50 MHz component of their phase. ngspice's
+devices are silent in transient, so this run says nothing about random jitter. The analysis times
+are from a machine that other benches shared.
 
 .. image:: lock_transient.png
 
 The lock transient at tt (from the run above, drawn by doc/plots.py): the phase error at each
-compared reference edge up to the step, and vtune over the whole run with the 1 ns step of the
-reference at 2.9 µs.
+compared reference edge, and vtune over the whole run with the 1 ns step of the reference after
+70 cycles.
 
 The loop was closed on behavioural stand-ins first (benches/behavioural.spice), and the blocks were
 put on transistors a few at a time. These were scratch runs of the same script at tt, on earlier

@@ -36,7 +36,10 @@ def tuning_curves(runs):
     axes = pyplot.subplots(2, 3, figsize=(10, 6.4), sharey=True)[1]
     for row, temp in enumerate(TEMPERATURES):
         for axis, (corner, vdd) in zip(axes[row], CORNERS.items()):
-            found = figures(runs / "ring" / f"{corner}_temp_{temp:.1f}" / "run.log")
+            # a whole run names the point tt_temp_-40, a single bench tt_temp_-40.0
+            folders = [runs / "ring" / f"{corner}_temp_{temp}", runs / "ring" / f"{corner}_temp_{temp:.1f}"]
+            folder = next((folder for folder in folders if folder.is_dir()), folders[0])
+            found = figures(folder / "run.log")
             vtune = [0.5, vdd / 2, vdd - 0.5]
             for band in range(16):
                 points = [found[f"f_b{band:02d}_{where}_mhz"] for where in ("lo", "mid", "hi")]

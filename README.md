@@ -34,7 +34,35 @@ is drawn yet. Jitter is an estimate from simulated device noise, because ngspice
 silent in transient. Rows marked ±T run at −40 and 125 °C at every corner, in place of the
 corner's own temperature, and give the range over both.
 
-RESULTS_TABLE
+Every figure below comes from one run of `bash .ci/run` on a clean clone of this revision, with
+an empty HOME, on the 8-core machine of this workplace: `signoff run signoff/lulring.toml` runs
+each bench at tt, ss and ff. The Bench column names the bench; one bench alone runs as
+`signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for the ±T rows).
+
+| Figure | Limit | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 147 to 156 | 126 to 146 | 167 to 170 | schematic | ring |
+| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1035 to 1147 | 800 to 933 | 1359 to 1368 | schematic | ring |
+| worst overlap of adjacent bands, ±T | ≥ 20% | 50.1 | 42.4 | 57.2 | schematic | ring |
+| static phase error, 10 mismatch samples, five window points | ±150 ps | −15.1 to 43.2 (50) | −24.3 to 45.4 (50) | −10.1 to 36.9 (50) | schematic | pfdcp |
+| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 16.75 to 17.39 | 16.75 | 16.75 to 17.39 | model fitted at the corner | model |
+| unity-gain frequency, N = 8 to 14, ±T | 1.2 to 3.5 MHz | 1.96 to 2.45 | 1.69 to 2.41 | 2.30 to 2.97 | model | model |
+| phase margin, N = 8 to 14, ±T | ≥ 55° | 63.0 to 64.6 | 62.5 to 66.1 | 60.7 to 63.0 | model | model |
+| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 5.67 to 6.36 | 5.39 to 5.95 | 5.33 to 6.58 | model, estimated from simulated device noise | model |
+| phase error over the last 20 reference cycles | ≤ 150 ps | 40.1 | 69.8 | 30.5 | schematic | loop |
+| phase error at the start of the run | ≥ 1000 ps | 1507 | 1481 | 1515 | schematic | loop |
+| reference spur at 700 MHz | ≤ −35 dBc | −59.9 | −56.8 | −56.8 | schematic | loop |
+| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 2.89 | 2.64 | 3.23 | schematic | loop |
+| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 12.8 | 11.9 | 10.3 | model and schematic | loop |
+| band and pump code of the loop run |  | 8, 9 | 10, 11 | 6, 7 |  | loop |
+| ngspice analysis time of the closed loop | 60 min time-out | 1393 s | 1265 s | 1504 s |  | loop |
+
+The logic bench (`bash tb/run.sh`, Verilator and Icarus) ran 19 cases with no failure, and the
+reset test in Icarus found no unknown output. The loop run settles for 50 reference cycles from
+the vtune at which the preset band gives 700 MHz, holds 20, then takes a 1 ns step of the
+reference and compares 100 cycles with the model started from the same state. The spur's
+numerical floor at the loop's 28 ps step is −67.8 dBc at tt. The loop's analysis times are from
+that CI run, where other benches shared the machine, not from a quiet machine.
 
 The rows that are not met yet, and the parts not built yet (the duty-cycle bench, the logic's
 OpenROAD flow, the ring's layout with its planted fault, and the supply-regulated ring), are
