@@ -774,10 +774,12 @@ Temperature drift
 ~~~~~~~~~~~~~~~~~
 
 At tt the loop may lock at −40 °C and the chip then heat to 125 °C with the band frozen, or the
-other way round. The drift bench (signoff sim at tt, schematic) chooses band 9 at both extremes. At
-the other extreme, 700 MHz lies 6.2% of 700 MHz inside the window of the band chosen cold and 9.8%
-inside that of the band chosen hot, so drift_margin_pct is 6.2. Band 9 at vdd/2 runs at 692.6 MHz at
-−40 °C and 728.3 MHz at 125 °C, a drift of +304 ppm/°C.
+other way round. The drift bench (the clean-clone CI run, tt, schematic) chooses as the controller
+does, the highest band at or below 700 MHz at vdd/2: band 9 at −40 °C (667.0 MHz) and band 8 at
+125 °C. At the other extreme, 700 MHz lies 2.6% inside the window of the band chosen cold, but 0.02%
+above the window of the band chosen hot, so drift_margin_pct is −0.02% and the row stands unmet in
+signoff/pending (doc/notes/band_drift_upper_half.rst). The band chosen cold runs at 755.9 MHz at
+125 °C, a drift of +758 ppm/°C.
 
 The unit current changes by −2.7% from −40 °C to 125 °C (32.9 µA to 32.1 µA at tt). It stays flat
 because xnm1 runs at about 48 µA/µm, where its vgs rises with temperature nearly as fast as the

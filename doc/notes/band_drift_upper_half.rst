@@ -20,5 +20,6 @@ Fix
 ---
 
 Not fixed yet. The row stands in signoff/pending with its figure. The drawn ring's band plan,
-which must be set again in any case, is where the window above the lock point is widened.
-auto_recal recalibrates a loop that loses lock this way.
+which must be set again in any case, is where the window above the lock point is to be widened.
+With auto_recal set, a loop that loses lock restarts its calibration, which would choose band 9
+cold; that path was not run for this case.

@@ -64,7 +64,8 @@ reference and compares 100 cycles with the model started from the same state. Th
 numerical floor at the loop's 28 ps step is −67.8 dBc at tt. The loop's analysis times are from
 that CI run, where other benches shared the machine, not from a quiet machine.
 
-The rows that are not met yet, and the parts not built yet (the duty-cycle bench, the logic's
+The rows that are not met yet (the project's own band_temperature_drift row, −0.02% at tt, see
+doc/notes/band_drift_upper_half.rst), and the parts not built yet (the duty-cycle bench, the logic's
 OpenROAD flow, the ring's layout with its planted fault, and the supply-regulated ring), are
 listed in signoff/pending with their reasons.
 
