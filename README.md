@@ -94,7 +94,7 @@ controller's testbench in both simulators.
 
 `make signoff` runs `signoff run` on each configuration in signoff/, the whole sign-off at tt, ss
 and ff, at both temperature ends where a row asks for them, with mismatch where a row asks for it,
-and the planted faults. In the clean-clone run quoted above, on 8 cores, the benches took 43 minutes (2,595 s) and the planted faults, which rerun the ring and the model at six conditions, ran after them for more than 15 minutes, so CI is over its 30-minute aim; the ff loop and ring_start are the longest benches. Its last line is the verdict.
+and the planted faults. In the clean-clone run quoted above, on 8 cores, the benches took 43 minutes (2,595 s) and the three planted faults, which rerun the ring and the model at six conditions, 23 minutes (1,354 s, all caught), 66 minutes in all, so CI is over its 30-minute aim; the ff loop and ring_start are the longest benches. Its last line is the verdict.
 SIGNOFF OPEN means that everything that failed is on the pending list. `make bench BENCH=ring
 CORNER=ss` runs one bench at one corner. `make crossings` runs each block's shortest bench and
 the model bench at slow and cold and at fast and hot with low supply, outside CI, and `make plots`
