@@ -1,10 +1,17 @@
 CONFIG := signoff/lulring.toml
 CORNER ?= tt
 
-.PHONY: loop test model logic signoff bench crossings plots clean
+.PHONY: loop test model logic layout signoff bench crossings plots clean
 
-loop:
+loop: layout
 	signoff sim $(CONFIG) loop --corner tt
+
+# the drawn ring, from the kit's device generators
+layout:
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring_vco.tcl </dev/null >magic.log 2>&1
+	! grep -i "error" build/gds/magic.log
+	test -s build/gds/ring_vco.gds
 
 test:
 	python3 -m unittest discover -s tests -t .
@@ -15,13 +22,13 @@ model:
 logic:
 	bash tb/run.sh
 
-signoff:
+signoff: layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
@@ -38,7 +45,8 @@ crossings:
 	done 2>&1 | tee build/crossings.log
 
 # redraws doc/*.png from the runs that the last `make signoff` left
-plots:
+plots: layout
 	python3 -m pip install --quiet matplotlib
 	python3 doc/plots.py
 	python3 doc/phase_noise.py
+	$(PYTHON_EXE) doc/ring_layout.py
