@@ -6,7 +6,7 @@ ring bench, band plan of ring_vco loaded by clock_buffer and divider
 .include ../ip/divider.spice
 
 .param vdd=1.8 vt=0.9 band=0
-.option method=trap
+.option method=trap klu
 .csparam supply = {vdd}
 
 * supplies, the ring on its own source for its power

@@ -6,7 +6,7 @@ ring drift bench, a band frozen at one temperature extreme and used at the other
 .include ../ip/divider.spice
 
 .param vdd=1.8 vt=0.9 band=0
-.option method=trap
+.option method=trap klu
 .csparam supply = {vdd}
 
 * supplies, the ring on its own source

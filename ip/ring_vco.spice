@@ -1,13 +1,13 @@
 .subckt ring_vco_stage in out tap vnb vpb vnt vpt sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b on on_b reset_n reset_p vdd vss
 * inverter
-xpsw out in sp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twice xnsw, evens rise and fall
-xnsw out in sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ node load, 700 MHz at about 0.4 mA of starving
+xpsw out in sp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xnsw, evens rise and fall
+xnsw out in sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ node load with the drawn wiring, 700 MHz at about 0.6 mA of starving
 
 * nmos legs, switched on the drain side
 * units and switches are kept short, because their channel and junction charge on sn and sp
 * is shared with the node at every edge and, when large, puts the ring into a fast state that
 * the starving current no longer sets
-* every unit carries the reference current, about 33 uA at tt
+* every unit carries the reference current, about 55 uA at tt
 xnband0_sw sn sel0 dn_band0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 1x switch unit
 xnband0_0 dn_band0 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xnband1_sw sn sel1 dn_band1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 2x switch unit
@@ -70,7 +70,6 @@ xntap tap out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 * reset while disabled, one of the pair is always off
 xnreset out reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the legs are off
 xpreset out reset_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the legs are off
-cw_out out vss 2f
 .ends ring_vco_stage
 
 .subckt ring_vco vdd vss vtune band0 band1 band2 band3 ibias en hold osc
@@ -112,14 +111,14 @@ xpsel3 sel3 sel3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xnsel3 sel3 sel3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 
 * band reference, the vgs of xnm1 across xrref
-* xnm1 runs at about 48 uA/um, where its vgs rises with temperature about as fast as the
+* xnm1 runs at about 44 uA/um, where its vgs rises with temperature about as fast as the
 * resistor, so the unit current stays nearly flat.
 * its current comes from ibias, because fed from vpr it let the loop latch with vpr near ground.
 xnib ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA user diode
 xpref vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit, diode of the pmos line
 xnctl vpr ref_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ loop gain
 xpra ref_a vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit, feeds xrref
-xrref0 ref_a rref_1 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ 27 units in series, matched to xrdeg
+xrref0 ref_a rref_1 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ 16 units in series, matched to xrdeg
 xrref1 rref_1 rref_2 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xrref2 rref_2 rref_3 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xrref3 rref_3 rref_4 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
@@ -134,23 +133,12 @@ xrref11 rref_11 rref_12 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xrref12 rref_12 rref_13 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xrref13 rref_13 rref_14 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xrref14 rref_14 rref_15 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref15 rref_15 rref_16 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref16 rref_16 rref_17 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref17 rref_17 rref_18 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref18 rref_18 rref_19 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref19 rref_19 rref_20 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref20 rref_20 rref_21 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref21 rref_21 rref_22 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref22 rref_22 rref_23 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref23 rref_23 rref_24 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref24 rref_24 rref_25 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref25 rref_25 rref_26 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xrref26 rref_26 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrref15 rref_15 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xnbm bias_d ibias bias_s vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xnib, 20 uA
 xnbmen bias_s en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while en is low
 xpbd bias_d bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror
 xpbm ref_b bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, feeds xnm1
-xnm1 ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 48 uA/um, sets the temperature slope
+xnm1 ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 44 uA/um, sets the temperature slope
 * xccomp keeps the loop stable once the filter capacitors leave vpr when hold falls.
 xccomp ref_b vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, dominant pole
 xpnr vnr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
@@ -210,6 +198,7 @@ xnshift_bias vpt vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232
 xcvt vt_top vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, dominant pole of the shift loop
 xpvtm0 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvt0
 xpvtm1 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvt0
+xpvtm2 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvt0, 3:2 so the tuning current is 1.5 times the V-to-I's
 xnvtd0 vnt vnt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1.05 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ long for flicker, 2.2 um wide to keep the gain
 xnvtd1 vnt vnt vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1.05 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ as xnvtd0
 
@@ -220,10 +209,4 @@ xstage3 n2 n3 tap3 vnb vpb vnt vpt sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3
 xstage4 n3 n4 tap4 vnb vpb vnt vpt sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b en en_b vss en vdd vss ring_vco_stage
 xstage5 n4 n5 osc vnb vpb vnt vpt sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b en en_b en_b vdd vdd vss ring_vco_stage
 
-* wire loads
-cw_osc osc vss 5f
-cw_vpb vpb vss 15f
-cw_vnb vnb vss 15f
-cw_vpt vpt vss 15f
-cw_vnt vnt vss 15f
 .ends ring_vco

@@ -7,7 +7,7 @@ import resource
 import numpy as np
 
 from model import measure
-from model.spice import run_ngspice
+from model.spice import ROOT, run_ngspice
 
 OUTPUT_HZ = 700e6
 RATIO = 14
@@ -127,6 +127,19 @@ def subcircuits(netlist):
             elif name and keyword[0] == "x":
                 found[name].append([word.lower() for word in words if "=" not in word])
     return found
+
+
+def schematic_ring(netlist, folder):
+    """The netlist with an extracted ring_vco replaced by its schematic, whose devices keep their
+    names. Extraction renumbers the devices, so the device noise is read on the schematic at the same
+    band and vtune, while the impulse sensitivity and the lines' gains come from the netlist given."""
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    found = re.search(r"^\.subckt\s+ring_vco\s.*?^\.ends\b[^\n]*\n?", text, re.I | re.M | re.S)
+    if not found:
+        raise failure(f"the netlist {netlist} has no subcircuit ring_vco")
+    path = pathlib.Path(folder) / "noise_netlist.spice"
+    path.write_text(text[:found.start()] + (ROOT / "ip" / "ring_vco.spice").read_text() + text[found.end():])
+    return path
 
 
 def noise_vectors(cells, cell, path):
@@ -743,6 +756,10 @@ def estimate(corner, fit, loop, folder, band=None, pump_code=None):
 
     point = operating_point(fit, corner.vdd, band=band)
     cells = subcircuits(corner.netlist)
+    noise_corner = corner
+    if "ring_vco" in cells and "ring_vco_stage" not in cells:
+        noise_corner = dataclasses.replace(corner, netlist=schematic_ring(corner.netlist, folder))
+        cells = subcircuits(noise_corner.netlist)
     for cell in ("ring_vco", "ring_vco_stage", "bias", "loop_filter", "charge_pump", "clock_buffer", "divider"):
         if cell not in cells:
             raise failure(f"the netlist {corner.netlist} has no subcircuit {cell}")
@@ -758,7 +775,7 @@ def estimate(corner, fit, loop, folder, band=None, pump_code=None):
 
     # the ring's own devices and the gains of its lines
     gain, _ = line_gains(corner, point, free)
-    noise, _ = stage_noise(corner, point, free, phases, cells)
+    noise, _ = stage_noise(noise_corner, point, free, phases, cells)
     frequency = np.geomspace(1e3, 1e9, SPECTRUM_POINTS)
     ring = ring_spectra(sensitivity, noise, 1 / free.period, frequency, gain, gate_lines(cells))
 
@@ -766,7 +783,7 @@ def estimate(corner, fit, loop, folder, band=None, pump_code=None):
     pump_a = 2 * math.pi * abs(loop.reference_transfer(1e6)) / abs(loop.pump_transfer(1e6))
     if pump_code is None:
         pump_code = min(max(round(pump_a / PUMP_UNIT_A), 1), 15)
-    paths, _ = path_noise(corner, point, cells, gain, pump_code)
+    paths, _ = path_noise(noise_corner, point, cells, gain, pump_code)
     free_running = dict(ring.free_running)
     for name, density in paths.groups.items():
         free_running[name] = resample(paths.frequency, density, frequency) / (2 * frequency ** 2)

@@ -268,3 +268,24 @@ class Results(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SchematicRing(unittest.TestCase):
+    def test_extracted_ring_is_replaced(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = pathlib.Path(folder) / "cells.spice"
+            netlist.write_text(".subckt divider vdd vss\n.ends divider\n"
+                               ".subckt ring_vco vdd vss vtune\nX0 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+                               ".subckt clock_buffer vdd vss\n.ends clock_buffer\n")
+            cells = jitter.subcircuits(jitter.schematic_ring(netlist, folder))
+            self.assertIn("ring_vco_stage", cells)
+            self.assertIn("divider", cells)
+            self.assertIn("clock_buffer", cells)
+            self.assertNotIn(["x0", "a", "b", "c", "vss", "sky130_fd_pr__nfet_01v8"], cells["ring_vco"])
+
+    def test_netlist_without_ring_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = pathlib.Path(folder) / "cells.spice"
+            netlist.write_text(".subckt divider vdd vss\n.ends divider\n")
+            with self.assertRaises(ValueError):
+                jitter.schematic_ring(netlist, folder)
