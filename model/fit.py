@@ -611,7 +611,9 @@ def ring_table(corner, log):
                     correction[point] *= 0.8
                     missed += 1
                 elif 1 / (transient.tmax * frequency) < STEPS_PER_CYCLE:
+                    # a frequency seen replaces the guesses that missed it, so its shrink is dropped
                     observed[point] = frequency
+                    correction[point] = 1.0
                     missed += 1
                 else:
                     measured[point] = frequency
