@@ -552,7 +552,7 @@ inverter switches and switched on their drain side:
 
 A stage therefore carries (2 + band) units of band current plus the tuning current. The band and
 floor units take their gate lines (vnb, vpb) from a reference current set by the vgs of xnm1 across
-27 resistor units. The tuning lines (vnt, vpt) come from a source-degenerated NMOS on 4 of the same
+16 resistor units. The tuning lines (vnt, vpt) come from a source-degenerated NMOS on 4 of the same
 resistor units, through mirrors of two units into the three-unit tuning legs. Band step and tuning
 span both scale as one over the sheet resistance, so the overlap of adjacent bands holds over the
 corners. Both band lines pass through a 600 kΩ, 10 pF low-pass filter (27 kHz), which removes the
@@ -896,6 +896,97 @@ searches the band at vdd/2 as the controller does, binary over four bits and the
 upper neighbour, and then measures the window of that band at the other temperature. It prints
 drift_margin_pct, the worse of the two distances of 700 MHz inside the window as a share of
 700 MHz (negative outside), and drift_ppm_per_c at the cold band and vdd/2.
+
+Layout
+~~~~~~
+
+layout/ring_vco.tcl draws the ring in Magic from the kit's device generators, and ``make layout``
+writes build/gds/ring_vco.gds from it. Each stage is one strip of the block's width, with the units
+of every leg in one row so that their weights track. The strips are stacked in the folded order
+1, 5, 2, 4, 3, so that no ring node spans more than two strips, and each ring node runs on its own
+vertical metal 3 spine in the left margin. The line filters' resistors and MOS capacitors sit in
+their own strips below the stages, away from every switching node, and the two MIM capacitors sit
+below the block. Every port is labelled on metal in the top cell.
+
+.. image:: ring_layout.png
+   :width: 150px
+
+doc/ring_layout.py draws the plot from that GDS with the klayout module.
+
+.. list-table:: Drawn ring, from signoff run signoff/ring_vco.toml (extracted layout, capacitance only)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area (ring_vco.area_um2)
+     - 39,028 µm², about 69 × 308 µm
+   * - devices
+     - 536
+   * - DRC, KLayout deck and Magic
+     - no errors
+   * - LVS
+     - match
+   * - extracted capacitance, all nets
+     - 3.7 pF
+   * - each ring node n1 to n5
+     - 27 to 31 fF
+   * - band lines vnb and vpb
+     - 296 and 281 fF
+   * - tuning lines vnt and vpt
+     - 122 and 136 fF
+
+The wiring slowed the ring to 0.57 of the schematic, so the ring was re-centred for it
+(doc/notes/ring_drawn_wiring.rst): 16 reference resistor units in place of 27, a 3:2 tuning mirror,
+and inverters of 8 and 16 µm in place of 12 and 24 µm. The ring_alone bench (benches/ring_alone.sp)
+runs the ring with the bias cell, loaded by the input of its buffer and divider, in band 15 at
+vtune = vdd − 0.5 V.
+
+.. list-table:: Band 15 at vdd − 0.5 V, ring_alone, signoff run signoff/ring_vco.toml (extracted) and signoff sim --schematic (schematic, re-centred ring, no wire estimates)
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, MHz
+     - Schematic, MHz
+     - Ratio
+   * - tt, −40 °C
+     - 1008.8
+     - 1786.0
+     - 0.565
+   * - tt, 125 °C
+     - 1018.7
+     - 1781.8
+     - 0.572
+   * - ss, −40 °C, 1.71 V
+     - 767.7
+     - 1345.3
+     - 0.571
+   * - ss, 125 °C, 1.71 V
+     - 808.3
+     - 1421.2
+     - 0.569
+   * - ff, −40 °C, 1.89 V
+     - 1311.4
+     - 2390.4
+     - 0.549
+   * - ff, 125 °C, 1.89 V
+     - 1269.4
+     - 2144.4
+     - 0.592
+
+ring_range_high (at least 700 MHz) is met at every corner on the extracted ring. The band plan,
+gain and loop figures earlier in this datasheet come from the schematic before the re-centring, and
+have not been read again on the extracted ring: the model fit does not finish on it yet
+(doc/notes/fit_extracted_ring_table.rst).
+
+Duty cycle
+~~~~~~~~~~
+
+The duty bench (benches/duty.sp) searches, at each output frequency from 400 to 700 MHz in 50 MHz
+steps, the band whose vdd/2 point is the highest under it, sets vtune in the upper half of that band
+to within 1% of the frequency, and measures the high time of ``clk_out`` into 200 fF over four
+cycles. On the extracted ring at tt (signoff sim signoff/lulring.toml duty --corner tt, 10 mismatch
+samples) every value lay between 48.3% and 49.2%, against 45% to 55%. ss and ff have not been run
+on the extracted ring yet.
 
 Phase-frequency detector
 ------------------------

@@ -28,13 +28,30 @@ with its cause and fix.
 
 ## Results
 
-Each figure comes from the schematic (SPICE netlists with junction areas and estimated wire loads)
-or from the real-number model fitted to it at the same corner, as the Source column says; no block
-is drawn yet. Jitter is an estimate from simulated device noise, because ngspice's devices are
+The ring is drawn (layout/ring_vco.tcl) and every bench of signoff/lulring.toml now simulates its
+extracted netlist, with the ring re-centred for the drawn wiring (doc/notes/ring_drawn_wiring.rst).
+The drawn ring's own figures, from `signoff run signoff/ring_vco.toml` on the extracted layout
+(capacitance only), are these:
+
+| Figure | Limit | Result | Source | Run |
+|---|---|---|---|---|
+| DRC, kit's KLayout deck and Magic | 0 errors | 0 | extracted layout | ring_vco drc |
+| LVS | match | match | extracted layout | ring_vco lvs |
+| highest band at vtune = vdd − 0.5 V, tt, ss, ff at −40 and 125 °C | ≥ 700 MHz | 767.7 (ss, −40 °C) to 1311.4 | extracted layout | ring_vco ring_alone |
+| area | | 39,028 µm² | extracted layout | ring_vco area_um2 |
+| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples, tt | 45 to 55% | 48.3 to 49.2 | extracted ring, schematic buffer | lulring duty at tt |
+
+The model fit does not finish on the extracted ring yet (doc/notes/fit_extracted_ring_table.rst),
+so the table below is the last full sign-off, of revision f4d1009 with the schematic ring and its
+wire estimates before the re-centring. Its figures have not been read again on the drawn ring.
+
+Each figure in the table below comes from the schematic (SPICE netlists with junction areas and
+estimated wire loads) or from the real-number model fitted to it at the same corner, as the Source
+column says. Jitter is an estimate from simulated device noise, because ngspice's devices are
 silent in transient. Rows marked ±T run at −40 and 125 °C at every corner, in place of the
 corner's own temperature, and give the range over both.
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of this revision, with
+Every figure below comes from one run of `bash .ci/run` on a clean clone of revision f4d1009, with
 an empty HOME, on the 8-core machine of this workplace: `signoff run signoff/lulring.toml` runs
 each bench at tt, ss and ff. The Bench column names the bench; one bench alone runs as
 `signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for the ±T rows).
@@ -64,10 +81,9 @@ reference and compares 100 cycles with the model started from the same state. Th
 numerical floor at the loop's 28 ps step is −67.8 dBc at tt. The loop's analysis times are from
 that CI run, where other benches shared the machine, not from a quiet machine.
 
-The rows that are not met yet (the project's own band_temperature_drift row, −0.02% at tt, see
-doc/notes/band_drift_upper_half.rst), and the parts not built yet (the duty-cycle bench, the logic's
-OpenROAD flow, the ring's layout with its planted fault, and the supply-regulated ring), are
-listed in signoff/pending with their reasons.
+The rows that are not met or not read on the drawn ring yet, and the parts not built yet (the
+logic's OpenROAD flow and the supply-regulated ring), are listed in signoff/pending with their
+reasons.
 
 ## Use
 
@@ -77,6 +93,7 @@ The project needs these tools, which the machine provides:
 |---|---|
 | signoff | the project's sign-off command; it runs every bench at the corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation |
+| Magic with the sky130A tech files | `make layout`, the ring's GDS from layout/ring_vco.tcl |
 | sky130A under $PDK_ROOT | device models |
 | Verilator 5.046 and Icarus Verilog 13 | the controller, its testbench and the real-number model |
 | Python 3 with NumPy | the loop and model benches, the fit and the measurement code |
@@ -88,7 +105,8 @@ make        # the closed loop on transistors at the typical corner, with its fig
 make test   # the tests of the project's measurement, fit, model and noise code
 ```
 
-`make` prints each row that the loop bench serves, model_agreement included. `make model`
+`make` prints each row that the loop bench serves, model_agreement included. On this revision it stops
+in the model fit on the extracted ring, as the model bench does (doc/notes/fit_extracted_ring_table.rst). `make model`
 runs the model bench at the typical corner (`CORNER=ss` for another) and `make logic` the
 controller's testbench in both simulators.
 
