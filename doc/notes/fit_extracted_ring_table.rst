@@ -17,7 +17,8 @@ Not found yet. The shrink factor that the fit applies to a point after a window 
 period stayed on the point after its frequency had been seen, which holds the estimate under the
 frequency. Dropping that factor once a frequency is seen (model/fit.py, ring_table) did not clear
 the failure in a second model run at tt, so some other point or another path of the estimate is
-still wrong.
+still wrong. A third run at tt that also took a lone band's frequency from osc after a window
+with no whole period stopped in the same way at both temperatures, and that change was not kept.
 
 Fix
 ---
