@@ -12,6 +12,9 @@ layout:
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring_vco.tcl </dev/null >magic.log 2>&1
 	! grep -i "error" build/gds/magic.log
 	test -s build/gds/ring_vco.gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/extract.tcl </dev/null >extract.log 2>&1
+	! grep -i "error" build/gds/extract.log
+	test -s build/gds/ring_vco.spice
 
 test:
 	python3 -m unittest discover -s tests -t .

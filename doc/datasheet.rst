@@ -353,12 +353,6 @@ Over the six conditions and N = 8 to 14 the unity-gain frequency lies within 1.6
 2.97 MHz, against 1.2 to 3.5 MHz, and the margin within 60.7 to 66.1°, against at least 55°.
 The lock time from reset, band search included, is 16.75 to 17.39 µs against 25 µs.
 
-The same bench runs the model again with every band at 0.8 of its fitted frequency, the slowest
-that a drawn ring is expected to run (bandwidth_drawn_mhz, phase_margin_drawn_deg, not rows). Where
-the band search still brackets the target, the unity-gain frequency lies within 1.26 to
-2.82 MHz and the margin at or above 61.4°. In 2 of the 42 cases the slowed ring cannot
-reach the target (N = 13 and 14 at ss, −40 °C) and the calibration fails, which is the range
-problem that the drawn ring's band plan must solve, not a loop-gain one.
 
 
 Jitter

@@ -224,8 +224,7 @@ ran short scratch simulations.
        follows the beta multiplier, and the controller sets the pump code from the band step it
        measures, which tracks the oscillator gain (doc/notes/loop_gain_spread.rst).
      - The model bench's bandwidth and phase_margin rows at tt, ss and ff, each at −40 and 125 °C,
-       for N = 8 to 14, and the same runs with every band at 0.8 of its frequency
-       (bandwidth_drawn_mhz, not a row).
+       for N = 8 to 14, with the model fitted from the extracted ring.
    * - R13
      - The jitter budget counted the ring's thermal noise only. The shared tuning path's flicker
        put L(1 MHz) near −93 dBc/Hz with a 1/f³ corner above fc.

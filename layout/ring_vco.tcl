@@ -442,6 +442,9 @@ set x [expr {[lindex [dict get $uses [list analog ngate vtune]] 0]}]
 box values [ongrid [expr {$x - 0.15}]]um [ongrid [expr {$y - 0.15}]]um [ongrid [expr {$x + 0.15}]]um [ongrid [expr {$y + 0.15}]]um
 label vtune c m2
 pin osc
+
+# inner nets that benches probe, named so that the project's extraction keeps their names
+foreach net {n1 n2 n3 n4 n5 vnb vpb vnt vpt} { pin $net }
 box values 0 0 0 0
 
 gds write ring_vco.gds

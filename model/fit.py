@@ -24,17 +24,16 @@ VTUNE_STEP_V = 0.1
 VCTRL_STEP_V = 0.2
 WINDOW_MARGIN_V = 0.5
 
-# ring table schedule. vtune is held at its operating point through each transient and only the band
-# steps, because a step of vtune rang in the shared tuning path for over 10 ns at tt, while a band
-# change settled within the guards below (runs at tt and 25 C).
+# ring table schedule. Each point runs alone from its own operating point with the band held, since
+# on the drawn ring a band change took over 5 ns to settle (the select lines' drivers, tt and -40 C).
 STEPS_PER_CYCLE = 50
 STARTUP_CYCLES = 2.0
 WINDOW_CYCLES = 1.2
-BAND_GUARD_S = 0.25e-9
-UNIT_GUARD_S = 0.16e-9
-GROUP_RATIO = 1.6
-GROUP_LEAST = 3
-TMAX_MARGIN = 1.05
+ESTIMATE_MARGIN = 1.3
+OBSERVED_MARGIN = 1.05
+# the runs nearest each divider target run this many cycles, so that its delay is seen
+DIVIDER_CYCLES = 32
+DIVIDER_POINTS = 2
 MAXIMUM_TIERS = 8
 MAXIMUM_ATTEMPTS = 3
 STAGES = ("n1", "n2", "n3", "n4", "n5")
@@ -345,50 +344,22 @@ def filter_impedance(frequency, r1_ohm, c1_f, c2_f, r3_ohm, c3_f):
 # ring table
 
 @dataclasses.dataclass
-class Segment:
+class Transient:
     band: int
-    start: float
+    index: int
+    ratio: int
+    tmax: float
     measure_from: float
     stop: float
 
 
-@dataclasses.dataclass
-class Transient:
-    index: int
-    ratio: int
-    tmax: float
-    segments: list
-
-
-def units_turned_on(old, new):
-    return sum(1 << bit for bit in range(4) if (new >> bit) & 1 and not (old >> bit) & 1)
-
-
-def schedule(bands, frequencies):
-    """Segments for one transient through bands, highest first, at estimated frequencies. The first
-    starts from the operating point; each later one waits a guard that grows with the band legs its
-    change turns on. Each window holds WINDOW_CYCLES of the estimate."""
-    segments = []
-    time_s = 0.0
-    for band, frequency in sorted(zip(bands, frequencies), key=lambda pair: -pair[0]):
-        if not segments:
-            wait = STARTUP_CYCLES / frequency
-        else:
-            wait = BAND_GUARD_S + UNIT_GUARD_S * units_turned_on(segments[-1].band, band)
-        stop = time_s + wait + WINDOW_CYCLES / frequency
-        segments.append(Segment(band, time_s, time_s + wait, stop))
-        time_s = stop
-    return segments
-
-
-def step_source(times, values, stop, edge=EDGE_S):
-    """PWL points for a source that takes values[k] from times[k], with edges of the given length."""
-    points = [(0.0, values[0])]
-    for moment, before, after in zip(times[1:], values[:-1], values[1:]):
-        if after != before:
-            points += [(moment, before), (moment + edge, after)]
-    points.append((stop, values[-1]))
-    return " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points)
+def point_run(band, index, estimate, margin, cycles):
+    """A run of one point: its time step good for margin times the estimate, its window from
+    STARTUP_CYCLES to STARTUP_CYCLES + cycles of the estimate over margin."""
+    low, high = estimate / margin, estimate * margin
+    measure_from = STARTUP_CYCLES / low
+    return Transient(band, index, choose_ratio(low, high), 1 / (STEPS_PER_CYCLE * high), measure_from,
+                     measure_from + cycles / low)
 
 
 def level_source(name, value):
@@ -466,16 +437,16 @@ def read_operating_point(path):
     return {name: float(value) for name, value in zip(names[1:], values[1:]) if "#" not in name and "(" not in name}
 
 
-def band_bits(bands):
-    return [[(band >> bit) & 1 for band in bands] for bit in range(4)]
+def band_sources(band, vdd, stop):
+    """PWL points of the four band lines held at one band."""
+    levels = [(band >> bit & 1) * vdd for bit in range(4)]
+    return [f"0 {level:g} {stop:.6e} {level:g}" for level in levels]
 
 
 def transient_sources(corner, transient, grid):
     """vtune, N, band PWL points, stop time and time step of a transient, as ring_deck takes them."""
-    stop = transient.segments[-1].stop
-    times = [segment.start for segment in transient.segments]
-    bits = band_bits([segment.band for segment in transient.segments])
-    bands = [step_source(times, [level * corner.vdd for level in levels], stop) for levels in bits]
+    stop = transient.stop
+    bands = band_sources(transient.band, corner.vdd, stop)
     vtune = f"0 {grid[transient.index]:.6g} {stop:.6e} {grid[transient.index]:.6g}"
     return vtune, transient.ratio, bands, stop, transient.tmax
 
@@ -487,8 +458,7 @@ def probe(corner, grid):
     for band, high, start, ramp in zip(PROBE_BANDS, PROBE_HIGH_HZ, PROBE_START_S, PROBE_RAMP_S):
         stop = start + ramp
         vtune = f"0 {grid[-1]:.6g} {start:.6e} {grid[-1]:.6g} {stop:.6e} {grid[0]:.6g}"
-        levels = [(band >> bit & 1) * corner.vdd for bit in range(4)]
-        bands = [f"0 {level:g} {stop:.6e} {level:g}" for level in levels]
+        bands = band_sources(band, corner.vdd, stop)
         runs.append((vtune, 8, bands, stop, 1 / (PROBE_STEPS_PER_CYCLE * high)))
     text = run_ngspice(ring_deck(corner, "ring probe", runs, "ring_probe"), "ring_probe", corner)
     voltages = read_operating_point(corner.folder / "ring_probe_op.txt")
@@ -517,23 +487,20 @@ def probe_curve(grid, vtune, frequency):
     return np.interp(grid, grid[known], means[known])
 
 
-def extrapolate(measured, band0, band15):
-    """Estimates of every point: measured where it is, otherwise along the band from the nearest
-    measured bands at the same vtune, with the probes' band step where fewer than two are measured."""
-    prior_step = (band15 - band0) / 15
-    result = band0[None, :] + prior_step[None, :] * np.arange(BANDS)[:, None]
+def interpolate(measured, band0, band15):
+    """Estimates of every point: measured where it is, otherwise along the band between the nearest
+    known bands at the same vtune, where the probes stand for bands 0 and 15 until those are measured."""
+    bands = np.arange(BANDS)
+    result = np.empty_like(measured)
     for index in range(measured.shape[1]):
-        known = np.flatnonzero(np.isfinite(measured[:, index]))
-        for band in range(BANDS):
-            if np.isfinite(measured[band, index]):
-                result[band, index] = measured[band, index]
-            elif len(known) >= 2:
-                nearest = known[np.argsort(np.abs(known - band), kind="stable")[:2]]
-                slope = (measured[nearest[1], index] - measured[nearest[0], index]) / (nearest[1] - nearest[0])
-                result[band, index] = measured[nearest[0], index] + slope * (band - nearest[0])
-            elif len(known) == 1:
-                result[band, index] = measured[known[0], index] + prior_step[index] * (band - known[0])
-    return np.maximum(result, 0.5 * np.minimum(band0, band15)[None, :])
+        known = measured[:, index].copy()
+        if not math.isfinite(known[0]):
+            known[0] = band0[index]
+        if not math.isfinite(known[-1]):
+            known[-1] = band15[index]
+        have = np.isfinite(known)
+        result[:, index] = np.interp(bands, bands[have], known[have])
+    return result
 
 
 def choose_ratio(floor, top):
@@ -546,33 +513,25 @@ def choose_ratio(floor, top):
     return max(DIVIDER_RATIOS, key=lambda ratio: (overlap(ratio), -ratio))
 
 
-def tier(estimates, remaining):
-    """One transient for every vtune with points left: its highest band left and the bands below
-    it down to GROUP_RATIO under it, or all of them when at most GROUP_LEAST would be left over."""
-    transients = []
-    for index in range(estimates.shape[1]):
-        left = np.flatnonzero(remaining[:, index])
-        if not len(left):
-            continue
-        top = estimates[left, index].max()
-        bands = [band for band in left if estimates[band, index] >= top / GROUP_RATIO]
-        # the last few bands join this transient, which saves a start of the ring
-        if len(left) - len(bands) <= GROUP_LEAST:
-            bands = list(left)
-        frequencies = [estimates[band, index] for band in bands]
-        ratio = choose_ratio(min(frequencies), top)
-        transients.append(Transient(index, ratio, 1 / (STEPS_PER_CYCLE * TMAX_MARGIN * top),
-                                    schedule(bands, frequencies)))
-    return transients
+def tier(estimates, margins, remaining, divider_wanted):
+    """One run for every point left. For each ratio in divider_wanted, the DIVIDER_POINTS points left
+    nearest its target run DIVIDER_CYCLES."""
+    long_points = set()
+    left = [(int(band), int(index)) for band, index in np.argwhere(remaining)]
+    for ratio in divider_wanted:
+        distance = [abs(estimates[band, index] / (ratio * REFERENCE_HZ) - 1) for band, index in left]
+        long_points |= {left[k] for k in np.argsort(distance, kind="stable")[:DIVIDER_POINTS]}
+    return [point_run(band, index, estimates[band, index], margins[band, index],
+                      DIVIDER_CYCLES if (band, index) in long_points else WINDOW_CYCLES)
+            for band, index in left]
 
 
 def ring_table(corner, log):
     """The ring's frequency for every band on the vtune grid, and the divider delay at N = 8 and 14.
 
-    Ramps of bands 0 and 15 seed estimates of every point. Each tier then runs one transient for each
-    vtune, which holds vtune at its operating point and steps down from the highest band left through
-    the bands within GROUP_RATIO of it, at 50 time steps a period of the highest. Every period of the
-    five stage nodes inside a band's window is timed. A point whose window held no whole period, or
+    Ramps of bands 0 and 15 seed estimates of every point. Each tier then runs every point left alone,
+    from its operating point, at 50 time steps a period of the estimate's upper margin, and times every
+    period of the five stage nodes inside its window. A point whose window held no whole period, or
     which ran faster than its time step allows, is tried again in a later tier, and the estimates of
     the rest follow the measured bands."""
     grid = span_grid(corner.vdd, VTUNE_STEP_V)
@@ -585,49 +544,53 @@ def ring_table(corner, log):
     observed = np.full_like(measured, math.nan)
     attempts = np.zeros(measured.shape, dtype=int)
     delays = {ratio: [] for ratio in DIVIDER_RATIOS}
-    estimates = extrapolate(measured, band0, band15)
+    estimates = interpolate(measured, band0, band15)
+    margins = np.full_like(measured, ESTIMATE_MARGIN)
     level = corner.vdd / 2
     for number in range(MAXIMUM_TIERS):
         remaining = np.isnan(measured)
         if not remaining.any():
             break
-        transients = tier(estimates, remaining)
+        transients = tier(estimates, margins, remaining, [ratio for ratio in DIVIDER_RATIOS if not delays[ratio]])
         tag = f"ring_{number}"
         runs = [transient_sources(corner, transient, grid) for transient in transients]
         text = run_ngspice(ring_deck(corner, f"ring table, tier {number}", runs, tag, voltages), tag, corner)
 
-        missed, steps, errors = 0, 0, []
+        missed, steps, errors, failures = 0, 0, [], []
         for count, transient in enumerate(transients):
             waves = read_wrdata(corner.folder / f"{tag}_{count}.txt")
             steps += len(waves["time"])
             periods = stage_periods(waves["time"], [waves[f"v(xring.{stage})"] for stage in STAGES], level)
-            windows = [(segment.measure_from, segment.stop) for segment in transient.segments]
-            found = window_frequencies(periods, windows)
-            for segment, frequency in zip(transient.segments, found):
-                point = segment.band, transient.index
-                attempts[point] += 1
-                errors.append(frequency / estimates[point] - 1)
-                if not math.isfinite(frequency):
-                    correction[point] *= 0.8
-                    missed += 1
-                elif 1 / (transient.tmax * frequency) < STEPS_PER_CYCLE:
-                    # a frequency seen replaces the guesses that missed it, so its shrink is dropped
-                    observed[point] = frequency
-                    correction[point] = 1.0
-                    missed += 1
-                else:
-                    measured[point] = frequency
+            frequency = window_frequencies(periods, [(transient.measure_from, transient.stop)])[0]
+            point = transient.band, transient.index
+            attempts[point] += 1
+            errors.append(frequency / estimates[point] - 1)
+            if not math.isfinite(frequency):
+                correction[point] *= 0.8
+                missed += 1
+            elif 1 / (transient.tmax * frequency) < STEPS_PER_CYCLE:
+                # a frequency seen replaces the guesses that missed it
+                observed[point] = frequency
+                correction[point] = 1.0
+                missed += 1
+            else:
+                measured[point] = frequency
+            if not math.isfinite(measured[point]):
+                failures.append(f"band {point[0]} at {grid[point[1]]:.2f} V, estimate {estimates[point] / 1e6:.1f} MHz, "
+                                f"seen {frequency / 1e6:.1f} MHz")
             osc = crossings(waves["time"], waves["v(osc)"], level, "rise")
             fb = crossings(waves["time"], waves["v(fb_clk)"], level, "rise")
             target = transient.ratio * REFERENCE_HZ
-            delays[transient.ratio] += list(divider_delays(osc, fb, target, transient.segments[0].measure_from))
-        log.append(f"{tag}: {len(transients)} transients, {sum(len(t.segments) for t in transients)} points, "
-                   f"{steps} steps, {analysis_seconds(text):.1f} s, {missed} to repeat, "
-                   f"estimates off by {np.nanmin(errors):+.1%} to {np.nanmax(errors):+.1%}")
-        if attempts.max() > MAXIMUM_ATTEMPTS:
-            raise SimulationError(f"fit: a ring point failed {MAXIMUM_ATTEMPTS} times (see {tag}.log)")
-        estimates = extrapolate(measured, band0, band15)
+            delays[transient.ratio] += list(divider_delays(osc, fb, target, transient.measure_from))
+        log.append(f"{tag}: {len(transients)} points, {steps} steps, {analysis_seconds(text):.1f} s, "
+                   f"{missed} to repeat, estimates off by {np.nanmin(errors):+.1%} to {np.nanmax(errors):+.1%}")
+        log += [f"{tag}: to repeat, {failure}" for failure in failures]
+        if attempts.max() >= MAXIMUM_ATTEMPTS and np.isnan(measured[attempts >= MAXIMUM_ATTEMPTS]).any():
+            (corner.folder / "fit_log.txt").write_text("\n".join(log) + "\n")
+            raise SimulationError(f"fit: a ring point failed {MAXIMUM_ATTEMPTS} times (see fit_log.txt)")
+        estimates = interpolate(measured, band0, band15)
         estimates = np.where(np.isfinite(observed), observed, estimates) * correction
+        margins = np.where(np.isfinite(observed), OBSERVED_MARGIN, ESTIMATE_MARGIN)
     else:
         raise SimulationError(f"fit: the ring table took more than {MAXIMUM_TIERS} tiers")
 

@@ -17,7 +17,6 @@ BLOCKS = ("bias", "pfd", "charge_pump", "loop_filter", "ring_vco", "divider", "c
 REFERENCE_HZ = 50e6
 RATIO = 14
 RATIOS = range(8, 15)
-DRAWN_SCALE = 0.8
 OUTPUT_HZ = REFERENCE_HZ * RATIO
 # as lulring_control's ICP_SCALE, in sixteenths of a 64-cycle step
 ICP_SCALE = 84
@@ -369,23 +368,6 @@ def model_bench(corner):
         if ratio == RATIO:
             top = locked
 
-    # the same loop with every band at 0.8 of the schematic, the slowest that a drawn ring is expected
-    # to run; printed beside the rows, which the schematic's figures judge
-    drawn_path = corner.folder / "fit_drawn.txt"
-    drawn_table = dict(table, vco=table["vco"] * DRAWN_SCALE)
-    fit.write_fit(drawn_table, drawn_path, f"the fit of {path.name} with every band at {DRAWN_SCALE} of its frequency")
-    drawn = {"bandwidth_drawn_mhz": [], "phase_margin_drawn_deg": [], "lock_drawn_us": []}
-    unlocked = 0
-    for ratio in RATIOS:
-        locked = run.lock(executable, drawn_path, ratio, corner.folder / f"lock_drawn_{ratio}")
-        if not locked["locked"] or locked["cal_fail"]:
-            unlocked += 1
-            continue
-        loop = linear.figures(drawn_table, ratio, locked["band"], locked["vtune"], locked["icp"])
-        drawn["lock_drawn_us"].append(locked["lock_us"])
-        drawn["bandwidth_drawn_mhz"].append(loop["bandwidth_mhz"])
-        drawn["phase_margin_drawn_deg"].append(loop["phase_margin_deg"])
-
     pump = linear.pump_current(table, top["icp"], top["vtune"])
     kvco = linear.kvco_at(table, top["band"], top["vtune"])
     loop = linear.Loop(pump, kvco, RATIO, table["r1_ohm"], table["c1_f"], table["c2_f"], table["r3_ohm"],
@@ -402,10 +384,6 @@ def model_bench(corner):
             print(f"jitter_{name} = {value:.6g}" if not name.startswith("jitter") else f"{name} = {value:.6g}")
     for name, value in details.items():
         print(f"{name} = {value:.6g}")
-    for name, values in drawn.items():
-        for value in values:
-            print(f"{name} = {value:.6g}")
-    print(f"drawn_uncalibrated = {unlocked}")
     print(f"model_assertions = {assertions}")
     if assertions:
         raise SystemExit(f"pll: the model's assertions failed {assertions} times; see {corner.folder}")

@@ -243,56 +243,47 @@ class RingMeasurements(unittest.TestCase):
         self.assertEqual(len(fit.span_grid(1.89, 0.1)), 14)
         self.assertLessEqual(np.diff(fit.span_grid(1.89, 0.1)).max(), 0.1)
 
-    def test_schedule(self):
-        segments = fit.schedule([6, 8, 7], [0.8e9, 1e9, 0.9e9])
-        self.assertEqual([segment.band for segment in segments], [8, 7, 6])
-        self.assertAlmostEqual(segments[0].measure_from, fit.STARTUP_CYCLES / 1e9, delta=1e-18)
-        # 8 to 7 turns on the legs of one, two and four units, 7 to 6 none
-        self.assertAlmostEqual(segments[1].measure_from - segments[1].start,
-                               fit.BAND_GUARD_S + 7 * fit.UNIT_GUARD_S, delta=1e-18)
-        self.assertAlmostEqual(segments[2].measure_from - segments[2].start, fit.BAND_GUARD_S, delta=1e-18)
-        for segment, frequency in zip(segments, (1e9, 0.9e9, 0.8e9)):
-            self.assertAlmostEqual(segment.stop - segment.measure_from, fit.WINDOW_CYCLES / frequency, delta=1e-18)
-        for before, after in zip(segments, segments[1:]):
-            self.assertEqual(before.stop, after.start)
+    def test_point_run(self):
+        run = fit.point_run(7, 3, 1e9, 1.3, fit.WINDOW_CYCLES)
+        self.assertEqual((run.band, run.index, run.ratio), (7, 3, 14))
+        self.assertAlmostEqual(run.tmax, 1 / (fit.STEPS_PER_CYCLE * 1.3e9), delta=1e-18)
+        self.assertAlmostEqual(run.measure_from, fit.STARTUP_CYCLES * 1.3 / 1e9, delta=1e-18)
+        self.assertAlmostEqual(run.stop - run.measure_from, fit.WINDOW_CYCLES * 1.3 / 1e9, delta=1e-18)
+        self.assertEqual(fit.point_run(0, 0, 4e8, 1.05, fit.WINDOW_CYCLES).ratio, 8)
 
     def test_tier(self):
         estimates = 2e8 + 5e7 * np.arange(16)[:, None] + np.zeros((1, 3))
-        remaining = np.ones((16, 3), dtype=bool)
-        remaining[:, 2] = False
-        remaining[15, 1] = False
-        transients = fit.tier(estimates, remaining)
-        self.assertEqual([transient.index for transient in transients], [0, 1])
-        # 950 MHz down to 950 / 1.6 = 594 MHz is bands 15 to 8
-        self.assertEqual([segment.band for segment in transients[0].segments], list(range(15, 7, -1)))
-        self.assertEqual(transients[1].segments[0].band, 14)
-        self.assertAlmostEqual(transients[0].tmax, 1 / (fit.STEPS_PER_CYCLE * fit.TMAX_MARGIN * 9.5e8), delta=1e-18)
-        # few bands left over join the transient
-        remaining[:, 0] = False
-        remaining[:5, 0] = True
-        self.assertEqual(len(fit.tier(estimates, remaining)[0].segments), 5)
+        margins = np.full((16, 3), fit.ESTIMATE_MARGIN)
+        remaining = np.zeros((16, 3), dtype=bool)
+        remaining[[1, 4, 10], 0] = True
+        remaining[9, 2] = True
+        runs = fit.tier(estimates, margins, remaining, [8])
+        self.assertEqual([(run.band, run.index) for run in runs], [(1, 0), (4, 0), (9, 2), (10, 0)])
+        # 400 MHz is band 4, then band 1 at 250 MHz is nearer than band 9 at 650 MHz
+        cycles = [round((run.stop - run.measure_from) * estimates[run.band, run.index] / fit.ESTIMATE_MARGIN, 6)
+                  for run in runs]
+        self.assertEqual(cycles, [fit.DIVIDER_CYCLES, fit.DIVIDER_CYCLES, fit.WINDOW_CYCLES, fit.WINDOW_CYCLES])
+        self.assertTrue(all(run.stop - run.measure_from < 1e-8 for run in fit.tier(estimates, margins, remaining, [])))
 
-    def test_units_turned_on(self):
-        self.assertEqual(fit.units_turned_on(7, 8), 8)
-        self.assertEqual(fit.units_turned_on(8, 7), 7)
-        self.assertEqual(fit.units_turned_on(4, 5), 1)
-
-    def test_step_source(self):
-        text = fit.step_source([0.0, 1e-9, 2e-9], [0.0, 1.8, 1.8], 3e-9)
-        self.assertEqual(text, "0.000000e+00 0 1.000000e-09 0 1.100000e-09 1.8 3.000000e-09 1.8")
-
-    def test_extrapolate(self):
-        band0, band15 = np.full(13, 2e8), np.full(13, 1.1e9)
+    def test_interpolate(self):
         truth = 2.2e8 + 5.5e7 * np.arange(16)[:, None] + np.zeros((1, 13))
+        band0, band15 = truth[0].copy(), truth[15].copy()
         measured = np.full((16, 13), math.nan)
         measured[12:] = truth[12:]
-        np.testing.assert_allclose(fit.extrapolate(measured, band0, band15), truth, rtol=1e-9)
-        prior = fit.extrapolate(np.full((16, 13), math.nan), band0, band15)
+        np.testing.assert_allclose(fit.interpolate(measured, band0, band15), truth, rtol=1e-9)
+        prior = fit.interpolate(np.full((16, 13), math.nan), np.full(13, 2e8), np.full(13, 1.1e9))
         self.assertAlmostEqual(prior[15, 0], 1.1e9, delta=1)
         self.assertAlmostEqual(prior[5, 0], 2e8 + 5 * 6e7, delta=1)
+        # a measured band bounds both sides, so no estimate leaves the probes' span
         single = np.full((16, 13), math.nan)
         single[10, 3] = 8e8
-        self.assertAlmostEqual(fit.extrapolate(single, band0, band15)[9, 3], 8e8 - 6e7, delta=1)
+        found = fit.interpolate(single, np.full(13, 2e8), np.full(13, 1.1e9))
+        self.assertAlmostEqual(found[5, 3], 2e8 + 5 * 6e7, delta=1)
+        self.assertAlmostEqual(found[12, 3], 8e8 + 2 * 6e7, delta=1)
+        self.assertTrue(np.all(np.diff(found[:, 3]) > 0))
+        # a measured band 0 replaces the probe
+        single[0, 3] = 3e8
+        self.assertAlmostEqual(fit.interpolate(single, np.full(13, 2e8), np.full(13, 1.1e9))[5, 3], 5.5e8, delta=1)
 
     def test_probe_curve(self):
         grid = fit.span_grid(1.8, 0.1)
