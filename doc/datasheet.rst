@@ -900,7 +900,14 @@ of every leg in one row so that their weights track. The strips are stacked in t
 1, 5, 2, 4, 3, so that no ring node spans more than two strips, and each ring node runs on its own
 vertical metal 3 spine in the left margin. The line filters' resistors and MOS capacitors sit in
 their own strips below the stages, away from every switching node, and the two MIM capacitors sit
-below the block. Every port is labelled on metal in the top cell.
+below the block. Every port is labelled on metal in the top cell, and so are the inner nets that
+benches probe (n1 to n5, vnb, vpb, vnt and vpt).
+
+``make layout`` also extracts the GDS with Magic into build/gds/ring_vco.spice (layout/extract.tcl),
+with signoff's own extraction settings (capacitance only, every capacitor kept) and with the
+parallel units of each leg merged into one device with m set. Both configurations simulate this
+netlist after signoff's pex check has matched it against the schematic. The merge halves the
+simulation time and moves band 15 by 0.03% (doc/notes/extracted_ring_run_time.rst).
 
 .. image:: ring_layout.png
    :width: 150px
@@ -915,7 +922,7 @@ doc/ring_layout.py draws the plot from that GDS with the klayout module.
    * - area (ring_vco.area_um2)
      - 39,028 µm², about 69 × 308 µm
    * - devices
-     - 536
+     - 536 in Magic's netlist, 278 once parallel units are merged
    * - DRC, KLayout deck and Magic
      - no errors
    * - LVS

@@ -23,3 +23,8 @@ Not fixed yet. The row stands in signoff/pending with its figure. The drawn ring
 which must be set again in any case, is where the window above the lock point is to be widened.
 With auto_recal set, a loop that loses lock restarts its calibration, which would choose band 9
 cold; that path was not run for this case.
+
+On the extracted ring, re-centred for its wiring, the row is met at tt: band 7 chosen hot and
+band 8 chosen cold leave 700 MHz +0.54% inside the other temperature's window (signoff sim
+ring_drift --corner tt), so the row has left signoff/pending. The margin is small, and the
+upper-half shortfall that doc/notes/band_upper_half_hot.rst describes is the same bending.

@@ -6,8 +6,9 @@ Seen
 
 On the extracted ring the model bench at tt and 125 °C locked N = 11 in band 3 at vtune 1.42 V
 and N = 12 at vtune above 1.3 V, outside the tuning window of 0.5 V to vdd − 0.5 V, and the
-model's vtune_window assertion stopped the bench (signoff sim model --corner tt). At −40 °C every
-N locked inside the window.
+model's vtune_window assertion stopped the bench (signoff sim model --corner tt). At ss and
+125 °C N = 11 and 13 locked at 1.23 and 1.26 V against the window's top of 1.21 V
+(signoff sim model --corner ss). At −40 °C every N locked inside the window at both corners.
 
 Cause
 -----

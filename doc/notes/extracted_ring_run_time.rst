@@ -25,7 +25,7 @@ layout/extract.tcl, run by make layout, extracts the same flattened GDS with Mag
 signoff uses (ext2spice lvs, cthresh 0, no resistance) and merges parallel devices of equal size
 and nets (ext2spice merge conservative), which leaves 278 device lines. Both configurations name
 it as the ring's extracted netlist, and signoff's pex check matches it against the schematic and
-against Magic's own capacitance before any bench uses it. The inner nets that benches probe (n1
+checks that it holds Magic's capacitance before any bench uses it. The inner nets that benches probe (n1
 to n5, vnb, vpb, vnt and vpt) carry labels in the top cell, so the netlist keeps their names.
 On ring_alone at tt the merged netlist gave 1008.5 and 1018.4 MHz against 1008.8 and 1018.7 MHz
 from Magic's unmerged one, in 16 s of ngspice time against 30 s.

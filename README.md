@@ -93,7 +93,7 @@ The project needs these tools, which the machine provides:
 |---|---|
 | signoff | the project's sign-off command; it runs every bench at the corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation |
-| Magic with the sky130A tech files | `make layout`, the ring's GDS from layout/ring_vco.tcl |
+| Magic with the sky130A tech files | `make layout`, the ring's GDS from layout/ring_vco.tcl and its extraction from layout/extract.tcl |
 | sky130A under $PDK_ROOT | device models |
 | Verilator 5.046 and Icarus Verilog 13 | the controller, its testbench and the real-number model |
 | Python 3 with NumPy | the loop and model benches, the fit and the measurement code |
@@ -105,8 +105,8 @@ make        # the closed loop on transistors at the typical corner, with its fig
 make test   # the tests of the project's measurement, fit, model and noise code
 ```
 
-`make` prints each row that the loop bench serves, model_agreement included. On this revision it stops
-in the model fit on the extracted ring, as the model bench does (doc/notes/fit_extracted_ring_table.rst). `make model`
+`make` builds the ring's layout and its extraction, then prints each row that the loop bench serves
+at the typical corner on the extracted ring, model_agreement included. `make model`
 runs the model bench at the typical corner (`CORNER=ss` for another) and `make logic` the
 controller's testbench in both simulators.
 
