@@ -11,9 +11,11 @@ control logic chooses by a binary search while the filter is precharged, because
 moves by a factor of 2 to 2.5 over the corners. The control logic then sets the pump code from the
 band step it has measured, which holds the loop bandwidth over process, temperature and N.
 
-Every figure in this datasheet comes from the schematic (the SPICE netlists of ip/, with junction
-areas and estimated wire loads, simulated in ngspice with the kit's models) or from the
-real-number model fitted to it, and says which. No block is drawn yet.
+The ring is drawn in Magic, and the benches that hold it simulate its extracted netlist
+(capacitance only) with the other blocks as their schematics (the SPICE netlists of ip/, with
+junction areas and estimated wire loads, simulated in ngspice with the kit's models). Every figure
+in this datasheet comes from the extracted ring, from the schematic or from the real-number model
+fitted to them, and says which.
 Each figure names the run that made it. ``signoff sim`` runs are the sign-off command's own runs of
 a bench at one corner. Runs called scratch runs were made by hand on the same netlists and are not
 repeated by CI.
@@ -37,8 +39,8 @@ Loop
      - 0.5 V to vdd − 0.5 V on vtune
      -
    * - Oscillator gain near 700 MHz
-     - 126 to 287 MHz/V, the upper half of the band chosen for 700 MHz
-     - ring bench, ``signoff sim`` at each corner, −40 and 125 °C
+     - 44 to 211 MHz/V, the upper half of the band chosen for 700 MHz
+     - ring bench, extracted ring, CI run of 66f32ad at each corner, −40 and 125 °C
    * - Pump current
      - icp × 6.6 µA at tt, icp = round(5.25 N / STEP) set by the controller (52.6 µA at icp = 8, tt)
      - pfdcp_dc bench, ``signoff sim`` at tt
@@ -49,8 +51,9 @@ Loop
      - 5.98 kΩ, 0.060 pF at tt, plus 24 to 43 fF of ring input on vtune
      - filter_ac bench, and a scratch ac run of ring_vco at tt
 
-The oscillator gain near 700 MHz spreads by a factor of 2.3 over the corners and temperatures,
-and the controller's pump code takes it out. The bandwidth and phase margin over corners and N
+On the extracted ring the oscillator gain near 700 MHz spreads by a factor of 4.8 over the
+corners and temperatures, and the controller's pump code, set from the band step, takes out only
+part of it (doc/notes/loop_gain_drawn_ring.rst). The bandwidth and phase margin over corners and N
 are in Loop gain over corners, from the model.
 
 Ports of pll_core
@@ -105,27 +108,28 @@ Operation
 The control logic lowers pd, waits 50 reference cycles for the bias, raises vco_en and holds hold
 high for 100 cycles of precharge and for the band search. The ring's band lines settle while hold
 keeps their filters bypassed. The start deck (benches/ring_start.sp) follows this sequence from pd
-falling and finds the ring within 0.08% of its settled frequency at the start of the first count
-at every corner (665.23 MHz against 665.26 MHz at band 8 at tt, and −0.005%, +0.007% and −0.079%
-at tt, ss and ff, from the CI run of ``signoff run signoff/lulring.toml``). hold falls
+falling and finds the ring within 0.03% of its settled frequency at the start of the first count
+at every corner (725.06 MHz against 724.95 MHz at tt, and +0.015%, +0.017% and −0.025% at tt, ss
+and ff, extracted ring, from one run of ``bash .ci/run`` on a clean clone of revision 66f32ad). hold falls
 on a reference edge, which releases the pfd, the pump and the ring's filters together and closes
 the loop.
 
 Closed loop at the typical corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop bench (model/pll.py in loop mode) runs the whole loop on transistors. It first finds the
-band that the search would choose, the highest whose frequency at vdd/2 is at or below 700 MHz,
-and the band step in the controller's counts, from which it takes the pump code as the controller
-does. Two more runs of the ring find the vtune at which that band gives 700 MHz. The closed-loop
-run starts from the operating point with hold high, the pump parked and the pfd in reset, and the
-filter at that vtune: its precharge switches are held open and a bench source sets its level
-through 10 MΩ, which moves the static phase error by under 0.1 ps. hold falls on the reference's
-falling edge before the first compared rising edge, which leads the divider's edge by 1.5 ns. The
-loop settles for 50 reference cycles and holds 20, over which the phase error, the reference spur
-and the power are measured, and the reference is then delayed by 1 ns for 100 cycles. The whole
-run steps at most 28 ps, 51 points a cycle at 700 MHz. The reference comes through 200 Ω with
-100 ps edges, and the control inputs through 200 Ω.
+The loop bench (model/pll.py in loop mode) runs the whole loop on transistors, the ring on its
+extracted netlist and the other blocks as schematics. It first finds the band that the search would
+choose, the highest whose frequency at vdd/2 is at or below 700 MHz, and the band step in the
+controller's counts, from which it takes the pump code as the controller does. Two more runs of the
+ring find the vtune at which that band gives 700 MHz. The closed-loop run starts from the operating
+point with hold high, the pump parked and the pfd in reset, and the filter at that vtune: its
+precharge switches are held open and a bench source sets its level through 10 MΩ, which moves the
+static phase error by under 0.1 ps. hold falls on the reference's falling edge before the first
+compared rising edge, which leads the divider's edge by 1.5 ns. The loop settles for 50 reference
+cycles and holds 20, over which the phase error, the reference spur and the power are measured, and
+the reference is then delayed by 1 ns for 100 cycles. The whole run steps at most 28 ps, 51 points
+a cycle at 700 MHz. The reference comes through 200 Ω with 100 ps edges, and the control inputs
+through 200 Ω.
 
 Beside the transistor run the bench fits every block at the same corner (model/fit.py) and builds
 the real-number model. The model then starts from the transistors' state at the first held cycle
@@ -149,82 +153,87 @@ keeps the reading.
      - ff
    * - start_error_ps, phase error at the first compared edges
      - at least 1000
-     - 1507
-     - 1481
-     - 1515
+     - 1502
+     - 1495
+     - 1520
    * - lock_error_ps, largest phase error over the 20 held cycles
      - at most 150
-     - 40.1
-     - 69.8
-     - 30.5
+     - 62.7
+     - **211.2**
+     - 27.8
    * - spur_raw_dbc, reference spur at clk_out over the held cycles
      - at most −35
-     - −59.9
-     - −56.8
-     - −56.8
+     - −58.3
+     - −51.9
+     - −65.3
    * - spur_dbc, as judged (the floor where the reading lies under it)
      - at most −35
-     - −59.9
-     - −56.8
-     - −56.8
+     - −58.3
+     - −51.9
+     - −65.3
    * - power_mw, all blocks at 700 MHz with the spine
      - at most 9 at tt (stretch 6)
-     - 2.89
-     - 2.64
-     - 3.23
+     - 3.28
+     - 3.06
+     - 3.69
    * - model_error_pct, model against transistors after the 1 ns step
      - at most 20
-     - 12.8
-     - 11.9
-     - 10.3
+     - 7.4
+     - 10.7
+     - 6.1
    * - band
      - 
-     - 8
-     - 10
-     - 6
+     - 7
+     - 11
+     - 4
    * - band_step_counts, the controller's STEP
      - 
-     - 17
-     - 14
+     - 15
+     - 10
      - 21
    * - pump_code
      - 
-     - 9
-     - 11
+     - 10
+     - 15
      - 7
    * - start_offset_ppm, band at vdd/2 against 700 MHz
      - 
-     - −53110
-     - −26497
-     - −72654
+     - −29514
+     - −19034
+     - −68291
    * - preset_vtune_v
      - 
-     - 1.075
-     - 0.990
-     - 1.113
+     - 1.048
+     - 1.087
+     - 1.133
    * - settle_us, from the first compared edge to the last excursion over 150 ps
      - 
-     - 0.14
-     - 0.58
-     - 0.14
+     - 0.70
+     - 1.18
+     - 0.52
    * - loop_cpu_s, ngspice's own analysis time
      - 60 min time-out
-     - 1393
-     - 1265
-     - 1504
+     - 1326
+     - 1185
+     - 1434
 
-These come from the loop bench in one run of ``bash .ci/run`` on a clean clone
-(``signoff run signoff/lulring.toml``, schematic). One corner alone runs as ``signoff sim
-signoff/lulring.toml loop --corner C``, and tt is ``make``. The spur is taken from the timing of
-clk_out's rising edges over the 20 held cycles, as the 50 MHz component of their phase. ngspice's
-devices are silent in transient, so this run says nothing about random jitter. The analysis times
-are from a machine that other benches shared.
+These come from the loop bench in one run of ``bash .ci/run`` on a clean clone of revision 66f32ad
+(``signoff run signoff/lulring.toml``), extracted ring, other blocks schematic. Each corner runs at
+its own temperature and supply: tt at 25 °C and 1.8 V, ss at 125 °C and 1.71 V, ff at −40 °C and
+1.89 V. One corner alone runs as ``signoff sim signoff/lulring.toml loop --corner C``, and tt is
+``make``. The figure in bold misses its limit. At ss the controller measures a band step of 10
+counts and sets the pump code to its top, 15, where about 16 would be needed, and with the loop
+gain that is left the phase error reaches 211.2 ps (doc/notes/loop_gain_drawn_ring.rst). The spur is
+taken from the timing of clk_out's rising edges over the 20 held cycles, as the 50 MHz component of
+their phase, and every reading lies above the floor. ngspice's devices are silent in transient, so
+this run says nothing about random jitter. The analysis times are from a shared machine, where
+other benches ran at the same time, and move from run to run.
 
 .. image:: lock_transient.png
 
-The lock transient at tt (from the run above, drawn by doc/plots.py): the phase error at each
-compared reference edge, and vtune over the whole run with the 1 ns step of the reference after
-70 cycles.
+The lock transient at tt (drawn by doc/plots.py from the loop bench of the CI run above, extracted
+ring): the phase error at each compared reference edge, and vtune over the whole run with the 1 ns
+step of the reference after 70 cycles.
 
 The loop was closed on behavioural stand-ins first (benches/behavioural.spice), and the blocks were
 put on transistors a few at a time. These were scratch runs of the same script at tt, on earlier
@@ -282,14 +291,20 @@ Loop gain over corners
 
 The unity-gain frequency goes as Icp·R1·Kvco/N. Icp·R1 follows only the vgs of the pump's
 reference, and the controller sets the code from the band step it measures, which follows the
-ring's frequency per unit current as the oscillator gain does, so the product holds over process,
-temperature and N (doc/notes/loop_gain_spread.rst). The table gives the unity-gain frequency and
-the phase margin for each N at the band, code and vtune at which the model locks from reset, with
-the band search and the count errors of the controller's own counts. They come from the model
-bench, ``signoff sim signoff/lulring.toml model --corner C --at temp=T``, which fits every block of
-the schematic at that corner and temperature.
+ring's frequency per unit current as the average gain of a band does
+(doc/notes/loop_gain_spread.rst). On the extracted ring the tuning curves bend when hot, so the
+gain at a lock point in the upper half of one band can be half the gain at a lock point of another,
+and a code set from the band step leaves the unity-gain frequency spread by a factor of about 2
+over N (doc/notes/loop_gain_drawn_ring.rst). The table gives the unity-gain frequency and the phase
+margin for each N at the band, code and vtune at which the model locks from reset, with the band
+search and the count errors of the controller's own counts. They come from the model bench in one
+run of ``bash .ci/run`` on a clean clone of revision 66f32ad (``signoff run
+signoff/lulring.toml``), model fitted at the corner to the extracted ring. The bench fits every
+block at that corner and temperature, the ring on its extracted netlist and the other blocks as
+schematics, and keeps the corner's supply and resistor and capacitor corner at both temperatures.
+One condition alone runs as ``signoff sim signoff/lulring.toml model --corner C --at temp=T``.
 
-.. list-table:: Unity-gain frequency (MHz) and phase margin (°), with band and code, model bench, schematic
+.. list-table:: Unity-gain frequency (MHz) and phase margin (°), with band and code, model bench, model fitted at the corner to the extracted ring
    :header-rows: 1
 
    * - N
@@ -300,60 +315,68 @@ the schematic at that corner and temperature.
      - ff, −40 °C
      - ff, 125 °C
    * - 8
-     - 2.25, 63.8° (band 3, code 5)
-     - 2.42, 63.0° (band 2, code 5)
-     - 1.95, 65.2° (band 5, code 6)
-     - 2.41, 62.5° (band 4, code 6)
-     - 2.60, 61.9° (band 2, code 4)
-     - 2.57, 62.3° (band 1, code 4)
+     - 2.22, 63.7° (band 2, code 5)
+     - locked at 1.02 V (band 1, code 4)
+     - 1.97, 65.0° (band 4, code 7)
+     - locked at 0.86 V (band 3, code 6)
+     - 2.45, 62.2° (band 0, code 4)
+     - 2.24, 63.1° (band 0, code 4)
    * - 9
-     - 2.37, 63.3° (band 4, code 6)
-     - 2.17, 64.1° (band 3, code 5)
-     - 1.84, 65.6° (band 7, code 7)
-     - 2.07, 64.4° (band 5, code 6)
-     - 2.70, 61.6° (band 2, code 5)
-     - 2.90, 61.1° (band 2, code 5)
+     - 1.89, 64.7° (band 3, code 5)
+     - locked at 0.97 V (band 2, code 5)
+     - 1.54, 66.3° (band 5, code 7)
+     - locked at 0.91 V (band 4, code 7)
+     - 2.22, 62.6° (band 1, code 4)
+     - 1.30, 62.4° (band 0, code 4)
    * - 10
-     - 2.45, 63.0° (band 5, code 7)
-     - 2.34, 63.4° (band 4, code 6)
-     - 2.18, 64.2° (band 8, code 9)
-     - 2.10, 64.2° (band 6, code 7)
-     - 2.45, 62.3° (band 3, code 5)
-     - 2.70, 61.8° (band 3, code 5)
+     - 2.26, 63.6° (band 4, code 7)
+     - locked at 0.94 V (band 3, code 6)
+     - 1.73, 65.9° (band 7, code 9)
+     - locked at 1.04 V (band 5, code 9)
+     - 1.72, 62.8° (band 1, code 4)
+     - 1.67, 63.6° (band 1, code 5)
    * - 11
-     - 2.20, 64.0° (band 6, code 7)
-     - 2.12, 64.3° (band 5, code 6)
-     - 2.08, 64.7° (band 9, code 10)
-     - 1.80, 65.7° (band 7, code 7)
-     - 2.67, 61.7° (band 4, code 6)
-     - 2.97, 60.7° (band 4, code 6)
+     - 1.95, 64.5° (band 5, code 7)
+     - stops (vtune window), locked at 1.42 V (band 3, code 6)
+     - 1.91, 65.2° (band 8, code 12)
+     - stops (vtune window), locked at 1.23 V (band 6, code 10)
+     - 2.02, 62.9° (band 2, code 5)
+     - 1.73, 63.7° (band 2, code 5)
    * - 12
-     - 1.96, 64.6° (band 7, code 7)
-     - 2.25, 63.8° (band 6, code 7)
-     - 1.91, 65.4° (band 10, code 10)
-     - 2.03, 64.6° (band 8, code 9)
-     - 2.44, 62.3° (band 5, code 6)
-     - 2.34, 63.0° (band 4, code 6)
+     - 1.94, 64.6° (band 6, code 8)
+     - stops (vtune window), locked at 1.39 V (band 4, code 8)
+     - 1.24, 66.4° (band 9, code 11)
+     - locked at 0.92 V (band 8, code 11)
+     - 1.86, 62.9° (band 3, code 5)
+     - **1.11** (under 1.2), 60.9° (band 2, code 6)
    * - 13
-     - 2.28, 63.7° (band 8, code 9)
-     - 2.08, 64.4° (band 7, code 7)
-     - 1.87, 65.5° (band 12, code 11)
-     - 1.78, 65.8° (band 9, code 9)
-     - 2.30, 62.6° (band 6, code 6)
-     - 2.63, 62.1° (band 5, code 7)
+     - 1.91, 64.6° (band 7, code 9)
+     - locked at 0.90 V (band 6, code 10)
+     - 1.47, 66.4° (band 11, code 14)
+     - stops (vtune window), locked at 1.26 V (band 9, code 14)
+     - 1.69, 62.7° (band 3, code 6)
+     - 1.34, 62.7° (band 3, code 7)
    * - 14
-     - 2.08, 64.3° (band 9, code 9)
-     - 2.19, 64.0° (band 8, code 8)
-     - 1.88, 65.5° (band 13, code 12)
-     - 1.69, 66.1° (band 10, code 10)
-     - 2.33, 62.6° (band 6, code 7)
-     - 2.51, 62.5° (band 6, code 7)
+     - 2.03, 64.3° (band 8, code 11)
+     - locked at 0.94 V (band 7, code 10)
+     - 1.41, 66.5° (band 13, code 15)
+     - locked at 1.08 V (band 11, code 15)
+     - 1.85, 62.9° (band 4, code 7)
+     - 1.41, 63.0° (band 4, code 7)
 
-Over the six conditions and N = 8 to 14 the unity-gain frequency lies within 1.69 to
-2.97 MHz, against 1.2 to 3.5 MHz, and the margin within 60.7 to 66.1°, against at least 55°.
-The lock time from reset, band search included, is 16.75 to 17.39 µs against 25 µs.
+The figure in bold misses its limit. At tt and ss at 125 °C the model bench stops on the model's
+vtune_window assertion, so it gives no unity-gain frequency, phase margin or lock time there, and
+those columns give the band, code and vtune of each lock's result line. N = 11 and 12 at tt lock
+above the window's top of 1.3 V, and N = 11 and 13 at ss above its top of 1.21 V, because the
+upper half of a band falls short of its upper neighbour's vdd/2 frequency when hot
+(doc/notes/band_upper_half_hot.rst).
 
-
+Over the other four conditions and N = 8 to 14 the unity-gain frequency lies within 1.11 to
+2.45 MHz, against 1.2 to 3.5 MHz, and the margin within 60.9 to 66.5°, against at least 55°. At ff
+and 125 °C N = 12 locks in band 2 at 1.33 V, where the gain is 111 MHz/V against 236 MHz/V for
+N = 8 in band 0, and its 1.11 MHz misses the 1.2 MHz floor. At ss and −40 °C N = 12 comes to
+1.24 MHz, and N = 14 already takes code 15, the top. The lock time from reset, band search
+included, is 16.75 to 17.39 µs at those four conditions, against 25 µs.
 
 Jitter
 ------
@@ -373,7 +396,13 @@ ring's frequency through the measured gains of its lines. The pump's output nois
 its duty, and the loop filter's resistors by their own transfer. The closed-loop phase noise of
 every term is integrated from 10 kHz to 25 MHz.
 
-.. list-table:: Integrated jitter in ps rms at 700 MHz, 10 kHz to 25 MHz, estimated from simulated device noise, model bench, schematic
+The kicks and the gains of the lines are read on the extracted ring, but the noise of the ring's
+own devices and of its shared paths is read on the schematic ring at the same band and vtune
+(schematic_ring in model/jitter.py), because extraction renumbers the devices and .noise names
+each source by its device. The figures below are therefore the device noise of the schematic ring
+with the gain of the extracted ring.
+
+.. list-table:: Integrated jitter in ps rms at 700 MHz, 10 kHz to 25 MHz, estimated from simulated device noise, model bench, model fitted at the corner to the extracted ring, device noise of the schematic ring
    :header-rows: 1
 
    * - Term
@@ -384,100 +413,112 @@ every term is integrated from 10 kHz to 25 MHz.
      - ff, −40 °C
      - ff, 125 °C
    * - ring, white
-     - 2.38
-     - 3.01
-     - 2.33
-     - 2.92
-     - 2.38
-     - 2.74
+     - 1.62
+     - stops (vtune window)
+     - 1.65
+     - stops (vtune window)
+     - 1.76
+     - 2.27
    * - ring, flicker
-     - 4.17
-     - 3.00
-     - 3.78
-     - 2.90
-     - 4.25
-     - 2.73
-   * - band-line filter resistors
-     - 1.29
-     - 1.01
-     - 1.47
-     - 1.12
-     - 1.03
-     - 0.79
-   * - bias and band mirrors
-     - 2.21
-     - 1.71
-     - 2.65
-     - 2.00
-     - 1.70
-     - 1.32
-   * - V-to-I and tuning mirrors
-     - 3.12
-     - 2.86
      - 2.39
-     - 2.39
-     - 3.75
-     - 2.96
-   * - loop filter resistors
-     - 0.77
-     - 1.04
-     - 0.57
-     - 0.77
-     - 0.96
-     - 1.15
-   * - charge pump
-     - 0.74
-     - 0.95
-     - 0.64
-     - 0.78
-     - 0.86
-     - 0.99
-   * - total
-     - 6.36
-     - 5.67
-     - 5.95
-     - 5.39
-     - 6.58
-     - 5.33
-   * - fc at N = 14 (MHz)
-     - 2.08
-     - 2.19
-     - 1.88
-     - 1.69
+     - stops (vtune window)
+     - 2.23
+     - stops (vtune window)
+     - 3.03
      - 2.33
-     - 2.51
+   * - band-line filter resistors
+     - 0.73
+     - stops (vtune window)
+     - 0.78
+     - stops (vtune window)
+     - 0.68
+     - 0.57
+   * - bias and band mirrors
+     - 1.29
+     - stops (vtune window)
+     - 1.48
+     - stops (vtune window)
+     - 1.19
+     - 1.14
+   * - V-to-I and tuning mirrors
+     - 2.03
+     - stops (vtune window)
+     - 1.38
+     - stops (vtune window)
+     - 2.82
+     - 1.90
+   * - loop filter resistors
+     - 0.61
+     - stops (vtune window)
+     - 0.38
+     - stops (vtune window)
+     - 0.82
+     - 0.80
+   * - charge pump
+     - 0.64
+     - stops (vtune window)
+     - 0.48
+     - stops (vtune window)
+     - 0.77
+     - 0.74
+   * - total
+     - 3.93
+     - stops (vtune window)
+     - 3.58
+     - stops (vtune window)
+     - 4.84
+     - 4.12
+   * - band, code and vtune at N = 14
+     - 8, 11, 0.91 V
+     - stops (vtune window)
+     - 13, 15, 0.95 V
+     - stops (vtune window)
+     - 4, 7, 1.13 V
+     - 4, 7, 1.09 V
+   * - fc at N = 14 (MHz)
+     - 2.03
+     - stops (vtune window)
+     - 1.41
+     - stops (vtune window)
+     - 1.85
+     - 1.41
    * - κ of the whole ring (√s)
-     - 1.34×10⁻⁸
-     - 1.67×10⁻⁸
-     - 1.16×10⁻⁸
-     - 1.36×10⁻⁸
-     - 1.52×10⁻⁸
-     - 1.69×10⁻⁸
+     - 9.06×10⁻⁹
+     - stops (vtune window)
+     - 6.93×10⁻⁹
+     - stops (vtune window)
+     - 1.02×10⁻⁸
+     - 9.92×10⁻⁹
    * - L(1 MHz), free-running (dBc/Hz)
-     - -93.2
-     - -94.4
-     - -95.0
-     - -96.6
-     - -91.8
-     - -94.0
+     - −97.7
+     - stops (vtune window)
+     - −101.1
+     - stops (vtune window)
+     - −96.0
+     - −99.5
    * - 1/f³ corner (MHz)
-     - 4.7
-     - 1.7
-     - 3.9
+     - 3.4
+     - stops (vtune window)
+     - 2.4
+     - stops (vtune window)
+     - 4.3
      - 1.4
-     - 5.2
-     - 1.9
 
-The worst estimate is 6.58 ps at ff, −40 °C, against 15 ps (stretch 12 ps). The ring's flicker
-and the V-to-I are the largest terms. The shared tuning path is three times a unit's length for
-that reason (doc/notes/tuning_path_flicker.rst). Scratch runs of the same estimate with the loop
-forced to fc = 1.2 MHz, the bandwidth floor, gave 9.8 ps at tt, −40 °C and 8.9 ps at ff, 125 °C,
-the two conditions run that way.
+These come from the model bench in the same run of ``bash .ci/run`` on a clean clone of revision
+66f32ad (``signoff run signoff/lulring.toml``). At tt and ss at 125 °C the bench stops on the
+model's vtune_window assertion (Loop gain over corners), so it gives no jitter figure there. Over
+the other four conditions the worst estimate is 4.84 ps at ff, −40 °C, against 15 ps (stretch
+12 ps). The ring's flicker is the largest term at each of them, and the V-to-I comes next at tt
+and ff at −40 °C. The shared tuning path is three times a unit's length for that reason
+(doc/notes/tuning_path_flicker.rst). The estimate with the loop forced to the 1.2 MHz bandwidth
+floor has not been run on the extracted ring.
 
 .. image:: phase_noise.png
 
-Closed-loop phase noise by source at ff, −40 °C, the worst condition (drawn by doc/phase_noise.py from
-the model bench's phase_noise.txt there, an estimate from simulated device noise).
+Closed-loop phase noise by source at ff, −40 °C, the worst of the four conditions where the model
+bench finished (drawn by doc/phase_noise.py from the model bench's phase_noise.txt in the CI run of
+66f32ad, an estimate from simulated device noise, with the ring's device noise read on its
+schematic and its gain on the extracted ring).
 
 
 Real-number model
@@ -662,9 +703,13 @@ Band plan
 
 The ring's range rows run at both ends of the temperature range at every corner, because the
 slow ring is slowest cold and the bias spreads with temperature. The figures below are from the
-ring with the lengthened tuning path and the bias cell feeding ibias.
+extracted ring, re-centred for its drawn wiring, with the bias cell feeding ibias and the clock
+buffer and divider as schematics. They come from the ring bench in one run of ``bash .ci/run`` on
+a clean clone of revision 66f32ad (``signoff run signoff/lulring.toml``), extracted ring, other
+blocks schematic. Each corner keeps its supply and its resistor and capacitor corner at both
+temperatures.
 
-.. list-table:: Band plan figures, ``signoff sim signoff/lulring.toml ring --corner C --at temp=T``, schematic with junctions and ``cw_`` loads, ibias from the bias cell
+.. list-table:: Band plan figures, ring bench, ``signoff sim signoff/lulring.toml ring --corner C --at temp=T``, extracted ring, other blocks schematic
    :header-rows: 1
 
    * - Figure
@@ -675,40 +720,40 @@ ring with the lengthened tuning path and the bias cell feeding ibias.
      - ff, −40 °C
      - ff, 125 °C
    * - f_low_mhz (band 0, vtune 0.5 V)
-     - 147
-     - 156
-     - 126
-     - 146
-     - 167
-     - 170
+     - 210.7
+     - 233.5
+     - 172.6
+     - 202.1
+     - 255.2
+     - 268.8
    * - f_high_mhz (band 15, vtune vdd − 0.5 V)
-     - 1035
-     - 1147
-     - 800
-     - 933
-     - 1359
-     - 1368
+     - 1007.6
+     - 1017.3
+     - 767.2
+     - 807.1
+     - 1309.7
+     - 1267.9
    * - band 0 at vdd/2 (MHz)
+     - 278
+     - 317
      - 211
-     - 246
-     - 163
-     - 206
-     - 271
-     - 293
+     - 257
+     - 365
+     - 389
    * - band 15 at vdd/2 (MHz)
-     - 964
-     - 1095
-     - 754
-     - 898
-     - 1251
-     - 1296
+     - 971
+     - 998
+     - 743
+     - 793
+     - 1258
+     - 1243
    * - worst overlap_pct
-     - 58.5
-     - 50.1
-     - 49.7
-     - 42.4
-     - 63.8
-     - 57.2
+     - 48.8
+     - 33.3
+     - 37.3
+     - 24.9
+     - 55.4
+     - 38.6
    * - tuning_monotonic
      - 1
      - 1
@@ -717,67 +762,79 @@ ring with the lengthened tuning path and the bias cell feeding ibias.
      - 1
      - 1
    * - band for 700 MHz, and its vtune
-     - 9, 1.06 V
-     - 8, 0.91 V
-     - 13, 1.00 V
-     - 10, 1.01 V
-     - 6, 1.12 V
-     - 6, 1.05 V
-   * - upper-half gain of that band (MHz/V)
-     - 203
-     - 179
-     - 137
+     - 8, 0.92 V
+     - 7, 0.96 V
+     - 13, 0.98 V
+     - 11, 1.11 V
+     - 4, 1.16 V
+     - 4, 1.13 V
+   * - gain over 50 mV above that vtune (MHz/V)
+     - 163
+     - 105
+     - 78
+     - 44
+     - 211
      - 126
-     - 287
-     - 231
 
 .. csv-table:: Band frequencies in MHz at vdd/2, same runs
    :header: "Band", "tt, −40 °C", "tt, 125 °C", "ss, −40 °C", "ss, 125 °C", "ff, −40 °C", "ff, 125 °C"
 
-   0, 211, 246, 163, 206, 271, 293
-   1, 261, 299, 205, 254, 332, 354
-   2, 312, 354, 247, 302, 393, 415
-   3, 362, 409, 288, 349, 456, 478
-   4, 413, 466, 329, 398, 519, 543
-   5, 463, 523, 369, 445, 583, 609
-   6, 514, 580, 409, 492, 648, 676
-   7, 565, 638, 449, 539, 714, 744
-   8, 617, 697, 489, 589, 782, 812
-   9, 667, 756, 528, 635, 848, 881
-   10, 717, 814, 567, 681, 915, 951
-   11, 767, 871, 605, 725, 982, 1021
-   12, 817, 929, 643, 771, 1051, 1091
-   13, 867, 985, 681, 814, 1118, 1160
-   14, 916, 1041, 718, 857, 1185, 1229
-   15, 964, 1095, 754, 898, 1251, 1296
+   0, 278, 317, 211, 257, 365, 389
+   1, 336, 379, 258, 306, 439, 465
+   2, 394, 439, 303, 355, 513, 538
+   3, 448, 494, 346, 399, 582, 608
+   4, 503, 550, 388, 443, 651, 676
+   5, 553, 600, 427, 482, 716, 740
+   6, 603, 650, 466, 522, 782, 803
+   7, 650, 695, 501, 557, 841, 861
+   8, 698, 742, 538, 594, 903, 920
+   9, 741, 783, 571, 626, 960, 972
+   10, 785, 824, 603, 658, 1016, 1024
+   11, 824, 861, 633, 686, 1067, 1071
+   12, 864, 899, 663, 716, 1119, 1119
+   13, 900, 933, 691, 742, 1167, 1161
+   14, 937, 967, 718, 769, 1214, 1204
+   15, 971, 998, 743, 793, 1258, 1243
 
-Band 15 at vdd/2 stays above 750 MHz at ss and −40 °C, the slowest case, and band 0 at vdd/2
-stays under 300 MHz at ff. The band search keeps the highest band whose vdd/2 frequency is at or
-below the target, so the lock point lies between vdd/2 and one band step above it, where the
-gain is highest. At ss and −40 °C the lower half of a band gains about half as much as the upper
-half (doc/notes/band_choice_knee.rst). A drawn ring at 0.8 of the schematic would not reach
-700 MHz at ss and −40 °C (band 15 at vdd − 0.5 V gives 800 MHz here), which the layout's band
-plan must take back.
+The range is met at every condition: band 0 at 0.5 V lies at or under 269 MHz and band 15 at
+vdd − 0.5 V at or over 767 MHz (ss, −40 °C), against 400 and 700 MHz. The vdd/2 points no longer
+hold the margins planned in What changed in SKY130 (band 15 at least 800 MHz at ss, band 0 at most
+350 MHz at ff): band 15 at vdd/2 gives 743 to 793 MHz at ss, and band 0 at vdd/2 365 to 389 MHz
+at ff. The worst overlap of adjacent bands is 24.9%, between bands 13 and 14 at ss and 125 °C,
+against at least 20%.
+
+The band search keeps the highest band whose vdd/2 frequency is at or below the target, so the
+lock point lies between vdd/2 and one band step above it, and the upper half of each band must
+reach its upper neighbour's vdd/2 frequency. Cold the extracted ring's tuning curves are convex,
+as on the schematic (doc/notes/band_choice_knee.rst): at ss and −40 °C the upper half of band 13
+gains 76 MHz/V against 52 MHz/V in its lower half. Hot they flatten in their upper half: at tt and
+125 °C band 7 gains 86 MHz/V in its upper half against 124 MHz/V in its lower half. At 125 °C the
+upper half of nearly every band then falls short of its neighbour's vdd/2 point, by up to 1.7% at
+tt, 2.4% at ss and 1.5% at ff. A target in such a gap, or one that the search's counts place in it,
+locks above the window, and this stops the model bench at tt and ss at 125 °C
+(doc/notes/band_upper_half_hot.rst). At −40 °C the upper half reaches over by at least 0.5% at tt
+and 0.8% at ff, and falls 0.1% short at ss (band 13).
 
 .. image:: tuning_curves.png
 
-Tuning curves of the sixteen bands at tt, ss and ff, each at −40 and 125 °C (the ring bench runs
-of the table above, schematic, drawn by doc/plots.py), with the output range shaded.
+Tuning curves of the sixteen bands at tt, ss and ff, each at −40 and 125 °C (drawn by
+doc/plots.py from the ring bench of the CI run of 66f32ad, extracted ring), with the output range
+shaded.
 
 Temperature drift
 ~~~~~~~~~~~~~~~~~
 
 At tt the loop may lock at −40 °C and the chip then heat to 125 °C with the band frozen, or the
-other way round. The drift bench (the clean-clone CI run, tt, schematic) chooses as the controller
-does, the highest band at or below 700 MHz at vdd/2: band 9 at −40 °C (667.0 MHz) and band 8 at
-125 °C. At the other extreme, 700 MHz lies 2.6% inside the window of the band chosen cold, but 0.02%
-above the window of the band chosen hot, so drift_margin_pct is −0.02% and the row stands unmet in
-signoff/pending (doc/notes/band_drift_upper_half.rst). The band chosen cold runs at 755.9 MHz at
-125 °C, a drift of +758 ppm/°C.
+other way round. The drift bench chooses as the controller does, the highest band at or below
+700 MHz at vdd/2: band 8 at −40 °C (697.4 MHz) and band 7 at 125 °C. At the other extreme, 700 MHz
+lies 0.54% inside the window of the band chosen cold and 1.27% inside the window of the band chosen
+hot, so drift_margin_pct is 0.54%, against at least 0%, and the row is met. The margin is small
+(doc/notes/band_drift_upper_half.rst). The band chosen cold runs at 742.4 MHz at vdd/2 at 125 °C, a
+drift of +379 ppm/°C. These come from the ring_drift bench in one run of ``bash .ci/run`` on a
+clean clone of revision 66f32ad (``signoff run signoff/lulring.toml``), extracted ring, other
+blocks schematic, at tt only.
 
-The unit current changes by −2.7% from −40 °C to 125 °C (32.9 µA to 32.1 µA at tt). It stays flat
-because xnm1 runs at about 48 µA/µm, where its vgs rises with temperature nearly as fast as the
-resistor does.
+The unit current over temperature has not been read on the re-centred, extracted ring.
 
 Design by the κ procedure
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -866,9 +923,10 @@ Further changes come from the kit:
 * vnb sits near 1 V, where a small transmission gate hardly conducts at ss and −40 °C. The vnb
   bypass is 20 µm wide on both devices (ring_band_line_bypass.rst).
 
-The gain near 700 MHz spreads from 114 MHz/V at ss to 323 MHz/V at ff, because the V-to-I follows
-the sheet resistance and the window, and the ring's frequency per unit of current differs between
-corners. The loop must be designed for that spread.
+On the schematic before the ring was drawn, the gain near 700 MHz spread from 114 MHz/V at ss to
+323 MHz/V at ff (ring bench, schematic), because the V-to-I follows the sheet resistance and the
+window, and the ring's frequency per unit of current differs between corners. On the extracted
+ring the spread is 44 to 211 MHz/V (Band plan above). The loop must be designed for that spread.
 
 Verification
 ~~~~~~~~~~~~
@@ -881,8 +939,8 @@ at 50 steps a cycle. It prints the table as f_bBB_lo_mhz, f_bBB_mid_mhz and f_bB
 f_low_mhz, f_high_mhz, tuning_monotonic (1 when every band rises from its low point through its
 middle point to its high point) and the 15 values of overlap_pct. The overlap of band b is
 100 (f_top(b) − f_bottom(b + 1))/(f_top(b) − f_bottom(b)), with f_bottom at vtune = 0.5 V and
-f_top at vtune = vdd − 0.5 V. It then chooses band_700 as the band whose vdd/2 point is closest to
-700 MHz, interpolates vtune_700, and measures power_mw on the ring's own supply and
+f_top at vtune = vdd − 0.5 V. It then chooses band_700 as the highest band whose vdd/2 point is at or below
+700 MHz, as the band search does, interpolates vtune_700, and measures power_mw on the ring's own supply and
 kvco_700_mhz_per_v over 50 mV above that point. A corner takes 1.5 to 4 minutes on one core.
 
 The drift bench (benches/ring_drift.sp) sets its own temperatures, −40 °C and 125 °C. At each it
@@ -974,9 +1032,9 @@ vtune = vdd − 0.5 V.
      - 2144.4
      - 0.592
 
-ring_range_high (at least 700 MHz) is met at every corner on the extracted ring. The band plan,
-gain and loop figures earlier in this datasheet come from the schematic before the re-centring, and
-have not been read again on the extracted ring: the model fit does not finish on it yet
+ring_range_high (at least 700 MHz) is met at every corner on the extracted ring. The figures of
+Closed loop at the typical corner, Loop gain over corners, Jitter, Band plan, Temperature drift and
+Duty cycle are read on this extracted netlist, with the model fitted to it point by point
 (doc/notes/fit_extracted_ring_table.rst).
 
 Duty cycle
@@ -985,9 +1043,34 @@ Duty cycle
 The duty bench (benches/duty.sp) searches, at each output frequency from 400 to 700 MHz in 50 MHz
 steps, the band whose vdd/2 point is the highest under it, sets vtune in the upper half of that band
 to within 1% of the frequency, and measures the high time of ``clk_out`` into 200 fF over four
-cycles. On the extracted ring at tt (signoff sim signoff/lulring.toml duty --corner tt, 10 mismatch
-samples) every value lay between 48.3% and 49.2%, against 45% to 55%. ss and ff have not been run
-on the extracted ring yet.
+cycles. It runs 10 mismatch samples at each corner, 70 values a corner. The figures come from the
+duty bench in one run of ``bash .ci/run`` on a clean clone of revision 66f32ad (``signoff run
+signoff/lulring.toml``), extracted ring, other blocks schematic. One corner alone runs as
+``signoff sim signoff/lulring.toml duty --corner C``.
+
+.. list-table:: Duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples, extracted ring, other blocks schematic
+   :header-rows: 1
+
+   * - Corner
+     - Limit
+     - duty_pct
+     - Bands used, 400 to 700 MHz
+   * - tt
+     - 45 to 55%
+     - 47.4 to 49.4
+     - 1 to 8
+   * - ss
+     - 45 to 55%
+     - 47.5 to 49.5
+     - 2 to 12
+   * - ff
+     - 45 to 55%
+     - 47.4 to 49.6
+     - 0 to 5
+
+At ss the chosen band's upper half does not always reach the frequency (Band plan), so vtune stops
+at the window's top of 1.21 V in 18 of the 70 points. Three of them ran 1.4 to 1.9% under the
+frequency, the worst 588.9 MHz for 600 MHz.
 
 Phase-frequency detector
 ------------------------

@@ -45,8 +45,8 @@ First review
      - The band plan sat too high and too narrow for extraction at ss and for N = 8 at ff.
      - high
      - Band plan set at the corners on the schematic with junctions and wire loads.
-     - benches/ring.sp at every corner. The model and logic cases and the extracted ring wait for
-       their parts.
+     - benches/ring.sp at every corner, on the extracted ring since the ring was drawn, and
+       ring_alone of signoff/ring_vco.toml for band 15 at ss, −40 °C and 1.71 V.
    * - R5
      - The 10 µA reference noise, common to all stages, gave L(1 MHz) near −83 dBc/Hz.
      - high
@@ -224,7 +224,9 @@ ran short scratch simulations.
        follows the beta multiplier, and the controller sets the pump code from the band step it
        measures, which tracks the oscillator gain (doc/notes/loop_gain_spread.rst).
      - The model bench's bandwidth and phase_margin rows at tt, ss and ff, each at −40 and 125 °C,
-       for N = 8 to 14, with the model fitted from the extracted ring.
+       for N = 8 to 14, with the model fitted from the extracted ring. On it fc falls to 1.11 MHz
+       at ff, 125 °C, N = 12, and the model stops at tt and ss at 125 °C, both open
+       (doc/notes/loop_gain_drawn_ring.rst, doc/notes/band_upper_half_hot.rst).
    * - R13
      - The jitter budget counted the ring's thermal noise only. The shared tuning path's flicker
        put L(1 MHz) near −93 dBc/Hz with a 1/f³ corner above fc.
@@ -309,8 +311,8 @@ reviewer who had no part in them, working cases through with scratch simulations
      - The step is counted over 128 cycles, and ICP_SCALE is 84. The search also keeps the
        highest band under the target, which puts the lock in the part of the band where the gain
        tracks the step.
-     - The model bench at every condition, which runs the controller's own counts, with the
-       drawn-ring figures beside the rows.
+     - The model bench at every condition, which runs the controller's own counts, fitted to
+       the extracted ring (doc/notes/loop_gain_drawn_ring.rst for the conditions it misses).
    * - D2
      - The manual ICP range of 0.6 N to 1.25 N was set for 4 µA a code. ICP = 10 at N = 8 gave
        fc = 6.25 MHz and 43° at ff, −40 °C, and the controller's own code was refused.

@@ -28,62 +28,70 @@ with its cause and fix.
 
 ## Results
 
-The ring is drawn (layout/ring_vco.tcl) and every bench of signoff/lulring.toml now simulates its
-extracted netlist, with the ring re-centred for the drawn wiring (doc/notes/ring_drawn_wiring.rst).
-The drawn ring's own figures, from `signoff run signoff/ring_vco.toml` on the extracted layout
-(capacitance only), are these:
+The ring is drawn in Magic (layout/ring_vco.tcl), and every bench of signoff/lulring.toml
+simulates its extracted netlist (layout/extract.tcl: Magic's extraction, capacitance only, with
+the parallel units of each leg merged), with the other blocks as their schematics. The ring was
+re-centred for its drawn wiring (doc/notes/ring_drawn_wiring.rst).
+
+Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 66f32ad, with
+an empty HOME, on the 8-core machine of this workplace. The drawn ring's own figures come from
+`signoff run signoff/ring_vco.toml`:
 
 | Figure | Limit | Result | Source | Run |
 |---|---|---|---|---|
-| DRC, kit's KLayout deck and Magic | 0 errors | 0 | extracted layout | ring_vco drc |
-| LVS | match | match | extracted layout | ring_vco lvs |
-| highest band at vtune = vdd − 0.5 V, tt, ss, ff at −40 and 125 °C | ≥ 700 MHz | 767.7 (ss, −40 °C) to 1311.4 | extracted layout | ring_vco ring_alone |
-| area | | 39,028 µm² | extracted layout | ring_vco area_um2 |
-| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples, tt | 45 to 55% | 48.3 to 49.2 | extracted ring, schematic buffer | lulring duty at tt |
+| DRC, kit's KLayout deck and Magic | 0 errors | 0 | layout | ring_vco drc |
+| LVS | match | match | layout | ring_vco lvs |
+| highest band at vtune = vdd − 0.5 V, tt, ss, ff at −40 and 125 °C | ≥ 700 MHz | RA_LOW (ss, −40 °C) to RA_HIGH | extracted ring | ring_vco ring_alone |
+| area | | 39,028 µm² | layout | ring_vco area_um2 |
+| planted fault band_mirror_contact | caught by lvs | caught | layout | ring_vco faults |
 
-The model fit does not finish on the extracted ring yet (doc/notes/fit_extracted_ring_table.rst),
-so the table below is the last full sign-off, of revision f4d1009 with the schematic ring and its
-wire estimates before the re-centring. Its figures have not been read again on the drawn ring.
-
-Each figure in the table below comes from the schematic (SPICE netlists with junction areas and
-estimated wire loads) or from the real-number model fitted to it at the same corner, as the Source
-column says. Jitter is an estimate from simulated device noise, because ngspice's devices are
-silent in transient. Rows marked ±T run at −40 and 125 °C at every corner, in place of the
-corner's own temperature, and give the range over both.
-
-Every figure below comes from one run of `bash .ci/run` on a clean clone of revision f4d1009, with
-an empty HOME, on the 8-core machine of this workplace: `signoff run signoff/lulring.toml` runs
-each bench at tt, ss and ff. The Bench column names the bench; one bench alone runs as
-`signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for the ±T rows).
+The rest come from `signoff run signoff/lulring.toml`, which runs each bench at tt, ss and ff.
+Source names what was simulated: the extracted ring with the other blocks as schematics (SPICE
+netlists with junction areas and estimated wire loads), the schematic alone where the bench holds
+no ring, or the real-number model fitted to those at the same corner. Jitter is an estimate from
+simulated device noise, because ngspice's devices are silent in transient; the noise of the ring's
+devices is read on its schematic, whose devices keep their names, and the gain on the extracted
+ring. Rows marked ±T run at −40 and 125 °C at every corner, in place of the corner's own
+temperature, and give the range over both. The Bench column names the bench; one bench alone runs
+as `signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for the ±T rows).
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 147 to 156 | 126 to 146 | 167 to 170 | schematic | ring |
-| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1035 to 1147 | 800 to 933 | 1359 to 1368 | schematic | ring |
-| worst overlap of adjacent bands, ±T | ≥ 20% | 50.1 | 42.4 | 57.2 | schematic | ring |
+| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 210.7 to 233.5 | 172.6 to 202.1 | 255.2 to 268.8 | extracted ring | ring |
+| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1007.6 to 1017.3 | 767.2 to 807.1 | 1267.9 to 1309.7 | extracted ring | ring |
+| worst overlap of adjacent bands, ±T | ≥ 20% | 33.3 | 24.9 | 38.6 | extracted ring | ring |
+| 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 0.54 | | | extracted ring | ring_drift |
+| ring frequency at the search's first count against the settled ring | ±1% | 0.015 | 0.017 | −0.025 | extracted ring | ring_start |
+| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.4 to 49.4 | 47.5 to 49.5 | 47.4 to 49.6 | extracted ring | duty |
 | static phase error, 10 mismatch samples, five window points | ±150 ps | −15.1 to 43.2 (50) | −24.3 to 45.4 (50) | −10.1 to 36.9 (50) | schematic | pfdcp |
-| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 16.75 to 17.39 | 16.75 | 16.75 to 17.39 | model fitted at the corner | model |
-| unity-gain frequency, N = 8 to 14, ±T | 1.2 to 3.5 MHz | 1.96 to 2.45 | 1.69 to 2.41 | 2.30 to 2.97 | model | model |
-| phase margin, N = 8 to 14, ±T | ≥ 55° | 63.0 to 64.6 | 62.5 to 66.1 | 60.7 to 63.0 | model | model |
-| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 5.67 to 6.36 | 5.39 to 5.95 | 5.33 to 6.58 | model, estimated from simulated device noise | model |
-| phase error over the last 20 reference cycles | ≤ 150 ps | 40.1 | 69.8 | 30.5 | schematic | loop |
-| phase error at the start of the run | ≥ 1000 ps | 1507 | 1481 | 1515 | schematic | loop |
-| reference spur at 700 MHz | ≤ −35 dBc | −59.9 | −56.8 | −56.8 | schematic | loop |
-| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 2.89 | 2.64 | 3.23 | schematic | loop |
-| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 12.8 | 11.9 | 10.3 | model and schematic | loop |
-| band and pump code of the loop run |  | 8, 9 | 10, 11 | 6, 7 |  | loop |
-| ngspice analysis time of the closed loop | 60 min time-out | 1393 s | 1265 s | 1504 s |  | loop |
+| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 16.75 (−40 °C; 125 °C stops) | 16.75 to 17.39 (−40 °C; 125 °C stops) | 16.75 to 17.39 | model fitted at the corner | model |
+| unity-gain frequency, N = 8 to 14, ±T | 1.2 to 3.5 MHz | 1.89 to 2.26 (−40 °C) | 1.24 to 1.97 (−40 °C) | **1.11** to 2.45 | model | model |
+| phase margin, N = 8 to 14, ±T | ≥ 55° | 63.6 to 64.7 (−40 °C) | 65.0 to 66.5 (−40 °C) | 60.9 to 63.7 | model | model |
+| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.93 (−40 °C) | 3.58 (−40 °C) | 4.12 to 4.84 | model, estimated from simulated device noise | model |
+| phase error over the last 20 reference cycles | ≤ 150 ps | 62.7 | **211.2** | 27.8 | extracted ring | loop |
+| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1520 | extracted ring | loop |
+| reference spur at 700 MHz | ≤ −35 dBc | −58.3 | −51.9 | −65.3 | extracted ring | loop |
+| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.28 | 3.06 | 3.69 | extracted ring | loop |
+| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 7.4 | 10.7 | 6.1 | model and extracted ring | loop |
+| band, band step in counts and pump code of the loop run |  | 7, 15, 10 | 11, 10, 15 | 4, 21, 7 |  | loop |
+| ngspice time of the closed loop | 60 min time-out | 1326 s | 1185 s | 1434 s |  | loop |
+
+Figures in bold miss their limit. At tt and ss at 125 °C the model bench stops on its own
+assertion that vtune stays inside its window in lock (N = 11 and 12 at tt, N = 11 and 13 at ss),
+because the upper half of a band falls short of a band step when the drawn ring is hot
+(doc/notes/band_upper_half_hot.rst), so its rows have no figure there. The unity-gain frequency
+at ff and 125 °C and the phase error at ss come from the same bending of the tuning curves, which
+the pump code, set from the band step, no longer follows (doc/notes/loop_gain_drawn_ring.rst).
 
 The logic bench (`bash tb/run.sh`, Verilator and Icarus) ran 19 cases with no failure, and the
 reset test in Icarus found no unknown output. The loop run settles for 50 reference cycles from
 the vtune at which the preset band gives 700 MHz, holds 20, then takes a 1 ns step of the
 reference and compares 100 cycles with the model started from the same state. The spur's
-numerical floor at the loop's 28 ps step is −67.8 dBc at tt. The loop's analysis times are from
-that CI run, where other benches shared the machine, not from a quiet machine.
+numerical floor at the loop's 28 ps step is −67.8 dBc at tt. The loop's times are from that CI
+run, where other benches shared the machine, not from a quiet machine.
 
-The rows that are not met or not read on the drawn ring yet, and the parts not built yet (the
-logic's OpenROAD flow and the supply-regulated ring), are listed in signoff/pending with their
-reasons.
+The rows that are not met, and the parts not built yet (the logic's OpenROAD flow and the
+supply-regulated ring), are listed in signoff/pending with their reasons.
 
 ## Use
 
@@ -112,7 +120,14 @@ controller's testbench in both simulators.
 
 `make signoff` runs `signoff run` on each configuration in signoff/, the whole sign-off at tt, ss
 and ff, at both temperature ends where a row asks for them, with mismatch where a row asks for it,
-and the planted faults. In the clean-clone run quoted above, on 8 cores, the benches took 43 minutes (2,595 s) and the three planted faults, which rerun the ring and the model at six conditions, 23 minutes (1,354 s, all caught), 66 minutes in all, so CI is over its 30-minute aim; the ff loop and ring_start are the longest benches. Its last line is the verdict.
+and the planted faults. In the clean-clone run of revision 66f32ad quoted above, on 8 cores, the
+benches of signoff/lulring.toml took 50 minutes (3,029 s) and its planted faults 33 minutes
+(1,991 s), 84 minutes in all with the build and the tests, so CI is over its 30-minute aim; the
+model bench at ff and −40 °C, whose ring table alone took 1,235 s, and the loop at every corner
+are the longest runs. That run failed on two faults: band_leg_as_neighbour patched only the
+schematic, which the extracted ring no longer followed, and pump_bits_reversed can catch nothing
+while bandwidth already fails. The first now patches the layout script too and rebuilds the
+layout, and the second stands in signoff/pending. Its last line is the verdict.
 SIGNOFF OPEN means that everything that failed is on the pending list. `make bench BENCH=ring
 CORNER=ss` runs one bench at one corner. `make crossings` runs each block's shortest bench and
 the model bench at slow and cold and at fast and hot with low supply, outside CI, and `make plots`
