@@ -1000,7 +1000,7 @@ and inverters of 8 and 16 µm in place of 12 and 24 µm. The ring_alone bench (b
 runs the ring with the bias cell, loaded by the input of its buffer and divider, in band 15 at
 vtune = vdd − 0.5 V.
 
-.. list-table:: Band 15 at vdd − 0.5 V, ring_alone, signoff run signoff/ring_vco.toml (extracted) and signoff sim --schematic (schematic, re-centred ring, no wire estimates)
+.. list-table:: Band 15 at vdd − 0.5 V, ring_alone, signoff run signoff/ring_vco.toml on a clean clone of 69fd64e (extracted) and signoff sim --schematic (schematic, re-centred ring, no wire estimates)
    :header-rows: 1
 
    * - Corner
@@ -1008,27 +1008,27 @@ vtune = vdd − 0.5 V.
      - Schematic, MHz
      - Ratio
    * - tt, −40 °C
-     - 1008.8
+     - 1008.5
      - 1786.0
      - 0.565
    * - tt, 125 °C
-     - 1018.7
+     - 1018.4
      - 1781.8
      - 0.572
    * - ss, −40 °C, 1.71 V
-     - 767.7
+     - 767.5
      - 1345.3
      - 0.571
    * - ss, 125 °C, 1.71 V
-     - 808.3
+     - 808.0
      - 1421.2
      - 0.569
    * - ff, −40 °C, 1.89 V
-     - 1311.4
+     - 1311.1
      - 2390.4
-     - 0.549
+     - 0.548
    * - ff, 125 °C, 1.89 V
-     - 1269.4
+     - 1269.0
      - 2144.4
      - 0.592
 

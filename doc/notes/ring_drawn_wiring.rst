@@ -31,5 +31,6 @@ xpvtm                  2 units     3 units     tuning current 1.5 times the V-to
 inverter xnsw, xpsw    12, 24 um   8, 16 um    less gate and junction charge on each node
 =====================  ==========  ==========  ================================================
 
-With these, ring_alone gives 767.7 MHz in band 15 at ss, −40 °C and 1.71 V on the extracted
-netlist, against 700 MHz needed (ring_range_high).
+With these, ring_alone gave 767.7 MHz in band 15 at ss, −40 °C and 1.71 V on Magic's extracted
+netlist, and 767.5 MHz on the merged extraction that the benches now use
+(doc/notes/extracted_ring_run_time.rst), against 700 MHz needed (ring_range_high).

@@ -33,19 +33,20 @@ simulates its extracted netlist (layout/extract.tcl: Magic's extraction, capacit
 the parallel units of each leg merged), with the other blocks as their schematics. The ring was
 re-centred for its drawn wiring (doc/notes/ring_drawn_wiring.rst).
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 66f32ad, with
-an empty HOME, on the 8-core machine of this workplace. The drawn ring's own figures come from
-`signoff run signoff/ring_vco.toml`:
+The drawn ring's own figures come from `signoff run signoff/ring_vco.toml` on a clean clone of
+revision 69fd64e, with an empty HOME, which ended SIGNOFF PASS in 48 s:
 
 | Figure | Limit | Result | Source | Run |
 |---|---|---|---|---|
 | DRC, kit's KLayout deck and Magic | 0 errors | 0 | layout | ring_vco drc |
 | LVS | match | match | layout | ring_vco lvs |
-| highest band at vtune = vdd − 0.5 V, tt, ss, ff at −40 and 125 °C | ≥ 700 MHz | RA_LOW (ss, −40 °C) to RA_HIGH | extracted ring | ring_vco ring_alone |
+| highest band at vtune = vdd − 0.5 V, tt, ss, ff at −40 and 125 °C | ≥ 700 MHz | 767.5 (ss, −40 °C) to 1311.1 | extracted ring | ring_vco ring_alone |
 | area | | 39,028 µm² | layout | ring_vco area_um2 |
 | planted fault band_mirror_contact | caught by lvs | caught | layout | ring_vco faults |
 
-The rest come from `signoff run signoff/lulring.toml`, which runs each bench at tt, ss and ff.
+The rest come from one run of `bash .ci/run` on a clean clone of revision 66f32ad, with an empty
+HOME, on the 8-core machine of this workplace, whose `signoff run signoff/lulring.toml` runs each
+bench at tt, ss and ff. The benches of 69fd64e are those of 66f32ad.
 Source names what was simulated: the extracted ring with the other blocks as schematics (SPICE
 netlists with junction areas and estimated wire loads), the schematic alone where the bench holds
 no ring, or the real-number model fitted to those at the same corner. Jitter is an estimate from
@@ -127,7 +128,11 @@ model bench at ff and −40 °C, whose ring table alone took 1,235 s, and the lo
 are the longest runs. That run failed on two faults: band_leg_as_neighbour patched only the
 schematic, which the extracted ring no longer followed, and pump_bits_reversed can catch nothing
 while bandwidth already fails. The first now patches the layout script too and rebuilds the
-layout, and the second stands in signoff/pending. Its last line is the verdict.
+layout (doc/notes/fault_band_leg_layout.rst), and the second stands in signoff/pending. On a clean
+clone of 69fd64e, `signoff run signoff/lulring.toml --only faults` then ran band_leg_as_neighbour
+again, under which band_overlap fell to −39.5% at ss and 125 °C, and `signoff run
+signoff/ring_vco.toml` ended SIGNOFF PASS. The whole of CI was not run again on that
+revision. Its last line is the verdict.
 SIGNOFF OPEN means that everything that failed is on the pending list. `make bench BENCH=ring
 CORNER=ss` runs one bench at one corner. `make crossings` runs each block's shortest bench and
 the model bench at slow and cold and at fast and hot with low supply, outside CI, and `make plots`
