@@ -33,7 +33,7 @@ routput vctrl vss 10g
 bpump vss vctrl i={unit}*(8*(v(icp3)>{vdd/2})+4*(v(icp2)>{vdd/2})+2*(v(icp1)>{vdd/2})+(v(icp0)>{vdd/2}))*(v(up)-v(down))/{vdd}*(v(en)>{vdd/2})
 .ends charge_pump_behavioural
 
-.subckt loop_filter_behavioural vdd vss hold hold_b vctrl vtune r1=16k c1=28p c2=0.4p r3=6k c3=0.06p
+.subckt loop_filter_behavioural vdd vss hold hold_b vctrl vtune r1=21k c1=28p c2=0.31p r3=6k c3=0.06p
 r1 vctrl zero {r1}
 c1 zero vss {c1}
 c2 vctrl vss {c2}

@@ -178,8 +178,10 @@ while band_index < 15
   let band_index = band_index + 1
 end
 
-* 700 MHz in the highest band whose vdd/2 point is at or below it, as the band search chooses
-* it, at the vtune interpolated between the two points around it
+* 700 MHz in the band that the controller chooses, at the vtune interpolated between the two
+* points of that band around it
+* the search ends at the highest band whose vdd/2 point is at or below 700 MHz, and the band
+* above is taken instead when 700 MHz lies above the midpoint of the two
 let band_index = 0
 while band_index < 16
   let index = 3*band_index + 1
@@ -187,6 +189,12 @@ while band_index < 16
     let best = band_index
   end
   let band_index = band_index + 1
+end
+if best < 15
+  let index = 3*best + 1
+  if 700e6 > 0.5*(freq[index] + freq[index + 3])
+    let best = best + 1
+  end
 end
 let index = 3*best + 1
 let segment = 0

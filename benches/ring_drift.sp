@@ -98,19 +98,24 @@ let f_cold_mhz = 0
 let f_hot_mhz = 0
 let drift_ppm_per_c = 0
 
-* band search at vdd/2 at each temperature, binary over four bits, as the controller makes it: the
-* highest band at or below the target
+* band choice at vdd/2 at each temperature, as the controller makes it: a binary search over four
+* bits for the highest band at or below the target, then the band above instead when the target
+* lies above the midpoint of the two
+* band 0 is run first, because the search never tries it and the last step needs it when the
+* search ends there, while the band above the end is always one of the search's own trials
 * each run guesses its frequency from the last one, as linear in the code plus three units of
 * floor and tuning, and is repeated when it comes out more than 20% faster than the guess
+* band 0 seeds no guess, because the ring is far from that line at the bottom, and band 8 came out
+* 30% under a guess made from it, so that its run of eight guessed periods barely held rise=6
 let side = 0
 while side < 2
   let tnow = temps[side]
   let last_code = 8
   let last_f = target
   let code = 0
-  let bit = 8
+  let bit = 16
+  let trial = 0
   while bit >= 1
-    let trial = code + bit
     let bnow = trial
     let vnow = mid
     let fguess = 0.9*last_f*(trial + 3)/(last_code + 3)
@@ -135,12 +140,20 @@ while side < 2
       end
     end
     let fmid[16*side + trial] = fnow
-    let last_code = trial
-    let last_f = fnow
+    if trial > 0
+      let last_code = trial
+      let last_f = fnow
+    end
     if fnow <= target
       let code = trial
     end
     let bit = bit/2
+    let trial = code + bit
+  end
+  if code < 15
+    if target > 0.5*(fmid[16*side + code] + fmid[16*side + code + 1])
+      let code = code + 1
+    end
   end
   let chosen[side] = code
   let side = side + 1

@@ -45,7 +45,7 @@ Loop
      - icp × 6.6 µA at tt, icp = round(5.25 N / STEP) set by the controller (52.6 µA at icp = 8, tt)
      - pfdcp_dc bench, ``signoff sim`` at tt
    * - R1, C1, C2
-     - 15.96 kΩ, 28.13 pF, 0.400 pF at tt
+     - 20.57 kΩ, 28.13 pF, 0.310 pF at tt
      - filter_ac bench, ``signoff sim`` at tt
    * - R3, C3
      - 5.98 kΩ, 0.060 pF at tt, plus 24 to 43 fF of ring input on vtune
@@ -1356,16 +1356,19 @@ vtune     output                          ring tuning voltage
 =======  =====================================  ===============
 Element  Device                                 Value at tt
 =======  =====================================  ===============
-R1       res_high_po, w 0.69 um, l 32.8 um      16.0 kOhm
+R1       res_high_po, w 0.69 um, l 42.6 um      20.6 kOhm
 C1       16 cap_mim_m3_1 of 29.5 x 29.5 um      28.1 pF
-C2       cap_mim_m3_1, 14 x 14 um               0.40 pF
+C2       cap_mim_m3_1, 12.3 x 12.3 um           0.31 pF
 R3       res_high_po, w 0.69 um, l 11.6 um      6.0 kOhm
 C3       cap_mim_m3_1, 5.33 x 5.33 um           0.060 pF
 =======  =====================================  ===============
 
 C1 is split into units because the kit's device generator draws MiM plates up
 to 30 um on a side. The resistors are 0.69 um wide to keep their substrate
-capacitance near 3 fF. Each element is its own subcircuit (loop_filter_r1,
+capacitance near 4 fF. R1 is 1.3 times its first value and C2 1/1.3 of it, which
+raises the loop gain by 1.3 with the pole of R1 and C2 in place, because on the
+extracted ring the bandwidth fell under 1.2 MHz at ss for the N whose lock lies
+half a band step from vdd/2 (doc/notes/bandwidth_half_step.rst). Each element is its own subcircuit (loop_filter_r1,
 loop_filter_c1 and so on), so that a testbench can measure it alone.
 
 Precharge
@@ -1385,9 +1388,9 @@ Results
 ~~~~~~~
 
 The figures below come from the schematic, with junction areas and wire loads,
-run by ``signoff sim`` on the decks filter_ac and filter_hold. The crossings
-(ss at -40 C, and ff at 125 C and 1.71 V) were run once in the same way,
-outside CI.
+run by ``signoff sim`` on the deck filter_ac at each corner, outside CI. The
+crossings (ss at -40 C, and ff at 125 C and 1.71 V) have not been run with the
+present R1 and C2.
 
 filter_ac drives vctrl with an ac current, loads vtune with 0.1 pF for the ring
 input, and compares vctrl/i and vtune/i from 10 kHz to 100 MHz with the ideal
@@ -1399,18 +1402,17 @@ columns are the largest magnitude and phase errors over that band
 Corner              R1      C1      C2      R3      C3      Error   Phase
                     kOhm    pF      pF      kOhm    pF      %       deg
 ==================  ======  ======  ======  ======  ======  ======  ======
-tt                  15.96   28.13   0.400   5.983   0.0601  2.65    0.78
-ss                  18.97   31.57   0.453   7.091   0.0693  2.64    0.72
-ff                  13.46   24.88   0.352   5.058   0.0516  2.67    0.83
-ss, -40 C           17.40   31.57   0.453   6.529   0.0693  2.59    0.73
-ff, 125 C, 1.71 V   14.67   24.88   0.352   5.493   0.0516  2.72    0.83
+tt                  20.57   28.13   0.310   5.983   0.0601  3.15    0.92
+ss                  24.46   31.57   0.351   7.091   0.0693  3.15    0.87
+ff                  17.34   24.88   0.272   5.058   0.0516  3.18    0.98
 ==================  ======  ======  ======  ======  ======  ======  ======
 
 The error grows with frequency and is largest at 100 MHz. It comes from the
 vctrl wire estimate (cw_vctrl, 10 fF) and the resistors' substrate capacitance,
-together about 3% of C2. A run of the same deck at tt that lists the error at
-each frequency gives under 0.15% from 10 kHz to 3.5 MHz, the top of the loop
-bandwidth range.
+together about 4% of C2. With the first R1 and C2, a run of the same deck at tt
+that listed the error at each frequency gave under 0.15% from 10 kHz to 3.5 MHz,
+the top of the loop bandwidth range. That run has not been repeated with the
+present values.
 
 filter_hold raises hold at t = 0 with vctrl, vtune and the C1 top plate at 0 V
 in one instance and at vdd in another. The settling time is the last time at

@@ -24,7 +24,8 @@ First review
        once C3 loaded C2, 53° at ss and 50° at 3.5 MHz, before any sampling delay.
      - high
      - Filter recomputed from its full impedance with the vtune load and a delay of T/2 + 1 ns:
-       C1 28 pF, C2 0.4 pF, R1 16 kΩ, R3 6 kΩ, C3 0.06 pF.
+       C1 28 pF, C2 0.4 pF, R1 16 kΩ, R3 6 kΩ, C3 0.06 pF. R1 and C2 later became 21 kΩ and
+       0.31 pF (R12).
      - benches/filter_ac.sp against the formula at tt, ss and ff. The sweep of fc and margin over
        corners and N is the model bench's bandwidth and phase_margin rows, at every corner and
        temperature for N = 8 to 14.
@@ -275,10 +276,12 @@ Changes to the plan after the first loop
        round(ICP_SCALE N / (8 STEP)), ICP_SCALE = 84.
      - R12, and the review of the change below (D1).
      - The model bench at every condition, and the logic bench.
-   * - The search keeps the highest band whose vdd/2 count is at or below the target, with no
-       closer-neighbour choice.
-     - The tuning curve is convex, and the closer band put the lock at the V-to-I's knee at ss,
-       −40 °C (doc/notes/band_choice_knee.rst).
+   * - The search ends by keeping the closer of the searched band and its upper neighbour, from
+       the two counts that also give STEP.
+     - The highest band under the target was kept for a while, because the closer band put the
+       lock at the V-to-I's knee at ss, −40 °C (doc/notes/band_choice_knee.rst). On the extracted
+       ring the upper half of a band falls short of a band step when hot, and the knee lies lower
+       (doc/notes/band_upper_half_hot.rst).
      - The ring bench's band_700 and kvco_700 figures, and the model bench's band and vtune
        for each N.
    * - A manual ICP is accepted from 0.8 to 1.25 times the code the controller computes.
@@ -308,9 +311,9 @@ reviewer who had no part in them, working cases through with scratch simulations
        counts of 64 cycles can be off by one count. With a ring at 0.8 of the schematic at ss,
        125 °C, N = 12, a one-count error gave fc = 1.16 MHz.
      - high
-     - The step is counted over 128 cycles, and ICP_SCALE is 84. The search also keeps the
-       highest band under the target, which puts the lock in the part of the band where the gain
-       tracks the step.
+     - The step is counted over 128 cycles, and ICP_SCALE is 84. R1 is 1.3 times and C2 1/1.3
+       of the first plan, for the gain that the drawn ring lost
+       (doc/notes/bandwidth_half_step.rst).
      - The model bench at every condition, which runs the controller's own counts, fitted to
        the extracted ring (doc/notes/loop_gain_drawn_ring.rst for the conditions it misses).
    * - D2

@@ -1,5 +1,5 @@
 .subckt loop_filter_r1 r0 r1 b
-xr r0 r1 b sky130_fd_pr__res_high_po w=0.69 l=32.8 $ 16 kohm at tt, narrow to keep its substrate load near 3 fF
+xr r0 r1 b sky130_fd_pr__res_high_po w=0.69 l=42.6 $ 21 kohm at tt, 1.3 times the first plan for the gain lost on the drawn ring, narrow to keep its substrate load near 4 fF
 .ends loop_filter_r1
 
 .subckt loop_filter_r3 r0 r1 b
@@ -27,7 +27,7 @@ xu16 c0 c1 sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 .ends loop_filter_c1
 
 .subckt loop_filter_c2 c0 c1
-xc c0 c1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF, c1/c2 near 70
+xc c0 c1 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 $ 0.31 pF, keeps r1 c2 and the pole where they were
 .ends loop_filter_c2
 
 .subckt loop_filter_c3 c0 c1

@@ -62,9 +62,15 @@ class OperatingPoint:
 
 
 def operating_point(fit, vdd, target_hz=OUTPUT_HZ, band=None):
-    """The given band, or else the highest whose vdd/2 frequency is at or below the target, as the
-    controller chooses it, the vtune where the fit's table gives the target in it, and the table's
-    slope there."""
+    """The given band, or else the band that the controller would choose, the vtune where the fit's
+    table gives the target in that band, and the table's slope there.
+
+    The controller's search ends at the highest band whose vdd/2 frequency is at or below the target,
+    or at band 0. The band above it is chosen instead only when the target lies strictly above the
+    midpoint of the two bands' vdd/2 frequencies. A tie keeps the searched band, and so does a search
+    that ends at the top band. The midpoint is taken from the table's frequencies, while the controller
+    compares whole counts, so a target within a count of it can go the other way on chip.
+    """
     grid = np.asarray(fit["vtune"], dtype=float)
     table = np.asarray(fit["vco"], dtype=float)
     if grid.ndim != 1 or len(grid) < 2 or np.any(np.diff(grid) <= 0):
@@ -78,6 +84,8 @@ def operating_point(fit, vdd, target_hz=OUTPUT_HZ, band=None):
     if band is None:
         below = np.flatnonzero(middle <= target_hz)
         band = int(below[-1]) if len(below) else 0
+        if band + 1 < len(middle) and target_hz > (middle[band] + middle[band + 1]) / 2:
+            band += 1
     row = table[band]
     # below the V-to-I's threshold the table is flat to within the measurement, so only the window counts
     inside = (grid >= fit.get("window_low_v", grid[0])) & (grid <= fit.get("window_high_v", grid[-1]))

@@ -149,10 +149,22 @@ def pump_code(step_counts, ratio):
     return max(1, min(15, (2 * ICP_SCALE * ratio + 8 * step_counts) // (16 * step_counts)))
 
 
+def band_count(frequency):
+    """Count of the divided-by-8 clock over the 128 reference cycles of the step measurement."""
+    return round(BAND_STEP_CYCLES * frequency / (SEARCH_RATIO * REFERENCE_HZ))
+
+
 def preset(corner, behavioural):
-    """The band that the search would choose, the highest whose frequency at vdd/2 is at or below the
-    output frequency, and the band step in counts of the divided-by-8 clock over 128 reference
-    cycles, as the controller measures it."""
+    """The band that the controller would choose, its frequency at vdd/2, and the band step in counts
+    of the divided-by-8 clock over 128 reference cycles, as the controller measures it.
+
+    The search ends at the highest band whose frequency at vdd/2 is at or below the output frequency,
+    or at band 0. The step is taken between that band and the one above (14 and 15 when the search
+    ends at 15). The band above is then chosen only when the output frequency lies strictly above the
+    midpoint of the two, which the controller tests as 32 N > count_low + count_high. Here the test
+    is made on the frequencies rounded to whole counts. A tie keeps the searched band, and so does a
+    search that ends at band 15.
+    """
     found = {}
 
     def frequency(band):
@@ -160,12 +172,18 @@ def preset(corner, behavioural):
             found[band] = ring_frequency(corner, band, behavioural)
         return found[band]
 
-    band = 0
+    searched = 0
     for bit in (8, 4, 2, 1):
-        if frequency(band + bit) <= OUTPUT_HZ:
-            band += bit
-    lower = min(band, 14)
+        if frequency(searched + bit) <= OUTPUT_HZ:
+            searched += bit
+    lower = min(searched, 14)
     step = round(BAND_STEP_CYCLES * (frequency(lower + 1) - frequency(lower)) / (SEARCH_RATIO * REFERENCE_HZ))
+
+    band = searched
+    if searched < 15:
+        counts = band_count(frequency(searched)) + band_count(frequency(searched + 1))
+        if 2 * band_count(OUTPUT_HZ) > counts:
+            band = searched + 1
     return band, frequency(band), step
 
 

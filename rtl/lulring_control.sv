@@ -255,6 +255,16 @@ module lulring_control #(
   assign edge_fail = searched && ((selected == 4'd0 && count_low > fast_limit)
                                   || (selected == 4'd15 && count_high < slow_limit));
 
+  // The upper band is kept when the target, 16 N in 128 cycles, lies above the midpoint of the
+  // two counts, which puts the lock within half a band step of vdd/2. A tie keeps the lower band.
+  logic [COUNT_BITS:0] pair_sum;
+  logic                take_upper;
+  logic [3:0]          band_kept;
+
+  assign pair_sum = {1'b0, count_low} + {1'b0, count_high};
+  assign take_upper = searched && selected != 4'd15 && pair_sum < {2'd0, ndiv, 5'd0};
+  assign band_kept = take_upper ? selected + 4'd1 : selected;
+
   // pump code from the band step
   logic [COUNT_BITS:0] step_magnitude;
   logic [23:0]         pump_numerator;
@@ -375,7 +385,7 @@ module lulring_control #(
             end
           end
 
-          // the selected band and the one above (14 and 15 at the top), for STEP only
+          // the selected band and the one above (14 and 15 at the top)
           MEASURE: begin
             if (timer == SETTLE_CYCLES - 8'd1)
               window_start <= edges;
@@ -396,7 +406,7 @@ module lulring_control #(
 
           PUMP: begin
             if (timer == 8'd0) begin
-              band <= selected;
+              band <= band_kept;
               step <= step_measured;
               cal_done <= 1'b1;
               cal_fail <= step_measured < 16'sd2 || edge_fail;

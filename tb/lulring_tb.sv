@@ -216,6 +216,15 @@ module lulring_tb;
       end
     end
 
+  // the lower band of the pair counted for STEP, 14 when the search ends at 15
+  int step_band;
+
+  always @(posedge ref_clk)
+    if (state_seen == PRECHARGE)
+      step_band <= 16;
+    else if (state_seen == MEASURE && int'(dut.analog.band) < step_band)
+      step_band <= int'(dut.analog.band);
+
   function automatic bit flag(input logic [15:0] value, input logic [3:0] index);
     return value[index];
   endfunction
@@ -311,7 +320,7 @@ module lulring_tb;
   endfunction
 
   // the highest band at or below the target at vdd/2, or band 0
-  function automatic int expected_band(input real target_hz);
+  function automatic int searched_band(input real target_hz);
     int best;
     best = 0;
     for (int b = 1; b < 16; b++)
@@ -319,17 +328,39 @@ module lulring_tb;
     return best;
   endfunction
 
+  // the closer of the searched band and the one above it at vdd/2, the searched band on a tie
+  function automatic int expected_band(input real target_hz);
+    int best;
+    best = searched_band(target_hz);
+    if (best < 15 && 2.0 * target_hz > band_hz(best) + band_hz(best + 1)) return best + 1;
+    return best;
+  endfunction
+
   // A count can read the integer on either side of its exact value, which may be off by half a
-  // count more for vtune within 10 mV of the precharge level. The band next to the expected one
-  // is accepted only if such a count would choose it.
-  function automatic bit band_fits(input int chosen, input real target_hz);
+  // count more for vtune within 10 mV of the precharge level. A band next to the searched one is
+  // accepted only if such a count would end the search there.
+  function automatic bit search_fits(input int chosen, input real target_hz);
     int best;
     real target;
-    best = expected_band(target_hz);
+    best = searched_band(target_hz);
     target = target_hz * 8.0 / reference_hz;
     if (chosen == best) return 1'b1;
-    if (chosen == best + 1) return count_of(chosen, 64) - 0.5 < target + 1.0;
-    if (chosen == best - 1) return count_of(best, 64) + 0.5 > target;
+    if (chosen == best + 1) return chosen < 16 && count_of(chosen, 64) - 0.5 < target + 1.0;
+    if (chosen == best - 1) return chosen >= 0 && count_of(best, 64) + 0.5 > target;
+    return 1'b0;
+  endfunction
+
+  // The two counts of 128 cycles are read in the same way, so their sum can lie up to three counts
+  // either side of its exact value. A band is accepted if such a sum would keep it against 32 N
+  // after a search that could end there or one below. A search at 15 always stays there.
+  function automatic bit band_fits(input int chosen, input real target_hz);
+    real pair_target;
+    pair_target = target_hz * 32.0 / reference_hz;
+    if (chosen == 15 && search_fits(15, target_hz)) return 1'b1;
+    if (chosen < 15 && search_fits(chosen, target_hz)
+        && count_of(chosen, 128) + count_of(chosen + 1, 128) + 3.0 > pair_target) return 1'b1;
+    if (chosen > 0 && search_fits(chosen - 1, target_hz)
+        && count_of(chosen - 1, 128) + count_of(chosen, 128) - 2.0 < pair_target) return 1'b1;
     return 1'b0;
   endfunction
 
@@ -349,7 +380,8 @@ module lulring_tb;
     return 5 * code >= 4 * auto_code && 4 * code <= 5 * auto_code;
   endfunction
 
-  // STEP counts the band in use and the one above it (14 and 15 at the top) over 128 cycles
+  // STEP counts the searched or manual band and the one above it (14 and 15 at the top) over
+  // 128 cycles
   function automatic real step_of(input int chosen);
     int lower;
     lower = chosen == 15 ? 14 : chosen;
@@ -471,8 +503,11 @@ module lulring_tb;
           $sformatf("band %0d chosen for %.1f MHz, expected %0d %s", dut.analog.band,
                     target_hz / 1.0e6, expected_band(target_hz), what));
 
+    check(int'(dut.analog.band) == step_band || int'(dut.analog.band) == step_band + 1,
+          $sformatf("band %0d in use after counting bands %0d and %0d %s", dut.analog.band, step_band,
+                    step_band + 1, what));
     read_register(STEP, step_value);
-    check(step_fits(int'($signed(step_value)), int'(dut.analog.band)),
+    check(step_fits(int'($signed(step_value)), step_band),
           $sformatf("STEP %0d counts does not match the band step of the fit %s", $signed(step_value), what));
     read_register(ICP, value);
     check(value == 16'(dut.analog.icp), $sformatf("ICP reads %0d, code in use %0d", value, dut.analog.icp));
@@ -534,6 +569,17 @@ module lulring_tb;
       check(flag(status, ICP_ERROR), $sformatf("icp_error clear after the stored code was replaced %s", what));
   endtask
 
+  // the band kept from the counts the controller read, where COUNT in the pump step is the upper one
+  task automatic check_choice(input int high, input int step, input int ratio, input string what);
+    int low, kept;
+    low = high - step;
+    kept = low + high < 32 * ratio ? step_band + 1 : step_band;
+    // with 14 and 15 counted the search may have ended at 15, which is kept as it is
+    check(int'(dut.analog.band) == kept || (step_band == 14 && dut.analog.band == 4'd15),
+          $sformatf("band %0d in use after counts %0d and %0d of bands %0d and %0d at N = %0d %s",
+                    dut.analog.band, low, high, step_band, step_band + 1, ratio, what));
+  endtask
+
   function automatic void report(input string what);
     if (verbose)
       $fdisplay(STDERR, "%s: %s", case_name, what);
@@ -543,19 +589,20 @@ module lulring_tb;
   task automatic cold_start(input int ratio);
     bit locked;
     real lock_s, precharge_to_release, windows, target_hz;
-    int upper;
+    int upper, high;
     logic [15:0] value, step_value;
 
     target_hz = ratio * reference_hz;
     start(ratio, ENABLE | AUTO_BAND | AUTO_ICP);
 
-    // in the pump step COUNT holds the count of 128 cycles of the band above the selected one
+    // in the pump step COUNT holds the count of 128 cycles of the upper band of the pair
     while (state_seen != PUMP && lock !== 1'b1) @(posedge ref_clk);
     read_register(COUNT, value);
-    upper = dut.analog.band == 4'd15 ? 15 : int'(dut.analog.band) + 1;
+    upper = step_band + 1;
     check(distance(real'(value), count_of(upper, 128)) <= 1.5,
           $sformatf("COUNT reads %0d in the pump step, band %0d counts %.2f over 128 cycles", value,
                     upper, count_of(upper, 128)));
+    high = int'(value);
 
     wait_lock(LOCK_CYCLES, locked);
     lock_s = ($realtime - release_time) * 1.0e-12;
@@ -582,9 +629,10 @@ module lulring_tb;
 
     check_locked(ratio, 1'b1, "at cold start");
     read_register(STEP, step_value);
+    check_choice(high, int'($signed(step_value)), ratio, "at cold start");
     report($sformatf("N = %0d, lock %.2f us, band %0d (expected %0d), icp %0d, STEP %0d (fit %.2f), vtune %.3f V",
                      ratio, lock_s * 1.0e6, dut.analog.band, expected_band(target_hz), dut.analog.icp,
-                     $signed(step_value), step_of(int'(dut.analog.band)), dut.analog.vtune));
+                     $signed(step_value), step_of(step_band), dut.analog.vtune));
     check_lock_holds(8, "after cold start");
   endtask
 
@@ -796,7 +844,7 @@ module lulring_tb;
 
   task automatic band_edge(input int edge_band, input bit in_range, input int ratio);
     bit released, locked;
-    logic [15:0] status;
+    logic [15:0] status, high, value;
     real target_hz, offset;
 
     target_hz = ratio * reference_hz;
@@ -805,6 +853,8 @@ module lulring_tb;
           $sformatf("vco_scale puts the target %.2f%% off band %0d", offset * 100.0, edge_band));
 
     start(ratio, ENABLE | AUTO_BAND | AUTO_ICP);
+    while (state_seen != PUMP && dut.analog.hold !== 1'b0) @(posedge ref_clk);
+    read_register(COUNT, high);
     wait_release(1500, released);
     check(released, "loop not released");
     read_register(STATUS, status);
@@ -812,10 +862,64 @@ module lulring_tb;
     check(flag(status, CAL_FAIL) == !in_range, $sformatf("cal_fail %0d with the target %.1f%% off band %0d",
                                                          flag(status, CAL_FAIL), offset * 100.0, edge_band));
     check(int'(dut.analog.band) == edge_band, $sformatf("band %0d chosen", dut.analog.band));
+    check(step_band == (edge_band == 15 ? 14 : edge_band), $sformatf("bands %0d and %0d counted for STEP",
+                                                                      step_band, step_band + 1));
+    read_register(STEP, value);
+    check_choice(int'(high), int'($signed(value)), ratio, "at the edge");
     if (in_range) begin
       wait_lock(1000, locked);
       check(locked, "no lock with the target inside the range");
     end
+  endtask
+
+  // A ring scaled to put the target a fraction of the band step above a band at vdd/2, then one
+  // calibration checked against the fit and against the counts the controller read. With
+  // auto_band clear the band is written first and must stay whatever the counts say.
+  task automatic band_choice(input int ratio, input int lower, input real fraction, input bit automatic_band,
+                             input int expected);
+    bit released;
+    logic [15:0] status, high, value;
+    real target_hz, place;
+    int step;
+
+    target_hz = ratio * reference_hz;
+    place = (target_hz - band_hz(lower)) / (band_hz(lower + 1) - band_hz(lower));
+    check(distance(place, fraction) < 0.001,
+          $sformatf("vco_scale puts the target %.3f of a step above band %0d", place, lower));
+    check(expected_band(target_hz) == (automatic_band ? expected : lower + 1),
+          $sformatf("the fit expects band %0d", expected_band(target_hz)));
+
+    if (automatic_band) begin
+      start(ratio, ENABLE | AUTO_BAND | AUTO_ICP);
+    end else begin
+      start(ratio, ENABLE | AUTO_ICP);
+      write_register(BAND, 16'(lower));
+    end
+    while (state_seen != PUMP && dut.analog.hold !== 1'b0) @(posedge ref_clk);
+    read_register(COUNT, high);
+    wait_release(1500, released);
+    check(released, "loop not released");
+
+    read_register(STATUS, status);
+    check(flag(status, CAL_DONE) && !flag(status, CAL_FAIL), $sformatf("status %04h after the calibration", status));
+    check(step_band == lower, $sformatf("bands %0d and %0d counted for STEP", step_band, step_band + 1));
+    read_register(STEP, value);
+    step = int'($signed(value));
+    check(step_fits(step, lower), $sformatf("STEP %0d, %.2f from the fit", step, step_of(lower)));
+    if (automatic_band)
+      check_choice(int'(high), step, ratio, "after the calibration");
+    else
+      check(2 * int'(high) - step < 32 * ratio,
+            $sformatf("counts %0d and %0d would keep band %0d anyway, the case needs the upper band closer",
+                      int'(high) - step, high, lower));
+    check(int'(dut.analog.band) == expected, $sformatf("band %0d in use, expected %0d", dut.analog.band, expected));
+    read_register(BAND, value);
+    check(int'(value) == expected, $sformatf("BAND reads %0d, expected %0d", value, expected));
+    report($sformatf("N = %0d, band %0d, counts %0d and %0d against %0d", ratio, dut.analog.band,
+                     int'(high) - step, high, 32 * ratio));
+
+    expect_lock($sformatf("in band %0d", expected));
+    check_vtune_window($sformatf("in band %0d", expected));
   endtask
 
   task automatic loss_of_lock();
@@ -1078,6 +1182,21 @@ module lulring_tb;
     end else if (case_name == "band15_outside") begin
       cycle_limit = 3000;
       band_edge(15, 1'b0, 14);
+    end else if (case_name == "closer_lower") begin
+      cycle_limit = 3000;
+      band_choice(14, 8, 0.4, 1'b1, 8);
+    end else if (case_name == "closer_upper") begin
+      cycle_limit = 3000;
+      band_choice(14, 8, 0.6, 1'b1, 9);
+    end else if (case_name == "closer_band15") begin
+      cycle_limit = 3000;
+      band_choice(14, 14, 1.0, 1'b1, 15);
+    end else if (case_name == "closer_band0") begin
+      cycle_limit = 3000;
+      band_choice(8, 0, -0.1, 1'b1, 0);
+    end else if (case_name == "closer_manual") begin
+      cycle_limit = 3000;
+      band_choice(14, 8, 0.6, 1'b0, 8);
     end else if (case_name == "loss_of_lock") begin
       cycle_limit = 6000;
       loss_of_lock();

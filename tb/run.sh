@@ -63,11 +63,19 @@ band_hz() {
 }
 reference=$(awk '$1 == "reference_hz" { print $2 }' "$fit")
 band0=$(band_hz 0) || fail "no band 0 or precharge_v in $fit"
+band1=$(band_hz 1) || fail "no band 1 or precharge_v in $fit"
+band8=$(band_hz 8) || fail "no band 8 or precharge_v in $fit"
+band9=$(band_hz 9) || fail "no band 9 or precharge_v in $fit"
+band14=$(band_hz 14) || fail "no band 14 or precharge_v in $fit"
 band15=$(band_hz 15) || fail "no band 15 or precharge_v in $fit"
 [ -n "$reference" ] || fail "no reference_hz in $fit"
 scale() {
   awk -v ratio="$1" -v place="$2" -v band="$3" -v reference="$reference" \
     'BEGIN { printf "%.9f\n", ratio * reference / (place * band) }'
+}
+step_scale() {
+  awk -v ratio="$1" -v fraction="$2" -v low="$3" -v high="$4" -v reference="$reference" \
+    'BEGIN { printf "%.9f\n", ratio * reference / (low + fraction * (high - low)) }'
 }
 
 # a ring with every band on the curve of band 8, for a calibration that finds no band step
@@ -80,7 +88,6 @@ awk '
     for (band = 0; band < 16; band++)
       for (i = 1; i <= points; i++) print "vco", band, rows[i]
   }' "$fit" > "$flat" || fail "no band 8 in $fit"
-band8=$(band_hz 8) || fail "no band 8 or precharge_v in $fit"
 
 cases=(
   cold_start_n8
@@ -102,6 +109,11 @@ cases=(
   "band0_outside $(scale 8 0.90 "$band0")"
   "band15_inside $(scale 14 1.02 "$band15")"
   "band15_outside $(scale 14 1.10 "$band15")"
+  "closer_lower $(step_scale 14 0.4 "$band8" "$band9")"
+  "closer_upper $(step_scale 14 0.6 "$band8" "$band9")"
+  "closer_band15 $(step_scale 14 1.0 "$band14" "$band15")"
+  "closer_band0 $(step_scale 8 -0.1 "$band0" "$band1")"
+  "closer_manual $(step_scale 14 0.6 "$band8" "$band9")"
 )
 
 # The bench bounds itself by reference cycles. The time-out only catches a hung simulator.

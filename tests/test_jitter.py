@@ -219,7 +219,10 @@ class OperatingPoint(unittest.TestCase):
     grid = np.linspace(0.5, 1.3, 9)
 
     def table(self, step):
-        return {"vtune": self.grid, "vco": np.array([400e6 + step * band + 200e6 * (self.grid - 0.9) for band in range(16)])}
+        return self.bands([400e6 + step * band for band in range(16)])
+
+    def bands(self, middle):
+        return {"vtune": self.grid, "vco": np.array([value + 200e6 * (self.grid - 0.9) for value in middle])}
 
     def test_band_and_its_vtune(self):
         point = jitter.operating_point(self.table(48e6), 1.8)
@@ -227,10 +230,37 @@ class OperatingPoint(unittest.TestCase):
         self.assertAlmostEqual(point.vtune, 0.9 + 12e6 / 200e6, places=9)
         self.assertAlmostEqual(point.kvco, 200e6, delta=1)
 
-    def test_highest_band_at_or_below_the_target(self):
-        self.assertEqual(jitter.operating_point(self.table(52e6), 1.8).band, 5)
+    def test_closer_of_the_searched_band_and_the_one_above(self):
+        # 660 and 712 MHz meet at 686 MHz, under the target, so the band above is nearer
+        self.assertEqual(jitter.operating_point(self.table(52e6), 1.8).band, 6)
+        # 680 and 736 MHz meet at 708 MHz, over it
         self.assertEqual(jitter.operating_point(self.table(56e6), 1.8).band, 5)
         self.assertEqual(jitter.operating_point(self.table(50e6), 1.8).band, 6)
+
+    def test_unequal_neighbours_in_both_orders(self):
+        # 10 MHz under the target and 30 MHz over it, then 30 MHz under and 10 MHz over
+        point = jitter.operating_point(self.bands([410e6 + 40e6 * band for band in range(16)]), 1.8)
+        self.assertEqual(point.band, 7)
+        self.assertAlmostEqual(point.vtune, 0.9 + 10e6 / 200e6, places=9)
+        point = jitter.operating_point(self.bands([390e6 + 40e6 * band for band in range(16)]), 1.8)
+        self.assertEqual(point.band, 8)
+        self.assertAlmostEqual(point.vtune, 0.9 - 10e6 / 200e6, places=9)
+
+    def test_midpoint_keeps_the_searched_band(self):
+        middle = [400e6 + 40e6 * band for band in range(16)]
+        self.assertEqual(jitter.operating_point(self.bands(middle), 1.8).band, 7)
+        middle[8] = 719.9e6
+        self.assertEqual(jitter.operating_point(self.bands(middle), 1.8).band, 8)
+
+    def test_top_band_is_kept(self):
+        point = jitter.operating_point(self.bands([400e6 + 19e6 * band for band in range(16)]), 1.8)
+        self.assertEqual(point.band, 15)
+        self.assertAlmostEqual(point.vtune, 0.9 + 15e6 / 200e6, places=9)
+
+    def test_target_under_band_0_keeps_band_0(self):
+        point = jitter.operating_point(self.bands([720e6 + 2e6 * band for band in range(16)]), 1.8)
+        self.assertEqual(point.band, 0)
+        self.assertAlmostEqual(point.vtune, 0.9 - 20e6 / 200e6, places=9)
 
     def test_given_band(self):
         point = jitter.operating_point(self.table(48e6), 1.8, band=5)
@@ -240,6 +270,12 @@ class OperatingPoint(unittest.TestCase):
     def test_ragged_table_fails(self):
         table = self.table(48e6)
         table["vco"] = table["vco"][:, :-1]
+        with self.assertRaises(ValueError):
+            jitter.operating_point(table, 1.8)
+
+    def test_garbled_table_fails(self):
+        table = self.table(48e6)
+        table["vco"][7, 4] = np.nan
         with self.assertRaises(ValueError):
             jitter.operating_point(table, 1.8)
 

@@ -1,6 +1,7 @@
 import pathlib
 import re
 import unittest
+from unittest import mock
 
 from model import pll
 
@@ -39,6 +40,71 @@ class PumpCode(unittest.TestCase):
         self.assertEqual(pll.pump_code(1, 14), 8)
         self.assertEqual(pll.pump_code(0, 8), 5)
         self.assertEqual(pll.pump_code(-3, 11), 7)
+
+
+class BandPreset(unittest.TestCase):
+    # a count is f / 3.125 MHz, so 700 MHz is 224 counts, and the searched band is kept while the
+    # two counts add up to 448 or more
+
+    def preset(self, middle):
+        measured = []
+
+        def ring(corner, band, behavioural):
+            measured.append(band)
+            return middle[band]
+
+        with mock.patch.object(pll, "ring_frequency", ring):
+            return pll.preset(None, []), sorted(set(measured))
+
+    def ramp(self, start, step, changes=()):
+        middle = [start + step * band for band in range(16)]
+        for band, value in changes:
+            middle[band] = value
+        return middle
+
+    def test_counts_as_the_controller(self):
+        self.assertEqual(pll.band_count(pll.OUTPUT_HZ), 224)
+        self.assertEqual(pll.band_count(687.5e6), 220)
+        self.assertEqual(pll.band_count(712.6e6), 228)
+
+    def test_target_under_the_midpoint_keeps_the_searched_band(self):
+        # 688 and 736 MHz, 220 and 236 counts
+        self.assertEqual(self.preset(self.ramp(400e6, 48e6))[0], (6, 688e6, 15))
+
+    def test_target_over_the_midpoint_takes_the_band_above(self):
+        # 660 and 712 MHz, 211 and 228 counts
+        self.assertEqual(self.preset(self.ramp(400e6, 52e6))[0], (6, 712e6, 17))
+
+    def test_step_stays_between_the_searched_band_and_the_one_above(self):
+        # 680 and 712 MHz, then 812.5 MHz, so a step taken from the chosen band would read 32 counts
+        middle = self.ramp(300e6, 60e6, [(6, 680e6), (7, 712e6), (8, 812.5e6)])
+        self.assertEqual(self.preset(middle)[0], (7, 712e6, 10))
+
+    def test_unequal_neighbours_in_both_orders(self):
+        # 10 MHz under the target and 30 MHz over it, then 30 MHz under and 10 MHz over
+        self.assertEqual(self.preset(self.ramp(410e6, 40e6))[0], (7, 690e6, 13))
+        self.assertEqual(self.preset(self.ramp(390e6, 40e6))[0], (8, 710e6, 13))
+
+    def test_tie_keeps_the_searched_band(self):
+        # 220 + 228 = 448 is a tie, and one count less takes the band above
+        self.assertEqual(self.preset(self.ramp(400e6, 40e6, [(7, 687.5e6), (8, 712.5e6)]))[0][0], 7)
+        self.assertEqual(self.preset(self.ramp(400e6, 40e6, [(7, 687.5e6), (8, 709.4e6)]))[0][0], 8)
+
+    def test_top_band_is_kept(self):
+        (band, frequency, step), _ = self.preset(self.ramp(400e6, 19e6, [(14, 660e6), (15, 690e6)]))
+        self.assertEqual((band, frequency, step), (15, 690e6, 10))
+
+    def test_target_under_band_0_keeps_band_0(self):
+        (band, frequency, step), measured = self.preset(self.ramp(720e6, 6.25e6))
+        self.assertEqual((band, frequency, step), (0, 720e6, 2))
+        self.assertEqual(measured, [0, 1, 2, 4, 8])
+
+    def test_failed_ring_run_fails(self):
+        def ring(corner, band, behavioural):
+            raise SystemExit(f"pll: the ring gave 0 edges at band {band}")
+
+        with mock.patch.object(pll, "ring_frequency", ring), self.assertRaises(SystemExit):
+            pll.preset(None, [])
 
 
 class FilterPreset(unittest.TestCase):

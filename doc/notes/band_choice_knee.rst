@@ -27,3 +27,8 @@ above it, in the upper half of the window, where the gain is high and tracks the
 upper half of every band covers one band step with room to spare at every corner and temperature
 (at ss, −40 °C band 13 reaches 730 MHz at vdd − 0.5 V against band 14's 718 MHz at vdd/2). The
 two bands are still counted, over 128 cycles, to measure the step for the pump code.
+
+On the extracted ring the closer-band choice is back (doc/notes/band_upper_half_hot.rst), because
+the upper half of a band no longer covers a whole band step when hot. The knee now sits lower: at
+ss and −40 °C the lowest lock point of the model bench, N = 13 in band 12, lies at 0.69 V, where
+the fitted gain is 77 MHz/V against about 110 MHz/V at vdd/2.

@@ -25,9 +25,19 @@ just under a band's vdd/2 frequency counts one over it and falls to the band bel
 Fix
 ---
 
-Not fixed. The rows that the model bench reads stand in signoff/pending. A search that keeps a
-band counting one over the target would cover gaps up to 1.6%, which is not enough margin over the
-1.5% seen here, and would move lock points into the lower half where the gain is lowest at ss and
-−40 °C. The fix belongs to the band plan: more tuning per band against the band step (a larger
-V-to-I gain or a smaller unit), set on the extracted ring at every corner, which also widens the
-window that band_temperature_drift needs.
+Two changes were tried on the extracted ring.
+
+1. Tuning legs at half the current density, to keep the upper half's gain when hot
+   (doc/notes/tuning_leg_density.rst). The upper half gained about a quarter more at ss and
+   125 °C, short of the half that the gap needs, and band_temperature_drift failed, so the ring
+   was left as it was.
+2. The controller keeps the closer of the searched band and its upper neighbour, as the search was
+   first planned. STEP is still counted between the two, so the pump code is unchanged. The lock
+   then lies within half a band step of vdd/2, and each half of a band must cover half a step.
+   On the fitted tables the smaller half covers 0.61 of a step (ss, 125 °C, upper half) and
+   0.63 of a step (ss, −40 °C, lower half). The knee of doc/notes/band_choice_knee.rst has moved
+   down on the extracted ring: at ss and −40 °C the half-step point below vdd/2 lies near 0.69 V,
+   where the gain is still 77 MHz/V.
+
+With the second change the model bench ran to the end at tt and ss at both temperatures, and every
+N locked inside the window (signoff sim model, one corner at a time).

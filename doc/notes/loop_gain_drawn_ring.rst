@@ -24,6 +24,16 @@ half of a band short of a band step (doc/notes/band_upper_half_hot.rst).
 Fix
 ---
 
-Not fixed. The rows stand in signoff/pending with their figures. The fix is the same as for the
-band plan: a V-to-I whose gain holds over the window when hot, and a band step that leaves the
-pump code room at ss, set on the extracted ring.
+Three changes were tried, each run on the extracted ring.
+
+1. Tuning legs at half the current density, for more gain in the upper half when hot
+   (doc/notes/tuning_leg_density.rst). Not kept, because band_temperature_drift failed.
+2. The closer of the searched band and its upper neighbour, so that no lock lies more than half
+   a band step from vdd/2 (doc/notes/band_upper_half_hot.rst). At ff, 125 °C, N = 12 now locks
+   in band 3 near vdd/2. Two lock points at ss stayed under 1.2 MHz.
+3. R1 1.3 times larger and C2 1.3 times smaller, for 1.3 times the loop gain everywhere
+   (doc/notes/bandwidth_half_step.rst).
+
+With the second and third, the model bench met lock_time, bandwidth, phase_margin and jitter at
+tt, ss and ff at both temperatures, and the transistor loop at ss held 146 ps against 150 ps
+(signoff sim model and loop, one corner at a time). The margin at ss is small in both.
