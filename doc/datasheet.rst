@@ -39,8 +39,8 @@ Loop
      - 0.5 V to vdd − 0.5 V on vtune
      -
    * - Oscillator gain near 700 MHz
-     - 44 to 211 MHz/V, the upper half of the band chosen for 700 MHz
-     - ring bench, extracted ring, CI run of 66f32ad at each corner, −40 and 125 °C
+     - 44 to 266 MHz/V, at the band and vtune that the controller chooses for 700 MHz
+     - ring bench, extracted ring, CI run of 000f856 at each corner, −40 and 125 °C
    * - Pump current
      - icp × 6.6 µA at tt, icp = round(5.25 N / STEP) set by the controller (52.6 µA at icp = 8, tt)
      - pfdcp_dc bench, ``signoff sim`` at tt
@@ -109,8 +109,8 @@ The control logic lowers pd, waits 50 reference cycles for the bias, raises vco_
 high for 100 cycles of precharge and for the band search. The ring's band lines settle while hold
 keeps their filters bypassed. The start deck (benches/ring_start.sp) follows this sequence from pd
 falling and finds the ring within 0.03% of its settled frequency at the start of the first count
-at every corner (725.06 MHz against 724.95 MHz at tt, and +0.015%, +0.017% and −0.025% at tt, ss
-and ff, extracted ring, from one run of ``bash .ci/run`` on a clean clone of revision 66f32ad). hold falls
+at every corner (724.99 MHz against 725.06 MHz at tt, and −0.010%, +0.012% and +0.026% at tt, ss
+and ff, extracted ring, from one run of ``bash .ci/run`` on a clean clone of revision 000f856). hold falls
 on a reference edge, which releases the pfd, the pump and the ring's filters together and closes
 the loop.
 
@@ -118,9 +118,9 @@ Closed loop at the typical corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loop bench (model/pll.py in loop mode) runs the whole loop on transistors, the ring on its
-extracted netlist and the other blocks as schematics. It first finds the band that the search would
-choose, the highest whose frequency at vdd/2 is at or below 700 MHz, and the band step in the
-controller's counts, from which it takes the pump code as the controller does. Two more runs of the
+extracted netlist and the other blocks as schematics. It first finds the band that the controller would
+choose for 700 MHz, the closer of the searched band and its upper neighbour at vdd/2, and the band
+step between those two in the controller's counts, from which it takes the pump code as the controller does. Two more runs of the
 ring find the vtune at which that band gives 700 MHz. The closed-loop run starts from the operating
 point with hold high, the pump parked and the pfd in reset, and the filter at that vtune: its
 precharge switches are held open and a bench source sets its level through 10 MΩ, which moves the
@@ -155,37 +155,37 @@ keeps the reading.
      - at least 1000
      - 1502
      - 1495
-     - 1520
+     - 1524
    * - lock_error_ps, largest phase error over the 20 held cycles
      - at most 150
-     - 62.7
-     - **211.2**
-     - 27.8
+     - 61.2
+     - 146.2
+     - 22.8
    * - spur_raw_dbc, reference spur at clk_out over the held cycles
      - at most −35
-     - −58.3
-     - −51.9
-     - −65.3
+     - −55.3
+     - −53.4
+     - −59.7
    * - spur_dbc, as judged (the floor where the reading lies under it)
      - at most −35
-     - −58.3
-     - −51.9
-     - −65.3
+     - −55.3
+     - −53.4
+     - −59.7
    * - power_mw, all blocks at 700 MHz with the spine
      - at most 9 at tt (stretch 6)
      - 3.28
-     - 3.06
-     - 3.69
+     - 3.07
+     - 3.51
    * - model_error_pct, model against transistors after the 1 ns step
      - at most 20
-     - 7.4
-     - 10.7
-     - 6.1
+     - 6.2
+     - 8.1
+     - 7.3
    * - band
      - 
      - 7
      - 11
-     - 4
+     - 5
    * - band_step_counts, the controller's STEP
      - 
      - 15
@@ -200,30 +200,31 @@ keeps the reading.
      - 
      - −29514
      - −19034
-     - −68291
+     - 23822
    * - preset_vtune_v
      - 
      - 1.048
      - 1.087
-     - 1.133
+     - 0.881
    * - settle_us, from the first compared edge to the last excursion over 150 ps
      - 
-     - 0.70
-     - 1.18
-     - 0.52
+     - 0.16
+     - 1.00
+     - 0.12
    * - loop_cpu_s, ngspice's own analysis time
      - 60 min time-out
-     - 1326
-     - 1185
-     - 1434
+     - 1346
+     - 1177
+     - 1496
 
-These come from the loop bench in one run of ``bash .ci/run`` on a clean clone of revision 66f32ad
+These come from the loop bench in one run of ``bash .ci/run`` on a clean clone of revision 000f856
 (``signoff run signoff/lulring.toml``), extracted ring, other blocks schematic. Each corner runs at
 its own temperature and supply: tt at 25 °C and 1.8 V, ss at 125 °C and 1.71 V, ff at −40 °C and
 1.89 V. One corner alone runs as ``signoff sim signoff/lulring.toml loop --corner C``, and tt is
-``make``. The figure in bold misses its limit. At ss the controller measures a band step of 10
-counts and sets the pump code to its top, 15, where about 16 would be needed, and with the loop
-gain that is left the phase error reaches 211.2 ps (doc/notes/loop_gain_drawn_ring.rst). The spur is
+``make``. At ss the controller measures a band step of 10 counts and sets the pump code to its
+top, 15, and band 11 locks in its flat top at 1.09 V, so the loop is slowest there, and its phase
+error over the held cycles, 146.2 ps, is close to the 150 ps limit (doc/notes/loop_gain_drawn_ring.rst,
+doc/notes/bandwidth_half_step.rst). The spur is
 taken from the timing of clk_out's rising edges over the 20 held cycles, as the 50 MHz component of
 their phase, and every reading lies above the floor. ngspice's devices are silent in transient, so
 this run says nothing about random jitter. The analysis times are from a shared machine, where
@@ -292,19 +293,20 @@ Loop gain over corners
 The unity-gain frequency goes as Icp·R1·Kvco/N. Icp·R1 follows only the vgs of the pump's
 reference, and the controller sets the code from the band step it measures, which follows the
 ring's frequency per unit current as the average gain of a band does
-(doc/notes/loop_gain_spread.rst). On the extracted ring the tuning curves bend when hot, so the
-gain at a lock point in the upper half of one band can be half the gain at a lock point of another,
-and a code set from the band step leaves the unity-gain frequency spread by a factor of about 2
-over N (doc/notes/loop_gain_drawn_ring.rst). The table gives the unity-gain frequency and the phase
+(doc/notes/loop_gain_spread.rst). On the extracted ring the tuning curves bend, flat at the top
+when hot and at the bottom when cold, so the gain at a lock point half a band step from vdd/2 can
+be half the gain at vdd/2, and a code set from the band step leaves the unity-gain frequency spread
+by a factor of about 2 over N (doc/notes/loop_gain_drawn_ring.rst). R1 and C2 are set for 1.3
+times the first plan's loop gain to keep those points over the floor. The table gives the unity-gain frequency and the phase
 margin for each N at the band, code and vtune at which the model locks from reset, with the band
 search and the count errors of the controller's own counts. They come from the model bench in one
-run of ``bash .ci/run`` on a clean clone of revision 66f32ad (``signoff run
+run of ``bash .ci/run`` on a clean clone of revision 000f856 (``signoff run
 signoff/lulring.toml``), model fitted at the corner to the extracted ring. The bench fits every
 block at that corner and temperature, the ring on its extracted netlist and the other blocks as
 schematics, and keeps the corner's supply and resistor and capacitor corner at both temperatures.
 One condition alone runs as ``signoff sim signoff/lulring.toml model --corner C --at temp=T``.
 
-.. list-table:: Unity-gain frequency (MHz) and phase margin (°), with band and code, model bench, model fitted at the corner to the extracted ring
+.. list-table:: Unity-gain frequency (MHz) and phase margin (°), with band, code and locked vtune, model bench, model fitted at the corner to the extracted ring
    :header-rows: 1
 
    * - N
@@ -315,68 +317,62 @@ One condition alone runs as ``signoff sim signoff/lulring.toml model --corner C 
      - ff, −40 °C
      - ff, 125 °C
    * - 8
-     - 2.22, 63.7° (band 2, code 5)
-     - locked at 1.02 V (band 1, code 4)
-     - 1.97, 65.0° (band 4, code 7)
-     - locked at 0.86 V (band 3, code 6)
-     - 2.45, 62.2° (band 0, code 4)
-     - 2.24, 63.1° (band 0, code 4)
+     - 2.83, 61.7° (band 2, code 5, 0.92 V)
+     - 1.83, 66.6° (band 1, code 4, 1.02 V)
+     - 2.51, 62.6° (band 4, code 7, 0.93 V)
+     - 2.12, 64.5° (band 3, code 6, 0.86 V)
+     - 3.11, 60.8° (band 0, code 4, 1.05 V)
+     - 2.85, 62.0° (band 0, code 4, 0.99 V)
    * - 9
-     - 1.89, 64.7° (band 3, code 5)
-     - locked at 0.97 V (band 2, code 5)
-     - 1.54, 66.3° (band 5, code 7)
-     - locked at 0.91 V (band 4, code 7)
-     - 2.22, 62.6° (band 1, code 4)
-     - 1.30, 62.4° (band 0, code 4)
+     - 2.41, 64.0° (band 3, code 5, 0.91 V)
+     - 2.05, 65.6° (band 2, code 5, 0.97 V)
+     - 1.68, 67.4° (band 6, code 7, 0.72 V)
+     - 1.89, 66.0° (band 4, code 7, 0.91 V)
+     - 2.82, 62.2° (band 1, code 4, 0.98 V)
+     - 2.74, 62.6° (band 1, code 4, 0.88 V)
    * - 10
-     - 2.26, 63.6° (band 4, code 7)
-     - locked at 0.94 V (band 3, code 6)
-     - 1.73, 65.9° (band 7, code 9)
-     - locked at 1.04 V (band 5, code 9)
-     - 1.72, 62.8° (band 1, code 4)
-     - 1.67, 63.6° (band 1, code 5)
+     - 2.87, 61.4° (band 4, code 7, 0.88 V)
+     - 2.14, 65.1° (band 3, code 6, 0.94 V)
+     - 2.20, 64.6° (band 7, code 9, 0.84 V)
+     - 1.65, 67.3° (band 5, code 9, 1.04 V)
+     - 2.50, 63.6° (band 2, code 4, 0.90 V)
+     - 2.11, 65.2° (band 1, code 5, 1.12 V)
    * - 11
-     - 1.95, 64.5° (band 5, code 7)
-     - stops (vtune window), locked at 1.42 V (band 3, code 6)
-     - 1.91, 65.2° (band 8, code 12)
-     - stops (vtune window), locked at 1.23 V (band 6, code 10)
-     - 2.02, 62.9° (band 2, code 5)
-     - 1.73, 63.7° (band 2, code 5)
+     - 2.48, 63.6° (band 5, code 7, 0.88 V)
+     - 1.89, 66.3° (band 4, code 6, 0.90 V)
+     - 2.43, 63.2° (band 8, code 12, 0.95 V)
+     - 2.04, 65.0° (band 7, code 10, 0.78 V)
+     - 2.74, 62.6° (band 3, code 5, 0.84 V)
+     - 2.19, 65.0° (band 2, code 5, 1.00 V)
    * - 12
-     - 1.94, 64.6° (band 6, code 8)
-     - stops (vtune window), locked at 1.39 V (band 4, code 8)
-     - 1.24, 66.4° (band 9, code 11)
-     - locked at 0.92 V (band 8, code 11)
-     - 1.86, 62.9° (band 3, code 5)
-     - **1.11** (under 1.2), 60.9° (band 2, code 6)
+     - 2.47, 63.7° (band 6, code 8, 0.88 V)
+     - 2.14, 65.1° (band 5, code 8, 0.90 V)
+     - 1.92, 66.2° (band 10, code 11, 0.82 V)
+     - 1.62, 67.5° (band 8, code 11, 0.92 V)
+     - 2.34, 64.2° (band 3, code 5, 1.01 V)
+     - 2.57, 63.4° (band 3, code 6, 0.90 V)
    * - 13
-     - 1.91, 64.6° (band 7, code 9)
-     - locked at 0.90 V (band 6, code 10)
-     - 1.47, 66.4° (band 11, code 14)
-     - stops (vtune window), locked at 1.26 V (band 9, code 14)
-     - 1.69, 62.7° (band 3, code 6)
-     - 1.34, 62.7° (band 3, code 7)
+     - 2.42, 63.9° (band 7, code 9, 0.90 V)
+     - 2.27, 64.4° (band 6, code 10, 0.90 V)
+     - 1.41, 68.4° (band 12, code 14, 0.69 V)
+     - 1.97, 65.5° (band 10, code 14, 0.74 V)
+     - 2.57, 63.3° (band 4, code 6, 0.94 V)
+     - 2.85, 62.0° (band 4, code 7, 0.81 V)
    * - 14
-     - 2.03, 64.3° (band 8, code 11)
-     - locked at 0.94 V (band 7, code 10)
-     - 1.41, 66.5° (band 13, code 15)
-     - locked at 1.08 V (band 11, code 15)
-     - 1.85, 62.9° (band 4, code 7)
-     - 1.41, 63.0° (band 4, code 7)
+     - 2.59, 63.0° (band 8, code 11, 0.91 V)
+     - 1.84, 66.5° (band 7, code 10, 0.94 V)
+     - 1.79, 66.9° (band 13, code 15, 0.95 V)
+     - 1.22, 68.9° (band 11, code 15, 1.08 V)
+     - 2.71, 62.7° (band 5, code 7, 0.88 V)
+     - 1.77, 66.1° (band 4, code 7, 1.09 V)
 
-The figure in bold misses its limit. At tt and ss at 125 °C the model bench stops on the model's
-vtune_window assertion, so it gives no unity-gain frequency, phase margin or lock time there, and
-those columns give the band, code and vtune of each lock's result line. N = 11 and 12 at tt lock
-above the window's top of 1.3 V, and N = 11 and 13 at ss above its top of 1.21 V, because the
-upper half of a band falls short of its upper neighbour's vdd/2 frequency when hot
-(doc/notes/band_upper_half_hot.rst).
-
-Over the other four conditions and N = 8 to 14 the unity-gain frequency lies within 1.11 to
-2.45 MHz, against 1.2 to 3.5 MHz, and the margin within 60.9 to 66.5°, against at least 55°. At ff
-and 125 °C N = 12 locks in band 2 at 1.33 V, where the gain is 111 MHz/V against 236 MHz/V for
-N = 8 in band 0, and its 1.11 MHz misses the 1.2 MHz floor. At ss and −40 °C N = 12 comes to
-1.24 MHz, and N = 14 already takes code 15, the top. The lock time from reset, band search
-included, is 16.75 to 17.39 µs at those four conditions, against 25 µs.
+Over all six conditions and N = 8 to 14 the unity-gain frequency lies within 1.22 to 3.11 MHz,
+against 1.2 to 3.5 MHz, and the margin within 60.8 to 68.9°, against at least 55°. Every lock
+lies inside the tuning window, between 0.69 and 1.12 V. The lowest frequencies are the two lock
+points half a band step from vdd/2 at ss: N = 14 at 125 °C in the flat top of band 11 (1.22 MHz)
+and N = 13 at −40 °C near the V-to-I's knee in band 12 (1.41 MHz), both with the pump code at or
+next to its top (doc/notes/bandwidth_half_step.rst). The margin to the floor at ss and 125 °C is
+2%. The lock time from reset, band search included, is 16.75 to 17.39 µs, against 25 µs.
 
 Jitter
 ------
@@ -413,111 +409,109 @@ with the gain of the extracted ring.
      - ff, −40 °C
      - ff, 125 °C
    * - ring, white
-     - 1.62
-     - stops (vtune window)
-     - 1.65
-     - stops (vtune window)
-     - 1.76
-     - 2.27
-   * - ring, flicker
-     - 2.39
-     - stops (vtune window)
-     - 2.23
-     - stops (vtune window)
-     - 3.03
-     - 2.33
-   * - band-line filter resistors
-     - 0.73
-     - stops (vtune window)
-     - 0.78
-     - stops (vtune window)
-     - 0.68
-     - 0.57
-   * - bias and band mirrors
-     - 1.29
-     - stops (vtune window)
      - 1.48
-     - stops (vtune window)
-     - 1.19
-     - 1.14
-   * - V-to-I and tuning mirrors
-     - 2.03
-     - stops (vtune window)
-     - 1.38
-     - stops (vtune window)
-     - 2.82
      - 1.90
+     - 1.49
+     - 2.00
+     - 1.62
+     - 2.03
+   * - ring, flicker
+     - 2.04
+     - 1.89
+     - 1.89
+     - 2.49
+     - 2.55
+     - 1.98
+   * - band-line filter resistors
+     - 0.63
+     - 0.49
+     - 0.68
+     - 0.59
+     - 0.64
+     - 0.49
+   * - bias and band mirrors
+     - 1.19
+     - 1.03
+     - 1.36
+     - 1.37
+     - 1.17
+     - 1.04
+   * - V-to-I and tuning mirrors
+     - 1.77
+     - 1.38
+     - 1.19
+     - 0.87
+     - 2.49
+     - 1.66
    * - loop filter resistors
      - 0.61
-     - stops (vtune window)
+     - 0.63
      - 0.38
-     - stops (vtune window)
-     - 0.82
-     - 0.80
+     - 0.35
+     - 0.90
+     - 0.79
    * - charge pump
-     - 0.64
-     - stops (vtune window)
-     - 0.48
-     - stops (vtune window)
-     - 0.77
-     - 0.74
+     - 0.72
+     - 0.75
+     - 0.53
+     - 0.52
+     - 0.92
+     - 0.81
    * - total
-     - 3.93
-     - stops (vtune window)
-     - 3.58
-     - stops (vtune window)
-     - 4.84
-     - 4.12
+     - 3.49
+     - 3.37
+     - 3.16
+     - 3.68
+     - 4.33
+     - 3.66
    * - band, code and vtune at N = 14
      - 8, 11, 0.91 V
-     - stops (vtune window)
+     - 7, 10, 0.94 V
      - 13, 15, 0.95 V
-     - stops (vtune window)
-     - 4, 7, 1.13 V
+     - 11, 15, 1.08 V
+     - 5, 7, 0.88 V
      - 4, 7, 1.09 V
    * - fc at N = 14 (MHz)
-     - 2.03
-     - stops (vtune window)
-     - 1.41
-     - stops (vtune window)
-     - 1.85
-     - 1.41
+     - 2.59
+     - 1.84
+     - 1.79
+     - 1.22
+     - 2.71
+     - 1.77
    * - κ of the whole ring (√s)
      - 9.06×10⁻⁹
-     - stops (vtune window)
+     - 9.18×10⁻⁹
      - 6.93×10⁻⁹
-     - stops (vtune window)
-     - 1.02×10⁻⁸
+     - 7.48×10⁻⁹
+     - 1.14×10⁻⁸
      - 9.92×10⁻⁹
    * - L(1 MHz), free-running (dBc/Hz)
      - −97.7
-     - stops (vtune window)
+     - −100.1
      - −101.1
-     - stops (vtune window)
-     - −96.0
+     - −101.7
+     - −95.1
      - −99.5
    * - 1/f³ corner (MHz)
      - 3.4
-     - stops (vtune window)
+     - 1.4
      - 2.4
-     - stops (vtune window)
-     - 4.3
+     - 1.6
+     - 4.1
      - 1.4
 
 These come from the model bench in the same run of ``bash .ci/run`` on a clean clone of revision
-66f32ad (``signoff run signoff/lulring.toml``). At tt and ss at 125 °C the bench stops on the
-model's vtune_window assertion (Loop gain over corners), so it gives no jitter figure there. Over
-the other four conditions the worst estimate is 4.84 ps at ff, −40 °C, against 15 ps (stretch
-12 ps). The ring's flicker is the largest term at each of them, and the V-to-I comes next at tt
-and ff at −40 °C. The shared tuning path is three times a unit's length for that reason
+000f856 (``signoff run signoff/lulring.toml``). Over the six conditions the worst estimate is
+4.33 ps at ff, −40 °C, against 15 ps (stretch 12 ps). The ring's flicker is the largest term at
+four of them, and its white noise, by under 3%, at tt and ff at 125 °C. The V-to-I comes next
+at tt and ff at −40 °C. The shared tuning path is three times a unit's length for that reason
 (doc/notes/tuning_path_flicker.rst). The estimate with the loop forced to the 1.2 MHz bandwidth
 floor has not been run on the extracted ring.
 
 .. image:: phase_noise.png
 
-Closed-loop phase noise by source at ff, −40 °C, the worst of the four conditions where the model
-bench finished (drawn by doc/phase_noise.py from the model bench's phase_noise.txt in the CI run of
-66f32ad, an estimate from simulated device noise, with the ring's device noise read on its
+Closed-loop phase noise by source at ff, −40 °C, the worst of the six conditions (drawn by
+doc/phase_noise.py from the model bench's phase_noise.txt in the CI run of 000f856, an estimate from simulated device noise, with the ring's device noise read on its
 schematic and its gain on the extracted ring).
 
 
@@ -705,7 +699,7 @@ The ring's range rows run at both ends of the temperature range at every corner,
 slow ring is slowest cold and the bias spreads with temperature. The figures below are from the
 extracted ring, re-centred for its drawn wiring, with the bias cell feeding ibias and the clock
 buffer and divider as schematics. They come from the ring bench in one run of ``bash .ci/run`` on
-a clean clone of revision 66f32ad (``signoff run signoff/lulring.toml``), extracted ring, other
+a clean clone of revision 000f856 (``signoff run signoff/lulring.toml``), extracted ring, other
 blocks schematic. Each corner keeps its supply and its resistor and capacitor corner at both
 temperatures.
 
@@ -761,19 +755,19 @@ temperatures.
      - 1
      - 1
      - 1
-   * - band for 700 MHz, and its vtune
+   * - band for 700 MHz, as the controller chooses it, and its vtune
      - 8, 0.92 V
      - 7, 0.96 V
      - 13, 0.98 V
      - 11, 1.11 V
-     - 4, 1.16 V
+     - 5, 0.86 V
      - 4, 1.13 V
    * - gain over 50 mV above that vtune (MHz/V)
      - 163
      - 105
      - 78
      - 44
-     - 211
+     - 266
      - 126
 
 .. csv-table:: Band frequencies in MHz at vdd/2, same runs
@@ -803,35 +797,35 @@ hold the margins planned in What changed in SKY130 (band 15 at least 800 MHz at 
 at ff. The worst overlap of adjacent bands is 24.9%, between bands 13 and 14 at ss and 125 °C,
 against at least 20%.
 
-The band search keeps the highest band whose vdd/2 frequency is at or below the target, so the
-lock point lies between vdd/2 and one band step above it, and the upper half of each band must
-reach its upper neighbour's vdd/2 frequency. Cold the extracted ring's tuning curves are convex,
+The controller ends its search by counting the searched band and its upper neighbour at vdd/2
+and keeping the closer of the two, so the lock point lies within half a band step of vdd/2, and
+each half of a band must cover half a step. Cold the extracted ring's tuning curves are convex,
 as on the schematic (doc/notes/band_choice_knee.rst): at ss and −40 °C the upper half of band 13
 gains 76 MHz/V against 52 MHz/V in its lower half. Hot they flatten in their upper half: at tt and
-125 °C band 7 gains 86 MHz/V in its upper half against 124 MHz/V in its lower half. At 125 °C the
-upper half of nearly every band then falls short of its neighbour's vdd/2 point, by up to 1.7% at
-tt, 2.4% at ss and 1.5% at ff. A target in such a gap, or one that the search's counts place in it,
-locks above the window, and this stops the model bench at tt and ss at 125 °C
-(doc/notes/band_upper_half_hot.rst). At −40 °C the upper half reaches over by at least 0.5% at tt
-and 0.8% at ff, and falls 0.1% short at ss (band 13).
+125 °C band 7 gains 86 MHz/V in its upper half against 124 MHz/V in its lower half. In the ring
+tables that the model bench fitted at ss, the smaller half of a band covers at least 0.61 of a
+band step (upper half, 125 °C) and 0.63 of a step (lower half, −40 °C). The upper half alone,
+which an earlier search used, falls short of a whole step at 125 °C by up to 1.7% at tt, 2.4% at
+ss and 1.5% at ff, and its lock points left the window (doc/notes/band_upper_half_hot.rst).
 
 .. image:: tuning_curves.png
 
 Tuning curves of the sixteen bands at tt, ss and ff, each at −40 and 125 °C (drawn by
-doc/plots.py from the ring bench of the CI run of 66f32ad, extracted ring), with the output range
+doc/plots.py from the ring bench of the CI run of 000f856, extracted ring), with the output range
 shaded.
 
 Temperature drift
 ~~~~~~~~~~~~~~~~~
 
 At tt the loop may lock at −40 °C and the chip then heat to 125 °C with the band frozen, or the
-other way round. The drift bench chooses as the controller does, the highest band at or below
-700 MHz at vdd/2: band 8 at −40 °C (697.4 MHz) and band 7 at 125 °C. At the other extreme, 700 MHz
+other way round. The drift bench chooses as the controller does, the closer of the searched
+band and its upper neighbour at vdd/2: band 8 at −40 °C (697.4 MHz) and band 7 at 125 °C, the same
+bands as the highest at or below 700 MHz. At the other extreme, 700 MHz
 lies 0.54% inside the window of the band chosen cold and 1.27% inside the window of the band chosen
 hot, so drift_margin_pct is 0.54%, against at least 0%, and the row is met. The margin is small
 (doc/notes/band_drift_upper_half.rst). The band chosen cold runs at 742.4 MHz at vdd/2 at 125 °C, a
 drift of +379 ppm/°C. These come from the ring_drift bench in one run of ``bash .ci/run`` on a
-clean clone of revision 66f32ad (``signoff run signoff/lulring.toml``), extracted ring, other
+clean clone of revision 000f856 (``signoff run signoff/lulring.toml``), extracted ring, other
 blocks schematic, at tt only.
 
 The unit current over temperature has not been read on the re-centred, extracted ring.
@@ -939,8 +933,9 @@ at 50 steps a cycle. It prints the table as f_bBB_lo_mhz, f_bBB_mid_mhz and f_bB
 f_low_mhz, f_high_mhz, tuning_monotonic (1 when every band rises from its low point through its
 middle point to its high point) and the 15 values of overlap_pct. The overlap of band b is
 100 (f_top(b) − f_bottom(b + 1))/(f_top(b) − f_bottom(b)), with f_bottom at vtune = 0.5 V and
-f_top at vtune = vdd − 0.5 V. It then chooses band_700 as the highest band whose vdd/2 point is at or below
-700 MHz, as the band search does, interpolates vtune_700, and measures power_mw on the ring's own supply and
+f_top at vtune = vdd − 0.5 V. It then chooses band_700 as the controller does, the highest band whose vdd/2
+point is at or below 700 MHz or its upper neighbour when 700 MHz lies above the midpoint of their
+vdd/2 points, interpolates vtune_700, and measures power_mw on the ring's own supply and
 kvco_700_mhz_per_v over 50 mV above that point. A corner takes 1.5 to 4 minutes on one core.
 
 The drift bench (benches/ring_drift.sp) sets its own temperatures, −40 °C and 125 °C. At each it
@@ -1068,8 +1063,11 @@ signoff/lulring.toml``), extracted ring, other blocks schematic. One corner alon
      - 47.4 to 49.6
      - 0 to 5
 
-At ss the chosen band's upper half does not always reach the frequency (Band plan), so vtune stops
-at the window's top of 1.21 V in 18 of the 70 points. Three of them ran 1.4 to 1.9% under the
+The duty bench keeps the band whose vdd/2 point is the highest under the frequency, the band
+that the search reaches before its last comparison, and not always the closer band that the
+controller then keeps, which would put vtune in the lower half of the upper neighbour. The lower
+half has not been run for duty. At ss the upper half does not always reach the frequency
+(Band plan), so vtune stops at the window's top of 1.21 V in 18 of the 70 points. Three of them ran 1.4 to 1.9% under the
 frequency, the worst 588.9 MHz for 600 MHz.
 
 Phase-frequency detector

@@ -225,9 +225,9 @@ ran short scratch simulations.
        follows the beta multiplier, and the controller sets the pump code from the band step it
        measures, which tracks the oscillator gain (doc/notes/loop_gain_spread.rst).
      - The model bench's bandwidth and phase_margin rows at tt, ss and ff, each at −40 and 125 °C,
-       for N = 8 to 14, with the model fitted from the extracted ring. On it fc falls to 1.11 MHz
-       at ff, 125 °C, N = 12, and the model stops at tt and ss at 125 °C, both open
-       (doc/notes/loop_gain_drawn_ring.rst, doc/notes/band_upper_half_hot.rst).
+       for N = 8 to 14, with the model fitted from the extracted ring, where fc lies within
+       1.22 to 3.11 MHz after the closer-band choice and the larger R1
+       (doc/notes/loop_gain_drawn_ring.rst, doc/notes/bandwidth_half_step.rst).
    * - R13
      - The jitter budget counted the ring's thermal noise only. The shared tuning path's flicker
        put L(1 MHz) near −93 dBc/Hz with a 1/f³ corner above fc.

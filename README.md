@@ -33,8 +33,8 @@ simulates its extracted netlist (layout/extract.tcl: Magic's extraction, capacit
 the parallel units of each leg merged), with the other blocks as their schematics. The ring was
 re-centred for its drawn wiring (doc/notes/ring_drawn_wiring.rst).
 
-The drawn ring's own figures come from `signoff run signoff/ring_vco.toml` on a clean clone of
-revision 69fd64e, with an empty HOME, which ended SIGNOFF PASS in 48 s:
+The drawn ring's own figures come from `signoff run signoff/ring_vco.toml` in the run of
+`bash .ci/run` described below, which ended SIGNOFF PASS:
 
 | Figure | Limit | Result | Source | Run |
 |---|---|---|---|---|
@@ -44,9 +44,9 @@ revision 69fd64e, with an empty HOME, which ended SIGNOFF PASS in 48 s:
 | area | | 39,028 µm² | layout | ring_vco area_um2 |
 | planted fault band_mirror_contact | caught by lvs | caught | layout | ring_vco faults |
 
-The rest come from one run of `bash .ci/run` on a clean clone of revision 66f32ad, with an empty
+The rest come from one run of `bash .ci/run` on a clean clone of revision 000f856, with an empty
 HOME, on the 8-core machine of this workplace, whose `signoff run signoff/lulring.toml` runs each
-bench at tt, ss and ff. The benches of 69fd64e are those of 66f32ad.
+bench at tt, ss and ff.
 Source names what was simulated: the extracted ring with the other blocks as schematics (SPICE
 netlists with junction areas and estimated wire loads), the schematic alone where the bench holds
 no ring, or the real-number model fitted to those at the same corner. Jitter is an estimate from
@@ -62,37 +62,37 @@ as `signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for t
 | highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1007.6 to 1017.3 | 767.2 to 807.1 | 1267.9 to 1309.7 | extracted ring | ring |
 | worst overlap of adjacent bands, ±T | ≥ 20% | 33.3 | 24.9 | 38.6 | extracted ring | ring |
 | 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 0.54 | | | extracted ring | ring_drift |
-| ring frequency at the search's first count against the settled ring | ±1% | 0.015 | 0.017 | −0.025 | extracted ring | ring_start |
+| ring frequency at the search's first count against the settled ring | ±1% | −0.010 | 0.012 | 0.026 | extracted ring | ring_start |
 | duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.4 to 49.4 | 47.5 to 49.5 | 47.4 to 49.6 | extracted ring | duty |
 | static phase error, 10 mismatch samples, five window points | ±150 ps | −15.1 to 43.2 (50) | −24.3 to 45.4 (50) | −10.1 to 36.9 (50) | schematic | pfdcp |
-| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 16.75 (−40 °C; 125 °C stops) | 16.75 to 17.39 (−40 °C; 125 °C stops) | 16.75 to 17.39 | model fitted at the corner | model |
-| unity-gain frequency, N = 8 to 14, ±T | 1.2 to 3.5 MHz | 1.89 to 2.26 (−40 °C) | 1.24 to 1.97 (−40 °C) | **1.11** to 2.45 | model | model |
-| phase margin, N = 8 to 14, ±T | ≥ 55° | 63.6 to 64.7 (−40 °C) | 65.0 to 66.5 (−40 °C) | 60.9 to 63.7 | model | model |
-| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.93 (−40 °C) | 3.58 (−40 °C) | 4.12 to 4.84 | model, estimated from simulated device noise | model |
-| phase error over the last 20 reference cycles | ≤ 150 ps | 62.7 | **211.2** | 27.8 | extracted ring | loop |
-| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1520 | extracted ring | loop |
-| reference spur at 700 MHz | ≤ −35 dBc | −58.3 | −51.9 | −65.3 | extracted ring | loop |
-| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.28 | 3.06 | 3.69 | extracted ring | loop |
-| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 7.4 | 10.7 | 6.1 | model and extracted ring | loop |
-| band, band step in counts and pump code of the loop run |  | 7, 15, 10 | 11, 10, 15 | 4, 21, 7 |  | loop |
-| ngspice time of the closed loop | 60 min time-out | 1326 s | 1185 s | 1434 s |  | loop |
+| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 16.75 | 16.75 to 17.39 | 16.75 to 17.39 | model fitted at the corner | model |
+| unity-gain frequency, N = 8 to 14, ±T | 1.2 to 3.5 MHz | 1.83 to 2.87 | 1.22 to 2.51 | 1.77 to 3.11 | model | model |
+| phase margin, N = 8 to 14, ±T | ≥ 55° | 61.4 to 66.6 | 62.6 to 68.9 | 60.8 to 66.1 | model | model |
+| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.37 to 3.49 | 3.16 to 3.68 | 3.66 to 4.33 | model, estimated from simulated device noise | model |
+| phase error over the last 20 reference cycles | ≤ 150 ps | 61.2 | 146.2 | 22.8 | extracted ring | loop |
+| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1524 | extracted ring | loop |
+| reference spur at 700 MHz | ≤ −35 dBc | −55.3 | −53.4 | −59.7 | extracted ring | loop |
+| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.28 | 3.07 | 3.51 | extracted ring | loop |
+| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 6.2 | 8.1 | 7.3 | model and extracted ring | loop |
+| band, band step in counts and pump code of the loop run |  | 7, 15, 10 | 11, 10, 15 | 5, 21, 7 |  | loop |
+| ngspice time of the closed loop | 60 min time-out | 1346 s | 1177 s | 1496 s |  | loop |
 
-Figures in bold miss their limit. At tt and ss at 125 °C the model bench stops on its own
-assertion that vtune stays inside its window in lock (N = 11 and 12 at tt, N = 11 and 13 at ss),
-because the upper half of a band falls short of a band step when the drawn ring is hot
-(doc/notes/band_upper_half_hot.rst), so its rows have no figure there. The unity-gain frequency
-at ff and 125 °C and the phase error at ss come from the same bending of the tuning curves, which
-the pump code, set from the band step, no longer follows (doc/notes/loop_gain_drawn_ring.rst).
+The controller keeps the closer of the searched band and its upper neighbour, so every lock lies
+within half a band step of vdd/2 (doc/notes/band_upper_half_hot.rst), and R1 and C2 give 1.3
+times the first plan's loop gain (doc/notes/bandwidth_half_step.rst). The margins are smallest at
+ss and 125 °C, where N = 14 locks in the flat top of band 11 with the pump code at its top: the
+unity-gain frequency there is 2% over its floor and the transistor loop's phase error 3% under
+its limit.
 
-The logic bench (`bash tb/run.sh`, Verilator and Icarus) ran 19 cases with no failure, and the
+The logic bench (`bash tb/run.sh`, Verilator and Icarus) ran 24 cases with no failure, and the
 reset test in Icarus found no unknown output. The loop run settles for 50 reference cycles from
 the vtune at which the preset band gives 700 MHz, holds 20, then takes a 1 ns step of the
 reference and compares 100 cycles with the model started from the same state. The spur's
 numerical floor at the loop's 28 ps step is −67.8 dBc at tt. The loop's times are from that CI
 run, where other benches shared the machine, not from a quiet machine.
 
-The rows that are not met, and the parts not built yet (the logic's OpenROAD flow and the
-supply-regulated ring), are listed in signoff/pending with their reasons.
+The parts not built yet, the logic's OpenROAD flow and the supply-regulated ring, and their rows
+are listed in signoff/pending with their reasons.
 
 ## Use
 
@@ -121,19 +121,15 @@ controller's testbench in both simulators.
 
 `make signoff` runs `signoff run` on each configuration in signoff/, the whole sign-off at tt, ss
 and ff, at both temperature ends where a row asks for them, with mismatch where a row asks for it,
-and the planted faults. In the clean-clone run of revision 66f32ad quoted above, on 8 cores, the
-benches of signoff/lulring.toml took 50 minutes (3,029 s) and its planted faults 33 minutes
-(1,991 s), 84 minutes in all with the build and the tests, so CI is over its 30-minute aim; the
-model bench at ff and −40 °C, whose ring table alone took 1,235 s, and the loop at every corner
-are the longest runs. That run failed on two faults: band_leg_as_neighbour patched only the
-schematic, which the extracted ring no longer followed, and pump_bits_reversed can catch nothing
-while bandwidth already fails. The first now patches the layout script too and rebuilds the
-layout (doc/notes/fault_band_leg_layout.rst), and the second stands in signoff/pending. On a clean
-clone of 69fd64e, `signoff run signoff/lulring.toml --only faults` then ran band_leg_as_neighbour
-again, under which band_overlap fell to −39.5% at ss and 125 °C, and `signoff run
-signoff/ring_vco.toml` ended SIGNOFF PASS. The whole of CI was not run again on that
-revision. Its last line is the verdict.
-SIGNOFF OPEN means that everything that failed is on the pending list. `make bench BENCH=ring
+and the planted faults. In the clean-clone run of revision 000f856 quoted above, on 8 cores, the
+benches of signoff/lulring.toml took 52 minutes (3,116 s) and its planted faults 36 minutes
+(2,134 s), 89 minutes (5,320 s) in all with the build and the tests, so CI is over its 30-minute
+aim. The model bench at ff and −40 °C and the loop at every corner are the longest runs, and the
+fault pump_bits_reversed reruns the model bench at every condition (under it the unity-gain
+frequency spread from 0.34 to 5.47 MHz, and bandwidth failed as it must). All four faults were
+caught, and the run ended SIGNOFF OPEN for lulring, with only the rows of the flow open, and
+SIGNOFF PASS for ring_vco. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make bench BENCH=ring
 CORNER=ss` runs one bench at one corner. `make crossings` runs each block's shortest bench and
 the model bench at slow and cold and at fast and hot with low supply, outside CI, and `make plots`
 redraws the datasheet's plots from the last sign-off run (it installs matplotlib).
