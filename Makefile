@@ -1,7 +1,7 @@
 CONFIG := signoff/lulring.toml
 CORNER ?= tt
 
-.PHONY: loop test model logic layout signoff bench crossings plots clean
+.PHONY: loop test model logic flow layout signoff bench crossings plots clean
 
 loop: layout
 	signoff sim $(CONFIG) loop --corner tt
@@ -24,6 +24,9 @@ model:
 
 logic:
 	bash tb/run.sh
+
+flow:
+	bash flow/run.sh
 
 signoff: layout
 	for config in signoff/*.toml; do \

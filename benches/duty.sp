@@ -102,6 +102,13 @@ let duty_fall = 0
 let duty_rise = 0
 let duty_next = 0
 let cycle = 0
+let band_now = 0
+let level0 = 0
+let level1 = 0
+let level2 = 0
+let level3 = 0
+
+* band and vtune are set on their sources by alter, so that no run reloads the circuit
 
 * band 8 is first guessed at 0.92 of 720 MHz, which is under its vdd/2 frequency at ff and -40 C
 * and 12% over it at ss and 125 C. Every later guess is scaled from the last band measured, as
@@ -153,11 +160,18 @@ while target_index < 7
     * 50 steps a cycle, and one too slow to show six edges is repeated at a lower guess, so
     * first_rise and last_rise may fail
     if run > 0
-      alterparam band = $&bnow
-      alterparam vt = $&vnow
+      let band_now = bnow
+      let level0 = supply*(floor(band_now/1) - 2*floor(band_now/2))
+      let level1 = supply*(floor(band_now/2) - 2*floor(band_now/4))
+      let level2 = supply*(floor(band_now/4) - 2*floor(band_now/8))
+      let level3 = supply*(floor(band_now/8) - 2*floor(band_now/16))
+      alter vband0 dc = $&level0
+      alter vband1 dc = $&level1
+      alter vband2 dc = $&level2
+      alter vband3 dc = $&level3
+      alter vtune dc = $&vnow
       let tries = 0
       while tries < 3
-        reset
         let period = 1/fguess
         let tstop = 8*period
         let tmax = period/50
@@ -221,9 +235,16 @@ while target_index < 7
     if vnow < low_edge
       let vnow = low_edge
     end
-    alterparam band = $&chosen
-    alterparam vt = $&vnow
-    reset
+    let band_now = chosen
+    let level0 = supply*(floor(band_now/1) - 2*floor(band_now/2))
+    let level1 = supply*(floor(band_now/2) - 2*floor(band_now/4))
+    let level2 = supply*(floor(band_now/4) - 2*floor(band_now/8))
+    let level3 = supply*(floor(band_now/8) - 2*floor(band_now/16))
+    alter vband0 dc = $&level0
+    alter vband1 dc = $&level1
+    alter vband2 dc = $&level2
+    alter vband3 dc = $&level3
+    alter vtune dc = $&vnow
     let period = 1/target
     let tmax = period/125
     let settle = 3*period

@@ -7,8 +7,11 @@ pfd and charge pump, static phase error across the tuning window
 .include ../ip/loop_filter.spice
 .param vdd=1.8
 .param frac=0.5 fb_delay=65p
-* trtol=1 and a 25 ps step settle the charge integral within 0.2 ps of a 10 ps step
-.option method=trap trtol=1 reltol=1e-4 noinit
+* trtol=1 sets the step at the edges, where a 25 ps step settled the charge integral within
+* 0.2 ps of a 10 ps step. Between edges the step may grow to 100 ps, which moved no phase error
+* by more than 0.3 ps against a 25 ps limit.
+.option method=trap trtol=1 reltol=1e-4 noinit klu
+.csparam supply = {vdd}
 
 * supplies, split so that pfd and pump power can be read apart
 vdd_pfd vdd_pfd 0 {vdd}
@@ -98,10 +101,12 @@ vcheck_vctrl check_vctrl 0 {0.5+frac*(vdd-1)}
 .control
 set errors = ( )
 set mismatches = ( )
+* vctrl is moved by alter, so that no window point reloads the circuit
 foreach frac 0 0.25 0.5 0.75 1
-  alterparam frac = $frac
-  reset
-  tran 25p 105n
+  let level = 0.5 + $frac*(supply - 1)
+  alter vctrl dc = $&level
+  alter vcheck_vctrl dc = $&level
+  tran 25p 105n 0 100p
   let full = v(vdd_bench)[0]
   set full = "$&full"
   let half = full/2

@@ -61,6 +61,8 @@ cspine clk_out 0 200f
 * the deck sets its own temperatures, -40 C and 125 C, because the case is a change of
 * temperature under a frozen band, and sets them again after every reset, which restores
 * the default
+* band and vtune are set on their sources by alter, and the circuit is reset only where the
+* temperature changes
 let half = supply/2
 let low_edge = 0.5
 let high_edge = supply - 0.5
@@ -97,6 +99,11 @@ let drift_margin_pct = 0
 let f_cold_mhz = 0
 let f_hot_mhz = 0
 let drift_ppm_per_c = 0
+let band_now = 0
+let level0 = 0
+let level1 = 0
+let level2 = 0
+let level3 = 0
 
 * band choice at vdd/2 at each temperature, as the controller makes it: a binary search over four
 * bits for the highest band at or below the target, then the band above instead when the target
@@ -110,6 +117,8 @@ let drift_ppm_per_c = 0
 let side = 0
 while side < 2
   let tnow = temps[side]
+  reset
+  option temp = $&tnow
   let last_code = 8
   let last_f = target
   let code = 0
@@ -120,11 +129,17 @@ while side < 2
     let vnow = mid
     let fguess = 0.9*last_f*(trial + 3)/(last_code + 3)
     let tries = 0
-    alterparam band = $&bnow
-    alterparam vt = $&vnow
+    let band_now = bnow
+    let level0 = supply*(floor(band_now/1) - 2*floor(band_now/2))
+    let level1 = supply*(floor(band_now/2) - 2*floor(band_now/4))
+    let level2 = supply*(floor(band_now/4) - 2*floor(band_now/8))
+    let level3 = supply*(floor(band_now/8) - 2*floor(band_now/16))
+    alter vband0 dc = $&level0
+    alter vband1 dc = $&level1
+    alter vband2 dc = $&level2
+    alter vband3 dc = $&level3
+    alter vtune dc = $&vnow
     while tries < 3
-      reset
-      option temp = $&tnow
       let period = 1/fguess
       let tstop = 8*period
       let tmax = period/50
@@ -164,8 +179,18 @@ let side = 0
 while side < 2
   let other = 1 - side
   let tnow = temps[other]
+  reset
+  option temp = $&tnow
   let run_band = chosen[side]
-  alterparam band = $&run_band
+  let band_now = run_band
+  let level0 = supply*(floor(band_now/1) - 2*floor(band_now/2))
+  let level1 = supply*(floor(band_now/2) - 2*floor(band_now/4))
+  let level2 = supply*(floor(band_now/4) - 2*floor(band_now/8))
+  let level3 = supply*(floor(band_now/8) - 2*floor(band_now/16))
+  alter vband0 dc = $&level0
+  alter vband1 dc = $&level1
+  alter vband2 dc = $&level2
+  alter vband3 dc = $&level3
   let edge = 0
   while edge < 3
     if edge = 0
@@ -180,11 +205,9 @@ while side < 2
       let vnow = mid
       let fguess = 0.8*fmid[16*side + run_band]
     end
-    alterparam vt = $&vnow
+    alter vtune dc = $&vnow
     let tries = 0
     while tries < 3
-      reset
-      option temp = $&tnow
       let period = 1/fguess
       let tstop = 8*period
       let tmax = period/50

@@ -42,7 +42,7 @@ Loop
      - 44 to 266 MHz/V, at the band and vtune that the controller chooses for 700 MHz
      - ring bench, extracted ring, CI run of 000f856 at each corner, −40 and 125 °C
    * - Pump current
-     - icp × 6.6 µA at tt, icp = round(5.25 N / STEP) set by the controller (52.6 µA at icp = 8, tt)
+     - icp × 6.6 µA at tt, icp = round(10.5 N / STEP) set by the controller (52.6 µA at icp = 8, tt)
      - pfdcp_dc bench, ``signoff sim`` at tt
    * - R1, C1, C2
      - 20.57 kΩ, 28.13 pF, 0.310 pF at tt
@@ -125,14 +125,19 @@ ring find the vtune at which that band gives 700 MHz. The closed-loop run starts
 point with hold high, the pump parked and the pfd in reset, and the filter at that vtune: its
 precharge switches are held open and a bench source sets its level through 10 MΩ, which moves the
 static phase error by under 0.1 ps. hold falls on the reference's falling edge before the first
-compared rising edge, which leads the divider's edge by 1.5 ns. The loop settles for 50 reference
-cycles and holds 20, over which the phase error, the reference spur and the power are measured, and
-the reference is then delayed by 1 ns for 100 cycles. The whole run steps at most 28 ps, 51 points
+compared rising edge, which leads the divider's edge by 1.5 ns. The loop settles for settle_cycles
+reference cycles and holds 20, over which the phase error, the reference spur and the power are
+measured, and the reference is then delayed by 1 ns for 100 cycles. settle_cycles is the first cycle
+from which the linear loop of model/loop.py, at the preset band, code and vtune of the bench's own
+fit, keeps the 1.5 ns start within 5 ps (doc/notes/loop_settling_tail.rst). The whole run steps at most 28 ps, 51 points
 a cycle at 700 MHz. The reference comes through 200 Ω with 100 ps edges, and the control inputs
 through 200 Ω.
 
-Beside the transistor run the bench fits every block at the same corner (model/fit.py) and builds
-the real-number model. The model then starts from the transistors' state at the first held cycle
+Before the transistor run the bench fits what the settling and the comparison use, at the same
+corner: the pump table, the detector, the filter, the precharge and bias start, and the preset band
+at the four vtune grid points around the preset, with the divider delay at N = 14. Its fit file
+declares that band alone, and the Python reader and model_fit.sv both refuse a lookup of any other
+band. The model then starts from the transistors' state at the first held cycle
 (band, code, vctrl, the C1 plate and vtune, and the divider's phase) and takes the same 1 ns step.
 model_error_pct is the largest difference of the two responses over the 100 cycles after the
 step, each taken from its own mean over the last five held cycles, as a share of the step.
@@ -158,19 +163,39 @@ keeps the reading.
      - 1524
    * - lock_error_ps, largest phase error over the 20 held cycles
      - at most 150
-     - 61.2
-     - 146.2
-     - 22.8
+     - 26.5
+     - 24.5
+     - 13.1
+   * - held_mean_ps, mean phase error over the held cycles
+     - 
+     - −23.6
+     - −22.6
+     - −11.0
+   * - tail_ps, the linear loop's start error left in the held cycles
+     - 
+     - 4.8
+     - 5.0
+     - 4.9
+   * - settle_cycles, settling length chosen
+     - 
+     - 105
+     - 144
+     - 77
+   * - bandwidth_mhz, linear loop at the preset
+     - 
+     - 1.93
+     - 1.21
+     - 2.71
    * - spur_raw_dbc, reference spur at clk_out over the held cycles
      - at most −35
-     - −55.3
-     - −53.4
-     - −59.7
+     - −65.9
+     - −77.6
+     - −61.4
    * - spur_dbc, as judged (the floor where the reading lies under it)
      - at most −35
-     - −55.3
-     - −53.4
-     - −59.7
+     - −65.9
+     - −67.8
+     - −61.4
    * - power_mw, all blocks at 700 MHz with the spine
      - at most 9 at tt (stretch 6)
      - 3.28
@@ -178,9 +203,9 @@ keeps the reading.
      - 3.51
    * - model_error_pct, model against transistors after the 1 ns step
      - at most 20
-     - 6.2
-     - 8.1
-     - 7.3
+     - 6.4
+     - 10.8
+     - 7.5
    * - band
      - 
      - 7
@@ -209,24 +234,33 @@ keeps the reading.
    * - settle_us, from the first compared edge to the last excursion over 150 ps
      - 
      - 0.16
-     - 1.00
+     - 0.98
      - 0.12
    * - loop_cpu_s, ngspice's own analysis time
-     - 60 min time-out
-     - 1346
-     - 1177
-     - 1496
+     - 66 min time-out
+     - 1379
+     - 1411
+     - 1148
 
-These come from the loop bench in one run of ``bash .ci/run`` on a clean clone of revision 000f856
-(``signoff run signoff/lulring.toml``), extracted ring, other blocks schematic. Each corner runs at
+These come from ``signoff sim signoff/lulring.toml loop --corner C`` at each corner, one run each on
+the working tree after revision a9bc026, extracted ring, other blocks schematic. The band, code and
+preset are those of the CI run of 000f856. Each corner runs at
 its own temperature and supply: tt at 25 °C and 1.8 V, ss at 125 °C and 1.71 V, ff at −40 °C and
 1.89 V. One corner alone runs as ``signoff sim signoff/lulring.toml loop --corner C``, and tt is
 ``make``. At ss the controller measures a band step of 10 counts and sets the pump code to its
-top, 15, and band 11 locks in its flat top at 1.09 V, so the loop is slowest there, and its phase
-error over the held cycles, 146.2 ps, is close to the 150 ps limit (doc/notes/loop_gain_drawn_ring.rst,
-doc/notes/bandwidth_half_step.rst). The spur is
+top, 15, and band 11 locks in its flat top at 1.09 V, so the loop is slowest there and settles
+longest (doc/notes/loop_gain_drawn_ring.rst, doc/notes/bandwidth_half_step.rst).
+
+Of the held error, the settling leaves at most 5 ps of the start (tail_ps) at every corner, and
+the rest is nearly constant over the 20 cycles (held_mean_ps). The detector and pump alone give
+4.1 to 10.2 ps at tt, −0.4 to 9.4 ps at ss and 1.7 to 11.7 ps at ff without mismatch (pfdcp,
+nominal rows below), and −24 to 45 ps with it. The loop's held mean differs from these in part
+because the ring's frequency at a fixed vtune is still drifting over the held cycles and the loop tracks
+that ramp: C1 falls by 1.29 mV/µs at tt and 0.41 mV/µs at ss, a net pump current of 37 nA and
+13 nA, worth about −12 ps and −3 ps. One run at ss on a copy with R1 scaled by 0.95 (fc 1.15 MHz)
+held 23.8 ps (doc/notes/loop_settling_tail.rst). The spur is
 taken from the timing of clk_out's rising edges over the 20 held cycles, as the 50 MHz component of
-their phase, and every reading lies above the floor. ngspice's devices are silent in transient, so
+their phase, and at ss the reading lies under the floor. ngspice's devices are silent in transient, so
 this run says nothing about random jitter. The analysis times are from a shared machine, where
 other benches ran at the same time, and move from run to run.
 
@@ -566,6 +600,54 @@ The unity-gain frequency and the phase margin are read from G for each N at the 
 code that the model locks at.
 
 .. include:: ../rtl/README.rst
+
+Controller implementation
+-------------------------
+
+The controller is placed and routed by the kit's stock OpenROAD flow scripts for sky130hd, run by
+flow/run.sh with flow/config.mk and flow/constraint.sdc in build/flow (or in the run folder of the
+flow bench). ref_clk is constrained at 20 ns. fb_clk is constrained at 5.08 ns, the drawn ring's
+top band at ff (1311.1 MHz) divided by 8 with 20% margin, and the two clocks are asynchronous,
+because fb_clk reaches the ref_clk domain only through the Gray code's synchroniser. The bus
+inputs and all outputs are given 20% of the reference period outside the block. Synthesis maps
+without ABC, and the flow repairs setup and hold at the slow corner (ss_100C_1v60) and the fast
+corner (ff_n40C_1v95) together, with a hold margin of 0.1 ns. Cell and net delays are derated by
+5%, early and late.
+
+The figures below come from the flow bench (``signoff sim signoff/lulring.toml flow --corner
+tt``), which took 5.8 minutes on two cores. The slacks are timed on the routed layout with
+OpenRCX parasitics, one corner at a time, and include the recovery and removal checks of the
+reset synchronisers' outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow, ss_100C_1v60
+     - Fast, ff_n40C_1v95
+   * - setup slack, worst path group
+     - 1.82 ns (fb_clk)
+     - 4.11 ns (fb_clk)
+   * - hold slack, worst path group
+     - 0.30 ns (removal)
+     - 0.14 ns (removal)
+   * - derate on cell and net delays, early and late
+     - 5%
+     - 5%
+   * - standard cells, without 518 tap and 3,810 fill cells
+     - 1,576, of which 189 flip-flops
+     -
+   * - cell area with tap cells
+     - 15,748 µm², 41% of a 38,737 µm² core in a 200.6 µm square
+     -
+   * - violations after detailed routing
+     - 0
+     -
+
+The worst setup path is the fb_clk domain's counter and Gray register. The count path from the
+synchroniser's second flop to the sequencer has 8.30 ns of slack at the slow corner (a scratch
+report on the same routed database), where both flops on the falling edge had missed by 1.10 ns
+before routing (doc/notes/count_synchroniser_half_period.rst).
 
 Ring oscillator (ring_vco)
 --------------------------

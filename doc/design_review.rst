@@ -256,6 +256,82 @@ ran short scratch simulations.
        spur lies under it.
      - ``python3 -m model.pll floor`` at tt at both steps, once, outside CI.
 
+Review after the drawn ring
+---------------------------
+
+The landed design, with the ring drawn and extracted back into the loop, was read by a reviewer
+who read the netlists, the controller, the jitter estimate and the extraction, ran Netgen on the
+merged extraction against the schematic, synthesised the controller in Yosys and timed it in
+OpenSTA, and ran scratch simulations. The supply-regulated mode added to the plan was read by a
+second reviewer, who ran scratch rings and regulators. The regulated mode is not built yet. It
+stands in signoff/pending as supply_regulated_ring, and R18 to R21 are covered by the work on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - Both flops of the Gray count's synchroniser sampled on the falling edge of ref_clk, so the
+       decode, the subtraction and the compare got half a period. On ss_100C_1v60 with a 5%
+       derate that path missed by 1.10 ns, and by 2.68 ns at ss_n40C_1v60.
+     - high
+     - The second flop samples on the rising edge, so the arithmetic gets a whole period, and the
+       first still samples half a period from a locked loop's fb edges. fb_clk is constrained
+       from the drawn ring's top at ff divided by 8, with 20% margin.
+     - The flow bench's setup_slack, hold_slack, route_violations and flow_derate rows. The
+       count's latency is unchanged (1.5 reference cycles), and the logic and model benches were
+       run again on the new flop.
+   * - R17
+     - At ss the held phase error of 146 ps was mostly the tail of the 1.5 ns start after a fixed
+       50 cycles of settling. The linear loop at fc = 1.22 MHz still held 96 ps of it in cycles 50
+       to 69, so 5% less loop gain would fail the lock row.
+     - medium
+     - The loop bench settles for a length taken from the linear loop at the corner's fitted
+       pump, filter and Kvco, until the modelled tail lies well under the detector's static
+       error.
+     - The loop bench at tt, ss and ff with settle_us and the held error printed, and one
+       recorded run at ss with 5% less loop gain.
+   * - R18
+     - The drawn ring on a regulated rail gave 801 MHz at 1.71 V and 567 MHz at 1.50 V at ss,
+       −40 °C, band 15. Its PMOS legs and tuning mirror need 1.1 to 1.4 V of source-gate
+       voltage, which leaves a regulator about 60 mV of headroom at 1.2 mA.
+     - high
+     - The regulated mode gets its own core, a plain five-stage inverter ring on vreg.
+     - The ring bench on the regulated ring at every corner and both temperature ends, with the
+       regulated mode.
+   * - R19
+     - A plain ring moves by 1.9 to 4.4 GHz per volt of its supply. Tuned by vreg directly, even
+       pump code 1 put fc at 3.6 to 7.8 MHz. A reference without a bandgap spreads by more than
+       the tuning span, an NMOS follower leaves under 0.9 V at ss, −40 °C, and 20 nV/√Hz at vreg
+       is worth 11 to 25 ps.
+     - high
+     - The band code sets vreg in DAC steps on a filtered reference, vtune adds a fine part with
+       a gain of about 0.1, the pass device is a PMOS with an amplifier, and the regulator's noise
+       allowance is 5 to 10 nV/√Hz near fc.
+     - The model bench in the regulated mode, the supply bench and the regulator's .noise in the
+       jitter estimate, with the regulated mode.
+   * - R20
+     - The pump code from the band step holds fc only while Kvco over the band step is flat. A
+       ring tuned by switched capacitance or width would move fc by 1.75 over N at one corner and
+       3.4 in all.
+     - high
+     - With DAC-step bands, Kvco over the band step is the fine gain over the DAC step at every
+       band and corner.
+     - The model bench in the regulated mode at N = 8 and 14 at every condition, and a unit test
+       of the code rule on a table whose gain rises with frequency, with the regulated mode.
+   * - R21
+     - An OR of the two rings' outputs relies on a stopped ring holding osc low, but the stopped
+       bare ring holds osc high (1.800 V on the extracted ring at tt).
+     - high
+     - ring_select is a 2:1 selector driven by the mode bit.
+     - A ring_select transient each way counting divider edges, and a logic and model case that
+       changes the mode while locked, with the regulated mode.
+
 Changes to the plan after the first loop
 ----------------------------------------
 

@@ -31,6 +31,9 @@ STARTUP_CYCLES = 2.0
 WINDOW_CYCLES = 1.2
 ESTIMATE_MARGIN = 1.3
 OBSERVED_MARGIN = 1.05
+# the estimates lie within 1% above the ring and up to 12% below it (tt and ff, -40 C), so the
+# window allows a slower ring by less than the time step allows a faster one
+SLOW_MARGIN = 1.05
 # the runs nearest each divider target run this many cycles, so that its delay is seen
 DIVIDER_CYCLES = 32
 DIVIDER_POINTS = 2
@@ -71,12 +74,47 @@ NFET = "sky130_fd_pr__nfet_01v8"
 
 # fit file
 
+class AbsentBand(LookupError):
+    pass
+
+
+class BandRows:
+    """The vco rows of a fit that measured only some bands. A lookup of any other band raises
+    AbsentBand, and so does turning the rows into a whole table."""
+
+    def __init__(self, rows):
+        self.rows = {}
+        for band, row in sorted(rows.items()):
+            if not (isinstance(band, (int, np.integer)) and 0 <= band < BANDS):
+                raise ValueError(f"vco band {band!r} is outside 0 to {BANDS - 1}")
+            self.rows[int(band)] = np.asarray(row, dtype=float)
+        if not self.rows:
+            raise ValueError("a vco table needs at least one band")
+
+    @property
+    def bands(self):
+        return tuple(self.rows)
+
+    def __contains__(self, band):
+        return band in self.rows
+
+    def __getitem__(self, band):
+        if isinstance(band, (int, np.integer)) and int(band) in self.rows:
+            return self.rows[int(band)]
+        raise AbsentBand(f"fit: band {band!r} was not measured, the table holds bands "
+                         f"{', '.join(map(str, self.bands))}")
+
+    def __array__(self, dtype=None, copy=None):
+        raise AbsentBand(f"fit: the table holds bands {', '.join(map(str, self.bands))} only, not all {BANDS}")
+
+
 def write_fit(values, path, comment=None):
     """Write a fit file. values holds every scalar key and the tables vtune, vco, vctrl, up and down as
-    read_fit returns them; comment, if given, becomes the leading comment lines."""
-    vtune, vco = _grid_and_table(values, "vtune", "vco")
-    vctrl, up = _grid_and_table(values, "vctrl", "up")
-    _, down = _grid_and_table(values, "vctrl", "down")
+    read_fit returns them; comment, if given, becomes the leading comment lines. vco is either a table
+    of every band or a BandRows (or a dict of band to row), whose bands the file then declares."""
+    vtune, vco, bands = _grid_and_table(values, "vtune", "vco")
+    vctrl, up, _ = _grid_and_table(values, "vctrl", "up")
+    _, down, _ = _grid_and_table(values, "vctrl", "down")
     lines = [f"# {line}".rstrip() for line in comment.splitlines()] if comment else []
     for key in SCALARS:
         if key not in values:
@@ -92,8 +130,10 @@ def write_fit(values, path, comment=None):
         raise ValueError("vco frequencies must be positive")
     if np.any(up < 0) or np.any(down < 0):
         raise ValueError("pump currents must not be negative")
-    for band in range(BANDS):
-        lines += [f"vco {band} {v:.6g} {f:.7g}" for v, f in zip(vtune, vco[band])]
+    if isinstance(values["vco"], (BandRows, dict)):
+        lines += [f"vco_band {band}" for band in bands]
+    for row, band in enumerate(bands):
+        lines += [f"vco {band} {v:.6g} {f:.7g}" for v, f in zip(vtune, vco[row])]
     for code in range(CODES):
         lines += [f"pump {code} {v:.6g} {i:.6g} {j:.6g}" for v, i, j in zip(vctrl, up[code], down[code])]
     pathlib.Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
@@ -101,12 +141,16 @@ def write_fit(values, path, comment=None):
 
 def read_fit(path):
     """Read a fit file into a dict: the scalar keys (corner as a string), and the tables as numpy
-    arrays, vtune and vctrl grids with vco, up and down of shape (16, grid points).
+    arrays, vtune and vctrl grids with vco, up and down of shape (16, grid points). A file whose
+    vco_band lines declare the bands it measured holds vco rows of those bands only, and its vco is
+    a BandRows, which refuses any other band.
 
     Raises ValueError on a missing, unknown or repeated key, a field that is not a finite number, a
-    band or code outside 0 to 15, and a table that is ragged, off a common ascending grid or has
-    fewer than two points a row. A missing file raises OSError."""
+    band or code outside 0 to 15, a declared band without its row or a row of a band not declared,
+    and a table that is ragged, off a common ascending grid or has fewer than two points a row. A
+    missing file raises OSError."""
     scalars = {}
+    declared = []
     rows = {"vco": {}, "pump": {}}
     widths = {"vco": 3, "pump": 4}
     with open(path, encoding="utf-8") as stream:
@@ -125,6 +169,13 @@ def read_fit(path):
                     raise ValueError(f"{where}: {key} takes {widths[key]} fields, not {len(rest)}")
                 row = _code(rest[0], where)
                 rows[key].setdefault(row, []).append([_number(field, where) for field in rest[1:]])
+            elif key == "vco_band":
+                if len(rest) != 1:
+                    raise ValueError(f"{where}: vco_band takes one band, not {len(rest)} fields")
+                band = _code(rest[0], where)
+                if band in declared:
+                    raise ValueError(f"{where}: band {band} is declared twice")
+                declared.append(band)
             elif key in SCALARS:
                 if key in scalars:
                     raise ValueError(f"{where}: {key} is repeated")
@@ -138,9 +189,18 @@ def read_fit(path):
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
     fit = dict(scalars)
-    fit["vtune"], (fit["vco"],) = _table(rows["vco"], "vco", path)
+    if declared:
+        undeclared = sorted(set(rows["vco"]) - set(declared))
+        if undeclared:
+            raise ValueError(f"{path}: vco rows of bands {undeclared}, which no vco_band line declares")
+        bands = sorted(declared)
+        fit["vtune"], (vco,) = _table(rows["vco"], "vco", path, bands)
+        fit["vco"] = BandRows(dict(zip(bands, vco)))
+    else:
+        fit["vtune"], (vco,) = _table(rows["vco"], "vco", path)
+        fit["vco"] = vco
     fit["vctrl"], (fit["up"], fit["down"]) = _table(rows["pump"], "pump", path)
-    if np.any(fit["vco"] <= 0):
+    if np.any(vco <= 0):
         raise ValueError(f"{path}: a vco frequency is not positive")
     if np.any(fit["up"] < 0) or np.any(fit["down"] < 0):
         raise ValueError(f"{path}: a pump current is negative")
@@ -167,15 +227,16 @@ def _code(field, where):
     return code
 
 
-def _table(rows, name, path):
-    if sorted(rows) != list(range(BANDS)):
-        absent = sorted(set(range(BANDS)) - set(rows))
+def _table(rows, name, path, expected=range(BANDS)):
+    expected = list(expected)
+    if sorted(rows) != expected:
+        absent = sorted(set(expected) - set(rows))
         raise ValueError(f"{path}: {name} table lacks rows {absent}")
-    data = [np.array(rows[row]) for row in range(BANDS)]
+    data = [np.array(rows[row]) for row in expected]
     grid = data[0][:, 0]
-    for row, table in enumerate(data):
+    for row, table in zip(expected, data):
         if table.shape != data[0].shape or not np.array_equal(table[:, 0], grid):
-            raise ValueError(f"{path}: {name} row {row} is not on the grid of row 0")
+            raise ValueError(f"{path}: {name} row {row} is not on the grid of row {expected[0]}")
     if len(grid) < 2 or np.any(np.diff(grid) <= 0):
         raise ValueError(f"{path}: {name} grid must ascend with at least two points")
     columns = tuple(np.array([table[:, column] for table in data]) for column in range(1, data[0].shape[1]))
@@ -183,15 +244,26 @@ def _table(rows, name, path):
 
 
 def _grid_and_table(values, grid_key, table_key):
+    """The grid, the table with a row for each of its bands or codes, and those bands or codes."""
     grid = np.asarray(values[grid_key], dtype=float)
-    table = np.asarray(values[table_key], dtype=float)
+    table = values[table_key]
+    rows = range(BANDS)
+    if isinstance(table, (BandRows, dict)):
+        table = table if isinstance(table, BandRows) else BandRows(table)
+        rows = table.bands
+        shapes = {np.shape(table[row]) for row in rows}
+        if shapes != {(len(grid),)}:
+            raise ValueError(f"{table_key} rows must each hold {len(grid)} points, not {sorted(shapes)}")
+        table = np.array([table[row] for row in rows], dtype=float)
+    else:
+        table = np.asarray(table, dtype=float)
     if grid.ndim != 1 or len(grid) < 2 or np.any(np.diff(grid) <= 0):
         raise ValueError(f"{grid_key} must ascend with at least two points")
-    if table.shape != (BANDS, len(grid)):
-        raise ValueError(f"{table_key} must have shape (16, {len(grid)}), not {table.shape}")
+    if table.shape != (len(rows), len(grid)):
+        raise ValueError(f"{table_key} must have shape ({len(rows)}, {len(grid)}), not {table.shape}")
     if not (np.all(np.isfinite(grid)) and np.all(np.isfinite(table))):
         raise ValueError(f"{grid_key} and {table_key} must be finite")
-    return grid, table
+    return grid, table, tuple(rows)
 
 
 def _finite(value, key):
@@ -355,10 +427,12 @@ class Transient:
 
 def point_run(band, index, estimate, margin, cycles):
     """A run of one point: its time step good for margin times the estimate, its window from
-    STARTUP_CYCLES to STARTUP_CYCLES + cycles of the estimate over margin."""
-    low, high = estimate / margin, estimate * margin
+    STARTUP_CYCLES to STARTUP_CYCLES + cycles of the estimate over the smaller of margin and
+    SLOW_MARGIN. N is chosen for the estimate within margin either way."""
+    high = estimate * margin
+    low = estimate / min(margin, SLOW_MARGIN)
     measure_from = STARTUP_CYCLES / low
-    return Transient(band, index, choose_ratio(low, high), 1 / (STEPS_PER_CYCLE * high), measure_from,
+    return Transient(band, index, choose_ratio(estimate / margin, high), 1 / (STEPS_PER_CYCLE * high), measure_from,
                      measure_from + cycles / low)
 
 
@@ -399,8 +473,12 @@ def ring_deck(corner, title, runs, tag, voltages=None):
         "cfb fb_clk 0 10f",
         f".ic v({KICK_NODE})=0",
     ]
+    # the nodeset leaves out every node that a level source sets, since the probe's band and vtune
+    # would fight the point's own and leave Newton far from its solution
     if voltages:
+        levels = [line.split() for line in lines if line.startswith("r")]
         driven = {line.split()[1] for line in lines if line.startswith("v")} | {KICK_NODE}
+        driven |= {words[2] for words in levels if words[0] == f"r{words[2]}"}
         lines += nodeset_lines({name: value for name, value in voltages.items() if name not in driven})
     vectors = " ".join([f"v(xring.{stage})" for stage in STAGES] + ["v(osc)", "v(fb_clk)"])
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
@@ -428,13 +506,16 @@ def nodeset_lines(voltages, per_line=10):
 
 def read_operating_point(path):
     """Node voltages at the first time point of a wrdata file of all vectors. Device nodes and branch
-    currents, whose names hold # or parentheses, are left out."""
+    currents (m.x1.m1#body, vdd#branch, i(v1)) and the time vector are left out. Magic's names for
+    unlabelled nets end in # (xring.a_100_33782#), and these are kept, because without them the
+    extracted ring's operating point at ff and -40 C converges only by gmin stepping."""
     with open(path, encoding="ascii") as stream:
         names = stream.readline().split()
         values = stream.readline().split()
     if len(names) < 2 or len(names) != len(values):
         raise SimulationError(f"fit: {path} holds no operating point")
-    return {name: float(value) for name, value in zip(names[1:], values[1:]) if "#" not in name and "(" not in name}
+    return {name: float(value) for name, value in zip(names[1:], values[1:])
+            if "#" not in name.rstrip("#") and "(" not in name and name != "time"}
 
 
 def band_sources(band, vdd, stop):

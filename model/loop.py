@@ -7,6 +7,10 @@ LOWEST_HZ = 1e4
 HIGHEST_HZ = 1e8
 SCAN_POINTS = 241
 BISECTIONS = 60
+# time samples a reference cycle, and the contour's shift times the period, for start_response
+SAMPLES_PER_CYCLE = 20
+SHIFT = 18.0
+HORIZON_CYCLES = 1000
 
 
 class Loop:
@@ -38,7 +42,9 @@ class Loop:
 
     def _parts(self, frequency_hz):
         """The vctrl admittance and the vctrl-to-vtune transfer."""
-        s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+        return self._parts_at(2j * np.pi * np.asarray(frequency_hz, dtype=float))
+
+    def _parts_at(self, s):
         tune = 1 / (1 + s * self.r3_ohm * self.c3_f)
         admittance = s * self.c2_f + s * self.c1_f / (1 + s * self.r1_ohm * self.c1_f) + s * self.c3_f * tune
         return admittance, tune
@@ -49,11 +55,37 @@ class Loop:
         return tune / admittance
 
     def open_loop(self, frequency_hz):
-        frequency_hz = np.asarray(frequency_hz, dtype=float)
-        s = 2j * np.pi * frequency_hz
-        pump = self.pump_a / (2 * np.pi) * self.impedance(frequency_hz)
+        return self.gain(2j * np.pi * np.asarray(frequency_hz, dtype=float))
+
+    def gain(self, s):
+        """The open-loop gain at the complex frequency s (rad/s)."""
+        admittance, tune = self._parts_at(np.asarray(s, dtype=complex))
+        pump = self.pump_a / (2 * np.pi) * tune / admittance
         oscillator = 2 * np.pi * self.kvco_hz_per_v / s
         return pump * oscillator / self.ratio * np.exp(-s * self.delay_s)
+
+    def start_response(self, start_error_s, cycles):
+        """Phase error at each of cycles reference edges after the loop starts locked in frequency with
+        the given phase error, the first edge at the start. It is 1/(s (1 + G)) taken back to time by
+        a Fourier series on a contour shifted right by SHIFT over the series' period, which is twice
+        the span."""
+        if not (math.isfinite(start_error_s) and start_error_s != 0):
+            raise ValueError(f"the start error must be finite and not zero, not {start_error_s}")
+        if int(cycles) != cycles or cycles < 2:
+            raise ValueError(f"cycles must be a whole number of at least 2, not {cycles}")
+        period = 1 / self.reference_hz
+        points = 2 * int(cycles) * SAMPLES_PER_CYCLE
+        span = points * period / SAMPLES_PER_CYCLE
+        shift = SHIFT / span
+        s = shift + 2j * np.pi * np.arange(points // 2 + 1) / span
+
+        # the 1/s step is taken out, so that what is transformed falls off fast enough
+        gain = self.gain(s)
+        closed = gain / (s * (1 + gain))
+        time = np.arange(points) * span / points
+        follow = np.exp(shift * time) * np.fft.irfft(closed, points) * points / span
+        edges = np.arange(int(cycles)) * SAMPLES_PER_CYCLE
+        return start_error_s * (1 - follow[edges])
 
     def unity_gain_hz(self):
         """Where |G| first falls through 1, by a scan of a log grid and a bisection of the step found."""
@@ -89,6 +121,23 @@ class Loop:
     def pump_transfer(self, frequency_hz):
         gain = self.open_loop(frequency_hz)
         return 2 * np.pi / self.pump_a * self.ratio * gain / (1 + gain)
+
+
+def settling_cycles(loop, start_error_s, bound_s, horizon_cycles=HORIZON_CYCLES):
+    """The number of reference cycles after which the linear loop's response to a start with the
+    given phase error stays within bound_s, up to the horizon. The loop must settle within the first
+    half of the horizon, so that the rest shows it staying there."""
+    if not (math.isfinite(bound_s) and 0 < bound_s < abs(start_error_s)):
+        raise ValueError(f"the bound must lie between 0 and the start error, not {bound_s}")
+    margin = loop.phase_margin_deg()
+    if not margin > 0:
+        raise ValueError(f"the loop is unstable, with a phase margin of {margin:.1f} degrees")
+    error = loop.start_response(start_error_s, horizon_cycles)
+    outside = np.flatnonzero(np.abs(error) > bound_s)
+    cycles = int(outside[-1]) + 1
+    if cycles > horizon_cycles // 2:
+        raise ValueError(f"the loop does not settle within {bound_s:g} s in {horizon_cycles // 2} cycles")
+    return cycles
 
 
 def kvco_at(fit, band, vtune):

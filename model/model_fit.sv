@@ -28,6 +28,9 @@ package model_fit;
   bit scalar_seen [0:SCALARS-1];
 
   int vco_points [0:15];
+  bit vco_declared [0:15];
+  bit vco_present [0:15];
+  bit vco_declaring;
   int vco_length;
   bit vco_uniform;
   real vco_grid [0:GRID_MAX-1];
@@ -84,14 +87,17 @@ package model_fit;
       $fatal(1, "fit %s line %0d: '%s' is not a code from 0 to 15", path, line_number, field);
   endtask
 
-  // tables on one common ascending grid, every row complete
+  // tables on one common ascending grid, every row complete. Where vco_band lines declare the
+  // measured bands, the vco table holds exactly those rows.
   function automatic void check_table(input string path, input bit pump);
     int points;
     string name;
     name = pump ? "pump" : "vco";
     points = pump ? pump_length : vco_length;
     for (int row = 0; row < 16; row++)
-      if ((pump ? pump_points[row] : vco_points[row]) != points)
+      if (!pump && vco_declaring && !vco_declared[row]) begin
+        if (vco_points[row] != 0) $fatal(1, "fit %s: vco row of band %0d, which no vco_band line declares", path, row);
+      end else if ((pump ? pump_points[row] : vco_points[row]) != points)
         $fatal(1, "fit %s: %s table row %0d is not as long as the longest", path, name, row);
     if (points < 2) $fatal(1, "fit %s: %s table needs at least two points a row", path, name);
     for (int k = 1; k < points; k++)
@@ -111,8 +117,11 @@ package model_fit;
     for (int k = 0; k < SCALARS; k++) scalar_seen[k] = 0;
     for (int k = 0; k < 16; k++) begin
       vco_points[k] = 0;
+      vco_declared[k] = 0;
+      vco_present[k] = 0;
       pump_points[k] = 0;
     end
+    vco_declaring = 0;
     vco_length = 0;
     pump_length = 0;
 
@@ -170,6 +179,12 @@ package model_fit;
         up_table[row][pump_points[row]] = value3;
         down_table[row][pump_points[row]] = value4;
         pump_points[row]++;
+      end else if (key == "vco_band") begin
+        if (fields != 2) $fatal(1, "fit %s line %0d: vco_band takes one band", path, line_number);
+        parse_code(path, line_number, first, row);
+        if (vco_declared[row]) $fatal(1, "fit %s line %0d: band %0d is declared twice", path, line_number, row);
+        vco_declared[row] = 1;
+        vco_declaring = 1;
       end else begin
         index = key_index(key);
         if (index < 0) $fatal(1, "fit %s line %0d: unknown key '%s'", path, line_number, key);
@@ -185,6 +200,7 @@ package model_fit;
       if (!scalar_seen[k]) $fatal(1, "fit %s: %s is missing", path, key_name(k));
     check_table(path, 0);
     check_table(path, 1);
+    for (int k = 0; k < 16; k++) vco_present[k] = vco_points[k] > 0;
 
     // a uniform vtune grid is indexed directly, because the ring looks it up many times a cycle
     vco_uniform = 1;
@@ -233,9 +249,12 @@ package model_fit;
     return low + (x - left) / (right - left);
   endfunction
 
+  // a band that the fit did not measure stops the run, since no other band stands for it
   function automatic real vco_hz(input int band, input real vtune);
     real at;
     int low;
+    if (band < 0 || band > 15 || !vco_present[band])
+      $fatal(1, "fit %s: band %0d was not measured", loaded_path, band);
     at = position(0, vtune);
     low = $rtoi(at);
     if (low >= vco_length - 1) return vco_table[band][vco_length - 1];

@@ -1,10 +1,11 @@
 import argparse
 import concurrent.futures
 import dataclasses
-import os
+import math
 import pathlib
 import re
 import sys
+import time as clock
 
 import numpy
 
@@ -24,7 +25,8 @@ SEARCH_RATIO = 8
 BAND_STEP_CYCLES = 128
 START_ERROR_S = 1.5e-9
 STEP_S = 1e-9
-SETTLE_CYCLES = int(os.environ.get("LULRING_SETTLE_CYCLES", 50))
+# the start's tail left in the held window, a ninth of the detector's static error under mismatch
+TAIL_BOUND_S = 5e-12
 TUNE_STEP_V = 0.1
 # spur of a ring that nothing modulates, at this time step (python3 -m model.pll floor at tt); a
 # noiseless run's spur under it means nothing, so the figure is printed as this bound
@@ -197,7 +199,7 @@ def ring_frequency_at(corner, band, vtune, behavioural, tag):
 
 def preset_vtune(corner, band, frequency, behavioural):
     """vtune at which the chosen band gives the output frequency, by two secant steps from vdd/2, so
-    that the loop starts with a phase error and no frequency error."""
+    that the loop starts with a phase error and no frequency error, and the last secant's slope."""
     points = [(corner.vdd / 2, frequency)]
     vtune = corner.vdd / 2 + (TUNE_STEP_V if frequency < OUTPUT_HZ else -TUNE_STEP_V)
     for index in range(2):
@@ -205,11 +207,12 @@ def preset_vtune(corner, band, frequency, behavioural):
         (v0, f0), (v1, f1) = points[-2:]
         if f1 == f0:
             raise SystemExit("pll: the ring does not tune at the preset band")
-        vtune = v1 + (OUTPUT_HZ - f1) * (v1 - v0) / (f1 - f0)
+        slope = (f1 - f0) / (v1 - v0)
+        vtune = v1 + (OUTPUT_HZ - f1) / slope
     low, high = 0.3, corner.vdd - 0.3
     if not low <= vtune <= high:
         raise SystemExit(f"pll: the preset band needs vtune {vtune:.3f} V, outside {low} to {high:.2f} V")
-    return vtune
+    return vtune, slope
 
 
 def loop_deck(corner, band, code, vtune, behavioural, release, ref_edges, stop, tag):
@@ -255,26 +258,117 @@ def start(corner, band, code, vtune, behavioural):
     return release, [first + k * period for k in range(-early, 0)], first
 
 
-def fit_model(corner):
-    """The block fit and the model's build, for the comparison, in a folder of their own."""
-    from model import fit, run
+def band_indices(grid, vtune):
+    """The two grid points around vtune and one more on each side, as far as the grid goes."""
+    upper = int(numpy.searchsorted(grid, vtune))
+    return list(range(max(0, upper - 2), min(len(grid), upper + 2)))
+
+
+def band_row(corner, band, vtune, slope, log):
+    """The preset band's frequency at the vtune grid points near the lock, and the divider delay at
+    N = 14, by the block fit's own ring runs. The estimates follow the preset's last secant, and a
+    point that its window or time step missed runs again with a better one."""
+    from model import fit
+
+    grid = fit.span_grid(corner.vdd, fit.VTUNE_STEP_V)
+    indices = band_indices(grid, vtune)
+    if len(indices) < 2:
+        raise SystemExit(f"pll: vtune {vtune:.3f} V leaves fewer than two grid points")
+    estimates = {index: OUTPUT_HZ + slope * (grid[index] - vtune) for index in indices}
+    if min(estimates.values()) <= 0:
+        raise SystemExit(f"pll: the preset's slope of {slope:.4g} Hz/V gives no estimate near the lock")
+    margins = dict.fromkeys(indices, fit.ESTIMATE_MARGIN)
+    nearest = sorted(indices, key=lambda index: abs(estimates[index] - OUTPUT_HZ))[:fit.DIVIDER_POINTS]
+    measured, delays = {}, []
+    level = corner.vdd / 2
+    for attempt in range(fit.MAXIMUM_ATTEMPTS):
+        left = [index for index in indices if index not in measured]
+        if not left:
+            break
+        transients = [fit.point_run(band, index, estimates[index], margins[index],
+                                    fit.DIVIDER_CYCLES if index in nearest else fit.WINDOW_CYCLES) for index in left]
+        tag = f"row_{attempt}"
+        runs = [fit.transient_sources(corner, transient, grid) for transient in transients]
+        text = run_ngspice(fit.ring_deck(corner, f"band {band} near the lock, attempt {attempt}", runs, tag), tag, corner)
+        for count, transient in enumerate(transients):
+            waves = measure.read_wrdata(corner.folder / f"{tag}_{count}.txt")
+            periods = fit.stage_periods(waves["time"], [waves[f"v(xring.{stage})"] for stage in fit.STAGES], level)
+            frequency = fit.window_frequencies(periods, [(transient.measure_from, transient.stop)])[0]
+            index = transient.index
+            if not math.isfinite(frequency):
+                estimates[index] *= 0.8
+            elif 1 / (transient.tmax * frequency) < fit.STEPS_PER_CYCLE:
+                estimates[index], margins[index] = frequency, fit.OBSERVED_MARGIN
+            else:
+                measured[index] = frequency
+            if transient.ratio == RATIO:
+                osc = measure.crossings(waves["time"], waves["v(osc)"], level, "rise")
+                fb = measure.crossings(waves["time"], waves["v(fb_clk)"], level, "rise")
+                delays += list(fit.divider_delays(osc, fb, OUTPUT_HZ, transient.measure_from))
+        log.append(f"{tag}: {len(left)} points, {sum(index in measured for index in left)} measured, "
+                   f"{analysis_seconds(text):.1f} s")
+    missing = [f"{grid[index]:.2f} V" for index in indices if index not in measured]
+    if missing:
+        raise SystemExit(f"pll: band {band} was not measured at {', '.join(missing)} in {fit.MAXIMUM_ATTEMPTS} attempts")
+    if not delays:
+        raise SystemExit(f"pll: no divider edge was seen near N = {RATIO}")
+    log.append(f"band {band}: " + ", ".join(f"{grid[index]:.2f} V {measured[index] / 1e6:.2f} MHz" for index in indices))
+    log.append(f"divider delay at N = {RATIO}: {numpy.mean(delays) * 1e12:.1f} ps, {len(delays)} edges")
+    return grid[indices], numpy.array([measured[index] for index in indices]), float(numpy.mean(delays))
+
+
+def loop_fit(corner, band, vtune, slope):
+    """What the settling and the comparison use, in a folder of its own: the pump table, the detector,
+    the filter, the precharge and bias start, and the preset band near the lock, whose fit file
+    declares that band alone."""
+    from model import fit
 
     folder = corner.folder / "fit"
     folder.mkdir(exist_ok=True)
+    fitting = dataclasses.replace(corner, folder=folder)
+    log = [f"corner {corner.name}, {corner.temp:g} C, {corner.vdd:g} V, band {band}, vtune {vtune:.4f} V"]
+    values = {"corner": corner.name, "temp_c": corner.temp, "vdd_v": corner.vdd, "reference_hz": REFERENCE_HZ,
+              "window_low_v": fit.WINDOW_MARGIN_V, "window_high_v": corner.vdd - fit.WINDOW_MARGIN_V}
+    began = clock.perf_counter()
+    try:
+        values["vctrl"], values["up"], values["down"] = fit.pump_table(fitting, log)
+        values["pfd_delay_s"], values["reset_delay_s"] = fit.pfd_timing(fitting, log)
+        values |= fit.filter_elements(fitting, log)
+        values["precharge_v"], values["precharge_ohm"] = fit.precharge(fitting, log)
+        values["bias_start_s"] = fit.bias_start(fitting, log)
+        values["vtune"], row, values["divider_delay_s"] = band_row(fitting, band, vtune, slope, log)
+    finally:
+        log.append(f"fit took {clock.perf_counter() - began:.1f} s")
+        (folder / "fit_log.txt").write_text("\n".join(log) + "\n")
+    values["vco"] = fit.BandRows({band: row})
     path = folder / "fit.txt"
-    fit.write_fit(fit.measure(dataclasses.replace(corner, folder=folder)), path)
-    return path, run.build(corner.folder / "model_build")
+    fit.write_fit(values, path, f"generated by python3 -m model.pll loop at {corner.name}, band {band} near the lock")
+    return path
 
 
-def model_error(corner, waves, ref_rise, errors, band, code, fitted):
+def settling(table, band, code, vtune):
+    """The linear loop at the preset, the cycles after which its start error stays within
+    TAIL_BOUND_S, and the largest error it still holds over the held cycles after them."""
+    from model import loop as linear
+
+    loop = linear.Loop(linear.pump_current(table, code, vtune), linear.kvco_at(table, band, vtune), RATIO,
+                       table["r1_ohm"], table["c1_f"], table["c2_f"], table["r3_ohm"], table["c3_f"],
+                       table["reference_hz"])
+    try:
+        cycles = linear.settling_cycles(loop, START_ERROR_S, TAIL_BOUND_S)
+    except ValueError as error:
+        raise SystemExit(f"pll: settling at the preset, {error}") from None
+    tail = loop.start_response(START_ERROR_S, cycles + HELD_CYCLES)[cycles:]
+    return loop, cycles, float(numpy.max(numpy.abs(tail)))
+
+
+def model_error(corner, waves, ref_rise, errors, first, band, code, path, executable):
     """Starts the model at the transistors' state at the first held cycle and compares the two responses
     to the reference step, each taken from its own mean over the last five held cycles, as a share of
     the step."""
     from model import fit, run
 
-    path, executable = fitted
     table = fit.read_fit(path)
-    first = SETTLE_CYCLES
     time = waves["time"]
     fb_edge = ref_rise[first] + errors[first]
     out_rise = measure.crossings(time, waves["v(clk_out)"], corner.vdd / 2, "rise")
@@ -282,6 +376,14 @@ def model_error(corner, waves, ref_rise, errors, band, code, fitted):
     if len(near) < 4:
         raise SystemExit("pll: too few output edges before the first held cycle")
     ring_period = (near[-1] - near[0]) / (len(near) - 1)
+
+    # the fit holds the band only near the lock, so the transistors' vtune must stay on its grid
+    compared = time >= fb_edge - ring_period
+    low, high = numpy.min(waves["v(xcore.vtune)"][compared]), numpy.max(waves["v(xcore.vtune)"][compared])
+    if low < table["vtune"][0] or high > table["vtune"][-1]:
+        raise SystemExit(f"pll: vtune moves over {low:.3f} to {high:.3f} V, beyond the fitted "
+                         f"{table['vtune'][0]:.2f} to {table['vtune'][-1]:.2f} V")
+
     # the model starts one oscillator cycle before the edge that the divider turns into this fb edge
     begin = fb_edge - table["divider_delay_s"] - ring_period
     state = {"band": band, "icp": code, "ratio": RATIO, "cycles_to_fb": 1.0,
@@ -303,17 +405,23 @@ def model_error(corner, waves, ref_rise, errors, band, code, fitted):
 
 
 def loop(corner, behavioural):
+    from model import fit, run
+
     band, frequency, step = preset(corner, behavioural)
     code = pump_code(step, RATIO)
-    vtune = preset_vtune(corner, band, frequency, behavioural)
+    vtune, slope = preset_vtune(corner, band, frequency, behavioural)
 
-    # the fit runs beside the transistor loop, each on its own ngspice
-    fitting = concurrent.futures.ThreadPoolExecutor(1)
-    fitted = fitting.submit(fit_model, corner)
+    # the model builds while ngspice runs
+    building = concurrent.futures.ThreadPoolExecutor(1)
+    built = building.submit(run.build, corner.folder / "model_build")
+    began = clock.perf_counter()
+    path = loop_fit(corner, band, vtune, slope)
+    fit_seconds = clock.perf_counter() - began
+    linear_loop, settle, tail = settling(fit.read_fit(path), band, code, vtune)
 
     release, before, first = start(corner, band, code, vtune, behavioural)
     period = 1 / REFERENCE_HZ
-    step_at = SETTLE_CYCLES + HELD_CYCLES
+    step_at = settle + HELD_CYCLES
     compared = [first + k * period + STEP_S * (k >= step_at) for k in range(step_at + STEP_CYCLES)]
     stop = compared[-1] + period / 2
     text = run_ngspice(loop_deck(corner, band, code, vtune, behavioural, release, before + compared, stop, "loop"), "loop",
@@ -327,21 +435,27 @@ def loop(corner, behavioural):
     fb_rise = measure.crossings(time, waves["v(fb_clk)"], level, "rise")
     fb_rise = fb_rise[fb_rise > release]
     errors = measure.phase_errors(ref_rise[:step_at + STEP_CYCLES], fb_rise)
-    held = errors[SETTLE_CYCLES:step_at]
-    held_from, held_to = ref_rise[SETTLE_CYCLES], ref_rise[step_at]
+    held = errors[settle:step_at]
+    held_from, held_to = ref_rise[settle], ref_rise[step_at]
     out_rise = measure.crossings(time, waves["v(clk_out)"], level, "rise")
     spur = measure.spur_dbc(out_rise[(out_rise > held_from) & (out_rise < held_to)], REFERENCE_HZ)
     floor = SPUR_FLOOR_DBC
     power = measure.average_power(time, -waves["i(vdd)"], corner.vdd, held_from, held_to)
     settled = measure.settled_after(ref_rise[:step_at], errors[:step_at], LOCK_BOUND_S)
-    agreement = model_error(corner, waves, ref_rise, errors, band, code, fitted.result())
-    fitting.shutdown()
+    agreement = model_error(corner, waves, ref_rise, errors, settle, band, code, path, built.result())
+    building.shutdown()
     numpy.savetxt(corner.folder / "phase_error.txt", numpy.column_stack([ref_rise[:len(errors)], errors]),
                   header="reference_edge_s phase_error_s")
 
     figures = {
         "start_error_ps": abs(errors[0]) * 1e12,
         "lock_error_ps": abs(measure.worst_phase_error(held)) * 1e12,
+        "held_mean_ps": float(numpy.mean(held)) * 1e12,
+        "tail_ps": tail * 1e12,
+        "settle_cycles": settle,
+        "settle_us": (settled - ref_rise[0]) * 1e6 if settled is not None else float("nan"),
+        "bandwidth_mhz": linear_loop.unity_gain_hz() / 1e6,
+        "phase_margin_deg": linear_loop.phase_margin_deg(),
         "spur_dbc": max(spur, floor),
         "spur_raw_dbc": spur,
         "spur_floor_dbc": floor,
@@ -352,7 +466,7 @@ def loop(corner, behavioural):
         "pump_code": code,
         "start_offset_ppm": (frequency / OUTPUT_HZ - 1) * 1e6,
         "preset_vtune_v": vtune,
-        "settle_us": (settled - ref_rise[0]) * 1e6 if settled is not None else float("nan"),
+        "fit_s": fit_seconds,
         "loop_cpu_s": analysis_seconds(text),
     }
     # the sign-off command reads every line of standard output as a figure or an error
@@ -420,7 +534,8 @@ def main(argv=None):
         model_bench(corner)
     elif args.mode == "floor":
         band, frequency, _ = preset(corner, behavioural)
-        print(f"spur_floor_dbc = {spur_floor(corner, band, preset_vtune(corner, band, frequency, behavioural), behavioural):.6g}")
+        vtune, _ = preset_vtune(corner, band, frequency, behavioural)
+        print(f"spur_floor_dbc = {spur_floor(corner, band, vtune, behavioural):.6g}")
     else:
         loop(corner, behavioural)
 

@@ -74,21 +74,21 @@ module lulring_control #(
       fb_gray <= fb_count_next ^ (fb_count_next >> 1);
     end
 
-  // The Gray code is sampled on the falling edge of ref_clk, half a period away from the
-  // fb_clk edges of a locked loop. Both synchroniser flops use the falling edge, so every
-  // count lags the rising-edge logic by one and a half reference cycles.
+  // The Gray code is captured on the falling edge of ref_clk, half a period away from the
+  // fb_clk edges of a locked loop, and retimed on the rising edge, so the decode and the
+  // counts that follow get a whole period. Every count lags the rising-edge logic by one and
+  // a half reference cycles.
   logic [COUNT_BITS-1:0] gray_capture;
   logic [COUNT_BITS-1:0] gray_sync;
   logic [COUNT_BITS-1:0] edges;
 
   always_ff @(negedge ref_clk or negedge ref_reset_n)
-    if (!ref_reset_n) begin
-      gray_capture <= '0;
-      gray_sync <= '0;
-    end else begin
-      gray_capture <= fb_gray;
-      gray_sync <= gray_capture;
-    end
+    if (!ref_reset_n) gray_capture <= '0;
+    else              gray_capture <= fb_gray;
+
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) gray_sync <= '0;
+    else              gray_sync <= gray_capture;
 
   always_comb
     for (int i = 0; i < COUNT_BITS; i++)

@@ -247,9 +247,15 @@ class RingMeasurements(unittest.TestCase):
         run = fit.point_run(7, 3, 1e9, 1.3, fit.WINDOW_CYCLES)
         self.assertEqual((run.band, run.index, run.ratio), (7, 3, 14))
         self.assertAlmostEqual(run.tmax, 1 / (fit.STEPS_PER_CYCLE * 1.3e9), delta=1e-18)
-        self.assertAlmostEqual(run.measure_from, fit.STARTUP_CYCLES * 1.3 / 1e9, delta=1e-18)
-        self.assertAlmostEqual(run.stop - run.measure_from, fit.WINDOW_CYCLES * 1.3 / 1e9, delta=1e-18)
+        self.assertAlmostEqual(run.measure_from, fit.STARTUP_CYCLES * fit.SLOW_MARGIN / 1e9, delta=1e-18)
+        self.assertAlmostEqual(run.stop - run.measure_from, fit.WINDOW_CYCLES * fit.SLOW_MARGIN / 1e9, delta=1e-18)
         self.assertEqual(fit.point_run(0, 0, 4e8, 1.05, fit.WINDOW_CYCLES).ratio, 8)
+        # a margin under the slow one sets both sides
+        seen = fit.point_run(2, 1, 5e8, 1.02, fit.WINDOW_CYCLES)
+        self.assertAlmostEqual(seen.tmax, 1 / (fit.STEPS_PER_CYCLE * 5.1e8), delta=1e-18)
+        self.assertAlmostEqual(seen.measure_from, fit.STARTUP_CYCLES * 1.02 / 5e8, delta=1e-18)
+        # N follows the whole margin: 354 to 598 MHz overlaps N = 8 more, 438 to 598 MHz N = 14
+        self.assertEqual(fit.point_run(0, 0, 4.6e8, 1.3, fit.WINDOW_CYCLES).ratio, 8)
 
     def test_tier(self):
         estimates = 2e8 + 5e7 * np.arange(16)[:, None] + np.zeros((1, 3))
@@ -260,7 +266,7 @@ class RingMeasurements(unittest.TestCase):
         runs = fit.tier(estimates, margins, remaining, [8])
         self.assertEqual([(run.band, run.index) for run in runs], [(1, 0), (4, 0), (9, 2), (10, 0)])
         # 400 MHz is band 4, then band 1 at 250 MHz is nearer than band 9 at 650 MHz
-        cycles = [round((run.stop - run.measure_from) * estimates[run.band, run.index] / fit.ESTIMATE_MARGIN, 6)
+        cycles = [round((run.stop - run.measure_from) * estimates[run.band, run.index] / fit.SLOW_MARGIN, 6)
                   for run in runs]
         self.assertEqual(cycles, [fit.DIVIDER_CYCLES, fit.DIVIDER_CYCLES, fit.WINDOW_CYCLES, fit.WINDOW_CYCLES])
         self.assertTrue(all(run.stop - run.measure_from < 1e-8 for run in fit.tier(estimates, margins, remaining, [])))
@@ -298,6 +304,31 @@ class RingMeasurements(unittest.TestCase):
         self.assertEqual(fit.choose_ratio(380e6, 600e6), 8)
         self.assertEqual(fit.choose_ratio(450e6, 720e6), 14)
         self.assertEqual(fit.choose_ratio(1.0e9, 1.3e9), 8)
+
+    def test_operating_point_keeps_magic_nets(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "op.txt"
+            path.write_text("time time xring.a_100_33782# m.xring.x1.msky130_fd_pr__nfet_01v8#body vdd#branch "
+                            "i(vvtune) xring.n2 vtune\n0 0 0.51 0.02 -1e-3 2e-6 1.8 0.3\n")
+            self.assertEqual(fit.read_operating_point(path), {"xring.a_100_33782#": 0.51, "xring.n2": 1.8, "vtune": 0.3})
+            path.write_text("time xring.n2\n")
+            with self.assertRaises(SystemExit):
+                fit.read_operating_point(path)
+            path.write_text("time xring.n2 vtune\n0 1.8\n")
+            with self.assertRaises(SystemExit):
+                fit.read_operating_point(path)
+
+    def test_nodeset_leaves_out_driven_nodes(self):
+        corner = fit.Corner("tt", pathlib.Path("header.spice"), pathlib.Path("cells.spice"), pathlib.Path("."), 1.8, 25.0)
+        run = ("0 0.3 1e-8 0.3", 8, fit.band_sources(0, 1.8, 1e-8), 1e-8, 2e-11)
+        voltages = {"band0": 1.8, "band3": 1.8, "vtune": 1.5, "n1": 1.8, "vdd": 1.8, fit.KICK_NODE: 0.9,
+                    "xring.a_100_33782#": 0.51, "xring.vnb": 1.04, "xbias.nbias": 0.77}
+        deck = fit.ring_deck(corner, "ring table", [run], "ring_0", voltages)
+        nodeset = " ".join(line for line in deck.splitlines() if line.startswith(".nodeset"))
+        self.assertEqual(set(nodeset.split()[1:]) - {".nodeset"},
+                         {"v(xring.a_100_33782#)=0.51", "v(xring.vnb)=1.04", "v(xbias.nbias)=0.77"})
+        self.assertNotIn("_op.txt", deck)
+        self.assertIn("wrdata ring_0_op.txt all", fit.ring_deck(corner, "ring probe", [run], "ring_0"))
 
     def test_leakage_floor(self):
         np.testing.assert_array_equal(fit.leakage_floor(np.array([-1e-12, 5e-6])), [0, 5e-6])

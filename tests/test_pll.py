@@ -3,7 +3,9 @@ import re
 import unittest
 from unittest import mock
 
-from model import pll
+import numpy as np
+
+from model import fit, pll
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -105,6 +107,45 @@ class BandPreset(unittest.TestCase):
 
         with mock.patch.object(pll, "ring_frequency", ring), self.assertRaises(SystemExit):
             pll.preset(None, [])
+
+
+class BandNearLock(unittest.TestCase):
+    def setUp(self):
+        self.grid = fit.span_grid(1.8, fit.VTUNE_STEP_V)
+
+    def test_points_around_the_preset(self):
+        self.assertEqual([round(self.grid[index], 2) for index in pll.band_indices(self.grid, 1.048)],
+                         [0.9, 1.0, 1.1, 1.2])
+        self.assertEqual([round(self.grid[index], 2) for index in pll.band_indices(self.grid, 0.87)],
+                         [0.7, 0.8, 0.9, 1.0])
+
+    def test_held_at_the_grid_ends(self):
+        self.assertEqual([round(self.grid[index], 2) for index in pll.band_indices(self.grid, 1.45)],
+                         [1.3, 1.4, 1.5])
+        self.assertEqual([round(self.grid[index], 2) for index in pll.band_indices(self.grid, 0.32)],
+                         [0.3, 0.4, 0.5])
+
+
+class Settling(unittest.TestCase):
+    def table(self, pump_a, band=11):
+        vtune = np.array([0.9, 1.0, 1.1, 1.2])
+        vctrl = fit.span_grid(1.8, fit.VCTRL_STEP_V)
+        return {"reference_hz": 50e6, "r1_ohm": 21e3, "c1_f": 25e-12, "c2_f": 0.3e-12, "r3_ohm": 6e3,
+                "c3_f": 0.06e-12, "vtune": vtune, "vco": fit.BandRows({band: 6.5e8 + 5e7 * (vtune - 1.0)}),
+                "vctrl": vctrl, "up": np.full((16, len(vctrl)), pump_a), "down": np.full((16, len(vctrl)), pump_a)}
+
+    def test_slower_loop_settles_longer(self):
+        # a quarter of the pump current halves fc where the filter's zero lies well under it
+        fast, cycles, tail = pll.settling(self.table(90e-6), 11, 15, 1.05)
+        slow, longer, _ = pll.settling(self.table(22.5e-6), 11, 15, 1.05)
+        self.assertAlmostEqual(fast.kvco_hz_per_v, 5e7, delta=1)
+        self.assertLess(tail, pll.TAIL_BOUND_S)
+        self.assertGreater(longer, 1.5 * cycles)
+        self.assertLess(slow.unity_gain_hz(), 0.7 * fast.unity_gain_hz())
+
+    def test_absent_band_is_refused(self):
+        with self.assertRaises(fit.AbsentBand):
+            pll.settling(self.table(90e-6), 10, 15, 1.05)
 
 
 class FilterPreset(unittest.TestCase):
