@@ -85,16 +85,10 @@ let word = 0
 let f_700_mhz = 0
 let power_mw = 0
 let kvco_700_mhz_per_v = 0
-let band_now = 0
-let level0 = 0
-let level1 = 0
-let level2 = 0
-let level3 = 0
 let band_700 = 0
 let vtune_700 = 0
 set suffix = ( _lo_mhz _mid_mhz _hi_mhz )
 
-* band and vtune are set on their sources by alter, so that no run reloads the circuit
 * each run is measured over 4 cycles from the second rising edge, lasts 7 cycles of a guess
 * extrapolated from the bands below, and is repeated with the measured frequency when it comes
 * out more than 20% faster than the guess, so the step stays near 50 a cycle
@@ -121,18 +115,11 @@ while band_index < 16
         let fguess = 0.95*freq[1]*freq[1]/freq[0]
       end
     end
-    let band_now = band_index
-    let level0 = supply*(floor(band_now/1) - 2*floor(band_now/2))
-    let level1 = supply*(floor(band_now/2) - 2*floor(band_now/4))
-    let level2 = supply*(floor(band_now/4) - 2*floor(band_now/8))
-    let level3 = supply*(floor(band_now/8) - 2*floor(band_now/16))
-    alter vband0 dc = $&level0
-    alter vband1 dc = $&level1
-    alter vband2 dc = $&level2
-    alter vband3 dc = $&level3
-    alter vtune dc = $&vnow
+    alterparam band = $&band_index
+    alterparam vt = $&vnow
     let tries = 0
     while tries < 3
+      reset
       let period = 1/fguess
       let tstop = 7*period
       let tmax = period/50
@@ -221,16 +208,9 @@ let edge = segment + 1
 let vt700 = points[edge] + (700e6 - f_a)*(points[edge + 1] - points[edge])/(f_b - f_a)
 
 * power and gain there, the gain over 50 mV above that vtune
-let band_now = best
-let level0 = supply*(floor(band_now/1) - 2*floor(band_now/2))
-let level1 = supply*(floor(band_now/2) - 2*floor(band_now/4))
-let level2 = supply*(floor(band_now/4) - 2*floor(band_now/8))
-let level3 = supply*(floor(band_now/8) - 2*floor(band_now/16))
-alter vband0 dc = $&level0
-alter vband1 dc = $&level1
-alter vband2 dc = $&level2
-alter vband3 dc = $&level3
-alter vtune dc = $&vt700
+alterparam band = $&best
+alterparam vt = $&vt700
+reset
 let fguess = 0.95*700e6
 let period = 1/fguess
 let tstop = 7*period
@@ -242,7 +222,8 @@ meas tran iring avg i(vddring) from=tfirst to=tlast
 let f_700_mhz = 4/(tlast - tfirst)/1e6
 let power_mw = -iring*supply*1e3
 let vnow = vt700 + 0.05
-alter vtune dc = $&vnow
+alterparam vt = $&vnow
+reset
 tran $&tmax $&tstop 0 $&tmax
 meas tran tfirst when v(osc)=$&half rise=2
 meas tran tlast when v(osc)=$&half rise=6

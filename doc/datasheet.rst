@@ -266,9 +266,10 @@ other benches ran at the same time, and move from run to run.
 
 .. image:: lock_transient.png
 
-The lock transient at tt (drawn by doc/plots.py from the loop bench of the CI run above, extracted
-ring): the phase error at each compared reference edge, and vtune over the whole run with the 1 ns
-step of the reference after 70 cycles.
+The lock transient at tt (drawn by doc/plots.py's lock_transient from the loop bench of the
+clean-clone CI run of fb3da33, extracted ring): the phase error at each compared reference edge,
+and vtune over the whole run with the 1 ns step of the reference after 125 cycles (105 settling
+and 20 held).
 
 The loop was closed on behavioural stand-ins first (benches/behavioural.spice), and the blocks were
 put on transistors a few at a time. These were scratch runs of the same script at tt, on earlier

@@ -21,7 +21,7 @@ Fix
 ---
 
 pfdcp lets the step grow to 100 ps between edges, where trtol=1 still sets it at the edges, and
-uses KLU. pfdcp, ring, duty and ring_drift set vctrl, band and vtune on their sources by alter,
+uses KLU. pfdcp, duty and ring_drift set vctrl, band and vtune on their sources by alter,
 and ring_drift resets only where its temperature changes. Times are from ``signoff sim
 signoff/lulring.toml BENCH --corner tt`` on the extracted ring, on a machine shared with other
 simulations, so they are good to about 20%.
@@ -61,3 +61,12 @@ cores) and met static_phase_error (−11.7 to 43.1 ps) and reset_pulse (263.1 ps
 A duty run at 50 steps a cycle in place of 125 took 178 s, but moved duty_pct by 0.11 points and
 the duty frequencies by 0.3%, so the 125 steps were kept. The divider and ring_start decks are
 unchanged, and no 10-sample duty run and no run at ss or ff was made after the change.
+
+The ring bench was changed in the same way at first, and went back to alterparam and reset. In
+the clean-clone CI run of fb3da33 its run at ss and 125 °C took 1,047 s against 137 to 269 s at
+the other conditions. Started from the previous run's end state, every one of its 52 operating
+points failed Newton and gmin stepping. 51 converged by source stepping and one only by
+ngspice's transient fallback, which signoff reported as a node that may float. That run gave 25.76% of
+overlap and 807.6 MHz at the top, against 24.87% and 807.13 MHz from the deck with reset
+(``signoff sim signoff/lulring.toml ring --corner ss --at temp=125``, 301 s), which agrees with the
+CI run of 000f856. The figure with the unsettled operating point is not used.

@@ -44,9 +44,14 @@ The drawn ring's own figures come from `signoff run signoff/ring_vco.toml` in th
 | area | | 39,028 µm² | layout | ring_vco area_um2 |
 | planted fault band_mirror_contact | caught by lvs | caught | layout | ring_vco faults |
 
-The rest come from one run of `bash .ci/run` on a clean clone of revision 000f856, with an empty
+The rest come from one run of `bash .ci/run` on a clean clone of revision fb3da33, with an empty
 HOME, on the 8-core machine of this workplace, whose `signoff run signoff/lulring.toml` runs each
-bench at tt, ss and ff.
+bench at tt, ss and ff. The ring rows at ss and 125 °C are the exception: that CI run's ring deck
+set its bands by alter without a reset, and at that condition an operating point converged only
+by ngspice's transient fallback. The deck went back to its reset, and those figures come from
+`signoff sim signoff/lulring.toml ring --corner ss --at temp=125` with it
+(doc/notes/deck_run_time.rst). The flow rows are the controller's, placed and routed by the stock
+OpenROAD flow scripts (flow/run.sh).
 Source names what was simulated: the extracted ring with the other blocks as schematics (SPICE
 netlists with junction areas and estimated wire loads), the schematic alone where the bench holds
 no ring, or the real-number model fitted to those at the same corner. Jitter is an estimate from
@@ -62,37 +67,45 @@ as `signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for t
 | highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1007.6 to 1017.3 | 767.2 to 807.1 | 1267.9 to 1309.7 | extracted ring | ring |
 | worst overlap of adjacent bands, ±T | ≥ 20% | 33.3 | 24.9 | 38.6 | extracted ring | ring |
 | 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 0.54 | | | extracted ring | ring_drift |
-| ring frequency at the search's first count against the settled ring | ±1% | −0.010 | 0.012 | 0.026 | extracted ring | ring_start |
+| ring frequency at the search's first count against the settled ring | ±1% | −0.003 | 0.013 | −0.009 | extracted ring | ring_start |
 | duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.4 to 49.4 | 47.5 to 49.5 | 47.4 to 49.6 | extracted ring | duty |
-| static phase error, 10 mismatch samples, five window points | ±150 ps | −15.1 to 43.2 (50) | −24.3 to 45.4 (50) | −10.1 to 36.9 (50) | schematic | pfdcp |
-| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 16.75 | 16.75 to 17.39 | 16.75 to 17.39 | model fitted at the corner | model |
-| unity-gain frequency, N = 8 to 14, ±T | 1.2 to 3.5 MHz | 1.83 to 2.87 | 1.22 to 2.51 | 1.77 to 3.11 | model | model |
+| static phase error, 10 mismatch samples, five window points | ±150 ps | −11.7 to 43.1 | −24.5 to 45.9 | −10.2 to 42.5 | schematic | pfdcp |
+| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 16.75 to 17.39 | 16.75 to 17.39 | 16.75 | model fitted at the corner | model |
+| unity-gain frequency, N = 8 to 14, ±T | 1.2 to 3.5 MHz | 1.82 to 2.88 | 1.23 to 2.51 | 1.77 to 3.12 | model | model |
 | phase margin, N = 8 to 14, ±T | ≥ 55° | 61.4 to 66.6 | 62.6 to 68.9 | 60.8 to 66.1 | model | model |
-| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.37 to 3.49 | 3.16 to 3.68 | 3.66 to 4.33 | model, estimated from simulated device noise | model |
-| phase error over the last 20 reference cycles | ≤ 150 ps | 61.2 | 146.2 | 22.8 | extracted ring | loop |
-| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1524 | extracted ring | loop |
-| reference spur at 700 MHz | ≤ −35 dBc | −55.3 | −53.4 | −59.7 | extracted ring | loop |
+| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.36 to 3.49 | 3.16 to 3.67 | 3.66 to 4.32 | model, estimated from simulated device noise | model |
+| phase error over the 20 held reference cycles | ≤ 150 ps | 26.4 | 24.3 | 14.0 | extracted ring | loop |
+| of which the linear loop's start tail | | 4.8 | 5.0 | 5.0 | model fitted in the loop run | loop |
+| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1517 | extracted ring | loop |
+| reference spur at 700 MHz | ≤ −35 dBc | −67.6 | −67.8 (floor) | −60.2 | extracted ring | loop |
 | power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.28 | 3.07 | 3.51 | extracted ring | loop |
-| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 6.2 | 8.1 | 7.3 | model and extracted ring | loop |
+| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 5.9 | 10.9 | 7.8 | model and extracted ring | loop |
 | band, band step in counts and pump code of the loop run |  | 7, 15, 10 | 11, 10, 15 | 5, 21, 7 |  | loop |
-| ngspice time of the closed loop | 60 min time-out | 1346 s | 1177 s | 1496 s |  | loop |
+| settling cycles chosen from the linear loop |  | 105 | 144 | 77 |  | loop |
+| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 1234 s, 1396 s | 1316 s, 1473 s | 1249 s, 1446 s |  | loop |
+| controller setup slack, worse of ss_100C_1v60 and ff_n40C_1v95, 5% derate | ≥ 0 ns | 1.82 | | | routed layout of the controller | flow |
+| controller hold slack, same | ≥ 0 ns | 0.14 | | | routed layout of the controller | flow |
+| violations after detailed routing | 0 | 0 | | | routed layout of the controller | flow |
 
 The controller keeps the closer of the searched band and its upper neighbour, so every lock lies
 within half a band step of vdd/2 (doc/notes/band_upper_half_hot.rst), and R1 and C2 give 1.3
 times the first plan's loop gain (doc/notes/bandwidth_half_step.rst). The margins are smallest at
 ss and 125 °C, where N = 14 locks in the flat top of band 11 with the pump code at its top: the
-unity-gain frequency there is 2% over its floor and the transistor loop's phase error 3% under
-its limit.
+unity-gain frequency there is 2.5% over its floor. The transistor loop at ss now settles for 144
+cycles in place of 50, and its held error fell from 146 ps to 24 ps, nearly all of it static. A
+run at ss with R1 scaled by 0.95 on a copy of the tree (fc 1.15 MHz) held 23.8 ps
+(doc/notes/loop_settling_tail.rst).
 
 The logic bench (`bash tb/run.sh`, Verilator and Icarus) ran 24 cases with no failure, and the
-reset test in Icarus found no unknown output. The loop run settles for 50 reference cycles from
-the vtune at which the preset band gives 700 MHz, holds 20, then takes a 1 ns step of the
-reference and compares 100 cycles with the model started from the same state. The spur's
+reset test in Icarus found no unknown output. The loop run starts from the vtune at which the
+preset band gives 700 MHz and settles for as many reference cycles as the linear loop at the
+corner needs to bring a 1.5 ns start within 5 ps (doc/notes/loop_settling_tail.rst). It then holds
+20 cycles, takes a 1 ns step of the reference and compares 100 cycles with the model started from
+the same state. The model for that comparison is fitted on the preset band near the lock only. The spur's
 numerical floor at the loop's 28 ps step is −67.8 dBc at tt. The loop's times are from that CI
 run, where other benches shared the machine, not from a quiet machine.
 
-The parts not built yet, the logic's OpenROAD flow and the supply-regulated ring, and their rows
-are listed in signoff/pending with their reasons.
+The part not built yet, the supply-regulated ring, is listed in signoff/pending with its reason.
 
 ## Use
 
@@ -105,6 +118,7 @@ The project needs these tools, which the machine provides:
 | Magic with the sky130A tech files | `make layout`, the ring's GDS from layout/ring_vco.tcl and its extraction from layout/extract.tcl |
 | sky130A under $PDK_ROOT | device models |
 | Verilator 5.046 and Icarus Verilog 13 | the controller, its testbench and the real-number model |
+| OpenROAD flow scripts under $FLOW_HOME, with OpenROAD, Yosys and KLayout | `make flow`, the controller placed and routed for sky130hd (flow/run.sh) |
 | Python 3 with NumPy | the loop and model benches, the fit and the measurement code |
 
 Two commands do the set-up and the main work:
@@ -116,19 +130,23 @@ make test   # the tests of the project's measurement, fit, model and noise code
 
 `make` builds the ring's layout and its extraction, then prints each row that the loop bench serves
 at the typical corner on the extracted ring, model_agreement included. `make model`
-runs the model bench at the typical corner (`CORNER=ss` for another) and `make logic` the
-controller's testbench in both simulators.
+runs the model bench at the typical corner (`CORNER=ss` for another), `make logic` the
+controller's testbench in both simulators and `make flow` the controller's flow into build/flow.
 
 `make signoff` runs `signoff run` on each configuration in signoff/, the whole sign-off at tt, ss
 and ff, at both temperature ends where a row asks for them, with mismatch where a row asks for it,
-and the planted faults. In the clean-clone run of revision 000f856 quoted above, on 8 cores, the
-benches of signoff/lulring.toml took 52 minutes (3,116 s) and its planted faults 36 minutes
-(2,134 s), 89 minutes (5,320 s) in all with the build and the tests, so CI is over its 30-minute
-aim. The model bench at ff and −40 °C and the loop at every corner are the longest runs, and the
-fault pump_bits_reversed reruns the model bench at every condition (under it the unity-gain
-frequency spread from 0.34 to 5.47 MHz, and bandwidth failed as it must). All four faults were
-caught, and the run ended SIGNOFF OPEN for lulring, with only the rows of the flow open, and
-SIGNOFF PASS for ring_vco. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
+and the planted faults. In the clean-clone run of revision fb3da33 quoted above, on 8 cores, the
+benches of signoff/lulring.toml took 43 minutes (2,569 s) and its planted faults 21 minutes
+(1,282 s), 65 minutes (3,922 s) in all with the set-up, the tests, the layout and ring_vco's
+sign-off, so CI is over its 45-minute bound and its 30-minute aim. The wall times of the benches,
+from their run folders, were: loop 1,396 s at tt, 1,473 s at ss and 1,446 s at ff; model 396 to
+498 s at each of its six conditions; ring 137 to 269 s, and 1,047 s at ss and 125 °C with the
+deck that has since gone back to its reset; ring_start 324 to 554 s; divider 340 to 399 s;
+duty 4,706 s and pfdcp 1,328 s over all their samples, at most 246 s and 47 s a run; flow 296 s;
+logic 200 s; pfdcp_hold 108 to 144 s; ring_drift 101 s; the rest under 5 s. The loop at every
+corner sets the benches' length and the ring rerun of band_leg_as_neighbour sets the faults'.
+All four faults were caught, and the run ended SIGNOFF PASS for lulring, with only the
+supply-regulated ring listed in signoff/pending, and SIGNOFF PASS for ring_vco. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make bench BENCH=ring
 CORNER=ss` runs one bench at one corner. `make crossings` runs each block's shortest bench and
 the model bench at slow and cold and at fast and hot with low supply, outside CI, and `make plots`
