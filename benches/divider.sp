@@ -6,7 +6,7 @@ divider ratio, fb pulse, power and top speed
 .param vdd=1.8
 .param period=1.4286n
 .param edge=80p
-.option method=trap
+.option method=trap klu
 
 * one divider per ratio, program bits and clock through 200 ohm
 .subckt fixture supply drive fb bit0=0 bit1=0 bit2=0

@@ -155,7 +155,7 @@ while target_index < 7
       end
     end
 
-    * frequency at osc over 4 cycles from the second rising edge, in 8 cycles of the guess
+    * frequency at osc over 4 cycles from the second rising edge, in 7 cycles of the guess
     * a run more than 20% faster than its guess is repeated at the measured frequency, to keep
     * 50 steps a cycle, and one too slow to show six edges is repeated at a lower guess, so
     * first_rise and last_rise may fail
@@ -173,7 +173,7 @@ while target_index < 7
       let tries = 0
       while tries < 3
         let period = 1/fguess
-        let tstop = 8*period
+        let tstop = 7*period
         let tmax = period/50
         tran $&tmax $&tstop 0 $&tmax
         let first_rise = -1

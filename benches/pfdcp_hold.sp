@@ -8,7 +8,7 @@ pfd and charge pump held, vctrl drift during precharge
 .param vdd=1.8
 * gear and a tight vntol, because the drift is read as a difference of
 * microvolts on a 0.9 V node
-.option method=gear vntol=1e-8 noinit
+.option method=gear vntol=1e-8 noinit klu
 
 vdd_bench vdd_bench 0 {vdd}
 

@@ -479,10 +479,13 @@ def model_bench(corner):
     the linear loop at each locked state, and estimates the jitter at 700 MHz."""
     from model import fit, jitter, loop as linear, run
 
-    path = corner.folder / "fit.txt"
-    fit.write_fit(fit.measure(corner), path)
-    table = fit.read_fit(path)
-    executable = run.build(corner.folder / "model_build")
+    # the model builds while ngspice runs
+    with concurrent.futures.ThreadPoolExecutor(1) as building:
+        built = building.submit(run.build, corner.folder / "model_build")
+        path = corner.folder / "fit.txt"
+        fit.write_fit(fit.measure(corner), path)
+        table = fit.read_fit(path)
+        executable = built.result()
 
     figures = {"lock_us": [], "bandwidth_mhz": [], "phase_margin_deg": []}
     details = {}
