@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import dataclasses
 import math
 import pathlib
@@ -38,6 +39,9 @@ SLOW_MARGIN = 1.05
 DIVIDER_CYCLES = 32
 DIVIDER_POINTS = 2
 MAXIMUM_TIERS = 8
+# the points of a tier are shared among this many ngspice runs at once, because the table takes
+# most of the model bench's time and the bench is rerun at six conditions on two cores by a fault
+TIER_RUNS = 3
 MAXIMUM_ATTEMPTS = 3
 STAGES = ("n1", "n2", "n3", "n4", "n5")
 KICK_NODE = "xring.n1"
@@ -607,6 +611,24 @@ def tier(estimates, margins, remaining, divider_wanted):
             for band, index in left]
 
 
+def split_tier(transients, parts=TIER_RUNS):
+    """The tier's points dealt in turn to at most parts runs, so that each run holds every band."""
+    return [chunk for chunk in (transients[start::parts] for start in range(parts)) if chunk]
+
+
+def run_parts(corner, title, tag, parts, grid, voltages):
+    """Each part of a tier in an ngspice of its own, side by side; returns their analysis seconds
+    added up."""
+    def one(numbered):
+        part, chunk = numbered
+        runs = [transient_sources(corner, transient, grid) for transient in chunk]
+        name = f"{tag}_{part}"
+        return analysis_seconds(run_ngspice(ring_deck(corner, f"{title}, run {part}", runs, name, voltages), name, corner))
+
+    with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
+        return sum(pool.map(one, enumerate(parts)))
+
+
 def ring_table(corner, log):
     """The ring's frequency for every band on the vtune grid, and the divider delay at N = 8 and 14.
 
@@ -634,12 +656,14 @@ def ring_table(corner, log):
             break
         transients = tier(estimates, margins, remaining, [ratio for ratio in DIVIDER_RATIOS if not delays[ratio]])
         tag = f"ring_{number}"
-        runs = [transient_sources(corner, transient, grid) for transient in transients]
-        text = run_ngspice(ring_deck(corner, f"ring table, tier {number}", runs, tag, voltages), tag, corner)
+        parts = split_tier(transients)
+        seconds = run_parts(corner, f"ring table, tier {number}", tag, parts, grid, voltages)
+        files = {id(transient): corner.folder / f"{tag}_{part}_{count}.txt"
+                 for part, chunk in enumerate(parts) for count, transient in enumerate(chunk)}
 
         missed, steps, errors, failures = 0, 0, [], []
-        for count, transient in enumerate(transients):
-            waves = read_wrdata(corner.folder / f"{tag}_{count}.txt")
+        for transient in transients:
+            waves = read_wrdata(files[id(transient)])
             steps += len(waves["time"])
             periods = stage_periods(waves["time"], [waves[f"v(xring.{stage})"] for stage in STAGES], level)
             frequency = window_frequencies(periods, [(transient.measure_from, transient.stop)])[0]
@@ -663,7 +687,7 @@ def ring_table(corner, log):
             fb = crossings(waves["time"], waves["v(fb_clk)"], level, "rise")
             target = transient.ratio * REFERENCE_HZ
             delays[transient.ratio] += list(divider_delays(osc, fb, target, transient.measure_from))
-        log.append(f"{tag}: {len(transients)} points, {steps} steps, {analysis_seconds(text):.1f} s, "
+        log.append(f"{tag}: {len(transients)} points in {len(parts)} runs, {steps} steps, {seconds:.1f} s, "
                    f"{missed} to repeat, estimates off by {np.nanmin(errors):+.1%} to {np.nanmax(errors):+.1%}")
         log += [f"{tag}: to repeat, {failure}" for failure in failures]
         if attempts.max() >= MAXIMUM_ATTEMPTS and np.isnan(measured[attempts >= MAXIMUM_ATTEMPTS]).any():

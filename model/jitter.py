@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import math
 import pathlib
@@ -772,26 +773,34 @@ def estimate(corner, fit, loop, folder, band=None, pump_code=None):
         if cell not in cells:
             raise failure(f"the netlist {corner.netlist} has no subcircuit {cell}")
 
-    # impulse sensitivity
+    pump_a = 2 * math.pi * abs(loop.reference_transfer(1e6)) / abs(loop.pump_transfer(1e6))
+    if pump_code is None:
+        pump_code = min(max(round(pump_a / PUMP_UNIT_A), 1), 15)
+
+    # the kicks, the stage noise and the line gains with the shared paths each need only the free
+    # run, so their three ngspice runs go side by side
     free = free_run(corner, point)
     phases, kicks = kick_plan(free)
-    edges, _ = kick_run(corner, point, free, kicks)
+
+    def gains_and_paths():
+        gain, _ = line_gains(corner, point, free)
+        return gain, path_noise(noise_corner, point, cells, gain, pump_code)[0]
+
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        kicked = pool.submit(kick_run, corner, point, free, kicks)
+        staged = pool.submit(stage_noise, noise_corner, point, free, phases, cells)
+        lined = pool.submit(gains_and_paths)
+        edges, noise, (gain, paths) = kicked.result()[0], staged.result()[0], lined.result()
+
+    # impulse sensitivity and the ring's own devices
     sensitivity = impulse_sensitivity(edges, kicks, free.period)
     if abs(sensitivity.linearity - 1) > LINEARITY_BOUND:
         raise failure(f"half kicks gave {sensitivity.linearity:.3f} of the full kicks' sensitivity, "
                       "so the kicks are not small enough to stay linear")
-
-    # the ring's own devices and the gains of its lines
-    gain, _ = line_gains(corner, point, free)
-    noise, _ = stage_noise(noise_corner, point, free, phases, cells)
     frequency = np.geomspace(1e3, 1e9, SPECTRUM_POINTS)
     ring = ring_spectra(sensitivity, noise, 1 / free.period, frequency, gain, gate_lines(cells))
 
     # shared paths, the loop filter and the pump
-    pump_a = 2 * math.pi * abs(loop.reference_transfer(1e6)) / abs(loop.pump_transfer(1e6))
-    if pump_code is None:
-        pump_code = min(max(round(pump_a / PUMP_UNIT_A), 1), 15)
-    paths, _ = path_noise(noise_corner, point, cells, gain, pump_code)
     free_running = dict(ring.free_running)
     for name, density in paths.groups.items():
         free_running[name] = resample(paths.frequency, density, frequency) / (2 * frequency ** 2)
