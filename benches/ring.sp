@@ -55,7 +55,7 @@ cw_fb fb 0 10f
 cspine clk_out 0 200f
 
 * kick, so that every run starts in oscillation
-.ic v(xring.n1)=0
+.ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd} v(xring.n5)={vdd}
 
 .control
 * every vector below lives in the const plot, so the transient plots do not hide it
