@@ -59,8 +59,9 @@ The 10-sample pfdcp run at tt after the change took 425 s of CPU time for 11 run
 cores) and met static_phase_error (−11.7 to 43.1 ps) and reset_pulse (263.1 ps).
 
 A duty run at 50 steps a cycle in place of 125 took 178 s, but moved duty_pct by 0.11 points and
-the duty frequencies by 0.3%, so the 125 steps were kept. The divider and ring_start decks are
-unchanged, and no 10-sample duty run and no run at ss or ff was made after the change.
+the duty frequencies by 0.3%, so the 125 steps were kept. The ring_start deck is
+unchanged, the divider deck later took KLU as well (doc/notes/ci_run_time.rst), and no 10-sample
+duty run and no run at ss or ff was made after the change.
 
 The ring bench was changed in the same way at first, and went back to alterparam and reset. In
 the clean-clone CI run of fb3da33 its run at ss and 125 °C took 1,047 s against 137 to 269 s at

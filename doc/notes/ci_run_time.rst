@@ -1,0 +1,121 @@
+CI over its 45 minutes
+======================
+
+Seen
+----
+
+The clean-clone CI run of revision fb3da33 took 3,922 s on 8 cores, against a bound of 45 minutes
+(2,700 s): 2,569 s for the benches of signoff/lulring.toml and 1,282 s for its planted faults.
+
+Cause
+-----
+
+The benches are bound by the machine's cores, not by one long run. Their wall times in that run
+add up to about 17,900 s, so 8 cores could not finish them in less than about 2,240 s. The duty
+bench took 4,706 s over its 30 samples, the three loop runs about 4,300 s and the six model runs
+about 2,700 s.
+
+signoff starts the runs in the order of the rows, the specification's rows first. The loop runs
+are 13th to 15th, so they start only as the ring runs end, and the project's own benches, among
+them ring_start (324 to 554 s a corner), start after all 30 duty samples.
+
+Each planted fault is judged by a signoff run of its own, which gets the machine's cores divided
+by the number of faults. lulring has three, so pump_bits_reversed reran the model bench at its six
+conditions on two cores, in three rounds of one model run each.
+
+ring_vco's sign-off ran after lulring's, and the ring decks at ss and 125 °C spend most of each
+operating point failing gmin stepping before source stepping converges
+(doc/notes/ring_bench_run_time.rst).
+
+Fix
+---
+
+- The model bench's ring table runs the points of a tier in three ngspice runs side by side
+  (model/fit.py, TIER_RUNS), and the jitter estimate runs its kicks, its stage noise and its line
+  gains with the shared paths side by side. The Verilator model builds while the fit runs.
+- The divider and pfdcp_hold decks solve with KLU.
+- The duty bench's band readings stop one cycle earlier (doc/notes/duty_bench_run_time.rst).
+- The project's rows start with search_start and divider_low_frequency, its longest benches.
+- .ci/run runs ring_vco's sign-off beside lulring's.
+
+.. list-table:: Checks of each change, ``signoff sim`` on a machine shared with other simulations
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Before
+     - After
+     - Figures
+   * - ring table in three runs, jitter runs side by side
+     - model, ss, 125 °C
+     - 396 to 498 s a condition in the CI run of fb3da33
+     - 224 s, of which the ring table 122 s (311 s of ngspice time)
+     - bandwidth 1.2299 to 2.2351 MHz, jitter 3.672 ps, as in the CI run of fb3da33
+   * - KLU
+     - divider, tt
+     - 325 s
+     - 280 s
+     - identical
+   * - KLU
+     - pfdcp_hold, tt
+     - 99 s
+     - 78 s
+     - hold_drift_mv 7.1e-9 and 7.5e-9
+   * - model built beside the fit
+     - model, tt
+     - about 17 s of build after the fit
+     - the build inside the fit's time
+     - identical
+
+Result
+------
+
+The clean-clone CI run of revision 0e2e4f0, with an empty HOME on the same 8-core machine, passed
+every row and caught every fault, but took 4,286 s, so CI is still over its bound. lulring's
+benches took 3,168 s and its faults 1,074 s. ring_vco's sign-off ended 129 s after the run began.
+
+.. list-table:: Bench wall times from the run folders, fb3da33 and 0e2e4f0
+   :header-rows: 1
+
+   * - Bench
+     - fb3da33
+     - 0e2e4f0
+   * - loop, a corner (its ngspice time)
+     - 1,396 to 1,473 s (1,234 to 1,316 s)
+     - 2,111 to 2,146 s (1,727 to 1,825 s)
+   * - model, a condition
+     - 396 to 498 s
+     - 331 to 528 s
+   * - ring, a condition
+     - 137 to 269 s, and 1,047 s at ss and 125 °C with the alter deck
+     - 302 to 673 s
+   * - duty, 30 samples
+     - 4,706 s
+     - 5,996 s
+   * - pfdcp, 33 runs
+     - 1,328 s
+     - 1,613 s
+   * - ring_start, a corner
+     - 324 to 554 s
+     - 534 to 788 s
+   * - divider, a corner
+     - 340 to 399 s
+     - 440 to 514 s
+   * - faults, pump_bits_reversed and band_leg_as_neighbour
+     - 1,282 s for all three faults
+     - 749 s and 1,066 s
+
+The loop deck did not change between the two runs, yet its ngspice time rose by about 40%, and
+the duty, pfdcp, ring_start and divider benches took 20 to 40% longer, so the machine ran this
+run's simulations more slowly than it ran fb3da33's. The model bench's three ngspice runs at a
+time also crowd the first 900 s, while the ring runs and the start of the loop runs share the
+machine with them, and the ring runs at ss and 125 °C were the longest (673 s), which delayed the
+loop runs to 405 to 660 s. The model rerun of pump_bits_reversed fell from about 1,280 s to
+749 s, and the faults' length is now set by the ring rerun of band_leg_as_neighbour, whose runs
+at ss and 125 °C still spend most of their time in operating points.
+
+No run separated the machine's speed from the crowding, so the share of each change in the
+total is not known. What is left for the bound is the loop (three runs of over 1,700 s of
+ngspice time each, on the critical path), the duty samples and the operating points of the ring
+decks at ss and 125 °C, which need a start that converges without source stepping at every
+mismatch sample (doc/notes/ring_bench_run_time.rst).

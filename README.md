@@ -44,13 +44,9 @@ The drawn ring's own figures come from `signoff run signoff/ring_vco.toml` in th
 | area | | 39,028 µm² | layout | ring_vco area_um2 |
 | planted fault band_mirror_contact | caught by lvs | caught | layout | ring_vco faults |
 
-The rest come from one run of `bash .ci/run` on a clean clone of revision fb3da33, with an empty
+The rest come from one run of `bash .ci/run` on a clean clone of revision 0e2e4f0, with an empty
 HOME, on the 8-core machine of this workplace, whose `signoff run signoff/lulring.toml` runs each
-bench at tt, ss and ff. The ring rows at ss and 125 °C are the exception: that CI run's ring deck
-set its bands by alter without a reset, and at that condition an operating point converged only
-by ngspice's transient fallback. The deck went back to its reset, and those figures come from
-`signoff sim signoff/lulring.toml ring --corner ss --at temp=125` with it
-(doc/notes/deck_run_time.rst). The flow rows are the controller's, placed and routed by the stock
+bench at tt, ss and ff. The flow rows are the controller's, placed and routed by the stock
 OpenROAD flow scripts (flow/run.sh).
 Source names what was simulated: the extracted ring with the other blocks as schematics (SPICE
 netlists with junction areas and estimated wire loads), the schematic alone where the bench holds
@@ -67,22 +63,22 @@ as `signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for t
 | highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1007.6 to 1017.3 | 767.2 to 807.1 | 1267.9 to 1309.7 | extracted ring | ring |
 | worst overlap of adjacent bands, ±T | ≥ 20% | 33.3 | 24.9 | 38.6 | extracted ring | ring |
 | 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 0.54 | | | extracted ring | ring_drift |
-| ring frequency at the search's first count against the settled ring | ±1% | −0.003 | 0.013 | −0.009 | extracted ring | ring_start |
+| ring frequency at the search's first count against the settled ring | ±1% | 0.014 | 0.012 | −0.033 | extracted ring | ring_start |
 | duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.4 to 49.4 | 47.5 to 49.5 | 47.4 to 49.6 | extracted ring | duty |
 | static phase error, 10 mismatch samples, five window points | ±150 ps | −11.7 to 43.1 | −24.5 to 45.9 | −10.2 to 42.5 | schematic | pfdcp |
 | lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 16.75 to 17.39 | 16.75 to 17.39 | 16.75 | model fitted at the corner | model |
 | unity-gain frequency, N = 8 to 14, ±T | 1.2 to 3.5 MHz | 1.82 to 2.88 | 1.23 to 2.51 | 1.77 to 3.12 | model | model |
 | phase margin, N = 8 to 14, ±T | ≥ 55° | 61.4 to 66.6 | 62.6 to 68.9 | 60.8 to 66.1 | model | model |
 | random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.36 to 3.49 | 3.16 to 3.67 | 3.66 to 4.32 | model, estimated from simulated device noise | model |
-| phase error over the 20 held reference cycles | ≤ 150 ps | 26.4 | 24.3 | 14.0 | extracted ring | loop |
+| phase error over the 20 held reference cycles | ≤ 150 ps | 26.1 | 24.8 | 13.9 | extracted ring | loop |
 | of which the linear loop's start tail | | 4.8 | 5.0 | 5.0 | model fitted in the loop run | loop |
-| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1517 | extracted ring | loop |
-| reference spur at 700 MHz | ≤ −35 dBc | −67.6 | −67.8 (floor) | −60.2 | extracted ring | loop |
-| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.28 | 3.07 | 3.51 | extracted ring | loop |
-| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 5.9 | 10.9 | 7.8 | model and extracted ring | loop |
+| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1524 | extracted ring | loop |
+| reference spur at 700 MHz | ≤ −35 dBc | −67.1 | −67.8 (floor) | −59.6 | extracted ring | loop |
+| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.28 | 3.07 | 3.50 | extracted ring | loop |
+| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 5.9 | 10.8 | 7.6 | model and extracted ring | loop |
 | band, band step in counts and pump code of the loop run |  | 7, 15, 10 | 11, 10, 15 | 5, 21, 7 |  | loop |
 | settling cycles chosen from the linear loop |  | 105 | 144 | 77 |  | loop |
-| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 1234 s, 1396 s | 1316 s, 1473 s | 1249 s, 1446 s |  | loop |
+| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 1727 s, 2146 s | 1782 s, 2116 s | 1825 s, 2111 s |  | loop |
 | controller setup slack, worse of ss_100C_1v60 and ff_n40C_1v95, 5% derate | ≥ 0 ns | 1.82 | | | routed layout of the controller | flow |
 | controller hold slack, same | ≥ 0 ns | 0.14 | | | routed layout of the controller | flow |
 | violations after detailed routing | 0 | 0 | | | routed layout of the controller | flow |
@@ -135,16 +131,18 @@ controller's testbench in both simulators and `make flow` the controller's flow 
 
 `make signoff` runs `signoff run` on each configuration in signoff/, the whole sign-off at tt, ss
 and ff, at both temperature ends where a row asks for them, with mismatch where a row asks for it,
-and the planted faults. In the clean-clone run of revision fb3da33 quoted above, on 8 cores, the
-benches of signoff/lulring.toml took 43 minutes (2,569 s) and its planted faults 21 minutes
-(1,282 s), 65 minutes (3,922 s) in all with the set-up, the tests, the layout and ring_vco's
-sign-off, so CI is over its 45-minute bound and its 30-minute aim. The wall times of the benches,
-from their run folders, were: loop 1,396 s at tt, 1,473 s at ss and 1,446 s at ff; model 396 to
-498 s at each of its six conditions; ring 137 to 269 s, and 1,047 s at ss and 125 °C with the
-deck that has since gone back to its reset; ring_start 324 to 554 s; divider 340 to 399 s;
-duty 4,706 s and pfdcp 1,328 s over all their samples, at most 246 s and 47 s a run; flow 296 s;
-logic 200 s; pfdcp_hold 108 to 144 s; ring_drift 101 s; the rest under 5 s. The loop at every
-corner sets the benches' length and the ring rerun of band_leg_as_neighbour sets the faults'.
+and the planted faults. In the clean-clone run of revision 0e2e4f0 quoted above, on 8 cores, the
+benches of signoff/lulring.toml took 53 minutes (3,168 s) and its planted faults 18 minutes
+(1,074 s), 71 minutes (4,286 s) in all with the set-up, the tests and the layout. ring_vco's
+sign-off ran beside lulring's and ended 129 s after the run began. CI is over its 45-minute
+bound and its 30-minute aim (doc/notes/ci_run_time.rst). The wall times of the benches, from
+their run folders, were: loop 2,146 s at tt, 2,116 s at ss and 2,111 s at ff; model 331 to 528 s
+at each of its six conditions; ring 302 to 673 s; ring_start 534 to 788 s; divider 440 to 514 s;
+duty 5,996 s and pfdcp 1,613 s over all their samples, 119 to 330 s and 39 to 76 s a run; flow
+402 s; logic 259 s; pfdcp_hold 108 to 150 s; ring_drift 71 s; the rest under 5 s. The loop's
+ngspice time was 1,727 to 1,825 s against 1,234 to 1,316 s for the same deck in the run of
+fb3da33, so the machine ran the loop about 40% slower in this run. The loop at every corner sets
+the benches' length, and the ring rerun of band_leg_as_neighbour (1,066 s) sets the faults'.
 All four faults were caught, and the run ended SIGNOFF PASS for lulring, with only the
 supply-regulated ring listed in signoff/pending, and SIGNOFF PASS for ring_vco. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make bench BENCH=ring
