@@ -7,6 +7,8 @@ divider ratio, fb pulse, power and top speed
 .param period=1.4286n
 .param edge=80p
 .option method=trap klu
+.csparam supply = {vdd}
+.csparam edge_s = {edge}
 
 * one divider per ratio, program bits and clock through 200 ohm
 .subckt fixture supply drive fb bit0=0 bit1=0 bit2=0
@@ -59,8 +61,9 @@ repeat 7
   end
   let p = 1e-6/f
   let tstop = 0.2e-9 + $cycles*p
-  alterparam period = $&p
-  reset
+  let width = p/2 - edge_s
+  alter @vclk[pulse] = [ 0 $&supply 2e-10 $&edge_s $&edge_s $&width $&p ]
+  alter @vclk14[pulse] = [ 0 $&supply 2e-10 $&edge_s $&edge_s $&width $&p ]
   tran $&tmax $&tstop 0 $&tmax
 
   * fb crossings after settling, interpolated

@@ -6,7 +6,9 @@ duty bench, clk_out duty cycle at each output frequency in the band and at the v
 .include ../ip/divider.spice
 
 .param vdd=1.8 vt=0.9 band=0
-.option method=trap klu
+* gmin stepping fails at most operating points of the extracted ring, so they go to source
+* stepping at once, and rshunt (1 pS from every node) keeps that converging at ss and -40 C
+.option method=trap klu gminsteps=0 rshunt=1e12
 .csparam supply = {vdd}
 
 vdd vdd 0 {vdd}

@@ -6,7 +6,9 @@ ring bench, band plan of ring_vco loaded by clock_buffer and divider
 .include ../ip/divider.spice
 
 .param vdd=1.8 vt=0.9 band=0
-.option method=trap klu
+* gmin stepping fails at most operating points of the extracted ring, so they go to source
+* stepping at once, and rshunt (1 pS from every node) keeps that converging at ss and -40 C
+.option method=trap klu gminsteps=0 rshunt=1e12
 .csparam supply = {vdd}
 
 * supplies, the ring on its own source for its power
@@ -84,10 +86,16 @@ let value = 0
 let word = 0
 let f_700_mhz = 0
 let power_mw = 0
+let level0 = 0
+let level1 = 0
+let level2 = 0
+let level3 = 0
 let kvco_700_mhz_per_v = 0
 let band_700 = 0
 let vtune_700 = 0
 set suffix = ( _lo_mhz _mid_mhz _hi_mhz )
+
+* band and vtune are set on their sources by alter, so that no run reloads the circuit
 
 * each run is measured over 4 cycles from the second rising edge, lasts 7 cycles of a guess
 * extrapolated from the bands below, and is repeated with the measured frequency when it comes
@@ -115,11 +123,17 @@ while band_index < 16
         let fguess = 0.95*freq[1]*freq[1]/freq[0]
       end
     end
-    alterparam band = $&band_index
-    alterparam vt = $&vnow
+    let level0 = supply*(floor(band_index/1) - 2*floor(band_index/2))
+    let level1 = supply*(floor(band_index/2) - 2*floor(band_index/4))
+    let level2 = supply*(floor(band_index/4) - 2*floor(band_index/8))
+    let level3 = supply*(floor(band_index/8) - 2*floor(band_index/16))
+    alter vband0 dc = $&level0
+    alter vband1 dc = $&level1
+    alter vband2 dc = $&level2
+    alter vband3 dc = $&level3
+    alter vtune dc = $&vnow
     let tries = 0
     while tries < 3
-      reset
       let period = 1/fguess
       let tstop = 7*period
       let tmax = period/50
@@ -208,9 +222,15 @@ let edge = segment + 1
 let vt700 = points[edge] + (700e6 - f_a)*(points[edge + 1] - points[edge])/(f_b - f_a)
 
 * power and gain there, the gain over 50 mV above that vtune
-alterparam band = $&best
-alterparam vt = $&vt700
-reset
+let level0 = supply*(floor(best/1) - 2*floor(best/2))
+let level1 = supply*(floor(best/2) - 2*floor(best/4))
+let level2 = supply*(floor(best/4) - 2*floor(best/8))
+let level3 = supply*(floor(best/8) - 2*floor(best/16))
+alter vband0 dc = $&level0
+alter vband1 dc = $&level1
+alter vband2 dc = $&level2
+alter vband3 dc = $&level3
+alter vtune dc = $&vt700
 let fguess = 0.95*700e6
 let period = 1/fguess
 let tstop = 7*period
@@ -222,8 +242,7 @@ meas tran iring avg i(vddring) from=tfirst to=tlast
 let f_700_mhz = 4/(tlast - tfirst)/1e6
 let power_mw = -iring*supply*1e3
 let vnow = vt700 + 0.05
-alterparam vt = $&vnow
-reset
+alter vtune dc = $&vnow
 tran $&tmax $&tstop 0 $&tmax
 meas tran tfirst when v(osc)=$&half rise=2
 meas tran tlast when v(osc)=$&half rise=6

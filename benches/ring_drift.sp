@@ -6,7 +6,9 @@ ring drift bench, a band frozen at one temperature extreme and used at the other
 .include ../ip/divider.spice
 
 .param vdd=1.8 vt=0.9 band=0
-.option method=trap klu
+* gmin stepping fails at most operating points of the extracted ring, so they go to source
+* stepping at once, and rshunt (1 pS from every node) keeps that converging at ss and -40 C
+.option method=trap klu gminsteps=0 rshunt=1e12
 .csparam supply = {vdd}
 
 * supplies, the ring on its own source

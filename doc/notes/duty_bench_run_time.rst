@@ -60,3 +60,7 @@ the readings are the same. Times are from ``signoff sim signoff/lulring.toml dut
 
 The time points fell by 4 to 6%, and the rest of the change in CPU time is load on the machine.
 No mismatch sample was run, because signoff sim takes --samples 0 or 2 and more.
+
+Source stepping at once saved about 40% of a sample at ss, where most operating points fail both
+kinds of gmin stepping, and the deck later took it with a 1 pS shunt on every node
+(doc/notes/ring_operating_points.rst).

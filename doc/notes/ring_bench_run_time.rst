@@ -115,3 +115,6 @@ temp=-40`` (before it only) and ``--corner ss --at temp=125``, and ``signoff sim
 signoff/lulring.toml duty --corner C --samples 0`` at tt and ss, before and after the one-node
 kick. The vtune-step, gshunt and timing figures come from ngspice runs of the decks that signoff
 wrote for those runs, with their control sections replaced. No run at ff was made.
+
+The decks later went to source stepping at once with a 1 pS shunt on every node, and the ring
+bench to alter in place of reset (doc/notes/ring_operating_points.rst).
