@@ -119,3 +119,74 @@ total is not known. What is left for the bound is the loop (three runs of over 1
 ngspice time each, on the critical path), the duty samples and the operating points of the ring
 decks at ss and 125 °C, which need a start that converges without source stepping at every
 mismatch sample (doc/notes/ring_bench_run_time.rst).
+
+Second round
+------------
+
+The run of 0e2e4f0 showed that the benches are bound by the cores: from the ranges in the table
+above, their wall times added up to roughly 23,000 to 24,000 s. The operating points of the ring decks were the largest share that could be
+removed without a change of any figure's method. ring.sp, duty.sp and ring_drift.sp now go to
+source stepping at once with a 1 pS shunt on every node, ring.sp sets band and vtune by alter in
+place of reset, and divider.sp sets its clock by alter in place of reset
+(doc/notes/ring_operating_points.rst).
+
+Tried and not kept, each timed with ngspice on the decks that signoff wrote, on a machine running
+other simulations:
+
+- The loop deck at 40 ps and 56 ps a step in place of 28 ps took 25% and 40% less time over its
+  first 600 ns. The 28 ps step is the fix of review finding R15, whose spur floor rises from
+  −67.8 dBc to −57.3 dBc at 40 ps, so the step stays.
+- vntol = 100 µV, abstol = 0.1 nA and both together left the loop's Newton iterations within 4%
+  (51,900 to 54,000 over 300 ns, 4.7 a time point). trtol = 10 saved 2% of the iterations over
+  600 ns, and its run took 22% less time, more than the iterations explain on a shared machine.
+  Most of the loop's time (70%) is the devices' evaluation.
+- ring_start at 60 ps and 80 ps a step in place of 40 ps took 16% and 21% less time, and moved
+  count_error_pct at tt from 0.007% to 0.015% and −0.214%. Its first 1.01 µs, with the ring
+  stopped, takes about 17% of its run, and ngspice keeps one largest step for the whole transient.
+- .save of only the vectors that divider.sp reads left its run time unchanged.
+
+.. list-table:: Bench wall times from the run folders, 0e2e4f0 and 1e2511d
+   :header-rows: 1
+
+   * - Bench
+     - 0e2e4f0
+     - 1e2511d
+   * - loop, a corner (its ngspice time)
+     - 2,111 to 2,146 s (1,727 to 1,825 s)
+     - 1,743 to 1,861 s (1,370 to 1,506 s)
+   * - model, a condition
+     - 331 to 528 s
+     - 342 to 489 s
+   * - ring, a condition
+     - 302 to 673 s
+     - 271 to 327 s
+   * - duty, 30 samples
+     - 5,996 s
+     - 3,492 s
+   * - pfdcp, 33 runs
+     - 1,613 s
+     - 1,677 s
+   * - ring_start, a corner
+     - 534 to 788 s
+     - 443 to 663 s
+   * - divider, a corner
+     - 440 to 514 s
+     - 437 to 501 s
+   * - all benches
+     - 3,168 s
+     - 2,562 s
+   * - faults
+     - 1,074 s (band_leg_as_neighbour 1,066 s)
+     - 712 s (pump_bits_reversed 713 s, band_leg_as_neighbour 582 s)
+   * - CI in all
+     - 4,286 s
+     - 3,313 s
+
+The clean-clone CI run of 1e2511d, with an empty HOME, passed all 32 rows and caught every fault,
+with the figures of the run of 0e2e4f0 within the noise of the time points (the README holds
+them). It took 3,313 s, still over the 2,700 s bound. Its benches' wall times add up to 18,754 s,
+about 2,340 s on 8 cores, and the three loop runs (5,400 s) are the largest part, then the duty
+samples (3,492 s), the model (2,502 s) and ring_start (1,594 s). The loops started at 357 to
+381 s and ended at 2,100 to 2,230 s. The faults, which follow the benches, are set by the model
+rerun of pump_bits_reversed. No change to those benches was found that keeps their methods and
+their figures.

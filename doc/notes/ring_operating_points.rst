@@ -89,3 +89,9 @@ kvco_700_mhz_per_v, a difference of two such readings 50 mV apart, moved by 0.9%
 The divider's run was not timed on a quiet machine, so its share of the saving is not known. No
 run of the loop or model decks was changed: they start each point from a nodeset of the probe's
 operating point (model/fit.py) or run one long transient.
+
+In the clean-clone CI run of revision 1e2511d all 1,129 operating points of the ring, duty and
+ring_drift runs converged by source stepping, and so did the 318 of the ring rerun under the
+planted fault band_leg_as_neighbour. The ring bench took 271 to 327 s a condition there and the
+duty bench 3,492 s over its 30 samples, against 302 to 673 s and 5,996 s in the run of 0e2e4f0,
+with the figures in the README.

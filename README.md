@@ -44,7 +44,7 @@ The drawn ring's own figures come from `signoff run signoff/ring_vco.toml` in th
 | area | | 39,028 µm² | layout | ring_vco area_um2 |
 | planted fault band_mirror_contact | caught by lvs | caught | layout | ring_vco faults |
 
-The rest come from one run of `bash .ci/run` on a clean clone of revision 0e2e4f0, with an empty
+The rest come from one run of `bash .ci/run` on a clean clone of revision 1e2511d, with an empty
 HOME, on the 8-core machine of this workplace, whose `signoff run signoff/lulring.toml` runs each
 bench at tt, ss and ff. The flow rows are the controller's, placed and routed by the stock
 OpenROAD flow scripts (flow/run.sh).
@@ -59,26 +59,26 @@ as `signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for t
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 210.7 to 233.5 | 172.6 to 202.1 | 255.2 to 268.8 | extracted ring | ring |
-| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1007.6 to 1017.3 | 767.2 to 807.1 | 1267.9 to 1309.7 | extracted ring | ring |
+| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 210.6 to 233.6 | 172.6 to 202.1 | 255.0 to 268.7 | extracted ring | ring |
+| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1007.5 to 1017.3 | 767.2 to 807.1 | 1267.9 to 1309.6 | extracted ring | ring |
 | worst overlap of adjacent bands, ±T | ≥ 20% | 33.3 | 24.9 | 38.6 | extracted ring | ring |
-| 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 0.54 | | | extracted ring | ring_drift |
-| ring frequency at the search's first count against the settled ring | ±1% | 0.014 | 0.012 | −0.033 | extracted ring | ring_start |
-| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.4 to 49.4 | 47.5 to 49.5 | 47.4 to 49.6 | extracted ring | duty |
+| 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 0.55 | | | extracted ring | ring_drift |
+| ring frequency at the search's first count against the settled ring | ±1% | −0.009 | 0.013 | 0.015 | extracted ring | ring_start |
+| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.4 to 49.4 | 47.5 to 49.5 | 47.4 to 49.5 | extracted ring | duty |
 | static phase error, 10 mismatch samples, five window points | ±150 ps | −11.7 to 43.1 | −24.5 to 45.9 | −10.2 to 42.5 | schematic | pfdcp |
 | lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 16.75 to 17.39 | 16.75 to 17.39 | 16.75 | model fitted at the corner | model |
 | unity-gain frequency, N = 8 to 14, ±T | 1.2 to 3.5 MHz | 1.82 to 2.88 | 1.23 to 2.51 | 1.77 to 3.12 | model | model |
 | phase margin, N = 8 to 14, ±T | ≥ 55° | 61.4 to 66.6 | 62.6 to 68.9 | 60.8 to 66.1 | model | model |
 | random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.36 to 3.49 | 3.16 to 3.67 | 3.66 to 4.32 | model, estimated from simulated device noise | model |
-| phase error over the 20 held reference cycles | ≤ 150 ps | 26.1 | 24.8 | 13.9 | extracted ring | loop |
+| phase error over the 20 held reference cycles | ≤ 150 ps | 26.2 | 24.1 | 14.6 | extracted ring | loop |
 | of which the linear loop's start tail | | 4.8 | 5.0 | 5.0 | model fitted in the loop run | loop |
-| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1524 | extracted ring | loop |
-| reference spur at 700 MHz | ≤ −35 dBc | −67.1 | −67.8 (floor) | −59.6 | extracted ring | loop |
-| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.28 | 3.07 | 3.50 | extracted ring | loop |
-| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 5.9 | 10.8 | 7.6 | model and extracted ring | loop |
+| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1521 | extracted ring | loop |
+| reference spur at 700 MHz | ≤ −35 dBc | −66.9 | −67.8 (floor) | −57.5 | extracted ring | loop |
+| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.28 | 3.07 | 3.51 | extracted ring | loop |
+| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 5.9 | 10.9 | 7.7 | model and extracted ring | loop |
 | band, band step in counts and pump code of the loop run |  | 7, 15, 10 | 11, 10, 15 | 5, 21, 7 |  | loop |
 | settling cycles chosen from the linear loop |  | 105 | 144 | 77 |  | loop |
-| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 1727 s, 2146 s | 1782 s, 2116 s | 1825 s, 2111 s |  | loop |
+| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 1370 s, 1743 s | 1506 s, 1861 s | 1387 s, 1796 s |  | loop |
 | controller setup slack, worse of ss_100C_1v60 and ff_n40C_1v95, 5% derate | ≥ 0 ns | 1.82 | | | routed layout of the controller | flow |
 | controller hold slack, same | ≥ 0 ns | 0.14 | | | routed layout of the controller | flow |
 | violations after detailed routing | 0 | 0 | | | routed layout of the controller | flow |
@@ -131,18 +131,18 @@ controller's testbench in both simulators and `make flow` the controller's flow 
 
 `make signoff` runs `signoff run` on each configuration in signoff/, the whole sign-off at tt, ss
 and ff, at both temperature ends where a row asks for them, with mismatch where a row asks for it,
-and the planted faults. In the clean-clone run of revision 0e2e4f0 quoted above, on 8 cores, the
-benches of signoff/lulring.toml took 53 minutes (3,168 s) and its planted faults 18 minutes
-(1,074 s), 71 minutes (4,286 s) in all with the set-up, the tests and the layout. ring_vco's
-sign-off ran beside lulring's and ended 129 s after the run began. CI is over its 45-minute
-bound and its 30-minute aim (doc/notes/ci_run_time.rst). The wall times of the benches, from
-their run folders, were: loop 2,146 s at tt, 2,116 s at ss and 2,111 s at ff; model 331 to 528 s
-at each of its six conditions; ring 302 to 673 s; ring_start 534 to 788 s; divider 440 to 514 s;
-duty 5,996 s and pfdcp 1,613 s over all their samples, 119 to 330 s and 39 to 76 s a run; flow
-402 s; logic 259 s; pfdcp_hold 108 to 150 s; ring_drift 71 s; the rest under 5 s. The loop's
-ngspice time was 1,727 to 1,825 s against 1,234 to 1,316 s for the same deck in the run of
-fb3da33, so the machine ran the loop about 40% slower in this run. The loop at every corner sets
-the benches' length, and the ring rerun of band_leg_as_neighbour (1,066 s) sets the faults'.
+and the planted faults. In the clean-clone run of revision 1e2511d quoted above, on 8 cores, the
+benches of signoff/lulring.toml took 43 minutes (2,562 s) and its planted faults 12 minutes
+(712 s), 55 minutes (3,313 s) in all with the set-up, the tests and the layout, against 4,286 s
+for revision 0e2e4f0. ring_vco's sign-off ran beside lulring's and ended 118 s after the run
+began. CI is still over its 45-minute bound and its 30-minute aim (doc/notes/ci_run_time.rst).
+The wall times of the benches, from their run folders, were: loop 1,743 s at tt, 1,861 s at ss
+and 1,796 s at ff; model 342 to 489 s at each of its six conditions; ring 271 to 327 s;
+ring_start 443 to 663 s; divider 437 to 501 s; duty 3,492 s and pfdcp 1,677 s over all their
+samples, 92 to 152 s and 40 to 120 s a run; flow 357 s; logic 235 s; pfdcp_hold 79 to 112 s;
+ring_drift 62 s; the rest under 10 s. They add up to 18,754 s, about 2,340 s on 8 cores, so the
+benches are bound by the cores rather than by the loop. Among the faults, pump_bits_reversed took
+713 s, band_leg_as_neighbour 582 s and band_search_wrong_way 316 s.
 All four faults were caught, and the run ended SIGNOFF PASS for lulring, with only the
 supply-regulated ring listed in signoff/pending, and SIGNOFF PASS for ring_vco. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make bench BENCH=ring
