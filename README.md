@@ -101,7 +101,8 @@ the same state. The model for that comparison is fitted on the preset band near 
 numerical floor at the loop's 28 ps step is −67.8 dBc at tt. The loop's times are from that CI
 run, where other benches shared the machine, not from a quiet machine.
 
-The part not built yet, the supply-regulated ring, is listed in signoff/pending with its reason.
+The part not built yet, the supply-regulated ring, is listed in signoff/pending with its reason,
+and so is CI's run time, which is over its bound.
 
 ## Use
 
