@@ -20,7 +20,7 @@ import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import measure  # noqa: E402
+from benches import measure  # noqa: E402
 
 RUNS = ROOT / "build/signoff/lulring/spec"
 CORNERS = {"tt": 1.8, "ss": 1.71, "ff": 1.89}

@@ -7,8 +7,8 @@ import resource
 
 import numpy as np
 
-from model import measure
-from model.spice import ROOT, run_ngspice
+from benches import measure
+from benches.spice import ROOT, run_ngspice
 
 OUTPUT_HZ = 700e6
 RATIO = 14

@@ -5,7 +5,7 @@ import unittest
 
 import numpy as np
 
-from model import fit
+from benches import fit
 
 R1, C1, C2, R3, C3 = 16e3, 28e-12, 0.5e-12, 6e3, 0.1e-12
 

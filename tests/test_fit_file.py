@@ -5,7 +5,7 @@ import unittest
 
 import numpy as np
 
-from model import fit
+from benches import fit
 from model.loop import kvco_at
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

@@ -8,7 +8,7 @@ import unittest
 
 import numpy as np
 
-from model import measure
+from benches import measure
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 

@@ -9,7 +9,7 @@ import unittest
 
 import numpy as np
 
-from model import run
+from benches import run
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 FLAT = CASES / "model_flat.txt"

@@ -8,8 +8,8 @@ import time
 
 import numpy as np
 
-from model.measure import crossings, read_wrdata
-from model.spice import Corner, SimulationError, analysis_seconds, preamble, run_ngspice
+from benches.measure import crossings, read_wrdata
+from benches.spice import Corner, SimulationError, analysis_seconds, preamble, run_ngspice
 
 REFERENCE_HZ = 50e6
 EDGE_S = 100e-12

@@ -5,7 +5,7 @@ from unittest import mock
 
 import numpy as np
 
-from model import fit, pll
+from benches import fit, loop as bench
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -20,28 +20,28 @@ def scale(path):
 class PumpCode(unittest.TestCase):
     def test_same_scale_everywhere(self):
         control = scale("rtl/lulring_control.sv")
-        self.assertEqual(pll.ICP_SCALE, control)
+        self.assertEqual(bench.ICP_SCALE, control)
         self.assertEqual(scale("model/lulring_model.sv"), control)
         self.assertEqual(scale("tb/lulring_tb.sv"), control)
 
     def test_rounds_to_nearest(self):
         # 84 N / (8 STEP): 84 * 14 / 128 = 9.19, 84 * 8 / 96 = 7.0, 84 * 8 / 64 = 10.5 rounds up
-        self.assertEqual(pll.pump_code(16, 14), 9)
-        self.assertEqual(pll.pump_code(12, 8), 7)
-        self.assertEqual(pll.pump_code(8, 8), 11)
+        self.assertEqual(bench.pump_code(16, 14), 9)
+        self.assertEqual(bench.pump_code(12, 8), 7)
+        self.assertEqual(bench.pump_code(8, 8), 11)
 
     def test_larger_step_gives_smaller_code(self):
-        self.assertGreater(pll.pump_code(12, 14), pll.pump_code(20, 14))
-        self.assertLess(pll.pump_code(12, 8), pll.pump_code(12, 14))
+        self.assertGreater(bench.pump_code(12, 14), bench.pump_code(20, 14))
+        self.assertLess(bench.pump_code(12, 8), bench.pump_code(12, 14))
 
     def test_held_in_range(self):
-        self.assertEqual(pll.pump_code(2, 14), 15)
-        self.assertEqual(pll.pump_code(200, 8), 1)
+        self.assertEqual(bench.pump_code(2, 14), 15)
+        self.assertEqual(bench.pump_code(200, 8), 1)
 
     def test_step_too_small_falls_back(self):
-        self.assertEqual(pll.pump_code(1, 14), 8)
-        self.assertEqual(pll.pump_code(0, 8), 5)
-        self.assertEqual(pll.pump_code(-3, 11), 7)
+        self.assertEqual(bench.pump_code(1, 14), 8)
+        self.assertEqual(bench.pump_code(0, 8), 5)
+        self.assertEqual(bench.pump_code(-3, 11), 7)
 
 
 class BandPreset(unittest.TestCase):
@@ -55,8 +55,8 @@ class BandPreset(unittest.TestCase):
             measured.append(band)
             return middle[band]
 
-        with mock.patch.object(pll, "ring_frequency", ring):
-            return pll.preset(None, []), sorted(set(measured))
+        with mock.patch.object(bench, "ring_frequency", ring):
+            return bench.preset(None, []), sorted(set(measured))
 
     def ramp(self, start, step, changes=()):
         middle = [start + step * band for band in range(16)]
@@ -65,9 +65,9 @@ class BandPreset(unittest.TestCase):
         return middle
 
     def test_counts_as_the_controller(self):
-        self.assertEqual(pll.band_count(pll.OUTPUT_HZ), 224)
-        self.assertEqual(pll.band_count(687.5e6), 220)
-        self.assertEqual(pll.band_count(712.6e6), 228)
+        self.assertEqual(bench.band_count(bench.OUTPUT_HZ), 224)
+        self.assertEqual(bench.band_count(687.5e6), 220)
+        self.assertEqual(bench.band_count(712.6e6), 228)
 
     def test_target_under_the_midpoint_keeps_the_searched_band(self):
         # 688 and 736 MHz, 220 and 236 counts
@@ -105,8 +105,8 @@ class BandPreset(unittest.TestCase):
         def ring(corner, band, behavioural):
             raise SystemExit(f"pll: the ring gave 0 edges at band {band}")
 
-        with mock.patch.object(pll, "ring_frequency", ring), self.assertRaises(SystemExit):
-            pll.preset(None, [])
+        with mock.patch.object(bench, "ring_frequency", ring), self.assertRaises(SystemExit):
+            bench.preset(None, [])
 
 
 class BandNearLock(unittest.TestCase):
@@ -114,15 +114,15 @@ class BandNearLock(unittest.TestCase):
         self.grid = fit.span_grid(1.8, fit.VTUNE_STEP_V)
 
     def test_points_around_the_preset(self):
-        self.assertEqual([round(self.grid[index], 2) for index in pll.band_indices(self.grid, 1.048)],
+        self.assertEqual([round(self.grid[index], 2) for index in bench.band_indices(self.grid, 1.048)],
                          [0.9, 1.0, 1.1, 1.2])
-        self.assertEqual([round(self.grid[index], 2) for index in pll.band_indices(self.grid, 0.87)],
+        self.assertEqual([round(self.grid[index], 2) for index in bench.band_indices(self.grid, 0.87)],
                          [0.7, 0.8, 0.9, 1.0])
 
     def test_held_at_the_grid_ends(self):
-        self.assertEqual([round(self.grid[index], 2) for index in pll.band_indices(self.grid, 1.45)],
+        self.assertEqual([round(self.grid[index], 2) for index in bench.band_indices(self.grid, 1.45)],
                          [1.3, 1.4, 1.5])
-        self.assertEqual([round(self.grid[index], 2) for index in pll.band_indices(self.grid, 0.32)],
+        self.assertEqual([round(self.grid[index], 2) for index in bench.band_indices(self.grid, 0.32)],
                          [0.3, 0.4, 0.5])
 
 
@@ -136,21 +136,21 @@ class Settling(unittest.TestCase):
 
     def test_slower_loop_settles_longer(self):
         # a quarter of the pump current halves fc where the filter's zero lies well under it
-        fast, cycles, tail = pll.settling(self.table(90e-6), 11, 15, 1.05)
-        slow, longer, _ = pll.settling(self.table(22.5e-6), 11, 15, 1.05)
+        fast, cycles, tail = bench.settling(self.table(90e-6), 11, 15, 1.05)
+        slow, longer, _ = bench.settling(self.table(22.5e-6), 11, 15, 1.05)
         self.assertAlmostEqual(fast.kvco_hz_per_v, 5e7, delta=1)
-        self.assertLess(tail, pll.TAIL_BOUND_S)
+        self.assertLess(tail, bench.TAIL_BOUND_S)
         self.assertGreater(longer, 1.5 * cycles)
         self.assertLess(slow.unity_gain_hz(), 0.7 * fast.unity_gain_hz())
 
     def test_absent_band_is_refused(self):
         with self.assertRaises(fit.AbsentBand):
-            pll.settling(self.table(90e-6), 10, 15, 1.05)
+            bench.settling(self.table(90e-6), 10, 15, 1.05)
 
 
 class FilterPreset(unittest.TestCase):
     def test_filter_hold_tied_off(self):
-        text = pll.core_text([])
+        text = bench.core_text([])
         lines = [line for line in text.splitlines() if line.startswith("xfilter ")]
         self.assertEqual(lines, ["xfilter vdd vss vss vdd vctrl vtune loop_filter"])
         self.assertIn("xpfd vdd vss ref_clk fb_clk hold ", text)

@@ -9,8 +9,8 @@ import time as clock
 
 import numpy
 
-from model import measure
-from model.spice import Corner, analysis_seconds, run_ngspice
+from benches import measure
+from benches.spice import Corner, analysis_seconds, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ("bias", "pfd", "charge_pump", "loop_filter", "ring_vco", "divider", "clock_buffer")
@@ -268,7 +268,7 @@ def band_row(corner, band, vtune, slope, log):
     """The preset band's frequency at the vtune grid points near the lock, and the divider delay at
     N = 14, by the block fit's own ring runs. The estimates follow the preset's last secant, and a
     point that its window or time step missed runs again with a better one."""
-    from model import fit
+    from benches import fit
 
     grid = fit.span_grid(corner.vdd, fit.VTUNE_STEP_V)
     indices = band_indices(grid, vtune)
@@ -321,7 +321,7 @@ def loop_fit(corner, band, vtune, slope):
     """What the settling and the comparison use, in a folder of its own: the pump table, the detector,
     the filter, the precharge and bias start, and the preset band near the lock, whose fit file
     declares that band alone."""
-    from model import fit
+    from benches import fit
 
     folder = corner.folder / "fit"
     folder.mkdir(exist_ok=True)
@@ -366,7 +366,7 @@ def model_error(corner, waves, ref_rise, errors, first, band, code, path, execut
     """Starts the model at the transistors' state at the first held cycle and compares the two responses
     to the reference step, each taken from its own mean over the last five held cycles, as a share of
     the step."""
-    from model import fit, run
+    from benches import fit, run
 
     table = fit.read_fit(path)
     time = waves["time"]
@@ -405,7 +405,7 @@ def model_error(corner, waves, ref_rise, errors, first, band, code, path, execut
 
 
 def loop(corner, behavioural):
-    from model import fit, run
+    from benches import fit, run
 
     band, frequency, step = preset(corner, behavioural)
     code = pump_code(step, RATIO)
@@ -474,68 +474,16 @@ def loop(corner, behavioural):
         print(f"{name} = {value:.6g}")
 
 
-def model_bench(corner):
-    """Fits every block at the corner, runs the real-number model from reset for N = 8 to 14, reads
-    the linear loop at each locked state, and estimates the jitter at 700 MHz."""
-    from model import fit, jitter, loop as linear, run
-
-    # the model builds while ngspice runs
-    with concurrent.futures.ThreadPoolExecutor(1) as building:
-        built = building.submit(run.build, corner.folder / "model_build")
-        path = corner.folder / "fit.txt"
-        fit.write_fit(fit.measure(corner), path)
-        table = fit.read_fit(path)
-        executable = built.result()
-
-    figures = {"lock_us": [], "bandwidth_mhz": [], "phase_margin_deg": []}
-    details = {}
-    assertions = 0
-    for ratio in RATIOS:
-        locked = run.lock(executable, path, ratio, corner.folder / f"lock_{ratio}")
-        assertions += locked["assertions"]
-        loop = linear.figures(table, ratio, locked["band"], locked["vtune"], locked["icp"])
-        figures["lock_us"].append(locked["lock_us"])
-        figures["bandwidth_mhz"].append(loop["bandwidth_mhz"])
-        figures["phase_margin_deg"].append(loop["phase_margin_deg"])
-        details |= {f"band_n{ratio}": locked["band"], f"icp_n{ratio}": locked["icp"],
-                    f"vtune_n{ratio}": locked["vtune"], f"cal_fail_n{ratio}": int(locked["cal_fail"]),
-                    f"kvco_mhz_per_v_n{ratio}": loop["kvco_mhz_per_v"], f"pump_ua_n{ratio}": loop["pump_ua"]}
-        if ratio == RATIO:
-            top = locked
-
-    pump = linear.pump_current(table, top["icp"], top["vtune"])
-    kvco = linear.kvco_at(table, top["band"], top["vtune"])
-    loop = linear.Loop(pump, kvco, RATIO, table["r1_ohm"], table["c1_f"], table["c2_f"], table["r3_ohm"],
-                       table["c3_f"], table["reference_hz"])
-    noise = jitter.estimate(corner, table, loop, corner.folder / "jitter", band=top["band"], pump_code=top["icp"])
-
-    # the sign-off command reads every line of standard output as a figure or an error
-    for name, values in figures.items():
-        for value in values:
-            print(f"{name} = {value:.6g}")
-    print(f"jitter_ps = {noise['jitter_ps']:.6g}")
-    for name, value in noise.items():
-        if name != "jitter_ps" and isinstance(value, (int, float)):
-            print(f"jitter_{name} = {value:.6g}" if not name.startswith("jitter") else f"{name} = {value:.6g}")
-    for name, value in details.items():
-        print(f"{name} = {value:.6g}")
-    print(f"model_assertions = {assertions}")
-    if assertions:
-        raise SystemExit(f"pll: the model's assertions failed {assertions} times; see {corner.folder}")
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.pll")
-    parser.add_argument("mode", choices=["loop", "model", "floor"])
+    parser = argparse.ArgumentParser(prog="python3 -m benches.loop")
+    parser.add_argument("--floor", action="store_true", help="the spur's numerical floor on a ring that nothing modulates")
     parser.add_argument("--behavioural", default="", help="blocks to run as their stand-ins, with commas between them")
     args = parser.parse_args(argv)
     behavioural = [name for name in args.behavioural.split(",") if name]
     if unknown := [name for name in behavioural if name not in BLOCKS]:
         parser.error(f"no block {', '.join(unknown)}")
     corner = Corner.from_environment()
-    if args.mode == "model":
-        model_bench(corner)
-    elif args.mode == "floor":
+    if args.floor:
         band, frequency, _ = preset(corner, behavioural)
         vtune, _ = preset_vtune(corner, band, frequency, behavioural)
         print(f"spur_floor_dbc = {spur_floor(corner, band, vtune, behavioural):.6g}")

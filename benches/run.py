@@ -5,7 +5,7 @@ import sys
 
 import numpy
 
-from model import measure
+from benches import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
