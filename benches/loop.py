@@ -11,6 +11,7 @@ import numpy
 
 from benches import measure
 from benches.spice import Corner, analysis_seconds, run_ngspice
+from model.control import band_count, band_step, pump_code
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ("bias", "pfd", "charge_pump", "loop_filter", "ring_vco", "divider", "clock_buffer")
@@ -19,10 +20,6 @@ REFERENCE_HZ = 50e6
 RATIO = 14
 RATIOS = range(8, 15)
 OUTPUT_HZ = REFERENCE_HZ * RATIO
-# as lulring_control's ICP_SCALE, in sixteenths of a 64-cycle step
-ICP_SCALE = 84
-SEARCH_RATIO = 8
-BAND_STEP_CYCLES = 128
 START_ERROR_S = 1.5e-9
 STEP_S = 1e-9
 # the start's tail left in the held window, a ninth of the detector's static error under mismatch
@@ -143,19 +140,6 @@ def ring_frequency(corner, band, behavioural):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def pump_code(step_counts, ratio):
-    """The controller's pump code: it follows N over the measured band step, which tracks the
-    oscillator gain."""
-    if step_counts < 2:
-        return (6 * ratio + 5) // 10
-    return max(1, min(15, (2 * ICP_SCALE * ratio + 8 * step_counts) // (16 * step_counts)))
-
-
-def band_count(frequency):
-    """Count of the divided-by-8 clock over the 128 reference cycles of the step measurement."""
-    return round(BAND_STEP_CYCLES * frequency / (SEARCH_RATIO * REFERENCE_HZ))
-
-
 def preset(corner, behavioural):
     """The band that the controller would choose, its frequency at vdd/2, and the band step in counts
     of the divided-by-8 clock over 128 reference cycles, as the controller measures it.
@@ -179,7 +163,7 @@ def preset(corner, behavioural):
         if frequency(searched + bit) <= OUTPUT_HZ:
             searched += bit
     lower = min(searched, 14)
-    step = round(BAND_STEP_CYCLES * (frequency(lower + 1) - frequency(lower)) / (SEARCH_RATIO * REFERENCE_HZ))
+    step = band_step(frequency(lower), frequency(lower + 1))
 
     band = searched
     if searched < 15:

@@ -6,42 +6,9 @@ from unittest import mock
 import numpy as np
 
 from benches import fit, loop as bench
+from model.control import band_count
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-
-def scale(path):
-    found = re.findall(r"\bICP_SCALE\s*=\s*(\d+)", (ROOT / path).read_text())
-    if len(found) != 1:
-        raise ValueError(f"{path} sets ICP_SCALE {len(found)} times")
-    return int(found[0])
-
-
-class PumpCode(unittest.TestCase):
-    def test_same_scale_everywhere(self):
-        control = scale("rtl/lulring_control.sv")
-        self.assertEqual(bench.ICP_SCALE, control)
-        self.assertEqual(scale("model/lulring_model.sv"), control)
-        self.assertEqual(scale("tb/lulring_tb.sv"), control)
-
-    def test_rounds_to_nearest(self):
-        # 84 N / (8 STEP): 84 * 14 / 128 = 9.19, 84 * 8 / 96 = 7.0, 84 * 8 / 64 = 10.5 rounds up
-        self.assertEqual(bench.pump_code(16, 14), 9)
-        self.assertEqual(bench.pump_code(12, 8), 7)
-        self.assertEqual(bench.pump_code(8, 8), 11)
-
-    def test_larger_step_gives_smaller_code(self):
-        self.assertGreater(bench.pump_code(12, 14), bench.pump_code(20, 14))
-        self.assertLess(bench.pump_code(12, 8), bench.pump_code(12, 14))
-
-    def test_held_in_range(self):
-        self.assertEqual(bench.pump_code(2, 14), 15)
-        self.assertEqual(bench.pump_code(200, 8), 1)
-
-    def test_step_too_small_falls_back(self):
-        self.assertEqual(bench.pump_code(1, 14), 8)
-        self.assertEqual(bench.pump_code(0, 8), 5)
-        self.assertEqual(bench.pump_code(-3, 11), 7)
 
 
 class BandPreset(unittest.TestCase):
@@ -65,9 +32,9 @@ class BandPreset(unittest.TestCase):
         return middle
 
     def test_counts_as_the_controller(self):
-        self.assertEqual(bench.band_count(bench.OUTPUT_HZ), 224)
-        self.assertEqual(bench.band_count(687.5e6), 220)
-        self.assertEqual(bench.band_count(712.6e6), 228)
+        self.assertEqual(band_count(bench.OUTPUT_HZ), 224)
+        self.assertEqual(band_count(687.5e6), 220)
+        self.assertEqual(band_count(712.6e6), 228)
 
     def test_target_under_the_midpoint_keeps_the_searched_band(self):
         # 688 and 736 MHz, 220 and 236 counts

@@ -1,0 +1,23 @@
+REFERENCE_HZ = 50e6
+# as lulring_control's ICP_SCALE, in sixteenths of a 64-cycle step
+ICP_SCALE = 84
+SEARCH_RATIO = 8
+BAND_STEP_CYCLES = 128
+
+
+def pump_code(step_counts, ratio):
+    """The controller's pump code: it follows N over the measured band step, which tracks the
+    oscillator gain."""
+    if step_counts < 2:
+        return (6 * ratio + 5) // 10
+    return max(1, min(15, (2 * ICP_SCALE * ratio + 8 * step_counts) // (16 * step_counts)))
+
+
+def band_count(frequency):
+    """Count of the divided-by-8 clock over the cycles of the step measurement."""
+    return round(BAND_STEP_CYCLES * frequency / (SEARCH_RATIO * REFERENCE_HZ))
+
+
+def band_step(low_hz, high_hz):
+    """The band step in counts, rounded from the true difference of the two bands' frequencies."""
+    return round(BAND_STEP_CYCLES * (high_hz - low_hz) / (SEARCH_RATIO * REFERENCE_HZ))
