@@ -4,12 +4,32 @@ import sys
 from benches import fit, run
 from benches.loop import RATIO, RATIOS
 from benches.spice import Corner
-from model import jitter, loop as linear
+from model import control, jitter, loop as linear
+
+# the band step as the controller measured it, one count high and one count low
+READINGS = (("measured", 0), ("high", 1), ("low", -1))
+
+
+def readings(table, ratio, locked):
+    """The linear loop at the locked band and vtune for each reading of the band step. Each count
+    falls either side of the true ratio with the fb_clk phase, so the step can be read a count high
+    or low on silicon, and the pump code follows the reading. The lock point does not depend on the
+    code. The code of the measured reading must be the one the model's controller chose."""
+    code = control.pump_code(locked["step"], ratio)
+    if code != locked["icp"]:
+        raise SystemExit(f"pll: the controller chose code {locked['icp']} for step {locked['step']} at N = {ratio}, "
+                         f"the code rule gives {code}")
+    result = {}
+    for name, offset in READINGS:
+        code = control.pump_code(locked["step"] + offset, ratio)
+        result[name] = linear.figures(table, ratio, locked["band"], locked["vtune"], code) | {"code": code}
+    return result
 
 
 def model_bench(corner):
     """Fits every block at the corner, runs the real-number model from reset for N = 8 to 14, reads
-    the linear loop at each locked state, and estimates the jitter at 700 MHz."""
+    the linear loop at each locked state with the band step as measured, a count high and a count
+    low, and estimates the jitter at 700 MHz."""
 
     # the model builds while ngspice runs
     with concurrent.futures.ThreadPoolExecutor(1) as building:
@@ -25,13 +45,19 @@ def model_bench(corner):
     for ratio in RATIOS:
         locked = run.lock(executable, path, ratio, corner.folder / f"lock_{ratio}")
         assertions += locked["assertions"]
-        loop = linear.figures(table, ratio, locked["band"], locked["vtune"], locked["icp"])
+        read = readings(table, ratio, locked)
         figures["lock_us"].append(locked["lock_us"])
-        figures["bandwidth_mhz"].append(loop["bandwidth_mhz"])
-        figures["phase_margin_deg"].append(loop["phase_margin_deg"])
-        details |= {f"band_n{ratio}": locked["band"], f"icp_n{ratio}": locked["icp"],
+        for name, _ in READINGS:
+            figures["bandwidth_mhz"].append(read[name]["bandwidth_mhz"])
+            figures["phase_margin_deg"].append(read[name]["phase_margin_deg"])
+        loop = read["measured"]
+        details |= {f"band_n{ratio}": locked["band"], f"icp_n{ratio}": locked["icp"], f"step_n{ratio}": locked["step"],
                     f"vtune_n{ratio}": locked["vtune"], f"cal_fail_n{ratio}": int(locked["cal_fail"]),
                     f"kvco_mhz_per_v_n{ratio}": loop["kvco_mhz_per_v"], f"pump_ua_n{ratio}": loop["pump_ua"]}
+        for name, _ in READINGS[1:]:
+            details |= {f"icp_{name}_n{ratio}": read[name]["code"],
+                        f"bandwidth_{name}_mhz_n{ratio}": read[name]["bandwidth_mhz"],
+                        f"phase_margin_{name}_deg_n{ratio}": read[name]["phase_margin_deg"]}
         if ratio == RATIO:
             top = locked
 

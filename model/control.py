@@ -1,8 +1,8 @@
 REFERENCE_HZ = 50e6
-# as lulring_control's ICP_SCALE, in sixteenths of a 64-cycle step
-ICP_SCALE = 84
+# as lulring_control's ICP_SCALE: the code is ICP_SCALE N / (8 STEP), rounded
+ICP_SCALE = 168
 SEARCH_RATIO = 8
-BAND_STEP_CYCLES = 128
+BAND_STEP_CYCLES = 256
 
 
 def pump_code(step_counts, ratio):

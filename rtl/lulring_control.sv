@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 
 module lulring_control #(
-  parameter int ICP_SCALE = 84
+  parameter int ICP_SCALE = 168
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -21,14 +21,14 @@ module lulring_control #(
 );
 
   localparam int COUNT_BITS = 10;
-  localparam logic [7:0] BIAS_CYCLES = 8'd50;
-  localparam logic [7:0] PRECHARGE_CYCLES = 8'd100;
-  localparam logic [7:0] SETTLE_CYCLES = 8'd4;
-  localparam logic [7:0] SEARCH_CYCLES = 8'd64;
-  localparam logic [7:0] STEP_CYCLES = 8'd128;
-  localparam logic [7:0] PUMP_CYCLES = 8'd17;
-  localparam logic [7:0] RELEASE_CYCLES = 8'd4;
-  localparam logic [7:0] WINDOW_CYCLES = 8'd32;
+  localparam logic [8:0] BIAS_CYCLES = 9'd50;
+  localparam logic [8:0] PRECHARGE_CYCLES = 9'd100;
+  localparam logic [8:0] SETTLE_CYCLES = 9'd4;
+  localparam logic [8:0] SEARCH_CYCLES = 9'd64;
+  localparam logic [8:0] STEP_CYCLES = 9'd256;
+  localparam logic [8:0] PUMP_CYCLES = 9'd17;
+  localparam logic [8:0] RELEASE_CYCLES = 9'd4;
+  localparam logic [8:0] WINDOW_CYCLES = 9'd32;
 
   typedef enum logic [3:0] {
     OFF       = 4'd0,
@@ -229,7 +229,7 @@ module lulring_control #(
   logic                  keep;
   logic [3:0]            search_chosen;
 
-  logic [7:0]            timer;
+  logic [8:0]            timer;
   logic [1:0]            bit_index;
   logic [3:0]            chosen;
   logic [3:0]            selected;
@@ -243,26 +243,26 @@ module lulring_control #(
   assign keep = window_count <= target;
   assign search_chosen = keep ? band : chosen;
 
-  // step and edge checks, on counts of 128 cycles
+  // step and edge checks, on counts of 256 cycles
   logic signed [15:0]    step_measured;
   logic [COUNT_BITS-1:0] fast_limit;
   logic [COUNT_BITS-1:0] slow_limit;
   logic                  edge_fail;
 
   assign step_measured = 16'($signed({1'b0, count_high})) - 16'($signed({1'b0, count_low}));
-  assign fast_limit = {2'd0, ndiv, 4'd0} + {6'd0, ndiv};
-  assign slow_limit = {2'd0, ndiv, 4'd0} - {6'd0, ndiv};
+  assign fast_limit = {1'd0, ndiv, 5'd0} + {5'd0, ndiv, 1'd0};
+  assign slow_limit = {1'd0, ndiv, 5'd0} - {5'd0, ndiv, 1'd0};
   assign edge_fail = searched && ((selected == 4'd0 && count_low > fast_limit)
                                   || (selected == 4'd15 && count_high < slow_limit));
 
-  // The upper band is kept when the target, 16 N in 128 cycles, lies above the midpoint of the
+  // The upper band is kept when the target, 32 N in 256 cycles, lies above the midpoint of the
   // two counts, which puts the lock within half a band step of vdd/2. A tie keeps the lower band.
   logic [COUNT_BITS:0] pair_sum;
   logic                take_upper;
   logic [3:0]          band_kept;
 
   assign pair_sum = {1'b0, count_low} + {1'b0, count_high};
-  assign take_upper = searched && selected != 4'd15 && pair_sum < {2'd0, ndiv, 5'd0};
+  assign take_upper = searched && selected != 4'd15 && pair_sum < {1'd0, ndiv, 6'd0};
   assign band_kept = take_upper ? selected + 4'd1 : selected;
 
   // pump code from the band step
@@ -277,7 +277,7 @@ module lulring_control #(
   assign pump_trial = pump_sum + (24'(step_magnitude) << 3);
   assign auto_next = step < 16'sd2 ? default_code(ndiv) : pump_code;
 
-  assign finishing = enable_next && !restart_request && state == PUMP && timer == PUMP_CYCLES - 8'd1;
+  assign finishing = enable_next && !restart_request && state == PUMP && timer == PUMP_CYCLES - 9'd1;
 
   // sequencer and lock detector
   logic [2:0] good_windows;
@@ -313,7 +313,7 @@ module lulring_control #(
       good_windows <= '0;
       missed_window <= 1'b0;
     end else begin
-      timer <= timer + 8'd1;
+      timer <= timer + 9'd1;
 
       // a loss of lock in the same cycle wins over the clear
       if (write_status && write_data[1])
@@ -340,7 +340,7 @@ module lulring_control #(
           end
 
           BIAS:
-            if (timer == BIAS_CYCLES - 8'd1) begin
+            if (timer == BIAS_CYCLES - 9'd1) begin
               state <= PRECHARGE;
               timer <= '0;
               vco_en <= 1'b1;
@@ -349,7 +349,7 @@ module lulring_control #(
             end
 
           PRECHARGE:
-            if (timer == PRECHARGE_CYCLES - 8'd1) begin
+            if (timer == PRECHARGE_CYCLES - 9'd1) begin
               timer <= '0;
               n <= 3'd0;
               searched <= auto_band;
@@ -367,10 +367,10 @@ module lulring_control #(
             end
 
           SEARCH: begin
-            if (timer == SETTLE_CYCLES - 8'd1)
+            if (timer == SETTLE_CYCLES - 9'd1)
               window_start <= edges;
 
-            if (timer == SETTLE_CYCLES + SEARCH_CYCLES - 8'd1) begin
+            if (timer == SETTLE_CYCLES + SEARCH_CYCLES - 9'd1) begin
               timer <= '0;
               last_count <= window_count;
               chosen <= search_chosen;
@@ -387,10 +387,10 @@ module lulring_control #(
 
           // the selected band and the one above (14 and 15 at the top)
           MEASURE: begin
-            if (timer == SETTLE_CYCLES - 8'd1)
+            if (timer == SETTLE_CYCLES - 9'd1)
               window_start <= edges;
 
-            if (timer == SETTLE_CYCLES + STEP_CYCLES - 8'd1) begin
+            if (timer == SETTLE_CYCLES + STEP_CYCLES - 9'd1) begin
               timer <= '0;
               last_count <= window_count;
               if (!measuring_upper) begin
@@ -405,7 +405,7 @@ module lulring_control #(
           end
 
           PUMP: begin
-            if (timer == 8'd0) begin
+            if (timer == 9'd0) begin
               band <= band_kept;
               step <= step_measured;
               cal_done <= 1'b1;
@@ -414,7 +414,7 @@ module lulring_control #(
 
             // Code k is kept while (2k - 1) 4 STEP <= ICP_SCALE N, which rounds
             // ICP_SCALE N / (8 STEP) to the nearest code, one trial a cycle.
-            if (timer == 8'd1) begin
+            if (timer == 9'd1) begin
               pump_code <= 4'd1;
               pump_sum <= 24'(step_magnitude) << 2;
             end else if (pump_code != 4'd15 && pump_trial <= pump_numerator) begin
@@ -433,7 +433,7 @@ module lulring_control #(
           end
 
           RELEASE:
-            if (timer == RELEASE_CYCLES - 8'd1) begin
+            if (timer == RELEASE_CYCLES - 9'd1) begin
               state <= TRACK;
               timer <= '0;
               window_start <= edges;
@@ -442,7 +442,7 @@ module lulring_control #(
             end
 
           TRACK:
-            if (timer == WINDOW_CYCLES - 8'd1) begin
+            if (timer == WINDOW_CYCLES - 9'd1) begin
               timer <= '0;
               window_start <= edges;
               last_count <= window_count;

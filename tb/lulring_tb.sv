@@ -3,14 +3,15 @@
 module lulring_tb;
 
   localparam int STDERR = 32'h8000_0002;
-  localparam int ICP_SCALE = 84;
+  localparam int ICP_SCALE = 168;
   localparam real LOCK_LIMIT_S = 25.0e-6;
   localparam int LOCK_CYCLES = 1400;
   localparam real VTUNE_HOLD_V = 0.010;
   localparam int BIAS_CYCLES = 50;
   localparam int PRECHARGE_CYCLES = 100;
   localparam int SEARCH_STEP_CYCLES = 68;
-  localparam int MEASURE_STEP_CYCLES = 132;
+  localparam int STEP_WINDOW_CYCLES = 256;
+  localparam int MEASURE_STEP_CYCLES = STEP_WINDOW_CYCLES + 4;
   localparam int PUMP_CYCLES = 17;
   localparam int RELEASE_CYCLES = 4;
   localparam int WINDOW_CYCLES = 32;
@@ -350,17 +351,17 @@ module lulring_tb;
     return 1'b0;
   endfunction
 
-  // The two counts of 128 cycles are read in the same way, so their sum can lie up to three counts
-  // either side of its exact value. A band is accepted if such a sum would keep it against 32 N
+  // The two counts of 256 cycles are read in the same way, so their sum can lie up to three counts
+  // either side of its exact value. A band is accepted if such a sum would keep it against 64 N
   // after a search that could end there or one below. A search at 15 always stays there.
   function automatic bit band_fits(input int chosen, input real target_hz);
     real pair_target;
-    pair_target = target_hz * 32.0 / reference_hz;
+    pair_target = target_hz * STEP_WINDOW_CYCLES / 4.0 / reference_hz;
     if (chosen == 15 && search_fits(15, target_hz)) return 1'b1;
     if (chosen < 15 && search_fits(chosen, target_hz)
-        && count_of(chosen, 128) + count_of(chosen + 1, 128) + 3.0 > pair_target) return 1'b1;
+        && count_of(chosen, STEP_WINDOW_CYCLES) + count_of(chosen + 1, STEP_WINDOW_CYCLES) + 3.0 > pair_target) return 1'b1;
     if (chosen > 0 && search_fits(chosen - 1, target_hz)
-        && count_of(chosen - 1, 128) + count_of(chosen, 128) - 2.0 < pair_target) return 1'b1;
+        && count_of(chosen - 1, STEP_WINDOW_CYCLES) + count_of(chosen, STEP_WINDOW_CYCLES) - 2.0 < pair_target) return 1'b1;
     return 1'b0;
   endfunction
 
@@ -381,11 +382,11 @@ module lulring_tb;
   endfunction
 
   // STEP counts the searched or manual band and the one above it (14 and 15 at the top) over
-  // 128 cycles
+  // 256 cycles
   function automatic real step_of(input int chosen);
     int lower;
     lower = chosen == 15 ? 14 : chosen;
-    return count_of(lower + 1, 128) - count_of(lower, 128);
+    return count_of(lower + 1, STEP_WINDOW_CYCLES) - count_of(lower, STEP_WINDOW_CYCLES);
   endfunction
 
   function automatic bit step_fits(input int step, input int chosen);
@@ -573,7 +574,7 @@ module lulring_tb;
   task automatic check_choice(input int high, input int step, input int ratio, input string what);
     int low, kept;
     low = high - step;
-    kept = low + high < 32 * ratio ? step_band + 1 : step_band;
+    kept = low + high < STEP_WINDOW_CYCLES / 4 * ratio ? step_band + 1 : step_band;
     // with 14 and 15 counted the search may have ended at 15, which is kept as it is
     check(int'(dut.analog.band) == kept || (step_band == 14 && dut.analog.band == 4'd15),
           $sformatf("band %0d in use after counts %0d and %0d of bands %0d and %0d at N = %0d %s",
@@ -595,13 +596,13 @@ module lulring_tb;
     target_hz = ratio * reference_hz;
     start(ratio, ENABLE | AUTO_BAND | AUTO_ICP);
 
-    // in the pump step COUNT holds the count of 128 cycles of the upper band of the pair
+    // in the pump step COUNT holds the count of 256 cycles of the upper band of the pair
     while (state_seen != PUMP && lock !== 1'b1) @(posedge ref_clk);
     read_register(COUNT, value);
     upper = step_band + 1;
-    check(distance(real'(value), count_of(upper, 128)) <= 1.5,
-          $sformatf("COUNT reads %0d in the pump step, band %0d counts %.2f over 128 cycles", value,
-                    upper, count_of(upper, 128)));
+    check(distance(real'(value), count_of(upper, STEP_WINDOW_CYCLES)) <= 1.5,
+          $sformatf("COUNT reads %0d in the pump step, band %0d counts %.2f over %0d cycles", value,
+                    upper, count_of(upper, STEP_WINDOW_CYCLES), STEP_WINDOW_CYCLES));
     high = int'(value);
 
     wait_lock(LOCK_CYCLES, locked);
@@ -825,7 +826,7 @@ module lulring_tb;
     logic [15:0] status, value;
 
     check(band_hz(0) == band_hz(15) && band_hz(15) < 11 * reference_hz
-          && count_of(15, 128) > 15 * 11 + 2, "the ring table is not flat a little under 550 MHz");
+          && count_of(15, STEP_WINDOW_CYCLES) > 30 * 11 + 4, "the ring table is not flat a little under 550 MHz");
     start(11, ENABLE | AUTO_BAND | AUTO_ICP);
     wait_release(1500, released);
     check(released, "loop not released after a calibration with no band step");
@@ -909,14 +910,14 @@ module lulring_tb;
     if (automatic_band)
       check_choice(int'(high), step, ratio, "after the calibration");
     else
-      check(2 * int'(high) - step < 32 * ratio,
+      check(2 * int'(high) - step < STEP_WINDOW_CYCLES / 4 * ratio,
             $sformatf("counts %0d and %0d would keep band %0d anyway, the case needs the upper band closer",
                       int'(high) - step, high, lower));
     check(int'(dut.analog.band) == expected, $sformatf("band %0d in use, expected %0d", dut.analog.band, expected));
     read_register(BAND, value);
     check(int'(value) == expected, $sformatf("BAND reads %0d, expected %0d", value, expected));
     report($sformatf("N = %0d, band %0d, counts %0d and %0d against %0d", ratio, dut.analog.band,
-                     int'(high) - step, high, 32 * ratio));
+                     int'(high) - step, high, STEP_WINDOW_CYCLES / 4 * ratio));
 
     expect_lock($sformatf("in band %0d", expected));
     check_vtune_window($sformatf("in band %0d", expected));
@@ -1134,6 +1135,37 @@ module lulring_tb;
     check_locked(14, 1'b1, "after the search from two bands off");
   endtask
 
+
+  // A small band step, about 20 counts over 256 cycles as at ss and 125 C, read to within a count
+  // of the fit, with the pump code of that reading. A count either way moves the code by one at
+  // most, which is the resolution the bandwidth rows are judged at.
+  task automatic step_resolution(input int ratio);
+    bit locked;
+    int step, code;
+    logic [15:0] value;
+
+    check(step_of(searched_band(ratio * reference_hz)) < 24.0,
+          $sformatf("the band step is %.2f counts, the case needs under 24",
+                    step_of(searched_band(ratio * reference_hz))));
+    start(ratio, ENABLE | AUTO_BAND | AUTO_ICP);
+    wait_lock(LOCK_CYCLES, locked);
+    check(locked, "no lock");
+    if (!locked) stop_run();
+    read_register(STEP, value);
+    step = int'($signed(value));
+    check(distance(real'(step), step_of(step_band)) <= 1.0,
+          $sformatf("STEP %0d counts against %.2f from the fit", step, step_of(step_band)));
+    read_register(ICP, value);
+    code = int'(value);
+    check(code == expected_icp(step, ratio), $sformatf("pump code %0d for STEP %0d, expected %0d", code, step,
+                                                        expected_icp(step, ratio)));
+    check(distance(real'(expected_icp(step + 1, ratio)), real'(code)) <= 1.0
+          && distance(real'(expected_icp(step - 1, ratio)), real'(code)) <= 1.0,
+          $sformatf("codes %0d and %0d for STEP %0d and %0d, against %0d", expected_icp(step - 1, ratio),
+                    expected_icp(step + 1, ratio), step - 1, step + 1, code));
+    report($sformatf("band %0d, STEP %0d (fit %.2f), icp %0d", dut.analog.band, step, step_of(step_band), code));
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) case_name = "";
     verbose = $test$plusargs("verbose") != 0;
@@ -1152,6 +1184,9 @@ module lulring_tb;
     end else if (case_name == "cold_start_n14") begin
       cycle_limit = 3000;
       cold_start(14);
+    end else if (case_name == "step_resolution") begin
+      cycle_limit = 3000;
+      step_resolution(8);
     end else if (case_name == "refused_ndiv") begin
       cycle_limit = 5000;
       refused_ndiv();

@@ -93,6 +93,7 @@ cases=(
   cold_start_n8
   cold_start_n11
   cold_start_n14
+  "step_resolution $(step_scale 8 0.5 "$band8" "$band9")"
   refused_ndiv
   refused_icp
   icp_recheck

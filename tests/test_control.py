@@ -22,18 +22,18 @@ class PumpCode(unittest.TestCase):
         self.assertEqual(scale("tb/lulring_tb.sv"), rtl)
 
     def test_rounds_to_nearest(self):
-        # 84 N / (8 STEP): 84 * 14 / 128 = 9.19, 84 * 8 / 96 = 7.0, 84 * 8 / 64 = 10.5 rounds up
-        self.assertEqual(control.pump_code(16, 14), 9)
-        self.assertEqual(control.pump_code(12, 8), 7)
-        self.assertEqual(control.pump_code(8, 8), 11)
+        # 168 N / (8 STEP): 168 * 14 / 256 = 9.19, 168 * 8 / 192 = 7.0, 168 * 8 / 128 = 10.5 rounds up
+        self.assertEqual(control.pump_code(32, 14), 9)
+        self.assertEqual(control.pump_code(24, 8), 7)
+        self.assertEqual(control.pump_code(16, 8), 11)
 
     def test_larger_step_gives_smaller_code(self):
-        self.assertGreater(control.pump_code(12, 14), control.pump_code(20, 14))
-        self.assertLess(control.pump_code(12, 8), control.pump_code(12, 14))
+        self.assertGreater(control.pump_code(24, 14), control.pump_code(40, 14))
+        self.assertLess(control.pump_code(24, 8), control.pump_code(24, 14))
 
     def test_held_in_range(self):
         self.assertEqual(control.pump_code(2, 14), 15)
-        self.assertEqual(control.pump_code(200, 8), 1)
+        self.assertEqual(control.pump_code(400, 8), 1)
 
     def test_step_too_small_falls_back(self):
         self.assertEqual(control.pump_code(1, 14), 8)
