@@ -21,15 +21,22 @@ RATIO = 14
 RATIOS = range(8, 15)
 OUTPUT_HZ = REFERENCE_HZ * RATIO
 START_ERROR_S = 1.5e-9
-STEP_S = 1e-9
 # the start's tail left in the held window, a ninth of the detector's static error under mismatch
 TAIL_BOUND_S = 5e-12
 TUNE_STEP_V = 0.1
-# spur of a ring that nothing modulates, at this time step (python3 -m model.pll floor at tt); a
+# the start's pump pulses lift vtune by up to 0.21 V over the preset (ss), and the model's band row
+# must cover that
+START_SWING_V = 0.3
+# spur of a ring that nothing modulates, at this time step (python3 -m benches.loop --floor at tt); a
 # noiseless run's spur under it means nothing, so the figure is printed as this bound
 SPUR_FLOOR_DBC = -67.8
 HELD_CYCLES = 20
-STEP_CYCLES = 100
+# the reference is delayed by FIT_STEP_S after the held cycles for the gain fit, small enough that
+# the pump's pulses move vctrl by under 0.1 V at ss, and the run ends once the linear loop's
+# response stays within FIT_SHARE of it
+FIT_STEP_S = 0.25e-9
+FIT_SHARE = 0.1
+MAXIMUM_OFFSET_PPM = 20000
 LOCK_BOUND_S = 150e-12
 HOLD_S = 60e-9
 EDGE_S = 100e-12
@@ -104,9 +111,9 @@ def transient(stop, vectors, tag):
     ]
 
 
-def ring_deck(corner, band, behavioural, vtune, stop, tag):
+def ring_deck(corner, band, behavioural, vtune, stop, tag, ratio=RATIO):
     lines = preamble(corner, "free-running ring", behavioural)
-    lines += sources(corner, band, 8, RATIO)
+    lines += sources(corner, band, 8, ratio)
     lines += [
         f"xbias vdd 0 pd ibias_cp ibias_vco ibias_amp {subcircuit('bias', behavioural)}",
         f"vtune vtune 0 {vtune:.6g}",
@@ -124,25 +131,25 @@ def ring_deck(corner, band, behavioural, vtune, stop, tag):
     return measure.crossings(waves["time"], waves["v(clk_out)"], corner.vdd / 2, "rise")
 
 
-def spur_floor(corner, band, vtune, behavioural):
+def spur_floor(corner, band, vtune, behavioural, ratio=RATIO):
     """The spur read on a ring that nothing modulates, at the loop's time step: the numerical floor
     under which a noiseless run's spur means nothing."""
-    edges = ring_deck(corner, band, behavioural, vtune, 60e-9 + (HELD_CYCLES + 1) / REFERENCE_HZ, "floor")
-    return measure.spur_dbc(edges[edges > 60e-9][: round(HELD_CYCLES * OUTPUT_HZ / REFERENCE_HZ)], REFERENCE_HZ)
+    edges = ring_deck(corner, band, behavioural, vtune, 60e-9 + (HELD_CYCLES + 1) / REFERENCE_HZ, "floor", ratio)
+    return measure.spur_dbc(edges[edges > 60e-9][: HELD_CYCLES * ratio], REFERENCE_HZ)
 
 
-def ring_frequency(corner, band, behavioural):
+def ring_frequency(corner, band, behavioural, ratio=RATIO):
     """Output frequency with vtune at vdd/2, as the band search counts it."""
-    edges = ring_deck(corner, band, behavioural, corner.vdd / 2, 60e-9, f"band{band}")
+    edges = ring_deck(corner, band, behavioural, corner.vdd / 2, 60e-9, f"band{band}", ratio)
     edges = edges[edges > 20e-9]
     if len(edges) < 4:
         raise SystemExit(f"pll: the ring gave {len(edges)} edges at band {band}")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def preset(corner, behavioural):
-    """The band that the controller would choose, its frequency at vdd/2, and the band step in counts
-    of the divided-by-8 clock over 128 reference cycles, as the controller measures it.
+def preset(corner, behavioural, ratio=RATIO):
+    """The band that the controller would choose for N = ratio, its frequency at vdd/2, and the band
+    step in counts of the divided-by-8 clock, as the controller measures it.
 
     The search ends at the highest band whose frequency at vdd/2 is at or below the output frequency,
     or at band 0. The step is taken between that band and the one above (14 and 15 when the search
@@ -151,16 +158,17 @@ def preset(corner, behavioural):
     is made on the frequencies rounded to whole counts. A tie keeps the searched band, and so does a
     search that ends at band 15.
     """
+    output_hz = REFERENCE_HZ * ratio
     found = {}
 
     def frequency(band):
         if band not in found:
-            found[band] = ring_frequency(corner, band, behavioural)
+            found[band] = ring_frequency(corner, band, behavioural, ratio)
         return found[band]
 
     searched = 0
     for bit in (8, 4, 2, 1):
-        if frequency(searched + bit) <= OUTPUT_HZ:
+        if frequency(searched + bit) <= output_hz:
             searched += bit
     lower = min(searched, 14)
     step = band_step(frequency(lower), frequency(lower + 1))
@@ -168,41 +176,44 @@ def preset(corner, behavioural):
     band = searched
     if searched < 15:
         counts = band_count(frequency(searched)) + band_count(frequency(searched + 1))
-        if 2 * band_count(OUTPUT_HZ) > counts:
+        if 2 * band_count(output_hz) > counts:
             band = searched + 1
     return band, frequency(band), step
 
 
-def ring_frequency_at(corner, band, vtune, behavioural, tag):
-    edges = ring_deck(corner, band, behavioural, vtune, 60e-9, tag)
+def ring_frequency_at(corner, band, vtune, behavioural, tag, ratio=RATIO):
+    edges = ring_deck(corner, band, behavioural, vtune, 60e-9, tag, ratio)
     edges = edges[edges > 20e-9]
     if len(edges) < 4:
         raise SystemExit(f"pll: the ring gave {len(edges)} edges at band {band}, vtune {vtune:.3f} V")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def preset_vtune(corner, band, frequency, behavioural):
+def preset_vtune(corner, band, frequency, behavioural, ratio=RATIO, offset_ppm=0.0):
     """vtune at which the chosen band gives the output frequency, by two secant steps from vdd/2, so
-    that the loop starts with a phase error and no frequency error, and the last secant's slope."""
+    that the loop starts with a phase error and no frequency error, and the last secant's slope. A
+    nonzero offset_ppm moves the preset along that slope so that the ring starts this far fast."""
+    output_hz = REFERENCE_HZ * ratio
     points = [(corner.vdd / 2, frequency)]
-    vtune = corner.vdd / 2 + (TUNE_STEP_V if frequency < OUTPUT_HZ else -TUNE_STEP_V)
+    vtune = corner.vdd / 2 + (TUNE_STEP_V if frequency < output_hz else -TUNE_STEP_V)
     for index in range(2):
-        points.append((vtune, ring_frequency_at(corner, band, vtune, behavioural, f"tune{index}")))
+        points.append((vtune, ring_frequency_at(corner, band, vtune, behavioural, f"tune{index}", ratio)))
         (v0, f0), (v1, f1) = points[-2:]
         if f1 == f0:
             raise SystemExit("pll: the ring does not tune at the preset band")
         slope = (f1 - f0) / (v1 - v0)
-        vtune = v1 + (OUTPUT_HZ - f1) / slope
+        vtune = v1 + (output_hz - f1) / slope
+    vtune += output_hz * offset_ppm * 1e-6 / slope
     low, high = 0.3, corner.vdd - 0.3
     if not low <= vtune <= high:
         raise SystemExit(f"pll: the preset band needs vtune {vtune:.3f} V, outside {low} to {high:.2f} V")
     return vtune, slope
 
 
-def loop_deck(corner, band, code, vtune, behavioural, release, ref_edges, stop, tag):
+def loop_deck(corner, band, code, vtune, behavioural, release, ref_edges, stop, tag, ratio=RATIO):
     lines = preamble(corner, "closed loop", behavioural)
     lines.append(core_text(behavioural))
-    lines += sources(corner, band, code, RATIO, release)
+    lines += sources(corner, band, code, ratio, release)
     lines += [f"vpreset preset_source 0 {vtune:.6g}", "rpreset preset_source xcore.xfilter.c1_top 10meg"]
     half = 0.5 / REFERENCE_HZ
     points = ["0 0"]
@@ -223,13 +234,13 @@ def loop_deck(corner, band, code, vtune, behavioural, release, ref_edges, stop, 
     return "\n".join(lines) + "\n"
 
 
-def start(corner, band, code, vtune, behavioural):
+def start(corner, band, code, vtune, behavioural, ratio=RATIO):
     """Reference edges and the release of hold. The divider runs from an arbitrary count while hold
-    is high, so its edges are found in a first run with hold never released; the first compared
-    reference edge then leads a divider edge by the start error, and hold falls on the reference's
-    falling edge before it, as the controller releases it."""
-    run_ngspice(loop_deck(corner, band, code, vtune, behavioural, None, [], HOLD_S + 2 / REFERENCE_HZ, "start"), "start",
-                corner)
+    is high, so its edges are found in a first run with hold never released; the first reference
+    edge after the release then leads a divider edge by the start error, and hold falls on the
+    reference's falling edge before it, as the controller releases it."""
+    run_ngspice(loop_deck(corner, band, code, vtune, behavioural, None, [], HOLD_S + 2 / REFERENCE_HZ, "start", ratio),
+                "start", corner)
     waves = measure.read_wrdata(corner.folder / "start.txt")
     edges = measure.crossings(waves["time"], waves["v(fb_clk)"], corner.vdd / 2, "rise")
     edges = edges[edges > HOLD_S]
@@ -243,26 +254,29 @@ def start(corner, band, code, vtune, behavioural):
 
 
 def band_indices(grid, vtune):
-    """The two grid points around vtune and one more on each side, as far as the grid goes."""
+    """The grid points from one under the pair around vtune to the first at or over vtune +
+    START_SWING_V, as far as the grid goes."""
     upper = int(numpy.searchsorted(grid, vtune))
-    return list(range(max(0, upper - 2), min(len(grid), upper + 2)))
+    top = int(numpy.searchsorted(grid, vtune + START_SWING_V))
+    return list(range(max(0, upper - 2), min(len(grid), top + 1)))
 
 
-def band_row(corner, band, vtune, slope, log):
+def band_row(corner, band, vtune, slope, log, ratio=RATIO):
     """The preset band's frequency at the vtune grid points near the lock, and the divider delay at
-    N = 14, by the block fit's own ring runs. The estimates follow the preset's last secant, and a
-    point that its window or time step missed runs again with a better one."""
+    N = ratio, by the block fit's own ring runs, all set to that N. The estimates follow the preset's
+    last secant, and a point that its window or time step missed runs again with a better one."""
     from benches import fit
 
+    output_hz = REFERENCE_HZ * ratio
     grid = fit.span_grid(corner.vdd, fit.VTUNE_STEP_V)
     indices = band_indices(grid, vtune)
     if len(indices) < 2:
         raise SystemExit(f"pll: vtune {vtune:.3f} V leaves fewer than two grid points")
-    estimates = {index: OUTPUT_HZ + slope * (grid[index] - vtune) for index in indices}
+    estimates = {index: output_hz + slope * (grid[index] - vtune) for index in indices}
     if min(estimates.values()) <= 0:
         raise SystemExit(f"pll: the preset's slope of {slope:.4g} Hz/V gives no estimate near the lock")
     margins = dict.fromkeys(indices, fit.ESTIMATE_MARGIN)
-    nearest = sorted(indices, key=lambda index: abs(estimates[index] - OUTPUT_HZ))[:fit.DIVIDER_POINTS]
+    nearest = sorted(indices, key=lambda index: abs(estimates[index] - output_hz))[:fit.DIVIDER_POINTS]
     measured, delays = {}, []
     level = corner.vdd / 2
     for attempt in range(fit.MAXIMUM_ATTEMPTS):
@@ -270,7 +284,8 @@ def band_row(corner, band, vtune, slope, log):
         if not left:
             break
         transients = [fit.point_run(band, index, estimates[index], margins[index],
-                                    fit.DIVIDER_CYCLES if index in nearest else fit.WINDOW_CYCLES) for index in left]
+                                    fit.DIVIDER_CYCLES if index in nearest else fit.WINDOW_CYCLES, ratio)
+                      for index in left]
         tag = f"row_{attempt}"
         runs = [fit.transient_sources(corner, transient, grid) for transient in transients]
         text = run_ngspice(fit.ring_deck(corner, f"band {band} near the lock, attempt {attempt}", runs, tag), tag, corner)
@@ -285,23 +300,22 @@ def band_row(corner, band, vtune, slope, log):
                 estimates[index], margins[index] = frequency, fit.OBSERVED_MARGIN
             else:
                 measured[index] = frequency
-            if transient.ratio == RATIO:
-                osc = measure.crossings(waves["time"], waves["v(osc)"], level, "rise")
-                fb = measure.crossings(waves["time"], waves["v(fb_clk)"], level, "rise")
-                delays += list(fit.divider_delays(osc, fb, OUTPUT_HZ, transient.measure_from))
+            osc = measure.crossings(waves["time"], waves["v(osc)"], level, "rise")
+            fb = measure.crossings(waves["time"], waves["v(fb_clk)"], level, "rise")
+            delays += list(fit.divider_delays(osc, fb, output_hz, transient.measure_from))
         log.append(f"{tag}: {len(left)} points, {sum(index in measured for index in left)} measured, "
                    f"{analysis_seconds(text):.1f} s")
     missing = [f"{grid[index]:.2f} V" for index in indices if index not in measured]
     if missing:
         raise SystemExit(f"pll: band {band} was not measured at {', '.join(missing)} in {fit.MAXIMUM_ATTEMPTS} attempts")
     if not delays:
-        raise SystemExit(f"pll: no divider edge was seen near N = {RATIO}")
+        raise SystemExit(f"pll: no divider edge was seen near N = {ratio}")
     log.append(f"band {band}: " + ", ".join(f"{grid[index]:.2f} V {measured[index] / 1e6:.2f} MHz" for index in indices))
-    log.append(f"divider delay at N = {RATIO}: {numpy.mean(delays) * 1e12:.1f} ps, {len(delays)} edges")
+    log.append(f"divider delay at N = {ratio}: {numpy.mean(delays) * 1e12:.1f} ps, {len(delays)} edges")
     return grid[indices], numpy.array([measured[index] for index in indices]), float(numpy.mean(delays))
 
 
-def loop_fit(corner, band, vtune, slope):
+def loop_fit(corner, band, vtune, slope, ratio=RATIO):
     """What the settling and the comparison use, in a folder of its own: the pump table, the detector,
     the filter, the precharge and bias start, and the preset band near the lock, whose fit file
     declares that band alone."""
@@ -320,22 +334,22 @@ def loop_fit(corner, band, vtune, slope):
         values |= fit.filter_elements(fitting, log)
         values["precharge_v"], values["precharge_ohm"] = fit.precharge(fitting, log)
         values["bias_start_s"] = fit.bias_start(fitting, log)
-        values["vtune"], row, values["divider_delay_s"] = band_row(fitting, band, vtune, slope, log)
+        values["vtune"], row, values["divider_delay_s"] = band_row(fitting, band, vtune, slope, log, ratio)
     finally:
         log.append(f"fit took {clock.perf_counter() - began:.1f} s")
         (folder / "fit_log.txt").write_text("\n".join(log) + "\n")
     values["vco"] = fit.BandRows({band: row})
     path = folder / "fit.txt"
-    fit.write_fit(values, path, f"generated by python3 -m model.pll loop at {corner.name}, band {band} near the lock")
+    fit.write_fit(values, path, f"generated by python3 -m benches.loop at {corner.name}, N = {ratio}, band {band} near the lock")
     return path
 
 
-def settling(table, band, code, vtune):
+def settling(table, band, code, vtune, ratio=RATIO):
     """The linear loop at the preset, the cycles after which its start error stays within
     TAIL_BOUND_S, and the largest error it still holds over the held cycles after them."""
     from model import loop as linear
 
-    loop = linear.Loop(linear.pump_current(table, code, vtune), linear.kvco_at(table, band, vtune), RATIO,
+    loop = linear.Loop(linear.pump_current(table, code, vtune), linear.kvco_at(table, band, vtune), ratio,
                        table["r1_ohm"], table["c1_f"], table["c2_f"], table["r3_ohm"], table["c3_f"],
                        table["reference_hz"])
     try:
@@ -346,90 +360,136 @@ def settling(table, band, code, vtune):
     return loop, cycles, float(numpy.max(numpy.abs(tail)))
 
 
-def model_error(corner, waves, ref_rise, errors, first, band, code, path, executable):
-    """Starts the model at the transistors' state at the first held cycle and compares the two responses
-    to the reference step, each taken from its own mean over the last five held cycles, as a share of
-    the step."""
+def model_error(corner, waves, ref_rise, errors, band, code, ratio, path, executable):
+    """Starts the model at the transistors' state before the first reference edge after the release
+    and compares the two responses to the start's phase error over the settling and held cycles.
+    Each response is taken from its own static offset, the mean over its last five held cycles, and
+    the largest difference is returned as a share of the transistors' step from that offset."""
     from benches import fit, run
 
     table = fit.read_fit(path)
     time = waves["time"]
-    fb_edge = ref_rise[first] + errors[first]
+    fb_edge = ref_rise[0] + errors[0]
     out_rise = measure.crossings(time, waves["v(clk_out)"], corner.vdd / 2, "rise")
-    near = out_rise[(out_rise > fb_edge - 20 / OUTPUT_HZ) & (out_rise < fb_edge)]
+    near = out_rise[(out_rise > fb_edge - 20 / (REFERENCE_HZ * ratio)) & (out_rise < fb_edge)]
     if len(near) < 4:
-        raise SystemExit("pll: too few output edges before the first held cycle")
+        raise SystemExit("pll: too few output edges before the first fb edge")
     ring_period = (near[-1] - near[0]) / (len(near) - 1)
 
+    # the model starts on the oscillator's rising edge one cycle before the one that the divider turns
+    # into the first fb edge, or as many cycles before as put the first reference edge after the start
+    lead = fb_edge - table["divider_delay_s"] - ref_rise[0]
+    cycles_to_fb = max(1, math.ceil(lead / ring_period))
+    begin = fb_edge - table["divider_delay_s"] - cycles_to_fb * ring_period
+
     # the fit holds the band only near the lock, so the transistors' vtune must stay on its grid
-    compared = time >= fb_edge - ring_period
+    compared = time >= begin
     low, high = numpy.min(waves["v(xcore.vtune)"][compared]), numpy.max(waves["v(xcore.vtune)"][compared])
     if low < table["vtune"][0] or high > table["vtune"][-1]:
         raise SystemExit(f"pll: vtune moves over {low:.3f} to {high:.3f} V, beyond the fitted "
                          f"{table['vtune'][0]:.2f} to {table['vtune'][-1]:.2f} V")
 
-    # the model starts one oscillator cycle before the edge that the divider turns into this fb edge
-    begin = fb_edge - table["divider_delay_s"] - ring_period
-    state = {"band": band, "icp": code, "ratio": RATIO, "cycles_to_fb": 1.0,
-             "reference_s": ref_rise[first] - begin}
+    state = {"band": band, "icp": code, "ratio": ratio, "cycles_to_fb": float(cycles_to_fb),
+             "reference_s": ref_rise[0] - begin}
     for key, vector in (("vctrl", "v(xcore.vctrl)"), ("c1_top", "v(xcore.xfilter.c1_top)"), ("vtune", "v(xcore.vtune)")):
         state[key] = float(numpy.interp(begin, time, waves[vector]))
-    if state["reference_s"] < 0:
-        raise SystemExit("pll: the model would start after the first compared reference edge")
-    cycles = HELD_CYCLES + STEP_CYCLES
-    modelled = run.step(executable, path, state, corner.folder / "step", step_cycle=HELD_CYCLES, cycles=cycles)
-    measured = errors[first:first + cycles]
-    if len(measured) != cycles:
-        raise SystemExit(f"pll: {len(measured)} transistor cycles to compare, {cycles} needed")
-    base = slice(HELD_CYCLES - 5, HELD_CYCLES)
-    difference = (measured - measured[base].mean()) - (modelled - modelled[base].mean())
-    numpy.savetxt(corner.folder / "model_step.txt", numpy.column_stack([measured, modelled]),
+    cycles = len(errors)
+    modelled = run.step(executable, path, state, corner.folder / "start_model", step_cycle=cycles, cycles=cycles,
+                        step_s=0.0)
+    numpy.savetxt(corner.folder / "model_start.txt", numpy.column_stack([errors, modelled]),
                   header="transistor_phase_error_s model_phase_error_s")
-    return float(numpy.max(numpy.abs(difference[HELD_CYCLES:])) / STEP_S * 100)
+    return agreement(errors, modelled)
 
 
-def loop(corner, behavioural):
+def agreement(measured, modelled):
+    """Largest difference of the two responses, each taken from its own static offset, in percent of
+    the measured step from its offset."""
+    from model import loop as linear
+
+    measured, modelled = numpy.asarray(measured, dtype=float), numpy.asarray(modelled, dtype=float)
+    if measured.shape != modelled.shape or len(measured) <= linear.OFFSET_CYCLES:
+        raise SystemExit(f"pll: {len(modelled)} model cycles against {len(measured)} transistor cycles")
+    if not (numpy.all(numpy.isfinite(measured)) and numpy.all(numpy.isfinite(modelled))):
+        raise SystemExit("pll: a compared phase error is not finite")
+    offset = linear.static_offset(measured)
+    difference = (measured - offset) - (modelled - linear.static_offset(modelled))
+    return float(numpy.max(numpy.abs(difference)) / abs(measured[0] - offset) * 100)
+
+
+def gain_fit(linear_loop, errors, offset):
+    """The factor on the linear loop's gain that fits the transistors' response to the small
+    reference step, the loop so scaled, and the largest residual as a share of the step. errors
+    begins at the first delayed reference edge, and offset is the static error held before it."""
+    from model import loop as linear
+
+    try:
+        factor = linear.fit_step_gain(linear_loop, -FIT_STEP_S, errors, offset)
+    except ValueError as error:
+        raise SystemExit(f"pll: the gain fit failed, {error}") from None
+    fitted = linear.scaled(linear_loop, factor)
+    residual = (numpy.asarray(errors) - offset) - fitted.start_response(-FIT_STEP_S, len(errors))
+    return factor, fitted, float(numpy.max(numpy.abs(residual)) / FIT_STEP_S * 100)
+
+
+def loop(corner, behavioural, ratio=RATIO, offset_ppm=0.0):
     from benches import fit, run
+    from model import loop as linear
 
-    band, frequency, step = preset(corner, behavioural)
-    code = pump_code(step, RATIO)
-    vtune, slope = preset_vtune(corner, band, frequency, behavioural)
+    began = clock.perf_counter()
+    output_hz = REFERENCE_HZ * ratio
+    band, frequency, step = preset(corner, behavioural, ratio)
+    code = pump_code(step, ratio)
+    vtune, slope = preset_vtune(corner, band, frequency, behavioural, ratio, offset_ppm)
+    measured_offset = {}
+    if offset_ppm:
+        preset_hz = ring_frequency_at(corner, band, vtune, behavioural, "offset", ratio)
+        measured_offset["preset_offset_ppm"] = (preset_hz / output_hz - 1) * 1e6
 
     # the model builds while ngspice runs
     building = concurrent.futures.ThreadPoolExecutor(1)
     built = building.submit(run.build, corner.folder / "model_build")
-    began = clock.perf_counter()
-    path = loop_fit(corner, band, vtune, slope)
-    fit_seconds = clock.perf_counter() - began
-    linear_loop, settle, tail = settling(fit.read_fit(path), band, code, vtune)
+    fit_began = clock.perf_counter()
+    path = loop_fit(corner, band, vtune, slope, ratio)
+    fit_seconds = clock.perf_counter() - fit_began
+    linear_loop, settle, tail = settling(fit.read_fit(path), band, code, vtune, ratio)
 
-    release, before, first = start(corner, band, code, vtune, behavioural)
+    # the small step follows the held cycles, and one reference edge past its cycles closes them
+    release, before, first = start(corner, band, code, vtune, behavioural, ratio)
     period = 1 / REFERENCE_HZ
-    step_at = settle + HELD_CYCLES
-    compared = [first + k * period + STEP_S * (k >= step_at) for k in range(step_at + STEP_CYCLES)]
-    stop = compared[-1] + period / 2
-    text = run_ngspice(loop_deck(corner, band, code, vtune, behavioural, release, before + compared, stop, "loop"), "loop",
-                       corner)
+    cycles = settle + HELD_CYCLES
+    try:
+        fitted_cycles = max(linear.MINIMUM_CYCLES, linear.settling_cycles(linear_loop, FIT_STEP_S, FIT_SHARE * FIT_STEP_S))
+    except ValueError as error:
+        raise SystemExit(f"pll: the small step at the preset, {error}") from None
+    total = cycles + fitted_cycles
+    edges = [first + k * period + FIT_STEP_S * (k >= cycles) for k in range(total + 1)]
+    stop = edges[-1] + period / 2
+    text = run_ngspice(loop_deck(corner, band, code, vtune, behavioural, release, before + edges, stop, "loop", ratio),
+                       "loop", corner)
 
     waves = measure.read_wrdata(corner.folder / "loop.txt")
     time = waves["time"]
     level = corner.vdd / 2
     ref_rise = measure.crossings(time, waves["v(ref_clk)"], level, "rise")
     ref_rise = ref_rise[ref_rise > release]
+    if len(ref_rise) < total + 1:
+        raise SystemExit(f"pll: {len(ref_rise)} reference edges after the release, {total + 1} expected")
     fb_rise = measure.crossings(time, waves["v(fb_clk)"], level, "rise")
     fb_rise = fb_rise[fb_rise > release]
-    errors = measure.phase_errors(ref_rise[:step_at + STEP_CYCLES], fb_rise)
-    held = errors[settle:step_at]
-    held_from, held_to = ref_rise[settle], ref_rise[step_at]
+    every = measure.phase_errors(ref_rise[:total], fb_rise)
+    errors, stepped = every[:cycles], every[cycles:]
+    held = errors[settle:]
+    held_from, held_to = ref_rise[settle], ref_rise[cycles]
     out_rise = measure.crossings(time, waves["v(clk_out)"], level, "rise")
     spur = measure.spur_dbc(out_rise[(out_rise > held_from) & (out_rise < held_to)], REFERENCE_HZ)
     floor = SPUR_FLOOR_DBC
     power = measure.average_power(time, -waves["i(vdd)"], corner.vdd, held_from, held_to)
-    settled = measure.settled_after(ref_rise[:step_at], errors[:step_at], LOCK_BOUND_S)
-    agreement = model_error(corner, waves, ref_rise, errors, settle, band, code, path, built.result())
-    building.shutdown()
-    numpy.savetxt(corner.folder / "phase_error.txt", numpy.column_stack([ref_rise[:len(errors)], errors]),
+    settled = measure.settled_after(ref_rise[:cycles], errors, LOCK_BOUND_S)
+    numpy.savetxt(corner.folder / "phase_error.txt", numpy.column_stack([ref_rise[:total], every]),
                   header="reference_edge_s phase_error_s")
+    agreement = model_error(corner, waves, ref_rise, errors, band, code, ratio, path, built.result())
+    building.shutdown()
+    factor, fitted, residual = gain_fit(linear_loop, stepped, float(numpy.mean(held[-linear.OFFSET_CYCLES:])))
 
     figures = {
         "start_error_ps": abs(errors[0]) * 1e12,
@@ -440,26 +500,59 @@ def loop(corner, behavioural):
         "settle_us": (settled - ref_rise[0]) * 1e6 if settled is not None else float("nan"),
         "bandwidth_mhz": linear_loop.unity_gain_hz() / 1e6,
         "phase_margin_deg": linear_loop.phase_margin_deg(),
+        "loop_gain_ratio": factor,
+        "transistor_bandwidth_mhz": fitted.unity_gain_hz() / 1e6,
+        "bandwidth_ratio": fitted.unity_gain_hz() / linear_loop.unity_gain_hz(),
+        "gain_fit_error_pct": residual,
+        "fit_cycles": fitted_cycles,
         "spur_dbc": max(spur, floor),
         "spur_raw_dbc": spur,
         "spur_floor_dbc": floor,
         "power_mw": power * 1e3,
         "model_error_pct": agreement,
+        "ratio": ratio,
         "band": band,
         "band_step_counts": step,
         "pump_code": code,
-        "start_offset_ppm": (frequency / OUTPUT_HZ - 1) * 1e6,
+        "start_offset_ppm": (frequency / output_hz - 1) * 1e6,
+        "offset_ppm": offset_ppm,
+        **measured_offset,
         "preset_vtune_v": vtune,
         "fit_s": fit_seconds,
         "loop_cpu_s": analysis_seconds(text),
+        "wall_s": clock.perf_counter() - began,
     }
     # the sign-off command reads every line of standard output as a figure or an error
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
+def ratio_argument(text):
+    try:
+        ratio = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"N must be a whole number from {RATIOS[0]} to {RATIOS[-1]}, not {text!r}") from None
+    if ratio not in RATIOS:
+        raise argparse.ArgumentTypeError(f"N must be {RATIOS[0]} to {RATIOS[-1]}, not {ratio}")
+    return ratio
+
+
+def offset_argument(text):
+    try:
+        offset = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"the offset must be a number of ppm, not {text!r}") from None
+    if not (math.isfinite(offset) and abs(offset) <= MAXIMUM_OFFSET_PPM):
+        raise argparse.ArgumentTypeError(f"the offset must lie within ±{MAXIMUM_OFFSET_PPM:g} ppm, not {text}")
+    return offset
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.loop")
+    parser.add_argument("--ratio", type=ratio_argument, default=RATIO,
+                        help=f"divider ratio N, {RATIOS[0]} to {RATIOS[-1]}, for an output of N times 50 MHz")
+    parser.add_argument("--offset-ppm", type=offset_argument, default=0.0,
+                        help="preset frequency offset, positive for a ring that starts fast")
     parser.add_argument("--floor", action="store_true", help="the spur's numerical floor on a ring that nothing modulates")
     parser.add_argument("--behavioural", default="", help="blocks to run as their stand-ins, with commas between them")
     args = parser.parse_args(argv)
@@ -468,11 +561,11 @@ def main(argv=None):
         parser.error(f"no block {', '.join(unknown)}")
     corner = Corner.from_environment()
     if args.floor:
-        band, frequency, _ = preset(corner, behavioural)
-        vtune, _ = preset_vtune(corner, band, frequency, behavioural)
-        print(f"spur_floor_dbc = {spur_floor(corner, band, vtune, behavioural):.6g}")
+        band, frequency, _ = preset(corner, behavioural, args.ratio)
+        vtune, _ = preset_vtune(corner, band, frequency, behavioural, args.ratio)
+        print(f"spur_floor_dbc = {spur_floor(corner, band, vtune, behavioural, args.ratio):.6g}")
     else:
-        loop(corner, behavioural)
+        loop(corner, behavioural, args.ratio, args.offset_ppm)
 
 
 if __name__ == "__main__":

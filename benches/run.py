@@ -107,7 +107,7 @@ def number(fields, key, kind=float):
 
 def lock(executable, fit_path, ratio, folder):
     """A cold start from reset at the given ratio, run 5 us past lock. Returns lock_us from the release
-    of rst_n, band, icp, vtune and cal_fail at the end, the assertion count, and locked, error_ps (the
+    of rst_n, band, icp, the band step in counts, vtune and cal_fail at the end, the assertion count, and locked, error_ps (the
     last phase error) and spread_ps (its spread over the last 2 us). A run that never locks returns
     lock_us at the bound with locked False, and says so on standard error."""
     text = simulate(executable, fit_path, ["+mode=lock", f"+ratio={int(ratio)}"], folder, f"lock_{int(ratio)}")
@@ -117,6 +117,7 @@ def lock(executable, fit_path, ratio, folder):
         "lock_us": number(fields, "lock_us") if locked else BOUND_US,
         "band": number(fields, "band", int),
         "icp": number(fields, "icp", int),
+        "step": number(fields, "step", int),
         "vtune": number(fields, "vtune"),
         "cal_fail": bool(number(fields, "cal_fail", int)),
         "assertions": assertions,
@@ -129,9 +130,10 @@ def lock(executable, fit_path, ratio, folder):
     return result
 
 
-def step(executable, fit_path, state, folder, step_cycle=20, cycles=120):
+def step(executable, fit_path, state, folder, step_cycle=20, cycles=120, step_s=STEP_S):
     """The loop without its controller, started locked from state, with the reference delayed by
-    1 ns from step_cycle on. Returns fb minus reference (s) at each of the cycles reference edges.
+    step_s from step_cycle on. Returns fb minus reference (s) at each of the cycles reference edges.
+    A step of 0 runs the loop from its start alone.
 
     state holds band, icp, ratio, vctrl, c1_top and vtune (V) at the start, and reference_s, the
     time from the start to the first reference edge. The start is taken on the oscillator's rising
@@ -143,7 +145,9 @@ def step(executable, fit_path, state, folder, step_cycle=20, cycles=120):
         raise ValueError(f"model: the step state lacks {', '.join(missing)}")
     if state["reference_s"] < 0 or state.get("cycles_to_fb", 0) < 0:
         raise ValueError("model: reference_s and cycles_to_fb must not be negative")
-    arguments = ["+mode=step", f"+step_cycle={int(step_cycle)}", f"+cycles={int(cycles)}", f"+step_s={STEP_S:.6e}"]
+    if not numpy.isfinite(step_s):
+        raise ValueError(f"model: the step must be finite, not {step_s}")
+    arguments = ["+mode=step", f"+step_cycle={int(step_cycle)}", f"+cycles={int(cycles)}", f"+step_s={float(step_s):.6e}"]
     arguments += [f"+{key}={int(state[key])}" for key in ("band", "icp", "ratio")]
     arguments += [f"+{key}={float(state[key]):.12e}" for key in ("vctrl", "c1_top", "vtune", "reference_s")]
     arguments.append(f"+cycles_to_fb={float(state.get('cycles_to_fb', 0.0)):.12e}")

@@ -750,7 +750,7 @@ def resample(frequency, values, at):
 def estimate(corner, fit, loop, folder, band=None, pump_code=None):
     """Random jitter at 700 MHz, 10 kHz to 25 MHz, closed loop, at one corner, with every term.
 
-    corner is a model.spice.Corner, fit the dict of model.fit.read_fit for the same corner, loop a
+    corner is a benches.spice.Corner, fit the dict of benches.fit.read_fit for the same corner, loop a
     model.loop.Loop for N = 14 at the locked band and vtune, band and pump_code the controller's
     choice (by default the band it would choose and the code nearest the loop's pump current at
     PUMP_UNIT_A a step). Simulations run in folder, which

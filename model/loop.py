@@ -1,3 +1,4 @@
+import copy
 import math
 
 import numpy as np
@@ -167,3 +168,71 @@ def figures(fit, ratio, band, vtune, code):
         "kvco_mhz_per_v": kvco / 1e6,
         "pump_ua": pump * 1e6,
     }
+
+
+# gain fit: factors scanned on a log grid, then the best bracket narrowed by golden sections
+GAIN_LOW = 0.2
+GAIN_HIGH = 5.0
+GAIN_POINTS = 49
+GAIN_SECTIONS = 40
+OFFSET_CYCLES = 5
+MINIMUM_CYCLES = 20
+START_SHARE = 0.1
+
+
+def scaled(loop, factor):
+    """The loop with its open-loop gain times factor, carried on the pump current."""
+    result = copy.copy(loop)
+    result.pump_a = loop.pump_a * factor
+    return result
+
+
+def static_offset(errors):
+    """Mean of the last OFFSET_CYCLES phase errors, where a settled response holds its static error."""
+    return float(np.mean(np.asarray(errors, dtype=float)[-OFFSET_CYCLES:]))
+
+
+def best_factor(loop, step_s, measured):
+    """The factor on the loop's gain whose response to a phase step best fits measured in the
+    least-squares sense."""
+    def cost(logarithm):
+        response = scaled(loop, math.exp(logarithm)).start_response(step_s, len(measured))
+        return float(np.sum((measured - response) ** 2))
+
+    grid = np.linspace(math.log(GAIN_LOW), math.log(GAIN_HIGH), GAIN_POINTS)
+    costs = [cost(point) for point in grid]
+    best = int(np.argmin(costs))
+    if best in (0, GAIN_POINTS - 1):
+        raise ValueError(f"no factor between {GAIN_LOW:g} and {GAIN_HIGH:g} fits the response")
+
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    left_cost, right_cost = cost(left), cost(right)
+    for _ in range(GAIN_SECTIONS):
+        if left_cost < right_cost:
+            high, right, right_cost = right, left, left_cost
+            left = high - ratio * (high - low)
+            left_cost = cost(left)
+        else:
+            low, left, left_cost = left, right, right_cost
+            right = low + ratio * (high - low)
+            right_cost = cost(right)
+    return math.exp((low + high) / 2)
+
+
+def fit_step_gain(loop, step_s, errors, offset_s):
+    """The factor on the loop's open-loop gain whose response to a phase step of step_s best fits the
+    measured phase errors, which begin at the step's first edge. offset_s is the static error held
+    before the step, so the response need not have settled by its last cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < MINIMUM_CYCLES:
+        raise ValueError(f"the response needs at least {MINIMUM_CYCLES} cycles, not {errors.size}")
+    if not (np.all(np.isfinite(errors)) and math.isfinite(offset_s)):
+        raise ValueError("the response or its offset holds a value that is not finite")
+    if not (math.isfinite(step_s) and step_s != 0):
+        raise ValueError(f"the step must be finite and not zero, not {step_s}")
+    measured = errors - offset_s
+    if abs(measured[0] / step_s - 1) > START_SHARE:
+        raise ValueError(f"the response starts {measured[0]:.4g} s from its offset, not at the step of {step_s:.4g} s")
+    return best_factor(loop, step_s, measured)

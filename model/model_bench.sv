@@ -74,7 +74,7 @@ module model_bench;
     int ratio;
     real after_ps, lock_ps, finish_ps;
     bit locked;
-    logic [15:0] band, icp, status;
+    logic [15:0] band, icp, status, step;
 
     ratio = integer_plusarg("ratio");
     if (!$value$plusargs("after_us=%f", after_ps)) after_ps = 5.0;
@@ -122,8 +122,11 @@ module model_bench;
     address = 3'd4;
     #1;
     status = read_data;
-    $display("result lock_us=%0.4f locked=%0d band=%0d icp=%0d vtune=%0.6f cal_fail=%0d lock=%0d error_ps=%0.4f spread_ps=%0.4f",
-             lock_ps * 1.0e-6, locked, band[3:0], icp[3:0], dut.analog.vtune, status[3], status[0],
+    address = 3'd6;
+    #1;
+    step = read_data;
+    $display("result lock_us=%0.4f locked=%0d band=%0d icp=%0d step=%0d vtune=%0.6f cal_fail=%0d lock=%0d error_ps=%0.4f spread_ps=%0.4f",
+             lock_ps * 1.0e-6, locked, band[3:0], icp[3:0], $signed(step), dut.analog.vtune, status[3], status[0],
              dut.analog.phase_error * 1.0e12, highest > lowest ? (highest - lowest) * 1.0e12 : 0.0);
   endtask
 

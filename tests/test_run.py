@@ -19,7 +19,7 @@ BANDS = CASES / "model_bands.txt"
 RATIO = 14
 PERIOD = 20e-9
 DIVIDER_DELAY = 2.5e-10
-LOCKED = "result lock_us=11.4650 locked=1 band=9 icp=14 vtune=0.780000 cal_fail=0 lock=1 error_ps=-0.0100 spread_ps=0.0200\n"
+LOCKED = "result lock_us=11.4650 locked=1 band=9 icp=14 step=12 vtune=0.780000 cal_fail=0 lock=1 error_ps=-0.0100 spread_ps=0.0200\n"
 COUNT = "assertions = 0\n"
 
 
@@ -168,6 +168,20 @@ class FlatStepTest(unittest.TestCase):
 
     def test_verilator(self):
         self.check("verilator")
+
+    def test_no_step(self):
+        errors = run.step(executable("verilator"), FLAT, state(), folder(self), step_cycle=10, cycles=20, step_s=0.0)
+        np.testing.assert_allclose(errors, -PERIOD * (1 - 1 / 1.001) * np.arange(20), rtol=0, atol=5e-15)
+
+    def test_early_step(self):
+        # a step of -0.5 ns advances the reference, so fb falls behind by as much
+        errors = run.step(executable("verilator"), FLAT, state(), folder(self), step_cycle=10, cycles=20, step_s=-0.5e-9)
+        expected = -PERIOD * (1 - 1 / 1.001) * np.arange(20) + 0.5e-9 * (np.arange(20) >= 10)
+        np.testing.assert_allclose(errors, expected, rtol=0, atol=5e-15)
+
+    def test_garbled_step(self):
+        with self.assertRaisesRegex(ValueError, "finite"):
+            run.step(executable("verilator"), FLAT, state(), folder(self), cycles=20, step_s=float("nan"))
 
 
 def read_case(path):
