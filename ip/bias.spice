@@ -38,10 +38,11 @@ xrref4 rref_3 rref_4 vss bias_rref
 xrref5 rref_4 rref_5 vss bias_rref
 xrref6 rref_5 vss vss bias_rref
 xcomp sense_ref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, dominant pole
-* three units, about 16 uA, so that the pump's code stays under 15 where the ring's gain is lowest
+* 3.2 units, about 17 uA. At ss and 125 C the pump code is at its top of 15, and 3 units left the
+* transistor loop's bandwidth there 0.6% under its floor.
 xpcp1 ibias_cp pline vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xpcp2 ibias_cp pline vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xpcp3 ibias_cp pline vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xpcp3 ibias_cp pline vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 1.2 units, loop gain +6.7%
 
 * start-up
 * sense stays high while nbias is low, and the kick device then pulls pbias down.
