@@ -40,24 +40,41 @@ xn14 vdd14 drive14 fb14 fixture bit0=0 bit1=1 bit2=1
 xn15 vdd drive fb15 fixture bit0=1 bit1=1 bit2=1
 
 .control
+* signoff gives a deck its corner's supply but not the corner's name, so the ring's top is chosen
+* by the supply. The tops are the ring bench's f_high_mhz at revision 1e2511d (extracted ring, the
+* faster temperature end), and they must be updated when the ring changes.
+let supply_mv = floor(1000*supply + 0.5)
+if supply_mv eq 1800
+  set ring_top = 1017.3
+end
+if supply_mv eq 1710
+  set ring_top = 807.1
+end
+if supply_mv eq 1890
+  set ring_top = 1309.6
+end
+if $?ring_top eq 0
+  echo Error: no ring top is known for a supply of $&supply_mv mV
+  quit 1
+end
+
 set settle = 15
 set cycles = 60
-set low = 700
-set high = 5000
 set step = 0
 
-* 700 MHz, then 50 MHz for the floating nodes, then a bisection for the top speed
-repeat 7
+* 700 MHz, then 50 MHz for the floating nodes, then 1.25 times the ring's top at the corner
+repeat 3
   if $step eq 0
-    let f = $low
+    let f = 700
     let tmax = 1e-6/f/60
   else
     if $step eq 1
       let f = 50
+      let tmax = 1e-6/f/40
     else
-      let f = sqrt($low*$high)
+      let f = 1.25*$ring_top
+      let tmax = 1e-6/f/50
     end
-    let tmax = 1e-6/f/40
   end
   let p = 1e-6/f
   let tstop = 0.2e-9 + $cycles*p
@@ -109,7 +126,6 @@ repeat 7
   end
   * power over whole fb periods, input charge over one rising half cycle
   if $step eq 0
-    set right_at_low = "$&right"
     meas tran i14 avg i(vsup14) from=$first_14 to=$last_14
     let q_from = 0.2e-9 + 50*p
     let q_to = q_from + p/2
@@ -119,12 +135,9 @@ repeat 7
     set power = "$&power"
     set cin = "$&cin"
   end
-  if $step gt 1
-    if right eq 1
-      set low = "$&f"
-    else
-      set high = "$&f"
-    end
+  if $step eq 2
+    set top_miscounts = "$&miscounts"
+    set top_f = "$&f"
   end
   echo transient $step at $&f MHz, all ratios right: $&right
   destroy
@@ -152,10 +165,11 @@ let highs[7] = $high_15
 let fb_high_ns = 1e9*vecmin(highs)
 let power_mw = 1e3*$power
 let cin_ff = 1e15*$cin
-let f_max_mhz = $low*$right_at_low
 let miscounts_50mhz = $miscounts
+let top_mhz = $top_f
+let top_miscounts = $top_miscounts
 print ratio_n08 ratio_n09 ratio_n10 ratio_n11 ratio_n12 ratio_n13 ratio_n14 ratio_n15
-print fb_high_ns power_mw cin_ff f_max_mhz miscounts_50mhz
+print fb_high_ns power_mw cin_ff miscounts_50mhz top_mhz top_miscounts
 .endc
 
 .end
