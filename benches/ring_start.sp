@@ -49,24 +49,99 @@ cw_vctrl vctrl 0 10f
 cfb fb 0 10f
 cspine clk_out 0 200f
 
+* Slow states, set by .ic at each run's operating point. ngspice keeps one largest step for a
+* whole run, so the stopped ring runs on its own at 1 ns, and the running ring starts with these
+* nodes where that run ended. The other two runs hold them at their own dc values from op,
+* because an .if block around the .ic lines stops ngspice from reading the kit's parameters.
+.param ic_c1_top=0 ic_vctrl=0 ic_vtune=0 ic_pbias=0 ic_pline=0 ic_sense_ref=0 ic_vpb=0 ic_vnb=0
+.ic v(xfilter.c1_top)={ic_c1_top} v(vctrl)={ic_vctrl} v(vtune)={ic_vtune}
+.ic v(xbias.pbias)={ic_pbias} v(xbias.pline)={ic_pline} v(xbias.sense_ref)={ic_sense_ref}
+.ic v(xring.vpb)={ic_vpb} v(xring.vnb)={ic_vnb}
+
 * The first count of the search starts after 100 cycles of precharge and 4 of settling, at 3.08 us.
-* The second run starts with everything on at its operating point, which is the settled state.
+* The running part starts at 1 us, 10 ns before vco_en rises, so the count starts at 2.08 us in it.
 .control
-tran 10p 3.22u 0 40p
-let half = v(vdd)[0] / 2
-meas tran count_first when v(clk_out)=$&half rise=1 td=3.08u
-meas tran count_last when v(clk_out)=$&half rise=41 td=3.08u
-let f_count_mhz = 40 / (count_last - count_first) / 1e6
-let high = 2 * half
-alter @vpd[pwl] = [ 0 0 1 0 ]
-alter @ven[pwl] = [ 0 $&high 1 $&high ]
-set count = $&f_count_mhz
-tran 10p 220n 0 40p
-let half = v(vdd)[0] / 2
-meas tran settled_first when v(clk_out)=$&half rise=1 td=40n
-meas tran settled_last when v(clk_out)=$&half rise=41 td=40n
-let f_settled_mhz = 40 / (settled_last - settled_first) / 1e6
-let f_count_mhz = $count
+set carried = ( c1_top vctrl vtune pbias pline sense_ref vpb vnb )
+set nodes = ( xfilter.c1_top vctrl vtune xbias.pbias xbias.pline xbias.sense_ref xring.vpb xring.vnb )
+set phase = 0
+
+* stopped ring from pd falling, settled ring, then the running ring from the stopped run's end
+repeat 3
+  if $phase lt 2
+    op
+    if $phase eq 0
+      let supply = v(vdd)
+      set high = "$&supply"
+    end
+    set held = ( )
+    foreach node $nodes
+      let value = v($node)
+      set held = ( $held $&value )
+    end
+  else
+    set held = ( $seams )
+  end
+
+  let index = 1
+  foreach name $carried
+    alterparam ic_$name = $held[$&index]
+    let index = index + 1
+  end
+  reset
+  if $phase eq 0
+    tran 1n 1u 0 1n
+  else
+    alter @vpd[pwl] = [ 0 0 1 0 ]
+    if $phase eq 1
+      alter @ven[pwl] = [ 0 $high 1 $high ]
+      tran 10p 220n 0 40p
+    else
+      alter @ven[pwl] = [ 0 0 10n 0 10.1n $high ]
+      tran 10p 2.22u 0 40p
+    end
+  end
+
+  * held nodes against their values at the run's first point
+  let index = 1
+  let shift = 0
+  foreach node $nodes
+    let start = v($node)[0]
+    let change = abs(start - $held[$&index])
+    if change gt shift
+      let shift = change
+    end
+    let index = index + 1
+  end
+  echo largest change of a held node at the start of run $phase: $&shift V
+
+  let half = v(vdd)[0] / 2
+  if $phase eq 0
+    let last = length(time) - 1
+    set seams = ( )
+    foreach node $nodes
+      let value = v($node)[last]
+      set seams = ( $seams $&value )
+    end
+    * sources of the settled run's operating point
+    alter @vpd[pwl] = [ 0 0 1 0 ]
+    alter @ven[pwl] = [ 0 $high 1 $high ]
+  end
+  if $phase eq 1
+    meas tran settled_first when v(clk_out)=$&half rise=1 td=40n
+    meas tran settled_last when v(clk_out)=$&half rise=41 td=40n
+    let f_settled_mhz = 40 / (settled_last - settled_first) / 1e6
+    set settled = "$&f_settled_mhz"
+  end
+  if $phase eq 2
+    meas tran count_first when v(clk_out)=$&half rise=1 td=2.08u
+    meas tran count_last when v(clk_out)=$&half rise=41 td=2.08u
+    let f_count_mhz = 40 / (count_last - count_first) / 1e6
+  end
+  let next = $phase + 1
+  set phase = "$&next"
+end
+
+let f_settled_mhz = $settled
 let count_error_pct = 100 * (f_count_mhz / f_settled_mhz - 1)
 print f_count_mhz f_settled_mhz count_error_pct
 .endc
