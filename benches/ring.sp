@@ -8,8 +8,13 @@ ring bench, band plan of ring_vco loaded by clock_buffer and divider
 .param vdd=1.8 vt=0.9 band=0
 * gmin stepping fails at most operating points of the extracted ring, so they go to source
 * stepping at once, and rshunt (1 pS from every node) keeps that converging at ss and -40 C
-.option method=trap klu gminsteps=0 rshunt=1e12
+.option method=trap klu gminsteps=0 noopiter rshunt=1e12
 .csparam supply = {vdd}
+
+* autostop ends each band point's run at the last edge that it measures, the fourth rising
+* edge of osc. The runs at 700 MHz clear it and run their full 7 cycles.
+.option autostop
+.meas tran last_edge when v(osc)={vdd/2} rise=4
 
 * supplies, the ring on its own source for its power
 vdd vdd 0 {vdd}
@@ -67,7 +72,7 @@ let points[0] = 0.5
 let points[1] = supply/2
 let points[2] = supply - 0.5
 let freq = vector(48)
-let fguess = 100e6
+let fguess = 250e6
 let fnow = 0
 let vnow = 0
 let tries = 0
@@ -97,9 +102,11 @@ set suffix = ( _lo_mhz _mid_mhz _hi_mhz )
 
 * band and vtune are set on their sources by alter, so that no run reloads the circuit
 
-* each run is measured over 4 cycles from the second rising edge, lasts 7 cycles of a guess
-* extrapolated from the bands below, and is repeated with the measured frequency when it comes
-* out more than 20% faster than the guess, so the step stays near 50 a cycle
+* each run is measured over 2 cycles from the second rising edge, at a step of 1/50 of the period
+* of a guess extrapolated from the bands below, and is repeated with the measured frequency when
+* it comes out more than 20% faster than the guess. Its stop time of 10 guessed cycles is only a
+* bound, because autostop ends it at the fourth rising edge. Band 0 at 0.5 V starts from 250 MHz,
+* inside the spread of that point over the corners.
 while band_index < 16
   let edge = 0
   while edge < 3
@@ -134,13 +141,15 @@ while band_index < 16
     alter vtune dc = $&vnow
     let tries = 0
     while tries < 3
+      * band point measure
       let period = 1/fguess
-      let tstop = 7*period
+      let tstop = 10*period
       let tmax = period/50
       tran $&tmax $&tstop 0 $&tmax
       meas tran tfirst when v(osc)=$&half rise=2
-      meas tran tlast when v(osc)=$&half rise=6
-      let fnow = 4/(tlast - tfirst)
+      meas tran tlast when v(osc)=$&half rise=4
+      let fnow = 2/(tlast - tfirst)
+      * end of band point measure
       if fnow > 1.2*fguess
         let fguess = fnow
         let tries = tries + 1
@@ -231,6 +240,7 @@ alter vband1 dc = $&level1
 alter vband2 dc = $&level2
 alter vband3 dc = $&level3
 alter vtune dc = $&vt700
+option autostop=0
 let fguess = 0.95*700e6
 let period = 1/fguess
 let tstop = 7*period

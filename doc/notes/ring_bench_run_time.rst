@@ -118,3 +118,118 @@ wrote for those runs, with their control sections replaced. No run at ff was mad
 
 The decks later went to source stepping at once with a 1 pS shunt on every node, and the ring
 bench to alter in place of reset (doc/notes/ring_operating_points.rst).
+
+Two measured cycles and autostop
+--------------------------------
+
+In runs of the deck at tt (−40 and 125 °C) and at ss (−40 and 125 °C), every condition made 51
+transients: the 48 band points, one repeat and the two runs at 700 MHz. The only repeat was
+the first try of band 0 at its 100 MHz guess, and all 51 operating points converged by source
+stepping. A point in band 8 at vtune = 0.9 V and ss, 125 °C, run on its own with ``rusage``, took
+2,783 Newton iterations. Of these, 1,020 went to the operating point and 1,763 to the 399 time
+points of its 7 cycles (2.3 s of its 3.9 s of analysis), so the operating points are about 37%
+of the bench's work and the transients the rest. Each run went on for about 2 cycles after the
+last edge that it measured.
+
+The band points are now measured over 2 cycles from the second rising edge, with the step still
+1/50 of the guessed period. ``.option autostop`` with a netlist measure on the fourth rising edge
+of osc ends each run at that edge, and the stop time of 10 guessed cycles is only a bound. The
+same point then took 1,737 iterations, 717 of them for 165 time points. The first guess is
+250 MHz in place of 100 MHz, which drops the repeat at every condition run. At ss that guess lies
+above the ring's lowest point, so that point gets more than 50 steps a cycle (72 at ss and
+−40 °C), and at ff it is within 20% below it. The two runs at 700 MHz clear autostop and keep
+their 7 cycles and 4-cycle measure, so power_mw and kvco_700_mhz_per_v keep their method.
+``noopiter`` skips the Newton pass that fails at every point before source stepping (960 in
+place of 1,061 iterations for the operating point above, the same solution).
+
+.. list-table:: Figures of the old deck and the new one, ``signoff sim signoff/lulring.toml ring``
+   :header-rows: 1
+
+   * - Figure
+     - tt, −40 °C
+     - tt, 125 °C
+     - ss, −40 °C
+     - ss, 125 °C
+   * - f_low_mhz
+     - 210.62 and 210.86
+     - 233.58 and 233.75
+     - 172.62 and 172.75
+     - 202.09 and 202.35
+   * - f_high_mhz
+     - 1007.53 and 1007.32
+     - 1017.30 and 1017.34
+     - 767.17 and 767.01
+     - 807.12 and 807.10
+   * - worst overlap_pct (bands 13 and 14)
+     - 48.77 and 48.60
+     - 33.33 and 33.17
+     - 37.13 and 37.19
+     - 24.89 and 24.52
+   * - largest move of an overlap_pct
+     - −0.22 points
+     - −0.39 points
+     - −0.45 points
+     - −0.43 points
+   * - largest move in the band table
+     - +0.115% (f_b00_lo_mhz)
+     - −0.082% (f_b05_mid_mhz)
+     - +0.074% (f_b00_lo_mhz)
+     - +0.128% (f_b00_lo_mhz)
+   * - largest move in the band table, band 0 at 0.5 V left out
+     - −0.075%
+     - −0.077%
+     - −0.048%
+     - −0.041%
+   * - tuning_monotonic
+     - 1 and 1
+     - 1 and 1
+     - 1 and 1
+     - 1 and 1
+   * - band_700
+     - 8 and 8
+     - 7 and 7
+     - 13 and 13
+     - 11 and 11
+   * - vtune_700
+     - 0.9165 and 0.9186 V
+     - 0.9556 and 0.9586 V
+     - 0.9763 and 0.9787 V
+     - 1.1135 and 1.1150 V
+   * - f_700_mhz
+     - 700.47 and 700.75
+     - 701.38 and 701.71
+     - 701.35 and 701.53
+     - 700.91 and 700.97
+   * - power_mw
+     - 1.8167 and 1.8183
+     - 2.0478 and 2.0500
+     - 1.6411 and 1.6426
+     - 1.8248 and 1.8256
+   * - kvco_700_mhz_per_v
+     - 161.71 and 162.88
+     - 104.85 and 104.08
+     - 78.42 and 78.27
+     - 43.62 and 43.76
+   * - transients
+     - 51 and 50
+     - 51 and 50
+     - 51 and 50
+     - 51 and 50
+   * - wall time
+     - 215 s and 121 s
+     - 204 s and 133 s
+     - 228 s and 120 s
+     - 262 s and 137 s
+
+The 48 entries of the band table moved by a median of 0.014 to 0.024% at the four conditions.
+The worst overlap at ss and 125 °C keeps 4.5 of its 4.9 points of margin over 20%, and
+f_high_mhz at ss and −40 °C moved by 0.16 MHz against a margin of 67 MHz. Band 0 at 0.5 V moved
+most because its guess now gives it more steps a cycle. The other moves are at most about twice
+those that a change of time points gave with 4 cycles (±0.03% on a frequency and up to about
+0.25 points on an overlap), which a window half as long can be expected to give.
+
+The old deck was ``git show HEAD:benches/ring.sp`` run from a copy of signoff/lulring.toml that
+pointed at it (its .include lines one level deeper), the new one from signoff/lulring.toml. The
+two conditions at tt ran side by side, and so did the two at ss. Both sets ran on the 8-core
+machine beside other people's simulations, so the times are rough. Together they fell from
+909 s to 511 s. No run was made at ff.
