@@ -50,7 +50,10 @@ op
 let full = v(vdd_bench)
 set full = "$&full"
 
-* up and down currents for codes 5, 8, 14 and 15 at the five window points
+* up and down currents for codes 5, 8, 14 and 15 at the five window points, and each code's
+* current per unit at the middle of the window
+set up_units = ( )
+set down_units = ( )
 foreach code 5 8 14 15
   let bits = vector(4)
   let rest = $code
@@ -86,9 +89,44 @@ foreach code 5 8 14 15
       let down_ua = -1e6*i(vctrl)
       echo "up_current_ua_icp$code = $&up_ua"
       echo "down_current_ua_icp$code = $&down_ua"
+      let unit = up_ua/$code
+      set up_units = ( $up_units $&unit )
+      let unit = down_ua/$code
+      set down_units = ( $down_units $&unit )
     end
   end
 end
+
+* largest departure of a code's current per unit from code 15's, up or down
+* pump code error
+let up_unit = vector(4)
+let down_unit = vector(4)
+let up_count = 0
+foreach unit $up_units
+  if up_count lt 4
+    let up_unit[up_count] = $unit
+  end
+  let up_count = up_count + 1
+end
+let down_count = 0
+foreach unit $down_units
+  if down_count lt 4
+    let down_unit[down_count] = $unit
+  end
+  let down_count = down_count + 1
+end
+if up_count eq 4 and down_count eq 4 and up_unit[3] gt 0 and down_unit[3] gt 0
+  let up_error = vecmax(abs(up_unit/up_unit[3] - 1))
+  let down_error = vecmax(abs(down_unit/down_unit[3] - 1))
+  let pump_code_error_pct = 100*up_error
+  if down_error gt up_error
+    let pump_code_error_pct = 100*down_error
+  end
+  print pump_code_error_pct
+else
+  echo "pump code error: $&up_count up and $&down_count down currents, 4 positive ones expected"
+end
+* end of pump code error
 
 * capacitance at vctrl with both currents in the dummy, then with up steered
 * to vctrl at the top of the window, icp = 14, and at fb
