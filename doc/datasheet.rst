@@ -39,11 +39,11 @@ Loop
      - 0.5 V to vdd − 0.5 V on vtune
      -
    * - Oscillator gain near 700 MHz
-     - 44 to 266 MHz/V, at the band and vtune that the controller chooses for 700 MHz
-     - ring bench, extracted ring, CI run of 000f856 at each corner, −40 and 125 °C
+     - 44 to 265 MHz/V, at the band and vtune that the controller chooses for 700 MHz
+     - ring bench, extracted ring, CI run of afa2a87 at each corner, −40 and 125 °C
    * - Pump current
-     - icp × 6.6 µA at tt, icp = round(10.5 N / STEP) set by the controller (52.6 µA at icp = 8, tt)
-     - pfdcp_dc bench, ``signoff sim`` at tt
+     - icp × 6.9 µA at tt, icp = round(21 N / STEP) set by the controller from the 256-cycle band step (55.4 µA at icp = 8, tt)
+     - pfdcp_dc bench, CI run of afa2a87 at tt
    * - R1, C1, C2
      - 20.57 kΩ, 28.13 pF, 0.310 pF at tt
      - filter_ac bench, ``signoff sim`` at tt
@@ -108,43 +108,59 @@ Operation
 The control logic lowers pd, waits 50 reference cycles for the bias, raises vco_en and holds hold
 high for 100 cycles of precharge and for the band search. The ring's band lines settle while hold
 keeps their filters bypassed. The start deck (benches/ring_start.sp) follows this sequence from pd
-falling and finds the ring within 0.03% of its settled frequency at the start of the first count
-at every corner (724.99 MHz against 725.06 MHz at tt, and −0.010%, +0.012% and +0.026% at tt, ss
-and ff, extracted ring, from one run of ``bash .ci/run`` on a clean clone of revision 000f856). hold falls
+falling and finds the ring within 0.08% of its settled frequency at the start of the first count
+at every corner (724.98 MHz against 725.05 MHz at tt, and −0.009%, +0.013% and −0.075% at tt, ss
+and ff, extracted ring, from one run of ``bash .ci/run`` on a clean clone of revision afa2a87). The
+deck runs the interval with the ring stopped as its own transient at a 1 ns step and starts the
+running ring from the state it ends with (doc/notes/ring_start_seam.rst). hold falls
 on a reference edge, which releases the pfd, the pump and the ring's filters together and closes
 the loop.
 
 Closed loop at the typical corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop bench (model/pll.py in loop mode) runs the whole loop on transistors, the ring on its
-extracted netlist and the other blocks as schematics. It first finds the band that the controller would
-choose for 700 MHz, the closer of the searched band and its upper neighbour at vdd/2, and the band
-step between those two in the controller's counts, from which it takes the pump code as the controller does. Two more runs of the
-ring find the vtune at which that band gives 700 MHz. The closed-loop run starts from the operating
-point with hold high, the pump parked and the pfd in reset, and the filter at that vtune: its
-precharge switches are held open and a bench source sets its level through 10 MΩ, which moves the
-static phase error by under 0.1 ps. hold falls on the reference's falling edge before the first
-compared rising edge, which leads the divider's edge by 1.5 ns. The loop settles for settle_cycles
-reference cycles and holds 20, over which the phase error, the reference spur and the power are
-measured, and the reference is then delayed by 1 ns for 100 cycles. settle_cycles is the first cycle
-from which the linear loop of model/loop.py, at the preset band, code and vtune of the bench's own
-fit, keeps the 1.5 ns start within 5 ps (doc/notes/loop_settling_tail.rst). The whole run steps at most 28 ps, 51 points
+The loop bench (benches/loop.py, ``python3 -m benches.loop``) runs the whole loop on transistors,
+the ring on its extracted netlist and the other blocks as schematics, at N = 14 unless
+``--ratio N`` (8 to 14) asks for another. It first finds the band that the controller would
+choose for 50 MHz × N, the closer of the searched band and its upper neighbour at vdd/2, and the
+band step between those two in the controller's 256-cycle counts, from which it takes the pump
+code as the controller does. Two more runs of the ring find the vtune at which that band gives
+the output frequency. The closed-loop run starts from the operating point with hold high, the
+pump parked and the pfd in reset, and the filter at that vtune: its precharge switches are held
+open and a bench source sets its level through 10 MΩ, which moves the static phase error by under
+0.1 ps. hold falls on the reference's falling edge before the first compared rising edge, which
+leads the divider's edge by 1.5 ns. The loop settles for settle_cycles reference cycles and holds
+20, over which the phase error, the reference spur and the power are measured. settle_cycles is
+the first cycle from which the linear loop of model/loop.py, at the preset band, code and vtune
+of the bench's own fit, keeps the 1.5 ns start within 5 ps (doc/notes/loop_settling_tail.rst).
+After the held cycles the reference is delayed by 0.25 ns for fit_cycles cycles, 20 or as many as
+the linear loop needs to bring that step within 10%. The whole run steps at most 28 ps, 51 points
 a cycle at 700 MHz. The reference comes through 200 Ω with 100 ps edges, and the control inputs
 through 200 Ω.
 
 Before the transistor run the bench fits what the settling and the comparison use, at the same
-corner: the pump table, the detector, the filter, the precharge and bias start, and the preset band
-at the four vtune grid points around the preset, with the divider delay at N = 14. Its fit file
-declares that band alone, and the Python reader and model_fit.sv both refuse a lookup of any other
-band. The model then starts from the transistors' state at the first held cycle
-(band, code, vctrl, the C1 plate and vtune, and the divider's phase) and takes the same 1 ns step.
-model_error_pct is the largest difference of the two responses over the 100 cycles after the
-step, each taken from its own mean over the last five held cycles, as a share of the step.
+corner: the pump table, the detector, the filter, the precharge and bias start, and the preset
+band at the vtune grid points from one under the pair around the preset to 0.3 V over it, with
+the divider delay at the run's N. Its fit file declares that band alone, and the Python reader
+and model_fit.sv both refuse a lookup of any other band. The model then starts from the
+transistors' state one oscillator cycle before the first feedback edge after the release (band,
+code, vctrl, the C1 plate and vtune, and the time to the next reference edge) and runs the same
+start. model_error_pct is the largest difference of the two responses over the settling and held
+cycles, each taken from its own mean over the last five held cycles, as a share of the start
+error from that mean (doc/notes/loop_start_comparison.rst).
+
+The response to the 0.25 ns step gives the transistor loop's own bandwidth. The linear loop of
+the bench's fit, with the gain as its one free parameter, is fitted to that response by least
+squares from the mean of the last five held cycles. loop_gain_ratio is the fitted factor,
+transistor_bandwidth_mhz the scaled loop's unity-gain frequency, bandwidth_ratio its ratio to
+bandwidth_mhz, and gain_fit_error_pct the largest residual as a share of the step. The linear
+loop takes the detector as a delay of half a period plus 1 ns, while the transistors correct
+more of the step in its first cycle and overshoot more, so the residual is 9 to 23% and the
+factor is good to about as much (doc/notes/transistor_bandwidth_ss.rst).
 
 A noiseless run has a numerical floor under which its spur means nothing. The spur of a ring
 that nothing modulates, read over 20 reference cycles at the loop's time step, is −67.8 dBc at
-28 ps and −57.3 dBc at 40 ps (``python3 -m model.pll floor`` at tt, once, outside CI). spur_dbc
+28 ps and −57.3 dBc at 40 ps (``python3 -m benches.loop --floor`` at tt, once, outside CI). spur_dbc
 is printed as that floor where the spur read in the held window lies under it, and spur_raw_dbc
 keeps the reading.
 
@@ -156,66 +172,96 @@ keeps the reading.
      - tt
      - ss
      - ff
-   * - start_error_ps, phase error at the first compared edges
+   * - start_error_ps, phase error at the first compared edge
      - at least 1000
      - 1502
      - 1495
-     - 1524
+     - 1519
    * - lock_error_ps, largest phase error over the 20 held cycles
      - at most 150
-     - 26.5
-     - 24.5
-     - 13.1
+     - 26.1
+     - 24.4
+     - 13.7
    * - held_mean_ps, mean phase error over the held cycles
      - 
-     - −23.6
+     - −25.3
      - −22.6
-     - −11.0
+     - −10.4
    * - tail_ps, the linear loop's start error left in the held cycles
      - 
      - 4.8
      - 5.0
-     - 4.9
+     - 4.7
    * - settle_cycles, settling length chosen
      - 
-     - 105
-     - 144
+     - 104
+     - 143
      - 77
+   * - settle_us, from the first compared edge to the last excursion over 150 ps
+     - 
+     - 0.16
+     - 0.94
+     - 0.12
    * - bandwidth_mhz, linear loop at the preset
      - 
-     - 1.93
-     - 1.21
-     - 2.71
+     - 2.03
+     - 1.27
+     - 2.85
+   * - phase_margin_deg, linear loop at the preset
+     - 
+     - 65.7
+     - 68.8
+     - 62.1
+   * - loop_gain_ratio, fitted factor on the linear loop's gain
+     - 
+     - 1.16
+     - 0.99
+     - 1.16
+   * - transistor_bandwidth_mhz, unity-gain frequency of the fitted loop
+     - 1.2 to 3.5
+     - 2.33
+     - 1.255
+     - 3.29
+   * - gain_fit_error_pct, largest residual of the fit, share of the 0.25 ns step
+     - 
+     - 17.0
+     - 9.6
+     - 23.0
+   * - fit_cycles, cycles after the 0.25 ns step
+     - 
+     - 20
+     - 34
+     - 20
    * - spur_raw_dbc, reference spur at clk_out over the held cycles
      - at most −35
-     - −65.9
-     - −77.6
-     - −61.4
+     - −66.3
+     - −77.5
+     - −59.8
    * - spur_dbc, as judged (the floor where the reading lies under it)
      - at most −35
-     - −65.9
+     - −66.3
      - −67.8
-     - −61.4
+     - −59.8
    * - power_mw, all blocks at 700 MHz with the spine
      - at most 9 at tt (stretch 6)
-     - 3.28
-     - 3.07
-     - 3.51
-   * - model_error_pct, model against transistors after the 1 ns step
+     - 3.30
+     - 3.08
+     - 3.52
+   * - model_error_pct, model against transistors over the start
      - at most 20
-     - 6.4
-     - 10.8
-     - 7.5
+     - 13.5
+     - 13.4
+     - 11.9
    * - band
      - 
      - 7
      - 11
      - 5
-   * - band_step_counts, the controller's STEP
+   * - band_step_counts, the controller's STEP over 256 cycles
      - 
-     - 15
-     - 10
-     - 21
+     - 30
+     - 19
+     - 41
    * - pump_code
      - 
      - 10
@@ -225,35 +271,35 @@ keeps the reading.
      - 
      - −29514
      - −19034
-     - 23822
+     - 23859
    * - preset_vtune_v
      - 
      - 1.048
      - 1.087
-     - 0.881
-   * - settle_us, from the first compared edge to the last excursion over 150 ps
+     - 0.882
+   * - loop_cpu_s, ngspice's own analysis time of the closed loop
      - 
-     - 0.16
-     - 0.98
-     - 0.12
-   * - loop_cpu_s, ngspice's own analysis time
-     - 66 min time-out
+     - 1053
      - 1379
-     - 1411
-     - 1148
+     - 1076
+   * - wall_s, the bench's wall time
+     - 66 min time-out
+     - 1478
+     - 1806
+     - 1426
 
-These come from ``signoff sim signoff/lulring.toml loop --corner C`` at each corner, one run each on
-the working tree after revision a9bc026, extracted ring, other blocks schematic. The band, code and
-preset are those of the CI run of 000f856. Each corner runs at
-its own temperature and supply: tt at 25 °C and 1.8 V, ss at 125 °C and 1.71 V, ff at −40 °C and
+These come from the loop bench in the clean-clone CI run of revision afa2a87 (``signoff run
+signoff/lulring.toml``), extracted ring, other blocks schematic, N = 14. Each corner runs at its
+own temperature and supply: tt at 25 °C and 1.8 V, ss at 125 °C and 1.71 V, ff at −40 °C and
 1.89 V. One corner alone runs as ``signoff sim signoff/lulring.toml loop --corner C``, and tt is
-``make``. At ss the controller measures a band step of 10 counts and sets the pump code to its
+``make``. At ss the controller measures a band step of 19 counts and sets the pump code to its
 top, 15, and band 11 locks in its flat top at 1.09 V, so the loop is slowest there and settles
-longest (doc/notes/loop_gain_drawn_ring.rst, doc/notes/bandwidth_half_step.rst).
+longest (doc/notes/loop_gain_drawn_ring.rst, doc/notes/bandwidth_half_step.rst). The times are
+from that CI run, where other benches shared the machine, and move from run to run.
 
 Of the held error, the settling leaves at most 5 ps of the start (tail_ps) at every corner, and
 the rest is nearly constant over the 20 cycles (held_mean_ps). The detector and pump alone give
-4.1 to 10.2 ps at tt, −0.4 to 9.4 ps at ss and 1.7 to 11.7 ps at ff without mismatch (pfdcp,
+2.6 to 5.5 ps at tt, −1.6 to 3.3 ps at ss and −0.6 to 4.6 ps at ff without mismatch (pfdcp,
 nominal rows below), and −24 to 45 ps with it. The loop's held mean differs from these in part
 because the ring's frequency at a fixed vtune is still drifting over the held cycles and the loop tracks
 that ramp: C1 falls by 1.29 mV/µs at tt and 0.41 mV/µs at ss, a net pump current of 37 nA and
@@ -261,15 +307,14 @@ that ramp: C1 falls by 1.29 mV/µs at tt and 0.41 mV/µs at ss, a net pump curre
 held 23.8 ps (doc/notes/loop_settling_tail.rst). The spur is
 taken from the timing of clk_out's rising edges over the 20 held cycles, as the 50 MHz component of
 their phase, and at ss the reading lies under the floor. ngspice's devices are silent in transient, so
-this run says nothing about random jitter. The analysis times are from a shared machine, where
-other benches ran at the same time, and move from run to run.
+this run says nothing about random jitter.
 
 .. image:: lock_transient.png
 
 The lock transient at tt (drawn by doc/plots.py's lock_transient from the loop bench of the
-clean-clone CI run of fb3da33, extracted ring): the phase error at each compared reference edge,
-and vtune over the whole run with the 1 ns step of the reference after 125 cycles (105 settling
-and 20 held).
+clean-clone CI run of afa2a87, extracted ring): the phase error at each reference edge, and vtune
+over the whole run, with the 0.25 ns step of the reference after 124 cycles (104 settling and 20
+held).
 
 The loop was closed on behavioural stand-ins first (benches/behavioural.spice), and the blocks were
 put on transistors a few at a time. These were scratch runs of the same script at tt, on earlier
@@ -335,13 +380,13 @@ by a factor of about 2 over N (doc/notes/loop_gain_drawn_ring.rst). R1 and C2 ar
 times the first plan's loop gain to keep those points over the floor. The table gives the unity-gain frequency and the phase
 margin for each N at the band, code and vtune at which the model locks from reset, with the band
 search and the count errors of the controller's own counts. They come from the model bench in one
-run of ``bash .ci/run`` on a clean clone of revision 000f856 (``signoff run
+run of ``bash .ci/run`` on a clean clone of revision afa2a87 (``signoff run
 signoff/lulring.toml``), model fitted at the corner to the extracted ring. The bench fits every
 block at that corner and temperature, the ring on its extracted netlist and the other blocks as
 schematics, and keeps the corner's supply and resistor and capacitor corner at both temperatures.
 One condition alone runs as ``signoff sim signoff/lulring.toml model --corner C --at temp=T``.
 
-.. list-table:: Unity-gain frequency (MHz) and phase margin (°), with band, code and locked vtune, model bench, model fitted at the corner to the extracted ring
+.. list-table:: Unity-gain frequency (MHz) and phase margin (°) with the step as measured, the frequency with the step a count high and a count low, and band, code and locked vtune, model bench, model fitted at the corner to the extracted ring
    :header-rows: 1
 
    * - N
@@ -352,62 +397,67 @@ One condition alone runs as ``signoff sim signoff/lulring.toml model --corner C 
      - ff, −40 °C
      - ff, 125 °C
    * - 8
-     - 2.83, 61.7° (band 2, code 5, 0.92 V)
-     - 1.83, 66.6° (band 1, code 4, 1.02 V)
-     - 2.51, 62.6° (band 4, code 7, 0.93 V)
-     - 2.12, 64.5° (band 3, code 6, 0.86 V)
-     - 3.11, 60.8° (band 0, code 4, 1.05 V)
-     - 2.85, 62.0° (band 0, code 4, 0.99 V)
+     - 2.98, 60.7°; 2.98 high, 2.98 low (band 2, step 35, code 5, 0.92 V)
+     - 1.92, 66.2°; 1.92 high, 1.92 low (band 1, step 40, code 4, 1.02 V)
+     - 2.64, 61.7°; 2.28 high, 2.64 low (band 4, step 25, code 7, 0.93 V)
+     - 2.24, 63.7°; 2.24 high, 2.24 low (band 3, step 29, code 6, 0.86 V)
+     - 3.29, 59.9°; 2.49 high, 3.29 low (band 0, step 48, code 4, 1.05 V)
+     - 3.00, 61.2°; 2.28 high, 3.00 low (band 0, step 48, code 4, 0.98 V)
    * - 9
-     - 2.41, 64.0° (band 3, code 5, 0.91 V)
-     - 2.05, 65.6° (band 2, code 5, 0.97 V)
-     - 1.68, 67.4° (band 6, code 7, 0.72 V)
-     - 1.89, 66.0° (band 4, code 7, 0.91 V)
-     - 2.82, 62.2° (band 1, code 4, 0.98 V)
-     - 2.74, 62.6° (band 1, code 4, 0.88 V)
+     - 2.54, 63.3°; 2.54 high, 3.02 low (band 3, step 35, code 5, 0.91 V)
+     - 2.17, 65.0°; 2.17 high, 2.59 low (band 2, step 35, code 5, 0.97 V)
+     - 2.01, 65.8°; 1.76 high, 2.01 low (band 6, step 25, code 8, 0.72 V)
+     - 1.98, 65.4°; 1.98 high, 2.25 low (band 4, step 26, code 7, 0.91 V)
+     - 2.97, 61.5°; 2.97 high, 2.97 low (band 1, step 48, code 4, 0.98 V)
+     - 2.89, 61.8°; 2.89 high, 2.89 low (band 1, step 48, code 4, 0.88 V)
    * - 10
-     - 2.87, 61.4° (band 4, code 7, 0.88 V)
-     - 2.14, 65.1° (band 3, code 6, 0.94 V)
-     - 2.20, 64.6° (band 7, code 9, 0.84 V)
-     - 1.65, 67.3° (band 5, code 9, 1.04 V)
-     - 2.50, 63.6° (band 2, code 4, 0.90 V)
-     - 2.11, 65.2° (band 1, code 5, 1.12 V)
+     - 2.61, 62.9°; 2.61 high, 3.03 low (band 4, step 33, code 6, 0.88 V)
+     - 2.26, 64.5°; 2.26 high, 2.26 low (band 3, step 35, code 6, 0.94 V)
+     - 2.31, 63.9°; 2.31 high, 2.56 low (band 7, step 23, code 9, 0.84 V)
+     - 1.55, 67.8°; 1.55 high, 1.74 low (band 5, step 25, code 8, 1.04 V)
+     - 2.65, 63.0°; 2.65 high, 2.65 low (band 2, step 48, code 4, 0.90 V)
+     - 1.80, 66.0°; 1.80 high, 1.80 low (band 1, step 48, code 4, 1.12 V)
    * - 11
-     - 2.48, 63.6° (band 5, code 7, 0.88 V)
-     - 1.89, 66.3° (band 4, code 6, 0.90 V)
-     - 2.43, 63.2° (band 8, code 12, 0.95 V)
-     - 2.04, 65.0° (band 7, code 10, 0.78 V)
-     - 2.74, 62.6° (band 3, code 5, 0.84 V)
-     - 2.19, 65.0° (band 2, code 5, 1.00 V)
+     - 2.62, 62.9°; 2.62 high, 2.62 low (band 5, step 32, code 7, 0.88 V)
+     - 2.31, 64.2°; 1.99 high, 2.31 low (band 4, step 35, code 7, 0.90 V)
+     - 2.34, 63.7°; 2.34 high, 2.54 low (band 8, step 21, code 11, 0.95 V)
+     - 2.35, 62.9°; 2.15 high, 2.35 low (band 7, step 22, code 11, 0.78 V)
+     - 2.88, 61.9°; 2.88 high, 2.88 low (band 3, step 44, code 5, 0.84 V)
+     - 2.30, 64.5°; 2.30 high, 2.30 low (band 2, step 45, code 5, 1.00 V)
    * - 12
-     - 2.47, 63.7° (band 6, code 8, 0.88 V)
-     - 2.14, 65.1° (band 5, code 8, 0.90 V)
-     - 1.92, 66.2° (band 10, code 11, 0.82 V)
-     - 1.62, 67.5° (band 8, code 11, 0.92 V)
-     - 2.34, 64.2° (band 3, code 5, 1.01 V)
-     - 2.57, 63.4° (band 3, code 6, 0.90 V)
+     - 2.60, 63.0°; 2.60 high, 2.60 low (band 6, step 31, code 8, 0.88 V)
+     - 2.26, 64.5°; 2.26 high, 2.26 low (band 5, step 31, code 8, 0.90 V)
+     - 2.20, 64.6°; 2.02 high, 2.37 low (band 10, step 21, code 12, 0.82 V)
+     - 2.00, 65.3°; 1.85 high, 2.00 low (band 8, step 20, code 13, 0.92 V)
+     - 2.95, 61.6°; 2.47 high, 2.95 low (band 3, step 45, code 6, 1.00 V)
+     - 2.69, 62.8°; 2.26 high, 2.69 low (band 3, step 45, code 6, 0.90 V)
    * - 13
-     - 2.42, 63.9° (band 7, code 9, 0.90 V)
-     - 2.27, 64.4° (band 6, code 10, 0.90 V)
-     - 1.41, 68.4° (band 12, code 14, 0.69 V)
-     - 1.97, 65.5° (band 10, code 14, 0.74 V)
-     - 2.57, 63.3° (band 4, code 6, 0.94 V)
-     - 2.85, 62.0° (band 4, code 7, 0.81 V)
+     - 2.55, 63.3°; 2.55 high, 2.55 low (band 7, step 31, code 9, 0.90 V)
+     - 2.16, 65.0°; 2.16 high, 2.39 low (band 6, step 29, code 9, 0.90 V)
+     - 1.48, 68.2°; 1.48 high, 1.58 low (band 12, step 19, code 14, 0.69 V)
+     - 1.94, 65.7°; 1.80 high, 2.08 low (band 10, step 21, code 13, 0.74 V)
+     - 2.69, 62.8°; 2.69 high, 2.69 low (band 4, step 45, code 6, 0.94 V)
+     - 2.58, 63.3°; 2.58 high, 2.58 low (band 4, step 44, code 6, 0.81 V)
    * - 14
-     - 2.59, 63.0° (band 8, code 11, 0.91 V)
-     - 1.84, 66.5° (band 7, code 10, 0.94 V)
-     - 1.79, 66.9° (band 13, code 15, 0.95 V)
-     - 1.22, 68.9° (band 11, code 15, 1.08 V)
-     - 2.71, 62.7° (band 5, code 7, 0.88 V)
-     - 1.77, 66.1° (band 4, code 7, 1.09 V)
+     - 2.72, 62.3°; 2.48 high, 2.72 low (band 8, step 28, code 11, 0.91 V)
+     - 1.95, 66.1°; 1.76 high, 1.95 low (band 7, step 30, code 10, 0.94 V)
+     - 1.88, 66.4°; 1.88 high, 1.88 low (band 13, step 17, code 15, 0.95 V)
+     - 1.30, 68.8°; 1.30 high, 1.30 low (band 11, step 19, code 15, 1.08 V)
+     - 2.86, 62.1°; 2.86 high, 2.86 low (band 5, step 42, code 7, 0.88 V)
+     - 1.87, 65.9°; 1.87 high, 1.87 low (band 4, step 41, code 7, 1.09 V)
 
-Over all six conditions and N = 8 to 14 the unity-gain frequency lies within 1.22 to 3.11 MHz,
-against 1.2 to 3.5 MHz, and the margin within 60.8 to 68.9°, against at least 55°. Every lock
-lies inside the tuning window, between 0.69 and 1.12 V. The lowest frequencies are the two lock
-points half a band step from vdd/2 at ss: N = 14 at 125 °C in the flat top of band 11 (1.22 MHz)
-and N = 13 at −40 °C near the V-to-I's knee in band 12 (1.41 MHz), both with the pump code at or
-next to its top (doc/notes/bandwidth_half_step.rst). The margin to the floor at ss and 125 °C is
-2%. The lock time from reset, band search included, is 16.75 to 17.39 µs, against 25 µs.
+Over all six conditions, N = 8 to 14 and the three readings of the band step, the unity-gain
+frequency lies within 1.296 to 3.287 MHz, against 1.2 to 3.5 MHz, and the margin within 59.9 to
+68.8°, against at least 55°. A count either way moves the code by at most one step, and at
+ss and 125 °C, N = 14 the code stays at its top of 15 at every reading
+(doc/notes/band_step_resolution.rst). The lowest frequencies are the lock points half a band
+step from vdd/2 at ss: N = 14 at 125 °C in the flat top of band 11, and N = 13 at −40 °C near the
+V-to-I's knee in band 12, both with the pump code at or next to its top
+(doc/notes/bandwidth_half_step.rst). The margin to the floor at ss and 125 °C is 8%, after the
+pump reference was raised by 5.4% for the transistor loop (doc/notes/transistor_bandwidth_ss.rst),
+and the highest frequency, ff at −40 °C, N = 8, lies 6% under the ceiling. The lock time from
+reset, band search and the two 256-cycle counts of the band step included, is 21.86 to 22.51 µs,
+against 25 µs.
 
 Jitter
 ------
@@ -444,61 +494,61 @@ with the gain of the extracted ring.
      - ff, −40 °C
      - ff, 125 °C
    * - ring, white
-     - 1.48
-     - 1.90
-     - 1.49
-     - 2.00
-     - 1.62
-     - 2.03
+     - 1.45
+     - 1.86
+     - 1.46
+     - 1.96
+     - 1.59
+     - 1.99
    * - ring, flicker
-     - 2.04
-     - 1.89
-     - 1.89
-     - 2.49
-     - 2.55
-     - 1.98
+     - 1.97
+     - 1.81
+     - 1.82
+     - 2.38
+     - 2.45
+     - 1.90
    * - band-line filter resistors
-     - 0.63
-     - 0.49
-     - 0.68
-     - 0.59
+     - 0.60
+     - 0.46
      - 0.64
-     - 0.49
+     - 0.55
+     - 0.60
+     - 0.47
    * - bias and band mirrors
-     - 1.19
-     - 1.03
-     - 1.36
-     - 1.37
-     - 1.17
-     - 1.04
+     - 1.13
+     - 0.97
+     - 1.29
+     - 1.29
+     - 1.10
+     - 0.99
    * - V-to-I and tuning mirrors
-     - 1.77
-     - 1.38
-     - 1.19
-     - 0.87
-     - 2.49
-     - 1.66
+     - 1.72
+     - 1.34
+     - 1.16
+     - 0.84
+     - 2.41
+     - 1.60
    * - loop filter resistors
-     - 0.61
-     - 0.63
-     - 0.38
-     - 0.35
-     - 0.90
-     - 0.79
+     - 0.60
+     - 0.62
+     - 0.37
+     - 0.34
+     - 0.88
+     - 0.77
    * - charge pump
      - 0.72
-     - 0.75
+     - 0.74
      - 0.53
-     - 0.52
-     - 0.92
-     - 0.81
+     - 0.51
+     - 0.91
+     - 0.80
    * - total
-     - 3.49
-     - 3.37
-     - 3.16
-     - 3.68
-     - 4.33
-     - 3.66
+     - 3.38
+     - 3.26
+     - 3.04
+     - 3.54
+     - 4.19
+     - 3.55
    * - band, code and vtune at N = 14
      - 8, 11, 0.91 V
      - 7, 10, 0.94 V
@@ -507,26 +557,26 @@ with the gain of the extracted ring.
      - 5, 7, 0.88 V
      - 4, 7, 1.09 V
    * - fc at N = 14 (MHz)
-     - 2.59
-     - 1.84
-     - 1.79
-     - 1.22
-     - 2.71
-     - 1.77
+     - 2.72
+     - 1.95
+     - 1.88
+     - 1.30
+     - 2.86
+     - 1.87
    * - κ of the whole ring (√s)
      - 9.06×10⁻⁹
-     - 9.18×10⁻⁹
+     - 9.17×10⁻⁹
      - 6.93×10⁻⁹
-     - 7.48×10⁻⁹
+     - 7.49×10⁻⁹
      - 1.14×10⁻⁸
      - 9.92×10⁻⁹
    * - L(1 MHz), free-running (dBc/Hz)
-     - −97.7
-     - −100.1
-     - −101.1
-     - −101.7
-     - −95.1
-     - −99.5
+     − −97.7
+     − −100.2
+     − −101.1
+     − −101.7
+     − −95.1
+     − −99.5
    * - 1/f³ corner (MHz)
      - 3.4
      - 1.4
@@ -536,9 +586,9 @@ with the gain of the extracted ring.
      - 1.4
 
 These come from the model bench in the same run of ``bash .ci/run`` on a clean clone of revision
-000f856 (``signoff run signoff/lulring.toml``). Over the six conditions the worst estimate is
-4.33 ps at ff, −40 °C, against 15 ps (stretch 12 ps). The ring's flicker is the largest term at
-four of them, and its white noise, by under 3%, at tt and ff at 125 °C. The V-to-I comes next
+afa2a87 (``signoff run signoff/lulring.toml``). Over the six conditions the worst estimate is
+4.19 ps at ff, −40 °C, against 15 ps (stretch 12 ps). The ring's flicker is the largest term at
+four of them, and its white noise, by under 5%, at tt and ff at 125 °C. The V-to-I comes next
 at tt and ff at −40 °C. The shared tuning path is three times a unit's length for that reason
 (doc/notes/tuning_path_flicker.rst). The estimate with the loop forced to the 1.2 MHz bandwidth
 floor has not been run on the extracted ring.
@@ -546,7 +596,7 @@ floor has not been run on the extracted ring.
 .. image:: phase_noise.png
 
 Closed-loop phase noise by source at ff, −40 °C, the worst of the six conditions (drawn by
-doc/phase_noise.py from the model bench's phase_noise.txt in the CI run of 000f856, an estimate from simulated device noise, with the ring's device noise read on its
+doc/phase_noise.py from the model bench's phase_noise.txt in the CI run of afa2a87, an estimate from simulated device noise, with the ring's device noise read on its
 schematic and its gain on the extracted ring).
 
 
@@ -782,7 +832,7 @@ The ring's range rows run at both ends of the temperature range at every corner,
 slow ring is slowest cold and the bias spreads with temperature. The figures below are from the
 extracted ring, re-centred for its drawn wiring, with the bias cell feeding ibias and the clock
 buffer and divider as schematics. They come from the ring bench in one run of ``bash .ci/run`` on
-a clean clone of revision 000f856 (``signoff run signoff/lulring.toml``), extracted ring, other
+a clean clone of revision afa2a87 (``signoff run signoff/lulring.toml``), extracted ring, other
 blocks schematic. Each corner keeps its supply and its resistor and capacitor corner at both
 temperatures.
 
@@ -797,19 +847,19 @@ temperatures.
      - ff, −40 °C
      - ff, 125 °C
    * - f_low_mhz (band 0, vtune 0.5 V)
-     - 210.7
-     - 233.5
-     - 172.6
-     - 202.1
-     - 255.2
-     - 268.8
+     - 210.9
+     - 233.8
+     - 172.7
+     - 202.4
+     - 255.1
+     - 268.6
    * - f_high_mhz (band 15, vtune vdd − 0.5 V)
-     - 1007.6
+     - 1007.3
      - 1017.3
-     - 767.2
+     - 767.0
      - 807.1
-     - 1309.7
-     - 1267.9
+     - 1309.4
+     - 1268.0
    * - band 0 at vdd/2 (MHz)
      - 278
      - 317
@@ -825,12 +875,12 @@ temperatures.
      - 1258
      - 1243
    * - worst overlap_pct
-     - 48.8
-     - 33.3
-     - 37.3
-     - 24.9
-     - 55.4
-     - 38.6
+     - 48.6
+     - 33.2
+     - 37.2
+     - 24.5
+     - 55.1
+     - 38.3
    * - tuning_monotonic
      - 1
      - 1
@@ -847,37 +897,37 @@ temperatures.
      - 4, 1.13 V
    * - gain over 50 mV above that vtune (MHz/V)
      - 163
-     - 105
+     - 104
      - 78
      - 44
-     - 266
+     - 265
      - 126
 
 .. csv-table:: Band frequencies in MHz at vdd/2, same runs
    :header: "Band", "tt, −40 °C", "tt, 125 °C", "ss, −40 °C", "ss, 125 °C", "ff, −40 °C", "ff, 125 °C"
 
    0, 278, 317, 211, 257, 365, 389
-   1, 336, 379, 258, 306, 439, 465
-   2, 394, 439, 303, 355, 513, 538
-   3, 448, 494, 346, 399, 582, 608
-   4, 503, 550, 388, 443, 651, 676
-   5, 553, 600, 427, 482, 716, 740
-   6, 603, 650, 466, 522, 782, 803
-   7, 650, 695, 501, 557, 841, 861
-   8, 698, 742, 538, 594, 903, 920
-   9, 741, 783, 571, 626, 960, 972
-   10, 785, 824, 603, 658, 1016, 1024
-   11, 824, 861, 633, 686, 1067, 1071
-   12, 864, 899, 663, 716, 1119, 1119
-   13, 900, 933, 691, 742, 1167, 1161
-   14, 937, 967, 718, 769, 1214, 1204
+   1, 336, 379, 257, 306, 439, 465
+   2, 394, 439, 303, 355, 512, 538
+   3, 448, 494, 346, 398, 582, 607
+   4, 503, 549, 388, 443, 651, 676
+   5, 553, 599, 427, 482, 716, 739
+   6, 603, 650, 466, 522, 781, 802
+   7, 650, 695, 501, 557, 841, 860
+   8, 697, 742, 538, 594, 903, 920
+   9, 740, 783, 570, 626, 959, 972
+   10, 784, 824, 603, 658, 1015, 1024
+   11, 824, 861, 633, 686, 1066, 1071
+   12, 863, 899, 663, 716, 1119, 1119
+   13, 900, 933, 691, 742, 1166, 1161
+   14, 937, 967, 718, 769, 1214, 1205
    15, 971, 998, 743, 793, 1258, 1243
 
 The range is met at every condition: band 0 at 0.5 V lies at or under 269 MHz and band 15 at
 vdd − 0.5 V at or over 767 MHz (ss, −40 °C), against 400 and 700 MHz. The vdd/2 points no longer
 hold the margins planned in What changed in SKY130 (band 15 at least 800 MHz at ss, band 0 at most
 350 MHz at ff): band 15 at vdd/2 gives 743 to 793 MHz at ss, and band 0 at vdd/2 365 to 389 MHz
-at ff. The worst overlap of adjacent bands is 24.9%, between bands 13 and 14 at ss and 125 °C,
+at ff. The worst overlap of adjacent bands is 24.5%, between bands 13 and 14 at ss and 125 °C,
 against at least 20%.
 
 The controller ends its search by counting the searched band and its upper neighbour at vdd/2
@@ -894,7 +944,7 @@ ss and 1.5% at ff, and its lock points left the window (doc/notes/band_upper_hal
 .. image:: tuning_curves.png
 
 Tuning curves of the sixteen bands at tt, ss and ff, each at −40 and 125 °C (drawn by
-doc/plots.py from the ring bench of the CI run of 000f856, extracted ring), with the output range
+doc/plots.py from the ring bench of the clean-clone CI run of afa2a87, extracted ring), with the output range
 shaded.
 
 Temperature drift
@@ -1118,11 +1168,14 @@ Duty cycle are read on this extracted netlist, with the model fitted to it point
 Duty cycle
 ~~~~~~~~~~
 
-The duty bench (benches/duty.sp) searches, at each output frequency from 400 to 700 MHz in 50 MHz
-steps, the band whose vdd/2 point is the highest under it, sets vtune in the upper half of that band
-to within 1% of the frequency, and measures the high time of ``clk_out`` into 200 fF over four
-cycles. It runs 10 mismatch samples at each corner, 70 values a corner. The figures come from the
-duty bench in one run of ``bash .ci/run`` on a clean clone of revision 66f32ad (``signoff run
+The duty bench (benches/duty.sp) reads two bands of each sample at vdd/2, band 8 and the band that
+band 8 puts nearest 400 MHz, and fits them to the sample's band formula, a vdd/2 period of
+``t0 + t1/(b + 4.2)`` in band b. At each output frequency from 400 to 700 MHz in 50 MHz steps it
+takes the band whose vdd/2 frequency by the formula is nearest, as the controller does, sets vtune
+by the rest of a band step and then by secant steps to within 1% of the frequency, and measures
+the high time of ``clk_out`` into 200 fF over four cycles. A point left more than 1% off prints
+no figure. It runs 10 mismatch samples at each corner, 70 values a corner. The figures come from the
+duty bench in one run of ``bash .ci/run`` on a clean clone of revision afa2a87 (``signoff run
 signoff/lulring.toml``), extracted ring, other blocks schematic. One corner alone runs as
 ``signoff sim signoff/lulring.toml duty --corner C``.
 
@@ -1135,23 +1188,20 @@ signoff/lulring.toml``), extracted ring, other blocks schematic. One corner alon
      - Bands used, 400 to 700 MHz
    * - tt
      - 45 to 55%
-     - 47.4 to 49.4
-     - 1 to 8
+     - 47.2 to 49.3
+     - 2 to 8
    * - ss
      - 45 to 55%
-     - 47.5 to 49.5
-     - 2 to 12
+     - 47.4 to 49.3
+     - 3 to 12
    * - ff
      - 45 to 55%
-     - 47.4 to 49.6
+     - 47.2 to 49.6
      - 0 to 5
 
-The duty bench keeps the band whose vdd/2 point is the highest under the frequency, the band
-that the search reaches before its last comparison, and not always the closer band that the
-controller then keeps, which would put vtune in the lower half of the upper neighbour. The lower
-half has not been run for duty. At ss the upper half does not always reach the frequency
-(Band plan), so vtune stops at the window's top of 1.21 V in 18 of the 70 points. Three of them ran 1.4 to 1.9% under the
-frequency, the worst 588.9 MHz for 600 MHz.
+Because the bench keeps the nearest band, vtune lies in the lower half of the window where the
+upper neighbour is nearer, as in the locked loop. In the same run vtune stayed within 0.70 to
+1.07 V, and every point came within 1.00% of its frequency.
 
 Phase-frequency detector
 ------------------------
@@ -1346,41 +1396,38 @@ its switch node brings this to 179 to 201 fF.
 Results
 ~~~~~~~
 
-The figures come from the schematic, with junction areas and wire loads.
-pfdcp_dc holds vctrl at five points of the window (0.5 V to vdd - 0.5 V) with
-static inputs and was run by hand at the corner's models. The mismatch is
-(UP - DOWN) over their mean.
+The figures come from the schematic, with junction areas and wire loads, in the
+clean-clone CI run of revision afa2a87, each corner at its own temperature (tt
+25 C, ss 125 C, ff -40 C). pfdcp_dc holds vctrl at five points of the window
+(0.5 V to vdd - 0.5 V) with static inputs. The mismatch is (UP - DOWN) over their
+mean. pump_code_error_pct is the largest departure of the UP or DOWN current per
+code unit at codes 5, 8 and 14 from that of code 15, at the centre of the window,
+against at most 1% (the pump_code_scale row).
 
-==================  ======  ======  ======  ======  ===============
-Corner              icp 5   icp 8   icp 14  icp 15  Mismatch over
-                    uA      uA      uA      uA      window, %
-==================  ======  ======  ======  ======  ===============
-tt                  20.0    32.0    56.0    60.0    -0.24 to 0.06
-ss                  19.9    31.9    55.8    59.7    -0.12 to 0.13
-ff                  20.1    32.2    56.3    60.3    -0.39 to 0.06
-ss, -40 C           19.8    31.7    55.4    59.4    -0.43 to -0.21
-ff, 125 C, 1.71 V   20.1    32.2    56.3    60.3    0.01 to 0.79
-==================  ======  ======  ======  ======  ===============
+==================  ======  ======  ======  ======  ===============  ==========
+Corner              icp 5   icp 8   icp 14  icp 15  Mismatch at      Code
+                    uA      uA      uA      uA      icp 14, %        error, %
+==================  ======  ======  ======  ======  ===============  ==========
+tt                  34.6    55.4    96.9    103.9   -0.23 to -0.01   0.025
+ss                  31.7    50.7    88.7    95.1    -0.13 to 0.08    0.023
+ff                  39.2    62.7    109.7   117.5   -0.34 to -0.03   0.026
+==================  ======  ======  ======  ======  ===============  ==========
 
-The currents are UP at the centre of the window, and the mismatch range covers
-all four codes.
+The currents are UP at the centre of the window.
 
 pfdcp runs pfd, charge_pump and loop_filter at icp = 14 with 50 MHz on both
-inputs. The nominal rows were run by hand, the sample rows by ``signoff sim``
-with 10 samples (50 values each). The limit is 150 ps either way. The DC
-mismatch comes from a second pump in the deck, which is a sample of its own
-under mismatch. Power is that of the pfd and the pump at the centre of the
-window, with the 10 uA of ibias counted in the bias block.
+inputs, in the same CI run, nominal and with 10 mismatch samples (50 values each).
+The limit is 150 ps either way. The DC mismatch comes from a second pump in the
+deck, which is a sample of its own under mismatch. Power is that of the pfd and
+the pump at the centre of the window, with ibias counted in the bias block.
 
 ==================  ==============  ==============  ============  ========
 Corner              Phase error     Phase error     DC mismatch   Power
                     nominal, ps     10 samples, ps  10 samples %  uW
 ==================  ==============  ==============  ============  ========
-tt                  4.1 to 10.2     -29.8 to 37.2   -1.2 to 2.2   192
-ss                  -0.4 to 9.4     -29.8 to 41.9   -0.9 to 1.9   189
-ff                  1.7 to 11.7     -25.7 to 38.8   -1.5 to 2.6   201
-ss, -40 C           0.8 to 11.4     -41.8 to 32.6   -1.6 to 2.3   173
-ff, 125 C, 1.71 V   -7.1 to 8.0     -28.2 to 34.0   -0.8 to 2.5   196
+tt                  2.6 to 5.5      -15.2 to 41.5   -2.5 to 2.2   298
+ss                  -1.6 to 3.3     -24.2 to 44.5   -2.0 to 2.0   273
+ff                  -0.6 to 4.6     -10.1 to 40.1   -2.9 to 2.5   345
 ==================  ==============  ==============  ============  ========
 
 pfdcp_hold runs the loop's precharge for 2 us: hold high, en low, ref at
@@ -1536,7 +1583,8 @@ temperature. Two beta-multiplier units run 10 uA through xnsense_ref (w 0.42 um,
 l 1 um), whose gate sits on ref_top. xnctl and the PMOS diode line pline close a
 loop that sets the current into six series units of R1's own geometry
 (res_high_po, w 0.69 um, l 32.8 um) so that ref_top equals that vgs, about 1.0 V.
-Three PMOS units on pline give about 16 uA at tt. A 4 pF capacitor on the
+3.2 PMOS units on pline, the third 1.2 units wide, give about 17 uA at tt
+(doc/notes/transistor_bandwidth_ss.rst). A 4 pF capacitor on the
 sensing node sets the loop's dominant pole. The product of this current and R1
 moves by 19% over the nine corner and temperature points, where the beta
 multiplier's moved by a factor of 1.8 (doc/notes/loop_gain_spread.rst).
@@ -1547,7 +1595,7 @@ Port       Direction       Function
 vdd        supply          1.8 V
 vss        supply          ground
 pd         input           power-down while high
-ibias_cp   output          16 uA at tt into the charge pump's diode,
+ibias_cp   output          17 uA at tt into the charge pump's diode,
                            the vgs of xnsense_ref over 6 R1 units
 ibias_vco  output          10 uA into the ring's diode
 ibias_amp  output          10 uA spare, may be left open
@@ -1575,27 +1623,23 @@ the other outputs measurably (open_amp_shift_pct stays below 1e-8 %).
 Results
 ~~~~~~~
 
-The figures come from the schematic, with junction areas and wire loads, run by
-``signoff sim signoff/lulring.toml bias --corner C`` (with ``--at temp=T`` for the
-rows at -40 C and 125 C). The deck loads each output with an NMOS diode (w 2 um,
-l 1 um) and 20 fF of wire, and drives pd through 200 Ohm with a 100 ps edge.
-ibias_vco and ibias_amp give the same current to five digits, so one value is
-listed. The ss and ff rows run at their corners' own temperatures, 125 C and
--40 C, so they repeat two of the temperature rows.
+The figures come from the schematic, with junction areas and wire loads, in the
+bias bench (benches/bias.sp) of the clean-clone CI run of revision afa2a87, each
+corner at its own temperature (tt 25 C, ss 125 C, ff -40 C). One corner alone runs
+as ``signoff sim signoff/lulring.toml bias --corner C``. The deck loads each
+output with an NMOS diode (w 2 um, l 1 um) and 20 fF of wire, and drives pd
+through 200 Ohm with a 100 ps edge. ibias_vco and ibias_amp give the same current
+to five digits, so one value is listed. In the model bench's fit of the same run,
+ibias_cp was 16.82 and 17.94 uA at tt, 15.04 and 15.91 uA at ss and 19.52 and
+21.28 uA at ff, each at -40 C and 125 C.
 
 =================  ========  =========  ========  ======  ===========
 Corner             ibias_cp  ibias_vco  Start-up  Power   Off current
                    uA        uA         us        mW      nA
 =================  ========  =========  ========  ======  ===========
-tt                 16.40     9.98       0.464     0.142   0.05
-ss                 15.01     10.32      0.585     0.131   1.08
-ff                 18.46     10.26      0.358     0.161   0.04
-tt, -40 C          15.91     8.20       0.513     0.127   0.04
-tt, 125 C          16.93     12.36      0.433     0.161   3.5
-ss, -40 C          14.22     6.88       0.709     0.105   0.04
-ss, 125 C          15.01     10.32      0.585     0.131   1.08
-ff, -40 C          18.46     10.26      0.358     0.161   0.04
-ff, 125 C          20.08     15.67      0.314     0.209   15.1
+tt                 17.28     9.98       0.464     0.144   0.05
+ss                 15.85     10.32      0.584     0.133   1.09
+ff                 19.47     10.26      0.358     0.163   0.04
 =================  ========  =========  ========  ======  ===========
 
 The power includes the three output currents. It exceeds the 0.1 mW share of

@@ -216,7 +216,7 @@ ran short scratch simulations.
      - Every bench whose figure feeds a row or the model takes ibias from the bias cell, with the
        cell's other outputs loaded by diodes as in the chip.
      - benches/ring.sp, ring_drift.sp, pfdcp.sp, pfdcp_dc.sp and pfdcp_hold.sp, the model bench
-       (model/fit.py) and the loop bench, at every corner and both temperature ends.
+       (benches/fit.py) and the loop bench, at every corner and both temperature ends.
    * - R12
      - With the real bias, fc at ss, −40 °C, 1.71 V, N = 14 was about 1.0 MHz, under the 1.2 MHz
        floor, and a drawn ring at 0.8 of the schematic lowers it further.
@@ -254,7 +254,7 @@ ran short scratch simulations.
        nothing modulates, read over 20 reference cycles as the loop's spur is, is −67.8 dBc at
        28 ps and −57.3 dBc at 40 ps at tt. spur_dbc is printed as that bound where the measured
        spur lies under it.
-     - ``python3 -m model.pll floor`` at tt at both steps, once, outside CI.
+     - ``python3 -m benches.loop --floor`` at tt at both steps, once, outside CI.
 
 Review after the drawn ring
 ---------------------------
@@ -332,6 +332,80 @@ stands in signoff/pending as supply_regulated_ring, and R18 to R21 are covered b
      - A ring_select transient each way counting divider edges, and a logic and model case that
        changes the mode while locked, with the regulated mode.
 
+Review after the flow
+---------------------
+
+The controller routed by the stock flow, the loop settling for a length taken from its own linear
+loop, the cheaper benches and the plan for the supply-regulated variant were read by a reviewer
+who read the controller, the loop bench and its fit, the changed decks, the flow's constraints and
+the plan, recomputed the cases with the project's linear loop, and read a clean-clone CI run of
+revision 3acf1d0 with its run folders. R23 and R26 belong to the supply-regulated variant, which
+is not built yet, and are covered by the work on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R22
+     - The pump code comes from the band step, the difference of two 128-cycle counts, and each
+       count falls either side of the true ratio with the fb_clk phase. At ss, 125 °C, N = 14 the
+       loop locks in band 11 with a step of 10 and code 15, at fc = 1.23 MHz in the model. A step
+       read one count high gives code 13 and 1.07 MHz. The benches took the step as one reading.
+     - high
+     - The two counts of the band step run over 256 cycles (ICP_SCALE 168), which halves a
+       count's share of the step, and the lock time rises by 5.1 µs. In the clean-clone CI run of
+       revision afa2a87 the unity-gain frequency lies within 1.296 to 3.287 MHz and the phase
+       margin within 59.9 to 68.8° over every condition, N and reading, and the lock time within
+       21.86 to 22.51 µs (doc/notes/band_step_resolution.rst).
+     - The model bench's bandwidth and phase_margin rows with the step read as measured, one
+       count high and one count low, at every condition and N. The logic bench's
+       step_resolution case. The flow bench on the wider timer.
+   * - R23
+     - The regulator as planned has no hold input, so its DAC filter cannot be bypassed during
+       the search, and vreg would take about 28 µs to settle after en rises.
+     - high
+     - The regulator takes hold, and its DAC filter is bypassed while hold is high.
+     - The regulator bench, with the supply-regulated variant.
+   * - R24
+     - CI is bound by the cores: in the run of 3acf1d0 the benches' wall times add up to
+       16,320 s and the faults' to 2,578 s, about 160 minutes on a 2-core machine, before the
+       variant adds its benches.
+     - high
+     - Each bench spends only what its rows need. The divider's top speed is one run at 1.25
+       times the ring's top at the corner, held as a row. ring_start's stopped interval is its own
+       run. The loop's comparison is made on the start transient. The duty samples reach their
+       targets without a full band search. The band leg fault is caught by the band steps bench
+       at vdd/2, and the pump bit fault by the pump's dc bench. In the clean-clone CI run of
+       revision afa2a87 the faults' wall times add up to 559 s, but the benches' add up to
+       16,674 s against 11,000 s and the run took 2,473 s against 35 minutes, so this finding
+       stays open in signoff/pending (doc/notes/ci_run_time.rst).
+     - Each bench's wall time from the run folders of a clean-clone CI run, with their sum, in
+       the README and doc/notes/ci_run_time.rst.
+   * - R25
+     - The bandwidth rows are judged on the model alone. A transistor loop with 0.7 times the
+       model's gain still agrees within 20% on the step, and at ss its fc would be 0.87 MHz.
+     - high
+     - The loop bench fits the transistors' response with the loop gain as the one free
+       parameter of its linear loop, and prints the transistor loop's unity-gain frequency and its
+       ratio to the model's. The fit found the transistor loop 1.3% under the model at ss, under
+       the floor, and the pump reference was raised by 5.4% (doc/notes/transistor_bandwidth_ss.rst).
+       In the clean-clone CI run of revision afa2a87 the transistor loop's fc is 2.33, 1.255 and
+       3.29 MHz at tt, ss and ff.
+     - The project row transistor_bandwidth at tt, ss and ff, and a unit test that recovers gain
+       factors of 0.7 and 1.3 from responses of the linear loop.
+   * - R26
+     - The DAC of 16 steps of 32 mV spans 0.48 V, while the reference's own ±20% moves a target of
+       1.2 V by ±0.24 V, and the ring needs about 0.9 to 1.37 V for 400 to 700 MHz.
+     - high
+     - The DAC's span is sized from the sum of the ring's range, the reference's spread and the
+       fine span's overlap.
+     - The regulator bench and the ring bench on the variant, with the supply-regulated variant.
+
 Changes to the plan after the first loop
 ----------------------------------------
 
@@ -349,7 +423,8 @@ Changes to the plan after the first loop
      - benches/bias.sp and pfdcp_dc.sp at every corner and both temperature ends.
    * - The band search counts with the divider at 8, and the chosen band and its upper
        neighbour are counted over 128 cycles to measure the band step. The pump code is
-       round(ICP_SCALE N / (8 STEP)), ICP_SCALE = 84.
+       round(ICP_SCALE N / (8 STEP)), ICP_SCALE = 84. Since R22 the counts run over 256 cycles
+       and ICP_SCALE is 168.
      - R12, and the review of the change below (D1).
      - The model bench at every condition, and the logic bench.
    * - The search ends by keeping the closer of the searched band and its upper neighbour, from

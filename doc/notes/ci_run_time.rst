@@ -190,3 +190,104 @@ samples (3,492 s), the model (2,502 s) and ring_start (1,594 s). The loops start
 381 s and ended at 2,100 to 2,230 s. The faults, which follow the benches, are set by the model
 rerun of pump_bits_reversed. No change to those benches was found that keeps their methods and
 their figures.
+
+Third round
+-----------
+
+The clean-clone CI run of 3acf1d0 took 2,834 s, and its benches' wall times added up to
+16,320 s. Because CI is bound by the cores, the sum of the wall times of the runs, which signoff
+starts eight at a time, is close to the core-seconds that the benches take, and the aim became
+11,000 s for the benches and 2,000 s for the faults. The changes:
+
+- The loop compares the model on the start transient, with the model started from the
+  transistors' state, in place of a 1 ns step and 100 compared cycles
+  (doc/notes/loop_start_comparison.rst). The transistor loop's gain fit then adds a 0.25 ns step
+  of 20 to 34 cycles after the held cycles (doc/notes/transistor_bandwidth_ss.rst).
+- The divider runs once at 1.25 times the ring's top at the corner, in place of the bisection of
+  its top speed (doc/notes/divider_top_speed.rst).
+- ring_start runs the stopped interval as its own transient at a 1 ns step
+  (doc/notes/ring_start_seam.rst).
+- The ring bench measures its band points over two cycles and ends each run at its last edge
+  (doc/notes/ring_bench_run_time.rst).
+- The duty samples reach their targets from a band formula fitted to two bands
+  (doc/notes/duty_bench_run_time.rst).
+- The band leg fault is caught by the band steps bench at vdd/2, and the pump bit fault by
+  pfdcp_dc's pump_code_scale row, in place of the ring bench at six conditions and the model
+  bench at six conditions.
+
+A shorter pfdcp transient (101 ns in place of 105 ns, with steps of up to 200 ps between the
+edges) took about 15% less time at tt, but moved four of the 55 phase errors of the tt samples by
+3.8 to 4.3 ps, so it was not kept.
+
+.. list-table:: Wall times from the run folders, clean-clone CI runs of 3acf1d0 and afa2a87
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - 3acf1d0
+     - afa2a87
+   * - loop
+     - 3
+     - 4,600 s
+     - 4,711 s (1,427 to 1,806 s a corner)
+   * - model
+     - 6
+     - 2,188 s
+     - 3,032 s (484 to 550 s a condition)
+   * - pfdcp
+     - 33
+     - 1,484 s
+     - 1,924 s
+   * - duty
+     - 30
+     - 3,090 s
+     - 1,889 s
+   * - ring_start
+     - 3
+     - 1,349 s
+     - 1,533 s (392 to 674 s)
+   * - ring
+     - 6
+     - 1,710 s
+     - 1,339 s (194 to 239 s)
+   * - divider
+     - 3
+     - 1,068 s
+     - 942 s (272 to 364 s)
+   * - pfdcp_hold, logic, flow, band_steps, ring_drift, pfdcp_dc and the rest
+     - 
+     - 831 s, without band_steps and pfdcp_dc
+     - 1,304 s (pfdcp_hold 328 s, logic 323 s, flow 302 s, band_steps 232 s, ring_drift 66 s,
+       pfdcp_dc 42 s, the rest 11 s)
+   * - all benches
+     - 
+     - 16,320 s
+     - 16,674 s
+   * - faults
+     - 
+     - 2,578 s
+     - 559 s (band_search_wrong_way 307 s, band_leg_as_neighbour 211 s, pump_bits_reversed 41 s)
+   * - CI in all
+     - 
+     - 2,834 s
+     - 2,473 s
+
+The run of afa2a87 passed all 37 rows and caught all three faults, and ended SIGNOFF PASS for
+lulring and ring_vco, but it missed the 11,000 s for the benches and the 35 minutes for the whole
+run. The wall times here are taken from each run folder, from the file that signoff writes as the
+run starts to the last file written in it.
+
+The pfdcp and model benches did not change their decks or their schedule between the two runs,
+yet they took 30% and 39% longer, so this run's machine ran the same simulations more slowly or
+more crowded than the run of 3acf1d0 did. No run separated the two. Scaled by that factor, the
+benches would add up to about 12,000 to 13,000 s on the machine of 3acf1d0.
+
+In a separate sign-off run of the working tree (not a clean clone) on the same machine, beside
+three other simulations, the model bench spent about 570 s of ngspice time on the ring table and
+273 s on the jitter estimate at tt and 125 °C, with a wall time of 446 s, because both run three
+ngspice runs side by side inside the run folder. The model bench's core-seconds are therefore
+about twice its wall times, and its 3,032 s of wall time stand for about 5,000 core-seconds. The
+loop's three runs are each one ngspice run of 1,050 to 1,380 s of its own analysis time after
+about 200 s of fit and preset runs. What is left for the aim is in these two benches: the ring
+table's 208 points at every one of the six conditions, the jitter estimate's three runs, and the
+loop's settling, which takes 77 to 143 reference cycles at a 28 ps step.

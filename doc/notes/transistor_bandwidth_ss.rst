@@ -66,5 +66,35 @@ w = 4.8 µm), about 17 µA in place of 16 µA. The pump's current at code 15 ros
 103.9 µA at tt (pfdcp_dc), 5.4%, which raises every corner's loop gain by as much, and the
 linear loop's phase margin at the ss preset moved by under 0.2°. Two earlier ways of raising the
 gain, R1 × 1.08 with C2 / 1.08, and the pump current × 1.08, took the model bench's filter fit
-at ff and 125 °C over its 3% tolerance (doc/notes/band_step_resolution.rst). That fit was 2.9%
-with the design of revision fdcce4e, and FILTER_RESULT.
+at ff and 125 °C over its 3% tolerance (doc/notes/band_step_resolution.rst). The filter fit
+runs with the pump's bias in place, and with the new reference its error at ff and 125 °C rose
+from 2.905% to 2.976%, 0.024 points under the tolerance. That fit has no room left for a further
+change of the pump or the filter.
+
+.. list-table:: Clean-clone CI run of revision afa2a87, extracted ring, other blocks schematic
+   :header-rows: 1
+
+   * - Corner
+     - bandwidth_mhz
+     - loop_gain_ratio
+     - transistor_bandwidth_mhz
+     - gain_fit_error_pct
+   * - tt, 25 °C
+     - 2.03
+     - 1.16
+     - 2.33
+     - 17.0
+   * - ss, 125 °C
+     - 1.27
+     - 0.99
+     - 1.255
+     - 9.6
+   * - ff, −40 °C
+     - 2.85
+     - 1.16
+     - 3.29
+     - 23.0
+
+The model bench's unity-gain frequency now lies within 1.296 to 3.287 MHz over the six
+conditions, N = 8 to 14 and the three readings of the band step, and its phase margin within
+59.9 to 68.8°, in the same run.

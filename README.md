@@ -21,8 +21,10 @@ ref_clk ─► pfd ─up/down─► charge_pump ─vctrl─► loop_filter ─vt
 ```
 
 The blocks are in ip/, one file each, and ip/pll_core.spice connects them. The controller is
-rtl/lulring_control.sv, its testbench is in tb/, and model/ holds the real-number model, the block
-fit, the linear loop and the jitter estimate. doc/datasheet.rst describes the design,
+rtl/lulring_control.sv, its testbench is in tb/, and model/ holds the real-number model, the
+linear loop, the controller's pump-code rule and the jitter estimate. benches/ holds the ngspice
+decks and the Python that runs the loop and model benches (`python3 -m benches.loop`,
+`python3 -m benches.model`), the block fit and the measurements. doc/datasheet.rst describes the design,
 doc/design_review.rst the reviews of the plan and doc/notes/ each design failure met on the way,
 with its cause and fix.
 
@@ -44,7 +46,7 @@ The drawn ring's own figures come from `signoff run signoff/ring_vco.toml` in th
 | area | | 39,028 µm² | layout | ring_vco area_um2 |
 | planted fault band_mirror_contact | caught by lvs | caught | layout | ring_vco faults |
 
-The rest come from one run of `bash .ci/run` on a clean clone of revision 1e2511d, with an empty
+The rest come from one run of `bash .ci/run` on a clean clone of revision afa2a87, with an empty
 HOME, on the 8-core machine of this workplace, whose `signoff run signoff/lulring.toml` runs each
 bench at tt, ss and ff. The flow rows are the controller's, placed and routed by the stock
 OpenROAD flow scripts (flow/run.sh).
@@ -59,50 +61,62 @@ as `signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for t
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 210.6 to 233.6 | 172.6 to 202.1 | 255.0 to 268.7 | extracted ring | ring |
-| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1007.5 to 1017.3 | 767.2 to 807.1 | 1267.9 to 1309.6 | extracted ring | ring |
-| worst overlap of adjacent bands, ±T | ≥ 20% | 33.3 | 24.9 | 38.6 | extracted ring | ring |
+| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 210.9 to 233.8 | 172.7 to 202.4 | 255.1 to 268.6 | extracted ring | ring |
+| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1007.3 to 1017.3 | 767.0 to 807.1 | 1268.0 to 1309.4 | extracted ring | ring |
+| worst overlap of adjacent bands, ±T | ≥ 20% | 33.2 | 24.5 | 38.3 | extracted ring | ring |
 | 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 0.55 | | | extracted ring | ring_drift |
-| ring frequency at the search's first count against the settled ring | ±1% | −0.009 | 0.013 | 0.015 | extracted ring | ring_start |
-| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.4 to 49.4 | 47.5 to 49.5 | 47.4 to 49.5 | extracted ring | duty |
-| static phase error, 10 mismatch samples, five window points | ±150 ps | −11.7 to 43.1 | −24.5 to 45.9 | −10.2 to 42.5 | schematic | pfdcp |
-| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 16.75 to 17.39 | 16.75 to 17.39 | 16.75 | model fitted at the corner | model |
-| unity-gain frequency, N = 8 to 14, ±T | 1.2 to 3.5 MHz | 1.82 to 2.88 | 1.23 to 2.51 | 1.77 to 3.12 | model | model |
-| phase margin, N = 8 to 14, ±T | ≥ 55° | 61.4 to 66.6 | 62.6 to 68.9 | 60.8 to 66.1 | model | model |
-| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.36 to 3.49 | 3.16 to 3.67 | 3.66 to 4.32 | model, estimated from simulated device noise | model |
-| phase error over the 20 held reference cycles | ≤ 150 ps | 26.2 | 24.1 | 14.6 | extracted ring | loop |
-| of which the linear loop's start tail | | 4.8 | 5.0 | 5.0 | model fitted in the loop run | loop |
-| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1521 | extracted ring | loop |
-| reference spur at 700 MHz | ≤ −35 dBc | −66.9 | −67.8 (floor) | −57.5 | extracted ring | loop |
-| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.28 | 3.07 | 3.51 | extracted ring | loop |
-| model against transistors, 1 ns reference step over 2 µs | ≤ 20% | 5.9 | 10.9 | 7.7 | model and extracted ring | loop |
-| band, band step in counts and pump code of the loop run |  | 7, 15, 10 | 11, 10, 15 | 5, 21, 7 |  | loop |
-| settling cycles chosen from the linear loop |  | 105 | 144 | 77 |  | loop |
-| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 1370 s, 1743 s | 1506 s, 1861 s | 1387 s, 1796 s |  | loop |
-| controller setup slack, worse of ss_100C_1v60 and ff_n40C_1v95, 5% derate | ≥ 0 ns | 1.82 | | | routed layout of the controller | flow |
-| controller hold slack, same | ≥ 0 ns | 0.14 | | | routed layout of the controller | flow |
+| ring frequency at the search's first count against the settled ring | ±1% | −0.009 | 0.013 | −0.075 | extracted ring | ring_start |
+| smallest band step at a major carry of the code, against its neighbours' mean, vdd/2 | ≥ 0.5 | 1.011 | 1.042 | 0.980 | extracted ring | band_steps |
+| largest band step at a major carry, same | ≤ 1.5 | 1.023 | 1.064 | 1.016 | extracted ring | band_steps |
+| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.2 to 49.3 | 47.4 to 49.3 | 47.2 to 49.6 | extracted ring | duty |
+| dividers N = 8 to 15 that miscount at 1.25 times the ring's top at the corner | 0 | 0 (1271.6 MHz) | 0 (1008.9 MHz) | 0 (1637.0 MHz) | schematic | divider |
+| dividers that miscount at 50 MHz | 0 | 0 | 0 | 0 | schematic | divider |
+| pump current per code unit at codes 5, 8 and 14 against code 15 | ≤ 1% | 0.025 | 0.023 | 0.026 | schematic | pfdcp_dc |
+| static phase error, 10 mismatch samples, five window points | ±150 ps | −15.2 to 41.5 | −24.2 to 44.5 | −10.1 to 40.1 | schematic | pfdcp |
+| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 21.86 | 21.86 | 21.86 to 22.51 | model fitted at the corner | model |
+| unity-gain frequency, N = 8 to 14, band step as measured, a count high and a count low, ±T | 1.2 to 3.5 MHz | 1.76 to 3.03 | 1.30 to 2.64 | 1.80 to 3.29 | model | model |
+| phase margin, same readings, ±T | ≥ 55° | 60.4 to 66.9 | 61.7 to 68.8 | 59.9 to 66.0 | model | model |
+| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.26 to 3.38 | 3.04 to 3.54 | 3.55 to 4.19 | model, estimated from simulated device noise | model |
+| phase error over the 20 held reference cycles | ≤ 150 ps | 26.1 | 24.4 | 13.7 | extracted ring | loop |
+| of which the linear loop's start tail | | 4.8 | 5.0 | 4.7 | model fitted in the loop run | loop |
+| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1519 | extracted ring | loop |
+| reference spur at 700 MHz | ≤ −35 dBc | −66.3 | −67.8 (floor) | −59.8 | extracted ring | loop |
+| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.30 | 3.08 | 3.52 | extracted ring | loop |
+| model against transistors over the start from a 1.5 ns error | ≤ 20% | 13.5 | 13.4 | 11.9 | model and extracted ring | loop |
+| transistor loop's unity-gain frequency, gain fitted to a 0.25 ns reference step | 1.2 to 3.5 MHz | 2.33 | 1.255 | 3.29 | linear loop fitted to the extracted ring's loop | loop |
+| linear loop's own unity-gain frequency at the preset, and the fitted gain factor | | 2.03, 1.16 | 1.27, 0.99 | 2.85, 1.16 | model fitted in the loop run | loop |
+| band, band step in 256-cycle counts and pump code of the loop run |  | 7, 30, 10 | 11, 19, 15 | 5, 41, 7 |  | loop |
+| settling cycles chosen from the linear loop, and cycles after the 0.25 ns step |  | 104, 20 | 143, 34 | 77, 20 |  | loop |
+| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 1053 s, 1478 s | 1379 s, 1806 s | 1076 s, 1426 s |  | loop |
+| controller setup slack, worse of ss_100C_1v60 and ff_n40C_1v95, 5% derate | ≥ 0 ns | 2.00 | | | routed layout of the controller | flow |
+| controller hold slack, same | ≥ 0 ns | 0.12 | | | routed layout of the controller | flow |
 | violations after detailed routing | 0 | 0 | | | routed layout of the controller | flow |
 
-The controller keeps the closer of the searched band and its upper neighbour, so every lock lies
-within half a band step of vdd/2 (doc/notes/band_upper_half_hot.rst), and R1 and C2 give 1.3
-times the first plan's loop gain (doc/notes/bandwidth_half_step.rst). The margins are smallest at
-ss and 125 °C, where N = 14 locks in the flat top of band 11 with the pump code at its top: the
-unity-gain frequency there is 2.5% over its floor. The transistor loop at ss now settles for 144
-cycles in place of 50, and its held error fell from 146 ps to 24 ps, nearly all of it static. A
-run at ss with R1 scaled by 0.95 on a copy of the tree (fc 1.15 MHz) held 23.8 ps
-(doc/notes/loop_settling_tail.rst).
+The controller measures the band step over two counts of 256 reference cycles, so that a count
+either way moves the pump code by at most one step, and the bandwidth and phase margin rows hold
+at all three readings of the step (doc/notes/band_step_resolution.rst). It keeps the closer of the
+searched band and its upper neighbour, so every lock lies within half a band step of vdd/2
+(doc/notes/band_upper_half_hot.rst). The margins are smallest at ss and 125 °C, where N = 14 locks
+in the flat top of band 11 with the pump code at its top. There the loop bench's fit found the
+transistor loop's gain 1.3% under the model's and its unity-gain frequency under the floor, and
+the pump reference was raised by 5.4% (doc/notes/transistor_bandwidth_ss.rst). The fit's residual
+is 9 to 23% of the step, because the linear loop takes the detector as a delay, so the fitted
+factor is good to about that much.
 
-The logic bench (`bash tb/run.sh`, Verilator and Icarus) ran 24 cases with no failure, and the
+The logic bench (`bash tb/run.sh`, Verilator and Icarus) ran 25 cases with no failure, and the
 reset test in Icarus found no unknown output. The loop run starts from the vtune at which the
 preset band gives 700 MHz and settles for as many reference cycles as the linear loop at the
 corner needs to bring a 1.5 ns start within 5 ps (doc/notes/loop_settling_tail.rst). It then holds
-20 cycles, takes a 1 ns step of the reference and compares 100 cycles with the model started from
-the same state. The model for that comparison is fitted on the preset band near the lock only. The spur's
-numerical floor at the loop's 28 ps step is −67.8 dBc at tt. The loop's times are from that CI
-run, where other benches shared the machine, not from a quiet machine.
+20 cycles, and the model, started from the transistors' state at the release, is compared with
+the transistors over the settling and held cycles (doc/notes/loop_start_comparison.rst). The
+reference is then delayed by 0.25 ns, and the linear loop's gain is fitted to the response. The
+model for the comparison is fitted on the preset band near the lock only. The spur's numerical
+floor at the loop's 28 ps step is −67.8 dBc at tt. `python3 -m benches.loop --ratio N` runs the
+loop at any N from 8 to 14 (14 by default, as CI runs it). The loop's times are from that CI run,
+where other benches shared the machine, not from a quiet machine.
 
 The part not built yet, the supply-regulated ring, is listed in signoff/pending with its reason,
-and so is CI's run time, which is over its bound.
+and so is CI's run time, which is over its bounds.
 
 ## Use
 
@@ -132,20 +146,35 @@ controller's testbench in both simulators and `make flow` the controller's flow 
 
 `make signoff` runs `signoff run` on each configuration in signoff/, the whole sign-off at tt, ss
 and ff, at both temperature ends where a row asks for them, with mismatch where a row asks for it,
-and the planted faults. In the clean-clone run of revision 1e2511d quoted above, on 8 cores, the
-benches of signoff/lulring.toml took 43 minutes (2,562 s) and its planted faults 12 minutes
-(712 s), 55 minutes (3,313 s) in all with the set-up, the tests and the layout, against 4,286 s
-for revision 0e2e4f0. ring_vco's sign-off ran beside lulring's and ended 118 s after the run
-began. CI is still over its 45-minute bound and its 30-minute aim (doc/notes/ci_run_time.rst).
-The wall times of the benches, from their run folders, were: loop 1,743 s at tt, 1,861 s at ss
-and 1,796 s at ff; model 342 to 489 s at each of its six conditions; ring 271 to 327 s;
-ring_start 443 to 663 s; divider 437 to 501 s; duty 3,492 s and pfdcp 1,677 s over all their
-samples, 92 to 152 s and 40 to 120 s a run; flow 357 s; logic 235 s; pfdcp_hold 79 to 112 s;
-ring_drift 62 s; the rest under 10 s. They add up to 18,754 s, about 2,340 s on 8 cores, so the
-benches are bound by the cores rather than by the loop. Among the faults, pump_bits_reversed took
-713 s, band_leg_as_neighbour 582 s and band_search_wrong_way 316 s.
-All four faults were caught, and the run ended SIGNOFF PASS for lulring, with only the
-supply-regulated ring listed in signoff/pending, and SIGNOFF PASS for ring_vco. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
+and the planted faults. The clean-clone run of revision afa2a87 quoted above took 2,473 s on
+8 cores with the set-up, the tests and the layout, against 2,834 s for revision 3acf1d0, and ended
+SIGNOFF PASS for lulring (37 of 37 rows, 3 of 3 faults) and for ring_vco. It is still over the
+35-minute bound and the 30-minute aim (doc/notes/ci_run_time.rst). The wall times of the benches,
+from their run folders, were:
+
+| Bench | Runs | Wall time a run | Sum |
+|---|---|---|---|
+| loop | 3 | 1,427 to 1,806 s | 4,711 s |
+| model | 6 | 484 to 550 s | 3,032 s |
+| pfdcp | 33 | 45 to 99 s | 1,924 s |
+| duty | 30 | 47 to 79 s | 1,889 s |
+| ring_start | 3 | 392 to 674 s | 1,533 s |
+| ring | 6 | 194 to 239 s | 1,339 s |
+| divider | 3 | 272 to 364 s | 942 s |
+| pfdcp_hold | 3 | 98 to 127 s | 328 s |
+| logic | 1 | 323 s | 323 s |
+| flow | 1 | 302 s | 302 s |
+| band_steps | 3 | 74 to 84 s | 232 s |
+| ring_drift | 1 | 66 s | 66 s |
+| pfdcp_dc | 3 | 13 to 15 s | 42 s |
+| bias, buffer, filter_ac, filter_hold | 12 | under 4 s | 11 s |
+| all benches | | | 16,674 s, against 11,000 s |
+| faults: band_search_wrong_way, band_leg_as_neighbour, pump_bits_reversed | 3 | 307, 211 and 41 s | 559 s, against 2,000 s |
+
+The model bench runs three ngspice runs side by side in its run folder, so its core-seconds are
+about twice its wall time. All three faults were caught: the band leg sized as its neighbour by
+band_carry_low, the pump bits reversed by pump_code_scale and the band search turned the wrong way
+by logic_failures. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make bench BENCH=ring
 CORNER=ss` runs one bench at one corner. `make crossings` runs each block's shortest bench and
 the model bench at slow and cold and at fast and hot with low supply, outside CI, and `make plots`
