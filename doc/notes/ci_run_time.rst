@@ -291,3 +291,11 @@ loop's three runs are each one ngspice run of 1,050 to 1,380 s of its own analys
 about 200 s of fit and preset runs. What is left for the aim is in these two benches: the ring
 table's 208 points at every one of the six conditions, the jitter estimate's three runs, and the
 loop's settling, which takes 77 to 143 reference cycles at a 28 ps step.
+
+Tried and not kept: the model bench's ring table on a vtune grid of 0.2 V in place of 0.1 V, in a
+copy of the tree at ss and 125 °C (``signoff sim signoff/lulring.toml model --corner ss --at
+temp=125``). It measured 112 points in place of 208, in 196 s of ngspice time, but the grid's
+points then fall between the window's ends (0.3 to 1.41 V in steps of 0.185 V), and the jitter
+estimate stopped with "band 11 covers 673.5 to 698.3 MHz in the window, not 700 MHz". A coarser
+table needs grid points on the window's ends, and a comparison of every bandwidth and phase margin
+against the 0.1 V table, before it can serve.
