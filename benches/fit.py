@@ -28,15 +28,18 @@ WINDOW_MARGIN_V = 0.5
 # ring table schedule. Each point runs alone from its own operating point with the band held, since
 # on the drawn ring a band change took over 5 ns to settle (the select lines' drivers, tt and -40 C).
 STEPS_PER_CYCLE = 50
-STARTUP_CYCLES = 2.0
+# a kicked point's frequency after 1.5 cycles lies within the spread that a 1% change of the time
+# step gives (ss, 125 C and ff, -40 C), while after one cycle it still runs slow
+STARTUP_CYCLES = 1.5
 WINDOW_CYCLES = 1.2
 ESTIMATE_MARGIN = 1.3
 OBSERVED_MARGIN = 1.05
 # the estimates lie within 1% above the ring and up to 12% below it (tt and ff, -40 C), so the
 # window allows a slower ring by less than the time step allows a faster one
 SLOW_MARGIN = 1.05
-# the runs nearest each divider target run this many cycles, so that its delay is seen
-DIVIDER_CYCLES = 32
+# the runs nearest each divider target run this many cycles, so that its delay is seen. 16 cycles
+# hold at least one fb edge at N = 14 and moved the mean delay by under 0.4 ps against 32.
+DIVIDER_CYCLES = 16
 DIVIDER_POINTS = 2
 MAXIMUM_TIERS = 8
 # the points of a tier are shared among this many ngspice runs at once, because the table takes
@@ -284,6 +287,17 @@ def span_grid(vdd, step):
     low, high = GRID_MARGIN_V, vdd - GRID_MARGIN_V
     count = math.ceil((high - low) / step - 1e-9)
     return np.linspace(low, high, count + 1)
+
+
+def window_span(grid, vdd):
+    """The slice of grid from its last point at or below the tuning window's low end to its first at
+    or above the high end, so that the window is read between the same points as on the whole grid."""
+    low, high = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
+    if not grid[0] <= low < high <= grid[-1]:
+        raise ValueError(f"the window {low:g} to {high:g} V does not lie inside the grid {grid[0]:g} to {grid[-1]:g} V")
+    start = int(np.flatnonzero(grid <= low + 1e-9)[-1])
+    stop = int(np.flatnonzero(grid >= high - 1e-9)[0])
+    return slice(start, stop + 1)
 
 
 # waveform measurements
@@ -631,7 +645,8 @@ def run_parts(corner, title, tag, parts, grid, voltages):
 
 
 def ring_table(corner, log):
-    """The ring's frequency for every band on the vtune grid, and the divider delay at N = 8 and 14.
+    """The ring's frequency for every band on the vtune grid over the tuning window, and the divider
+    delay at N = 8 and 14.
 
     Ramps of bands 0 and 15 seed estimates of every point. Each tier then runs every point left alone,
     from its operating point, at 50 time steps a period of the estimate's upper margin, and times every
@@ -642,6 +657,11 @@ def ring_table(corner, log):
     band15, band0, voltages, seconds = probe(corner, grid)
     log.append(f"ring probe: band 0 from {band0[0] / 1e6:.1f} to {band0[-1] / 1e6:.1f} MHz, "
                f"band 15 from {band15[0] / 1e6:.1f} to {band15[-1] / 1e6:.1f} MHz, {seconds:.1f} s")
+
+    # the probe runs over the whole grid, so that the points kept keep their estimates and time
+    # steps. vtune leaves the window only before lock, where the model holds the table's end value.
+    kept = window_span(grid, corner.vdd)
+    grid, band15, band0 = grid[kept], band15[kept], band0[kept]
 
     measured = np.full((BANDS, len(grid)), math.nan)
     correction = np.ones_like(measured)

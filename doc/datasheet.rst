@@ -632,7 +632,7 @@ Verilator and in Icarus, which give the same edge times on the same fit.
      - an ac fit of loop_filter loaded by the ring's vtune input, and the precharge tap
    * - ring_model
      - f = f(band, vtune), interpolated in the table; the phase is the integral of f
-     - one transient a group of bands with vtune stepped over a 0.3 V to vdd − 0.3 V grid
+     - one transient a point of every band on a 0.1 V vtune grid that spans the tuning window
    * - divider_model
      - an fb_clk edge every N oscillator cycles, divider_delay_s late
      - osc to fb_clk in the same ring transients

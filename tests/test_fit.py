@@ -243,6 +243,20 @@ class RingMeasurements(unittest.TestCase):
         self.assertEqual(len(fit.span_grid(1.89, 0.1)), 14)
         self.assertLessEqual(np.diff(fit.span_grid(1.89, 0.1)).max(), 0.1)
 
+    def test_window_span(self):
+        for vdd, low, high, count in ((1.8, 0.5, 1.3, 9), (1.71, 0.485, 1.225, 9), (1.89, 0.4985, 1.3915, 10)):
+            grid = fit.span_grid(vdd, fit.VTUNE_STEP_V)
+            kept = grid[fit.window_span(grid, vdd)]
+            self.assertEqual(len(kept), count)
+            self.assertAlmostEqual(kept[0], low, delta=1e-3)
+            self.assertAlmostEqual(kept[-1], high, delta=1e-3)
+            self.assertTrue(kept[0] - 1e-9 <= fit.WINDOW_MARGIN_V < kept[1])
+            self.assertTrue(kept[-2] < vdd - fit.WINDOW_MARGIN_V <= kept[-1] + 1e-9)
+        with self.assertRaises(ValueError):
+            fit.window_span(fit.span_grid(0.9, fit.VTUNE_STEP_V), 0.9)
+        with self.assertRaises(ValueError):
+            fit.window_span(np.linspace(0.6, 1.5, 10), 1.8)
+
     def test_point_run(self):
         run = fit.point_run(7, 3, 1e9, 1.3, fit.WINDOW_CYCLES)
         self.assertEqual((run.band, run.index, run.ratio), (7, 3, 14))
@@ -256,6 +270,12 @@ class RingMeasurements(unittest.TestCase):
         self.assertAlmostEqual(seen.measure_from, fit.STARTUP_CYCLES * 1.02 / 5e8, delta=1e-18)
         # N follows the whole margin: 354 to 598 MHz overlaps N = 8 more, 438 to 598 MHz N = 14
         self.assertEqual(fit.point_run(0, 0, 4.6e8, 1.3, fit.WINDOW_CYCLES).ratio, 8)
+
+    def test_divider_window_holds_an_fb_edge(self):
+        for margin in (fit.ESTIMATE_MARGIN, fit.OBSERVED_MARGIN):
+            run = fit.point_run(9, 4, 7e8, margin, fit.DIVIDER_CYCLES, 14)
+            slowest = 7e8 / min(margin, fit.SLOW_MARGIN)
+            self.assertGreaterEqual((run.stop - run.measure_from) * slowest, 14)
 
     def test_tier(self):
         estimates = 2e8 + 5e7 * np.arange(16)[:, None] + np.zeros((1, 3))

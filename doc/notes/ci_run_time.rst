@@ -299,3 +299,115 @@ points then fall between the window's ends (0.3 to 1.41 V in steps of 0.185 V), 
 estimate stopped with "band 11 covers 673.5 to 698.3 MHz in the window, not 700 MHz". A coarser
 table needs grid points on the window's ends, and a comparison of every bandwidth and phase margin
 against the 0.1 V table, before it can serve.
+
+Fourth round
+------------
+
+After the run of afa2a87 the model bench's ring table was the largest share that no review
+finding fixes: 208 to 224 points at each of the six conditions, about 570 s of ngspice time a
+condition on the CI machine. Three changes to its schedule were kept. Each changes the time points
+of the table's runs and none changes a method.
+
+- Each point reads its window from 1.5 cycles after its kick, in place of 2 (STARTUP_CYCLES).
+- The two points nearest each divider target run 16 cycles, in place of 32 (DIVIDER_CYCLES).
+- The table holds only the grid points over the tuning window, from the last point at or below
+  0.5 V to the first at or above vdd − 0.5 V, which is 9 points a band at tt and ss and 10 at ff
+  in place of 13 and 14. The probe still runs over the whole grid, so the points kept keep their
+  estimates and time steps. The jitter estimate reads the table inside the window only, and the
+  linear loop at the locked vtune, which the model's assertions hold inside the window. The
+  model's ring holds the table's end value for a vtune outside it, which it can reach only before
+  lock.
+
+The loop bench's fit of the preset band uses the same schedule, so its six points take the first
+two changes.
+
+Each change was first checked on the table decks that earlier model runs wrote at ss, 125 °C and
+ff, −40 °C, with 12 points each run again by ngspice outside signoff. A window from 1.5 cycles
+read the frequencies −378 to +671 ppm from those of the window from 2 cycles, where a 1% change of
+the time step alone moved them by −358 to +518 ppm. Cut to their first 16 cycles, the divider
+points of the same runs gave mean divider delays within 0.4 ps of the 32-cycle runs. The model was
+then run for N = 8 to 14 on the fit files of those two runs and of the tt, −40 °C run below with
+the points outside the window taken out, and it gave the same lock times, bands, band steps, codes,
+locked vtunes, bandwidths and phase margins as on the whole table.
+
+.. list-table:: Times, ``signoff sim signoff/lulring.toml BENCH --corner C [--at temp=T]`` on a machine shared with other simulations, schematic blocks with the extracted ring
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - model, tt, −40 °C, ring table
+     - 208 points, 58,054 steps, 250 s of ngspice time
+     - 144 points, 33,260 steps, 179 s
+   * - model, tt, −40 °C, whole bench
+     - 187 s
+     - 174 s, with 100 s of analysis in the jitter estimate against 89 s before, so the machine
+       was busier
+   * - model, ss, −40 °C, ring table
+     - 208 points, 58,209 steps, 268 s of ngspice time
+     - 144 points, 33,334 steps, 153 s
+   * - model, ss, −40 °C, whole bench
+     - 206 s
+     - 162 s
+   * - loop, tt, fit of the preset band
+     - 6 points in 30.4 s, fit 52.7 s
+     - 6 points in 19.8 s, fit 41.3 s
+   * - loop, tt, whole bench
+     - 903 s, of which 750 s the closed loop
+     - 887 s, of which 742 s the closed loop
+
+The table's frequencies at tt, −40 °C moved by 118 ppm rms (at most 443 ppm), and its true band
+steps at the precharge vtune by at most 0.06 counts. The bandwidths and margins at an unchanged
+code moved as follows.
+
+.. list-table:: Model bench figures before and after, N = 8 to 14
+   :header-rows: 1
+
+   * - Condition
+     - Bandwidth at the same code
+     - Phase margin at the same code
+     - Other figures
+   * - tt, −40 °C
+     - −0.47% to +0.25%
+     - −0.04° to +0.09°
+     - lock_us 21.865 µs and bands unchanged, jitter_ps 3.381 and 3.379 ps
+   * - ss, −40 °C
+     - −1.22% to +0.17%
+     - −0.03° to +0.07°
+     - lock_us 21.865 µs and bands unchanged, jitter_ps 3.044 and 3.046 ps
+
+The largest move, −1.2% at ss, −40 °C and N = 13, is at 0.69 V, where the table bends most. Its
+Kvco moved by −1.3%, and noise of 120 ppm rms on the table's points gives 0.2 to 1.9% rms on a
+bandwidth, depending on the band's slope. The model's band step moved by one count at N = 9 and 12
+at tt and at N = 9 at ss (35 to 34, 31 to 30 and 25 to 26), although the true steps at those bands
+moved by under 0.06 counts, because the model counts with the fb_clk phase as the controller does.
+The readings a count high and low span such a move, and the judged ends over all readings moved
+from 2.4842 to 3.0295 MHz to 2.4867 to 3.0257 MHz and from 60.44° to 60.46° at tt, −40 °C, and from
+1.4829 to 2.6403 MHz to 1.4649 to 2.6378 MHz and from 61.70° to 61.72° at ss, −40 °C. The loop at
+tt changed only in its model figures: bandwidth_mhz from 2.02678 to 2.02621, loop_gain_ratio from
+1.14417 to 1.14451 and model_error_pct from 13.47% to 13.73%, with transistor_bandwidth_mhz at
+2.30722 MHz in both.
+
+The table's steps fell by 43% at both conditions. Taken on the 570 s of ngspice time a condition
+that the table spent in the run of afa2a87, this is about 170 to 250 s a condition, or roughly
+1,000 to 1,500 core-seconds over the six conditions, and about 10 to 30 s a corner from the loop's
+fit. The aim of 2,500 core-seconds is therefore missed. No clean-clone run was made.
+
+Tried and not kept:
+
+- A 0.2 V grid with points on the window's ends. On the table of the tt, −40 °C run above, read at
+  every other point (0.3, 0.5 to 1.3 and 1.5 V), all seven bandwidths at the locked band, vtune
+  and code fell by 4.1 to 4.6% and the margins rose by 0.56 to 0.74°, against 0.2 to 0.4% rms from
+  the time points. The tables of the earlier runs at ss, 125 °C and ff, −40 °C gave −7.1 to +1.0%.
+  The coarser grid's slope misses the table's bend near the lock, so it cannot serve.
+- A window from one cycle after the kick. It read −84 to −419 ppm at ss, 125 °C, slow at each of
+  the six points tried.
+- A time step for 1.15 times the estimate in place of 1.3. It saved 10% of the steps, but read the
+  frequencies −90 to −1,002 ppm low, about 55 steps a cycle in place of 62.
+- Source stepping in place of gmin stepping for the pump table's operating points
+  (gminsteps=0). The table took 47.5 s against 11.3 s in a scratch run at tt, −40 °C, with
+  currents within 0.002%.
+- Shorter ring runs for the loop's band search. In the loop's 60 ns runs at ss the ring still
+  drifts by 20 to 80 ppm between the runs' halves, so a window of 20 to 40 ns reads +6 to +37 ppm
+  over the 20 to 60 ns window. A preset read high by that much would move the start, so it was not
+  run in the bench.
