@@ -322,11 +322,11 @@ The loop bench's fit of the preset band uses the same schedule, so its six point
 two changes.
 
 Each change was first checked on the table decks that earlier model runs wrote at ss, 125 °C and
-ff, −40 °C, with 12 points each run again by ngspice outside signoff. A window from 1.5 cycles
-read the frequencies −378 to +671 ppm from those of the window from 2 cycles, where a 1% change of
-the time step alone moved them by −358 to +518 ppm. Cut to their first 16 cycles, the divider
-points of the same runs gave mean divider delays within 0.4 ps of the 32-cycle runs. The model was
-then run for N = 8 to 14 on the fit files of those two runs and of the tt, −40 °C run below with
+ff, −40 °C, with 12 points each run again by ngspice outside signoff. A window from 1.5 cycles read
+the frequencies −378 to +671 ppm from those of the window from 2 cycles, where a 1% change of the
+time step alone moved them by −358 to +518 ppm. Cut to their first 16 cycles, the divider points of
+the same runs gave mean divider delays within 0.4 ps of the 32-cycle runs. The model was then run
+for N = 8 to 14 on the fit files of those two runs and of the tt and ff, −40 °C runs below, with
 the points outside the window taken out, and it gave the same lock times, bands, band steps, codes,
 locked vtunes, bandwidths and phase margins as on the whole table.
 
@@ -349,6 +349,12 @@ locked vtunes, bandwidths and phase margins as on the whole table.
    * - model, ss, −40 °C, whole bench
      - 206 s
      - 162 s
+   * - model, ff, −40 °C, ring table
+     - 224 points, 61,748 steps, 304 s of ngspice time
+     - 160 points, 36,401 steps, 181 s
+   * - model, ff, −40 °C, whole bench
+     - 241 s
+     - 174 s
    * - loop, tt, fit of the preset band
      - 6 points in 30.4 s, fit 52.7 s
      - 6 points in 19.8 s, fit 41.3 s
@@ -356,9 +362,9 @@ locked vtunes, bandwidths and phase margins as on the whole table.
      - 903 s, of which 750 s the closed loop
      - 887 s, of which 742 s the closed loop
 
-The table's frequencies at tt, −40 °C moved by 118 ppm rms (at most 443 ppm), and its true band
-steps at the precharge vtune by at most 0.06 counts. The bandwidths and margins at an unchanged
-code moved as follows.
+The table's frequencies moved by 118 ppm rms (at most 443 ppm) at tt, −40 °C and by 223 ppm rms (at
+most 754 ppm) at ff, −40 °C, and the true band steps at tt, −40 °C at the precharge vtune by at
+most 0.06 counts. The bandwidths and margins at an unchanged code moved as follows.
 
 .. list-table:: Model bench figures before and after, N = 8 to 14
    :header-rows: 1
@@ -375,23 +381,35 @@ code moved as follows.
      - −1.22% to +0.17%
      - −0.03° to +0.07°
      - lock_us 21.865 µs and bands unchanged, jitter_ps 3.044 and 3.046 ps
+   * - ff, −40 °C
+     - −0.60% to +0.65%
+     - −0.08° to +0.08°
+     - bands unchanged, lock_us 21.865 µs, or 22.505 µs at N = 9, 12 and 14 after, jitter_ps 4.187
+       and 4.193 ps
 
 The largest move, −1.2% at ss, −40 °C and N = 13, is at 0.69 V, where the table bends most. Its
 Kvco moved by −1.3%, and noise of 120 ppm rms on the table's points gives 0.2 to 1.9% rms on a
 bandwidth, depending on the band's slope. The model's band step moved by one count at N = 9 and 12
-at tt and at N = 9 at ss (35 to 34, 31 to 30 and 25 to 26), although the true steps at those bands
-moved by under 0.06 counts, because the model counts with the fb_clk phase as the controller does.
-The readings a count high and low span such a move, and the judged ends over all readings moved
-from 2.4842 to 3.0295 MHz to 2.4867 to 3.0257 MHz and from 60.44° to 60.46° at tt, −40 °C, and from
-1.4829 to 2.6403 MHz to 1.4649 to 2.6378 MHz and from 61.70° to 61.72° at ss, −40 °C. The loop at
-tt changed only in its model figures: bandwidth_mhz from 2.02678 to 2.02621, loop_gain_ratio from
-1.14417 to 1.14451 and model_error_pct from 13.47% to 13.73%, with transistor_bandwidth_mhz at
-2.30722 MHz in both.
+at tt, at N = 9 at ss and at N = 8, 12, 13 and 14 at ff, because the model counts with the fb_clk
+phase as the controller does, while the true steps at tt moved by under 0.06 counts. The readings a
+count high and low span such a move. The judged ends over all readings moved from 2.4842 to 3.0295
+MHz to 2.4867 to 3.0257 MHz and from 60.44° to 60.46° at tt, −40 °C, from 1.4829 to 2.6403 MHz to
+1.4649 to 2.6378 MHz and from 61.70° to 61.72° at ss, −40 °C, and from 2.4726 to 3.2872 MHz to
+2.4747 to 3.2837 MHz and from 59.93° to 59.95° at ff, −40 °C.
 
-The table's steps fell by 43% at both conditions. Taken on the 570 s of ngspice time a condition
-that the table spent in the run of afa2a87, this is about 170 to 250 s a condition, or roughly
-1,000 to 1,500 core-seconds over the six conditions, and about 10 to 30 s a corner from the loop's
-fit. The aim of 2,500 core-seconds is therefore missed. No clean-clone run was made.
+At ff the model's lock indicator asserted one count window later at three ratios. The model run on
+the earlier table with 150 ppm rms of seeded noise on its points did the same at one ratio in three
+of five draws, and with the later divider delay alone it did not move, so this is the noise of the
+points.
+
+The loop at tt changed only in its model figures: bandwidth_mhz from 2.02678 to 2.02621,
+loop_gain_ratio from 1.14417 to 1.14451 and model_error_pct from 13.47% to 13.73%, with
+transistor_bandwidth_mhz at 2.30722 MHz in both.
+
+The table's steps fell by 41 to 43% at the three conditions. Taken on the 570 s of ngspice time a
+condition that the table spent in the run of afa2a87, this is about 170 to 250 s a condition, or
+roughly 1,000 to 1,500 core-seconds over the six conditions, and about 10 to 30 s a corner from the
+loop's fit. The aim of 2,500 core-seconds is therefore missed. No clean-clone run was made.
 
 Tried and not kept:
 
