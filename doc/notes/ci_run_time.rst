@@ -355,6 +355,12 @@ locked vtunes, bandwidths and phase margins as on the whole table.
    * - model, ff, −40 °C, whole bench
      - 241 s
      - 174 s
+   * - model, ss, 125 °C, ring table
+     - 208 points, 56,964 steps, 240 s of ngspice time
+     - 144 points, 32,617 steps, 138 s
+   * - model, ss, 125 °C, whole bench
+     - 176 s
+     - 143 s
    * - loop, tt, fit of the preset band
      - 6 points in 30.4 s, fit 52.7 s
      - 6 points in 19.8 s, fit 41.3 s
@@ -386,16 +392,22 @@ most 0.06 counts. The bandwidths and margins at an unchanged code moved as follo
      - −0.08° to +0.08°
      - bands unchanged, lock_us 21.865 µs, or 22.505 µs at N = 9, 12 and 14 after, jitter_ps 4.187
        and 4.193 ps
+   * - ss, 125 °C
+     - −0.88% to +0.25%
+     - −0.04° to +0.03°
+     - lock_us 21.865 µs and bands unchanged, jitter_ps 3.540 and 3.562 ps
 
 The largest move, −1.2% at ss, −40 °C and N = 13, is at 0.69 V, where the table bends most. Its
 Kvco moved by −1.3%, and noise of 120 ppm rms on the table's points gives 0.2 to 1.9% rms on a
 bandwidth, depending on the band's slope. The model's band step moved by one count at N = 9 and 12
-at tt, at N = 9 at ss and at N = 8, 12, 13 and 14 at ff, because the model counts with the fb_clk
-phase as the controller does, while the true steps at tt moved by under 0.06 counts. The readings a
-count high and low span such a move. The judged ends over all readings moved from 2.4842 to 3.0295
-MHz to 2.4867 to 3.0257 MHz and from 60.44° to 60.46° at tt, −40 °C, from 1.4829 to 2.6403 MHz to
-1.4649 to 2.6378 MHz and from 61.70° to 61.72° at ss, −40 °C, and from 2.4726 to 3.2872 MHz to
-2.4747 to 3.2837 MHz and from 59.93° to 59.95° at ff, −40 °C.
+at tt, at N = 9 at ss, −40 °C, at N = 11 at ss, 125 °C and at N = 8, 12, 13 and 14 at ff, because
+the model counts with the fb_clk phase as the controller does, while the true steps at tt moved by
+under 0.06 counts. The readings a count high and low span such a move. The judged ends over all
+readings moved from 2.4842 to 3.0295 MHz to 2.4867 to 3.0257 MHz and from 60.44° to 60.46° at tt,
+−40 °C, from 1.4829 to 2.6403 MHz to 1.4649 to 2.6378 MHz and from 61.70° to 61.72° at ss, −40 °C,
+and from 2.4726 to 3.2872 MHz to 2.4747 to 3.2837 MHz and from 59.93° to 59.95° at ff, −40 °C, and from
+1.2964 to 2.3545 MHz to 1.2850 to 2.3558 MHz and from 62.85° to 62.84° at ss, 125 °C. The lowest
+bandwidth at ss, 125 °C (N = 14) stays 0.085 MHz over its 1.2 MHz floor.
 
 At ff the model's lock indicator asserted one count window later at three ratios. The model run on
 the earlier table with 150 ppm rms of seeded noise on its points did the same at one ratio in three
@@ -406,7 +418,7 @@ The loop at tt changed only in its model figures: bandwidth_mhz from 2.02678 to 
 loop_gain_ratio from 1.14417 to 1.14451 and model_error_pct from 13.47% to 13.73%, with
 transistor_bandwidth_mhz at 2.30722 MHz in both.
 
-The table's steps fell by 41 to 43% at the three conditions. Taken on the 570 s of ngspice time a
+The table's steps fell by 41 to 43% at the four conditions. Taken on the 570 s of ngspice time a
 condition that the table spent in the run of afa2a87, this is about 170 to 250 s a condition, or
 roughly 1,000 to 1,500 core-seconds over the six conditions, and about 10 to 30 s a corner from the
 loop's fit. The aim of 2,500 core-seconds is therefore missed. No clean-clone run was made.
