@@ -4,7 +4,7 @@
 * l=0.2 is the longest that keeps 700 MHz at ss, -40 C under about 1.33 V; l=0.3 would need
 * more than the regulator's 1.5 V. Stage pfets carry their own well on vreg.
 xp1 n1 n5 vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 times xn1, even edges near the pfet threshold
-xn1 n1 n5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets the current, about 0.35 mA at 700 MHz
+xn1 n1 n5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets the current, about 0.31 mA at 700 MHz and tt
 xp2 n2 n1 vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xp1
 xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xn1
 xp3 n3 n2 vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xp1
@@ -32,7 +32,7 @@ xntap5 tap5 n5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58
 * the duty cycle. With en low the nand's output is high, xrfb pulls rin to vdd and no
 * branch conducts, whatever vreg does.
 xcc tap5 rin sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, about seven times the nand input
-xrfb rout rin vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, 6 ns with xcc, settles within 40 ns of the ring starting
+xrfb rout rin vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, 6 ns with xcc
 xprs rout rin vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ even edges on rout against the series pair
 xpren rout en vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xprs
 xnrs rout rin rmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small input, xcc stays small
