@@ -1,8 +1,8 @@
 .subckt ring_regulated vreg vdd vss en osc
 
 * ring on vreg
-* l=0.2 is the longest that keeps 700 MHz at ss, -40 C under about 1.33 V; l=0.3 would need
-* more than the regulator's 1.5 V. Stage pfets carry their own well on vreg.
+* l=0.2 is the longest that keeps 700 MHz at ss, -40 C under about 1.33 V. At l=0.3 the ring
+* would need more than the regulator's 1.5 V there. Stage pfets carry their own well on vreg.
 xp1 n1 n5 vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 times xn1, even edges near the pfet threshold
 xn1 n1 n5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets the current, about 0.31 mA at 700 MHz and tt
 xp2 n2 n1 vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xp1
