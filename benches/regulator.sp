@@ -59,6 +59,8 @@ vring_ac ring_ac_ref 0 0
 * results of later analyses, kept in the const plot
 let vreg_low = 0
 let vreg_high = 0
+let off_current_na = 0
+let off_vreg_mv = 0
 let span_mv = 0
 let headroom_mv = 0
 let half = supply/2
@@ -71,7 +73,19 @@ let band = 0
 let settle_limit = 0.01*vreg_start
 let late = time*(time gt 50n)*(time lt 2.2u)*(abs(v(vreg) - vreg_start) gt settle_limit)
 let settle_us = (vecmax(late) - 50e-9)*1e6
-print settle_us
+
+* vreg has settled only if it regulates, so it must follow the band step from 7 to 8 by at least
+* half of the tap's own step. An output stuck at a rail settles at once and fails here.
+meas tran dac7 avg v(xregulator.dac) from=2u to=2.2u
+meas tran dac8 avg v(xregulator.dac) from=2.4u to=2.6u
+meas tran vreg8 avg v(vreg) from=2.4u to=2.6u
+let band_step_gain = (vreg8 - vreg_start)/(dac8 - dac7)
+print band_step_gain
+if band_step_gain > 0.5
+  print settle_us
+else
+  echo settle_us = failed
+end
 
 * ring frequency and current at bands 7 and 8, hold high
 meas tran f7_first when v(osc)=$&half rise=1 from=2u
@@ -165,6 +179,14 @@ let vreg_high = v(vreg)
 let span_mv = 1e3*(vreg_high - vreg_low)
 let headroom_mv = 1e3*(supply - vreg_high)
 print vreg_low vreg_high span_mv headroom_mv
+
+* off, en low, without the stand-in
+alter rring_ac 1e12
+alter ven pwl = [ 0 0 1 0 ]
+op
+let off_current_na = -1e9*i(vdd)
+let off_vreg_mv = 1e3*v(vreg)
+print off_current_na off_vreg_mv
 .endc
 
 .end

@@ -119,11 +119,16 @@ xcmiddle vss middle vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.
 * error amplifier, a common-gate pmos, so vreg is set plus its vsg. That vsg falls with
 * temperature and follows the pmos corner as the ring's need does, and the string adds a part
 * that rises with temperature.
-xpin in_mid set vreg vreg sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9 $ wide for gm, l=0.25 for a vsg above xpin_stack's
-xpin_stack gate set in_mid in_mid sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9 $ cascode on the same gate, holds xpin's drain when vdd moves
-xpdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:16 mirror of the pass device, tracks vdd
-xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=16 ad=4.64 as=5.22 pd=20.64 ps=23.22 $ 0.2 V of dropout at 0.5 mA, ss, -40 C
-xnsink gate nbias sink_en vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 60 uA, long for low gm
+xpin fold set vreg vreg sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9 $ wide for gm, l=0.25 for its vsg
+xnfold_diode fold fold fold_s vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ folds the input current to ground, so the gate node may sit above vreg; long for flicker
+xrfold_diode fold_s vss vss sky130_fd_pr__res_high_po w=0.69 l=2 $ degeneration, cuts the mirror's noise
+xnfold fold_p fold fold_ps vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1
+xrfold fold_ps vss vss sky130_fd_pr__res_high_po w=0.69 l=2 $ as xrfold_diode
+xpfold_diode fold_p fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode
+xpfold gate fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 into the gate node
+xpdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:32 mirror of the pass device, tracks vdd
+xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=32 ad=9.28 as=9.86 pd=41.28 ps=43.86 $ 0.2 V of dropout at 0.8 mA, ss, -40 C
+xnsink gate nbias sink_en vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA, long for low gm
 xnsink_en sink_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while en is low
 xpgate_off gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass device off while en is low
 xnvreg_off vreg en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vreg to vss while en is low

@@ -18,5 +18,6 @@ exceeds the vsg that the load needs it delivers too much current and vreg rises.
 Fix
 ---
 
-The mirror diode is a plain diode to vdd. Supply rejection comes instead from the cascode on the
-input device (xpin_stack) and a 0.25 µm pass device.
+The mirror diode is a plain diode to vdd. Supply rejection comes instead from the folded input
+device, whose drain sits on a diode to ground (see regulator_gate_headroom), and a 0.25 µm pass
+device.

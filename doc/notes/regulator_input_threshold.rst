@@ -17,5 +17,5 @@ set line plus the input device's vsg, so a long device lifts every code.
 Fix
 ---
 
-The input device is l=0.25 (vsg near 0.95 V at tt), and its cascode on the same gate is l=0.15, whose
-lower threshold leaves the input device about 0.1 V of vsd.
+The input device is l=0.25 (vsg near 0.95 V at tt at 40 µA). The string's lowest tap is three units
+above ground, so code 0 with vtune at 0.5 V gives about 0.85 V at ff and 125 °C.

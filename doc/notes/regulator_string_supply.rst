@@ -18,5 +18,7 @@ Fix
 ---
 
 The PMOS mirror is l=0.5 (vsg about 1.05 V), the NMOS input has a cascode of l=1 on the ibias line
-and the PMOS output a cascode of l=0.15 on its own gate. vreg moves by −35 dB at 1 kHz at tt. The
-remaining part comes from the bias cell's own current.
+and the PMOS output a cascode of l=0.15 on its own gate. With the folded input device vreg moves by
+−46 dB at 1 kHz at tt, −38 dB at ss and −40 °C and −35 dB at ff and 125 °C (scratch .ac with a
+0.4 mA load). The rest at ss and ff is the bias cell's current and the sink's output conductance,
+and it misses the −43 dB that the pushing row needs at low frequency at 4.4 GHz/V.
