@@ -1,0 +1,27 @@
+Fine gain spreads against the band step
+=======================================
+
+Seen
+----
+
+The regulator bench prints a fine gain (vreg over vtune at 10 kHz) of 0.114 at tt, 0.189 at ss
+and 0.066 at ff (each corner at its own temperature, schematic), while the band step moves from
+about 25 mV at tt to 29 mV hot and 22 mV cold. The ratio of Kvco to the band step then spreads by
+about ±40% around tt.
+
+Cause
+-----
+
+The fine part is the current of a degenerated NMOS pair (15 kΩ) into the gate node, set against
+the input device's transconductance. That transconductance follows the input device's current and
+temperature, the pair's follows its resistor and its own devices, and the band step follows the
+bias current times the string's resistance. Nothing ties the three together.
+
+Fix
+---
+
+Not made. The pump-code rule sees only the band step, so this spread lands on the loop's
+bandwidth. A fine part whose gain is a ratio of like elements, for example a fine pair degenerated
+by the same res_high_po as the string and a tail taken from the string's current, is the way to
+try next, and the model bench must judge the bandwidth rows with the measured gain at each
+condition meanwhile.
