@@ -35,32 +35,32 @@ xpstring_ref string_mirror string_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=
 xpstring string_p string_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1
 xpstring_cas string_top string_mirror string_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, lower vgs than xpstring at l=0.15
 xpstring_off string_mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while en is low
-xrstring0 vss string_0 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring1 string_0 string_1 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring2 string_1 tap0 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring3 tap0 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring4 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring5 tap2 tap3 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring6 tap3 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring7 tap4 tap5 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring8 tap5 tap6 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring9 tap6 tap7 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring10 tap7 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring11 tap8 tap9 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring12 tap9 tap10 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring13 tap10 tap11 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring14 tap11 tap12 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring15 tap12 tap13 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring16 tap13 tap14 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring17 tap14 tap15 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring18 tap15 string_18 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring19 string_18 string_19 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring20 string_19 string_20 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring21 string_20 string_21 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring22 string_21 string_22 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
-xrstring23 string_22 string_top vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, about 25 mV of vreg a band
+xrstring0 vss string_0 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, 3.6 kohm, about 25 mV of vreg a code at tt
+xrstring1 string_0 string_1 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring2 string_1 tap0 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring3 tap0 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring4 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring5 tap2 tap3 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring6 tap3 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring7 tap4 tap5 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring8 tap5 tap6 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring9 tap6 tap7 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring10 tap7 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring11 tap8 tap9 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring12 tap9 tap10 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring13 tap10 tap11 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring14 tap11 tap12 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring15 tap12 tap13 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring16 tap13 tap14 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring17 tap14 tap15 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring18 tap15 string_18 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring19 string_18 string_19 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring20 string_19 string_20 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring21 string_20 string_21 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring22 string_21 string_22 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
+xrstring23 string_22 string_top vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
 
-* tap select, a binary tree. The taps sit at 0.1 to 0.8 V, where nmos switches alone conduct.
+* tap select, a binary tree. The taps sit at 0.07 to 0.75 V, where nmos switches alone conduct.
 xnselect0_0_0 tap0 band0_b select0_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, drives only a gate
 xnselect0_0_1 tap1 band0 select0_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as its pair
 xnselect0_1_0 tap2 band0_b select0_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, drives only a gate
@@ -136,7 +136,7 @@ xnvreg_off vreg en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * fine part
 xntune gate vtune fine_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so the window's low end still conducts
 xnmiddle fine_mirror middle fine_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xntune
-xrfine fine_a fine_b vss sky130_fd_pr__res_high_po w=0.69 l=30 $ 15 kohm, sets a near 0.08
+xrfine fine_a fine_b vss sky130_fd_pr__res_high_po w=0.69 l=30 $ 15 kohm, sets a near 0.11 at tt
 xpfine_diode fine_mirror fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, both halves reach the gate node
 xpfine gate fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1
 xntail_a fine_a nbias tail_a vss sky130_fd_pr__nfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 16 uA
