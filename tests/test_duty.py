@@ -4,7 +4,7 @@ import subprocess
 import tempfile
 import unittest
 
-DECK = pathlib.Path(__file__).resolve().parent.parent / "benches" / "duty.sp"
+DECK = pathlib.Path(__file__).resolve().parent.parent / "benches" / "duty_body.inc"
 START = "* duty measure"
 END = "* end of duty measure"
 
@@ -18,7 +18,7 @@ PRINTED = re.compile(r"(?m)^duty_pct = (\S+)\s*$")
 
 
 def block(start=START, end=END):
-    """The lines of benches/duty.sp between two markers, as the bench runs them."""
+    """The lines of benches/duty_body.inc between two markers, as the bench runs them."""
     lines = [line.strip() for line in DECK.read_text().split("\n")]
     if lines.count(start) != 1 or lines.count(end) != 1:
         raise ValueError(f"{DECK} must hold '{start}' and '{end}' once each")
@@ -29,7 +29,7 @@ def block(start=START, end=END):
 
 
 def measure_block():
-    """The duty measure of benches/duty.sp, as the bench runs it."""
+    """The duty measure of benches/duty_body.inc, as the bench runs it."""
     return block()
 
 
@@ -165,7 +165,7 @@ class DeckTest(unittest.TestCase):
 
     def test_duty_run_kept(self):
         control = DECK.read_text()
-        for line in ("let tmax = period/125", "let settle = 3*period", "let duty_cycles = 4",
+        for line in ("let tmax = period/125", "let settle = startup + 3*period", "let duty_cycles = 4",
                      "let tstop = settle + (duty_cycles + 2)*period", ".option method=trap klu gminsteps=0 rshunt=1e12"):
             with self.subTest(line=line):
                 self.assertIn(line, control)

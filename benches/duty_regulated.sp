@@ -1,0 +1,21 @@
+duty bench on ring_vco_regulated, clk_out duty cycle at each output frequency in the band and at the vtune that give it
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.spice
+.include ../ip/regulator.spice
+.include ../ip/ring_regulated.spice
+.include ../ip/ring_vco_regulated.spice
+.include ../ip/clock_buffer.spice
+.include ../ip/divider.spice
+
+* every run starts with vreg unloaded, because the kicked ring draws no current at its operating
+* point, so each band point is read only after the regulator has taken up the ring's current
+.param settle_time=60n
+
+xring vdd 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco_regulated
+
+* kick, so that every run starts in oscillation
+.ic v(xring.xring.n1)=0 v(xring.xring.n2)={vdd} v(xring.xring.n3)=0 v(xring.xring.n4)={vdd} v(xring.xring.n5)={vdd}
+
+.include duty_body.inc
+
+.end
