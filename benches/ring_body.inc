@@ -88,15 +88,18 @@ let level3 = 0
 let kvco_700_mhz_per_v = 0
 let band_700 = 0
 let vtune_700 = 0
+let missing = 0
 set suffix = ( _lo_mhz _mid_mhz _hi_mhz )
 
 * band and vtune are set on their sources by alter, so that no run reloads the circuit
 
 * each run is measured over 2 cycles from the second rising edge, at a step of 1/50 of the period
 * of a guess extrapolated from the bands below, and is repeated with the measured frequency when
-* it comes out more than 20% faster than the guess. Its stop time of 10 guessed cycles is only a
-* bound, because autostop ends it at the fourth rising edge. Band 0 at 0.5 V starts from 250 MHz,
-* inside the spread of that point over the corners.
+* it comes out more than 20% faster than the guess, or at half the guess when it shows too few
+* edges, so tfirst and tlast may fail. Its stop time of 10 guessed cycles is only a bound,
+* because autostop ends it at the fourth rising edge. Band 0 at 0.5 V starts from 250 MHz,
+* inside the spread of that point over the corners of the bare ring. A point that shows too few
+* edges in every try fails the band plan's figures.
 while band_index < 16
   let edge = 0
   while edge < 3
@@ -136,16 +139,28 @@ while band_index < 16
       let tstop = settle + 10*period
       let tmax = period/50
       tran $&tmax $&tstop 0 $&tmax
+      let tfirst = -1
+      let tlast = -1
       meas tran tfirst when v(osc)=$&half rise=2 td=$&settle
       meas tran tlast when v(osc)=$&half rise=4 td=$&settle
-      let fnow = 2/(tlast - tfirst)
       * end of band point measure
-      if fnow > 1.2*fguess
-        let fguess = fnow
-        let tries = tries + 1
+      if tlast > 0
+        let fnow = 2/(tlast - tfirst)
+        if fnow > 1.2*fguess
+          let fguess = fnow
+          let tries = tries + 1
+        else
+          let tries = 3
+        end
       else
-        let tries = 3
+        let fnow = 0
+        let fguess = 0.5*fguess
+        let tries = tries + 1
       end
+    end
+    if fnow = 0
+      let missing = missing + 1
+      let fnow = fguess
     end
     let freq[index] = fnow
     let edge = edge + 1
@@ -182,6 +197,11 @@ let f_low_mhz = freq[0]/1e6
 let f_high_mhz = freq[47]/1e6
 let tuning_monotonic = monotonic
 print f_low_mhz f_high_mhz tuning_monotonic
+if missing > 0
+  echo f_low_mhz = failed
+  echo f_high_mhz = failed
+  echo overlap_pct = failed
+end
 let band_index = 0
 while band_index < 15
   let index = 3*band_index

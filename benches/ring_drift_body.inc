@@ -96,6 +96,7 @@ let level0 = 0
 let level1 = 0
 let level2 = 0
 let level3 = 0
+let missing = 0
 
 * band choice at vdd/2 at each temperature, as the controller makes it: a binary search over four
 * bits for the highest band at or below the target, then the band above instead when the target
@@ -103,7 +104,8 @@ let level3 = 0
 * band 0 is run first, because the search never tries it and the last step needs it when the
 * search ends there, while the band above the end is always one of the search's own trials
 * each run guesses its frequency from the last one, as linear in the code plus three units of
-* floor and tuning, and is repeated when it comes out more than 20% faster than the guess
+* floor and tuning, and is repeated when it comes out more than 20% faster than the guess, or at
+* half the guess when it shows too few edges, so tfirst and tlast may fail
 * band 0 seeds no guess, because the ring is far from that line at the bottom, and band 8 came out
 * 30% under a guess made from it, so that its run of eight guessed periods barely held rise=6
 let side = 0
@@ -136,15 +138,27 @@ while side < 2
       let tstop = settle + 8*period
       let tmax = period/50
       tran $&tmax $&tstop 0 $&tmax
+      let tfirst = -1
+      let tlast = -1
       meas tran tfirst when v(osc)=$&half rise=2 td=$&settle
       meas tran tlast when v(osc)=$&half rise=6 td=$&settle
-      let fnow = 4/(tlast - tfirst)
-      if fnow > 1.2*fguess
-        let fguess = fnow
-        let tries = tries + 1
+      if tlast > 0
+        let fnow = 4/(tlast - tfirst)
+        if fnow > 1.2*fguess
+          let fguess = fnow
+          let tries = tries + 1
+        else
+          let tries = 3
+        end
       else
-        let tries = 3
+        let fnow = 0
+        let fguess = 0.5*fguess
+        let tries = tries + 1
       end
+    end
+    if fnow = 0
+      let missing = missing + 1
+      let fnow = fguess
     end
     let fmid[16*side + trial] = fnow
     if trial > 0
@@ -204,15 +218,27 @@ while side < 2
       let tstop = settle + 8*period
       let tmax = period/50
       tran $&tmax $&tstop 0 $&tmax
+      let tfirst = -1
+      let tlast = -1
       meas tran tfirst when v(osc)=$&half rise=2 td=$&settle
       meas tran tlast when v(osc)=$&half rise=6 td=$&settle
-      let fnow = 4/(tlast - tfirst)
-      if fnow > 1.2*fguess
-        let fguess = fnow
-        let tries = tries + 1
+      if tlast > 0
+        let fnow = 4/(tlast - tfirst)
+        if fnow > 1.2*fguess
+          let fguess = fnow
+          let tries = tries + 1
+        else
+          let tries = 3
+        end
       else
-        let tries = 3
+        let fnow = 0
+        let fguess = 0.5*fguess
+        let tries = tries + 1
       end
+    end
+    if fnow = 0
+      let missing = missing + 1
+      let fnow = fguess
     end
     if edge = 0
       let flow_edge = fnow
@@ -246,4 +272,7 @@ let f_hot_mhz = fmid[16 + run_band]/1e6
 let drift_ppm_per_c = 1e6*(f_hot_mhz - f_cold_mhz)/(0.5*(f_hot_mhz + f_cold_mhz))/165
 print band_cold band_hot margin_cold_to_hot_pct margin_hot_to_cold_pct f_cold_mhz f_hot_mhz
 print drift_margin_pct drift_ppm_per_c
+if missing > 0
+  echo drift_margin_pct = failed
+end
 .endc
