@@ -5,7 +5,7 @@ duty bench, clk_out duty cycle at each output frequency in the band and at the v
 .include ../ip/clock_buffer.spice
 .include ../ip/divider.spice
 
-.param settle_time=0
+.param settle_time=0 duty_settle_time=0 tune_steps_per_volt=3.5
 
 xring vdd 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco
 

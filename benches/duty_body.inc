@@ -4,6 +4,8 @@
 .option method=trap klu gminsteps=0 rshunt=1e12
 .csparam supply = {vdd}
 .csparam startup = {settle_time}
+.csparam duty_startup = {duty_settle_time}
+.csparam tune_gain = {tune_steps_per_volt}
 
 vdd vdd 0 {vdd}
 
@@ -80,8 +82,8 @@ let fit_ratio = 0*vector(16)
 let nearest = 0
 let distance = 0
 let index = 0
-let gain_low = 3.5
-let gain_high = 3.5
+let gain_low = tune_gain
+let gain_high = tune_gain
 let gain = 0
 let steps_needed = 0
 let tune_needed = 0
@@ -281,7 +283,7 @@ while target_index < 7
       alter vtune dc = $&vnow
       let period = 1/target
       let tmax = period/125
-      let settle = startup + 3*period
+      let settle = duty_startup + 3*period
       let tstop = settle + (duty_cycles + 2)*period
       tran $&tmax $&tstop 0 $&tmax
       meas tran run_start when v(osc)=$&half rise=1 td=$&settle

@@ -8,9 +8,13 @@ duty bench on ring_vco_regulated, clk_out duty cycle at each output frequency in
 .include ../ip/divider.spice
 
 * every run starts with vreg unloaded, because the kicked ring draws no current at its operating
-* point, and with the restorer's coupling capacitor away from its running level, so each run is
-* read only after both have settled
-.param settle_time=30n
+* point, so its frequency is read after 10 ns. The restorer's coupling capacitor starts away from
+* its running level as well. At tt clk_out's duty cycle came within 0.05 points of its final value
+* 24 ns after the start, so each duty run waits 20 ns before its own 3 cycles of settling.
+.param settle_time=10n duty_settle_time=20n
+
+* vtune in band steps a volt, first guess of the secant steps, from the ring bench at tt
+.param tune_steps_per_volt=2.5
 
 xring vdd 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco_regulated
 

@@ -165,7 +165,7 @@ class DeckTest(unittest.TestCase):
 
     def test_duty_run_kept(self):
         control = DECK.read_text()
-        for line in ("let tmax = period/125", "let settle = startup + 3*period", "let duty_cycles = 4",
+        for line in ("let tmax = period/125", "let settle = duty_startup + 3*period", "let duty_cycles = 4",
                      "let tstop = settle + (duty_cycles + 2)*period", ".option method=trap klu gminsteps=0 rshunt=1e12"):
             with self.subTest(line=line):
                 self.assertIn(line, control)
