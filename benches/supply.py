@@ -172,7 +172,8 @@ READINGS = {
     "bare": ["band_700", "vtune_700", "f_nominal_mhz", "f_vdd_high_mhz", "f_vdd_low_mhz", "f_ring_high_mhz",
              "f_ring_low_mhz", "ring_step_v"],
     "regulated": ["band_700", "vtune_700", "f_nominal_mhz", "f_vdd_high_mhz", "f_vdd_low_mhz", "f_tune_high_mhz",
-                  "f_tune_low_mhz", "vreg_nominal_v", "vreg_tune_high_v", "vreg_tune_low_v"],
+                  "f_tune_low_mhz", "vreg_nominal_v", "vreg_tune_high_v", "vreg_tune_low_v", "running_current_ma",
+                  "operating_current_ma", "vreg_operating_v"],
 }
 
 
@@ -217,6 +218,9 @@ def figures(bare, regulated, frequency, vreg_gain, corner):
         "band_700": regulated["band_700"],
         "vtune_700": regulated["vtune_700"],
         "vreg_700": regulated["vreg_nominal_v"],
+        "current_700_ma": regulated["running_current_ma"],
+        "ac_current_ma": regulated["operating_current_ma"],
+        "ac_vreg": regulated["vreg_operating_v"],
         "bare_band_700": bare["band_700"],
         "bare_vtune_700": bare["vtune_700"],
         "loop_bandwidth_mhz": loop.unity_gain_hz() / mhz,

@@ -104,6 +104,10 @@ let f_tune_low_mhz = 0
 let vreg_nominal_v = 0
 let vreg_tune_high_v = 0
 let vreg_tune_low_v = 0
+let current_mean = 0
+let running_current_ma = 0
+let operating_current_ma = 0
+let vreg_operating_v = 0
 set wr_singlescale
 set wr_vecnames
 if regulated > 0
@@ -241,7 +245,9 @@ let vtune_700 = vnow
 let f_nominal_mhz = fnow/1e6
 if regulated > 0
   meas tran vreg_mean avg v(xring.vreg) from=$&edge_first to=$&edge_last
+  meas tran current_mean avg i(vddring) from=$&edge_first to=$&edge_last
   let vreg_nominal_v = vreg_mean
+  let running_current_ma = -current_mean*1e3
 end
 
 * the whole supply stepped by +-45 mV
@@ -298,11 +304,17 @@ else
   let vreg_tune_low_v = vreg_mean
   alter vtune dc = $&vtune_700
 
-  * vreg against the supply, with the ring at its operating point as the regulator's load
+  * vreg against the supply, with the ring at its operating point as the regulator's load. That
+  * point has every stage at its threshold, so its current and vreg are printed beside the
+  * running ones.
+  op
+  let operating_current_ma = -i(vddring)*1e3
+  let vreg_operating_v = v(xring.vreg)
   ac dec 20 10k 100meg
   let vreg_gain = mag(v(xring.vreg))
   wrdata supply_ac.txt vreg_gain
   print band_700 vtune_700 f_nominal_mhz f_vdd_high_mhz f_vdd_low_mhz f_tune_high_mhz f_tune_low_mhz
   print vreg_nominal_v vreg_tune_high_v vreg_tune_low_v
+  print running_current_ma operating_current_ma vreg_operating_v
 end
 .endc

@@ -42,7 +42,7 @@ BARE = {
 REGULATED = {
     "band_700": 9, "vtune_700": 0.8, "f_nominal_mhz": 700.0, "f_vdd_high_mhz": 700.9, "f_vdd_low_mhz": 699.5,
     "f_tune_high_mhz": 730.0, "f_tune_low_mhz": 670.0, "vreg_nominal_v": 1.2, "vreg_tune_high_v": 1.21,
-    "vreg_tune_low_v": 1.19,
+    "vreg_tune_low_v": 1.19, "running_current_ma": 0.75, "operating_current_ma": 1.9, "vreg_operating_v": 1.15,
 }
 
 
