@@ -8,20 +8,20 @@ duty bench on ring_vco_regulated, clk_out duty cycle at each output frequency in
 .include ../ip/divider.spice
 
 * every run starts with vreg unloaded, because the kicked ring draws no current at its operating
-* point, so its frequency is read after 10 ns. The restorer's coupling capacitor starts away from
+* point, so its frequency is read after 15 ns. The restorer's coupling capacitor starts away from
 * its running level as well. At tt clk_out's duty cycle came within 0.05 points of its final value
-* 24 ns after the start, so each duty run waits 20 ns before its own 3 cycles of settling.
-.param settle_time=10n duty_settle_time=20n
+* 27 ns after the start, so each duty run waits 25 ns before its own 3 cycles of settling.
+.param settle_time=15n duty_settle_time=25n
 
 * vtune in band steps a volt, first guess of the secant steps, from the ring bench at tt
 .param tune_steps_per_volt=2.5
 
 xring vdd 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco_regulated
 
-* kick, so that every run starts in oscillation. The high nodes start at vdd/2, below vreg,
-* because a node held above vreg forward-biases its stage's pfet junctions and pulls vreg up at
-* the operating point.
-.ic v(xring.xring.n1)=0 v(xring.xring.n2)={vdd/2} v(xring.xring.n3)=0 v(xring.xring.n4)={vdd/2} v(xring.xring.n5)={vdd/2}
+* kick, so that every run starts in oscillation. Only n1 is held, because with the other stage
+* nodes held as well the operating point failed source stepping at ff, -40 C, and nodes held at
+* vdd pulled vreg up through the stage pfets' junctions.
+.ic v(xring.xring.n1)=0
 
 .include duty_body.inc
 

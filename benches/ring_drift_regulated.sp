@@ -9,14 +9,14 @@ ring drift bench on ring_vco_regulated, a band frozen at one temperature extreme
 
 * every run starts with vreg unloaded, because the kicked ring draws no current at its operating
 * point, so each run is read only after the regulator has taken up the ring's current
-.param settle_time=10n
+.param settle_time=15n
 
 xring vddring 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco_regulated
 
-* kick, so that every run starts in oscillation. The high nodes start at vdd/2, below vreg,
-* because a node held above vreg forward-biases its stage's pfet junctions and pulls vreg up at
-* the operating point.
-.ic v(xring.xring.n1)=0 v(xring.xring.n2)={vdd/2} v(xring.xring.n3)=0 v(xring.xring.n4)={vdd/2} v(xring.xring.n5)={vdd/2}
+* kick, so that every run starts in oscillation. Only n1 is held, because with the other stage
+* nodes held as well the operating point failed source stepping at ff, -40 C, and nodes held at
+* vdd pulled vreg up through the stage pfets' junctions.
+.ic v(xring.xring.n1)=0
 
 .include ring_drift_body.inc
 

@@ -155,17 +155,17 @@ def read_figures(path, names):
 
 
 # every regulated run starts with vreg unloaded, because the kicked ring draws no current at its
-# operating point, so it is read only after the regulator has taken up the ring's current. The
-# regulated ring's high nodes start at vdd/2, below vreg, because a node held above vreg
-# forward-biases its stage's pfet junctions and pulls vreg up at the operating point.
-SETTLE_S = {"bare": 0.0, "regulated": 10e-9}
+# operating point, so it is read only after the regulator has taken up the ring's current. Only
+# the regulated ring's n1 is held, because with the other stage nodes held as well the operating
+# point failed source stepping at ff, -40 C, and nodes held at vdd pulled vreg up through the
+# stage pfets' junctions.
+SETTLE_S = {"bare": 0.0, "regulated": 15e-9}
 RINGS = {
     "bare": ([], "xring vddring 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco",
              ".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd} v(xring.n5)={vdd}"),
     "regulated": (["ip/ring_vco_regulated.spice"],
                   "xring vddring 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco_regulated",
-                  ".ic v(xring.xring.n1)=0 v(xring.xring.n2)={vdd/2} v(xring.xring.n3)=0 v(xring.xring.n4)={vdd/2} "
-                  "v(xring.xring.n5)={vdd/2}"),
+                  ".ic v(xring.xring.n1)=0"),
 }
 BODY = ROOT / "benches/supply_body.inc"
 READINGS = {
