@@ -25,4 +25,8 @@ xring vdd 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco_regulated
 
 .include duty_body.inc
 
+* gmin stepping first, because source stepping alone failed at some points of the regulated ring
+* from the third run of a deck on, and a transient operating point then ran for minutes
+.option gminsteps=1
+
 .end

@@ -20,4 +20,8 @@ xring vddring 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco_regulat
 
 .include ring_drift_body.inc
 
+* gmin stepping first, because source stepping alone failed at some points of the regulated ring
+* from the third run of a deck on, and a transient operating point then ran for minutes
+.option gminsteps=1
+
 .end

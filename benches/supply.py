@@ -168,6 +168,9 @@ RINGS = {
                   ".ic v(xring.xring.n1)=0"),
 }
 BODY = ROOT / "benches/supply_body.inc"
+# gmin stepping first on the regulated ring, because source stepping alone failed at some of its
+# points from the third run of a deck on, and a transient operating point then ran for minutes
+OPTIONS = {"bare": [], "regulated": [".option gminsteps=1"]}
 READINGS = {
     "bare": ["band_700", "vtune_700", "f_nominal_mhz", "f_vdd_high_mhz", "f_vdd_low_mhz", "f_ring_high_mhz",
              "f_ring_low_mhz", "ring_step_v"],
@@ -183,7 +186,7 @@ def deck(corner, ring):
     lines += [f".include {ROOT / name}" for name in includes]
     lines += [f".param vdd={corner.vdd:g} vt={corner.vdd / 2:g} regulated={int(ring == 'regulated')} "
               f"settle_time={SETTLE_S[ring]:g}", "", instance, "", "* kick, so that every run starts in oscillation",
-              kick, "", BODY.read_text(), ".end", ""]
+              kick, "", BODY.read_text(), *OPTIONS[ring], ".end", ""]
     return "\n".join(lines)
 
 
