@@ -17,6 +17,14 @@ a transient operating point that was still running after ten minutes. Allowing g
 again (gminsteps=10) failed there as well, and a 1 nS shunt on every node (rshunt=1e9) converged
 at 20 points and failed at the 21st.
 
+Holding n1 alone converged at all 51 points at ff and −40 °C, but with the committed regulator
+the ring bench at tt and 125 °C failed source stepping at its third point (band 0, vtune
+vdd − 0.5 V) and again ran a transient operating point for minutes. Run alone, the same point
+converged, so the start that the earlier runs leave matters. A transient operating point cut to
+100 ns (optran 0 0 1 1n 100n 0) rescued the 12 points of that condition that failed, but read band
+0 flat from vdd/2 to its top (347.78 MHz at both) and an overlap of −146%, because 100 ns leaves
+the regulator's filtered lines unsettled.
+
 Cause
 -----
 
@@ -26,12 +34,19 @@ point is solved. Five held nodes that the ring's own stages contradict (n4 and n
 leave the regulator's loop and the stages fighting the held sources, and at ff and −40 °C source
 stepping does not find that point reliably.
 
+Why the earlier runs of a deck change the outcome of source stepping was not found.
+
 Fix
 ---
 
 The regulated decks hold n1 alone, at 0. The rest of the ring settles as a chain of inverters
 from it, and at ff and −40 °C all 51 operating points of the ring bench converged by source
 stepping. The bare decks keep their own kick.
+
+The regulated decks also solve their operating points by gmin stepping first (gminsteps=1), with
+source stepping left as the fallback. At tt and 125 °C every point of the ring bench then
+converged by true gmin stepping, in about 3 s each against under 1 s by source stepping, and the
+band table was monotonic with overlaps of 38.6 to 80.1%.
 
 The held ring still draws no current from vreg at the operating point, so the regulator takes up
 the ring's current in the first nanoseconds of every run. With the committed regulator and
