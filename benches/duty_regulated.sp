@@ -1,0 +1,32 @@
+duty bench on ring_vco_regulated, clk_out duty cycle at each output frequency in the band and at the vtune that give it
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.spice
+.include ../ip/regulator.spice
+.include ../ip/ring_regulated.spice
+.include ../ip/ring_vco_regulated.spice
+.include ../ip/clock_buffer.spice
+.include ../ip/divider.spice
+
+* every run starts with vreg unloaded, because the kicked ring draws no current at its operating
+* point, so its frequency is read after 15 ns. The restorer's coupling capacitor starts away from
+* its running level as well. At tt clk_out's duty cycle came within 0.05 points of its final value
+* 27 ns after the start, so each duty run waits 25 ns before its own 3 cycles of settling.
+.param settle_time=15n duty_settle_time=25n
+
+* vtune in band steps a volt, first guess of the secant steps, from the ring bench at tt
+.param tune_steps_per_volt=2.5
+
+xring vdd 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco_regulated
+
+* kick, so that every run starts in oscillation. Only n1 is held, because with the other stage
+* nodes held as well the operating point failed source stepping at ff, -40 C, and nodes held at
+* vdd pulled vreg up through the stage pfets' junctions.
+.ic v(xring.xring.n1)=0
+
+.include duty_body.inc
+
+* gmin stepping first, because source stepping alone failed at some points of the regulated ring
+* from the third run of a deck on, and a transient operating point then ran for minutes
+.option gminsteps=1
+
+.end
