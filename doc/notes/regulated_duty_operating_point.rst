@@ -12,7 +12,7 @@ operating points and fell back to transient operating points, and after 370 s it
 its first duty run. Samples 2 to 6 at ss took 63 to 113 s.
 
 In a later row run of the same command with -j 3 at revision 02e615d, every sample at tt
-converged (66 to 96 s each) and so did samples 1 and 2 at ss, which had taken about 131 s each in
+converged (65 to 96 s each) and so did samples 1 and 2 at ss, which had taken about 131 s each in
 a run of two samples. Samples 3 and 4 at ss and sample 10 at ff failed dynamic gmin stepping, true
 gmin stepping and source stepping and fell back to a transient operating point, at their first,
 fourth and seventh transient, and the time-out of 5 minutes ended them. So the failure moves
@@ -28,7 +28,7 @@ between samples and between runs of the same sample.
    * - tt
      - 10 of 10
      - 48.55 to 50.31%
-     - 66 to 96 s
+     - 65 to 96 s
    * - ss
      - 8 of 10 (3 and 4 timed out)
      - 49.05 to 50.77%
