@@ -23,6 +23,11 @@ xring vdd 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco_regulated
 * vdd pulled vreg up through the stage pfets' junctions.
 .ic v(xring.xring.n1)=0
 
+* osc starts its operating point low. The restorer's operating point leaves sharp in its linear
+* region, and with osc free the divider's latches gave Newton no well-conditioned point, so at
+* some samples and bands every operating-point method failed and a transient one ran for minutes.
+.nodeset v(osc)=0
+
 .include duty_body.inc
 
 * gmin stepping first, because source stepping alone failed at some points of the regulated ring

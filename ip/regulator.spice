@@ -20,20 +20,36 @@ xnband2 band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xpband3 band3_b band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xnband3 band3_b band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 
-* bias line, filtered, settled while en is low or hold is high
+* local reference
+* a cascoded copy of the bias cell's beta multiplier feeds the string and the sink line, because
+* ibias itself moves by 12 to 16 %/V of vdd and took vreg with it.
 xnib ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA user diode
-xrnbias ibias nbias vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 600 kohm, as the bare ring's band lines
-xnbyp_nbias ibias bypass nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass
-xpbyp_nbias ibias bypass_b nbias vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
+xrcascode cascode reference vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 30 kohm, cascode line 0.3 V above the reference line
+xnreference reference reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of the bias cell's xnref at its density
+xpreference reference_p string_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xpstring
+xpreference_cas cascode string_mirror reference_p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xpstring_cas
+xrreference reference_deg string_en vss sky130_fd_pr__res_high_po w=0.69 l=17.9 $ 8.8 kohm, half of the bias cell's xrdeg for twice its current
+
+* start-up, a kick on the mirror line until the reference line rises
+xpstart start en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, as the bias cell's
+xnstart start reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers xpstart once the reference runs
+xnstart_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnkick string_mirror start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick
+xnreference_off reference en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* bias line, filtered, settled while en is low or hold is high
+xrnbias reference nbias vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 600 kohm, as the bare ring's band lines
+xnbyp_nbias reference bypass nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass
+xpbyp_nbias reference bypass_b nbias vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
 xcnbias vss nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=10 nf=12 ad=17.4 as=20.3 pd=63.48 ps=74.06 $ 10 pF, 27 kHz with xrnbias
 
-* reference string, 10 uA from ibias
-xnstring_cas string_mirror ibias string_n vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, holds the string current when vdd moves
-xnstring string_n ibias string_en vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xnib
-xnstring_en string_en en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while en is low
-xpstring_ref string_mirror string_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode, short enough to leave xnstring headroom at 1.71 V
-xpstring string_p string_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1
-xpstring_cas string_top string_mirror string_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, lower vgs than xpstring at l=0.15
+* reference string, 10 uA from the local reference
+xnstring_cas string_mirror cascode string_n vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode on the local line, not on ibias, which moves with vdd
+xnstring string_n reference reference_deg vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times xnreference, as the bias cell's xndeg
+xnstring_en string_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while en is low, wide against xrreference
+xpstring_ref string_mirror string_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode, l=1 for output resistance
+xpstring string_p string_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1
+xpstring_cas string_top string_mirror string_p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, l=0.25 keeps its vsg under xpstring's
 xpstring_off string_mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while en is low
 xrstring0 vss string_0 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit, 3.6 kohm, about 25 mV of vreg a code at tt
 xrstring1 string_0 string_1 vss sky130_fd_pr__res_high_po w=0.69 l=7 $ unit
@@ -126,9 +142,10 @@ xnfold fold_p fold fold_ps vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd
 xrfold fold_ps vss vss sky130_fd_pr__res_high_po w=0.69 l=2 $ as xrfold_diode
 xpfold_diode fold_p fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode
 xpfold gate fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 into the gate node
-xpdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:32 mirror of the pass device, tracks vdd
+xpdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:64 mirror of the pass device, twice the loop gain of 1:32
 xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=32 ad=9.28 as=9.86 pd=41.28 ps=43.86 $ 0.2 V of dropout at 0.8 mA, ss, -40 C
-xnsink gate nbias sink_en vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA, long for low gm
+xnsink_cas gate cascode sink_c vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, the gate node moves with vdd
+xnsink sink_c nbias sink_en vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 30 uA from the local line's density, long for low gm
 xnsink_en sink_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while en is low
 xpgate_off gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass device off while en is low
 xnvreg_off vreg en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vreg to vss while en is low
@@ -137,11 +154,11 @@ xnvreg_off vreg en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xntune gate vtune fine_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so the window's low end still conducts
 xnmiddle fine_mirror middle fine_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xntune
 xrfine fine_a fine_b vss sky130_fd_pr__res_high_po w=0.69 l=30 $ 15 kohm, sets a near 0.11 at tt
-xpfine_diode fine_mirror fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, both halves reach the gate node
-xpfine gate fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1
-xntail_a fine_a nbias tail_a vss sky130_fd_pr__nfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 16 uA
+xpfine_diode fine_mirror fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror, w=8 leaves xnmiddle its vds at ss and 125 C, where w=2 needed 1.4 V of vsg
+xpfine gate fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1
+xntail_a fine_a nbias tail_a vss sky130_fd_pr__nfet_01v8 w=12.8 l=4 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 16 uA from the local line
 xntail_a_en tail_a en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while en is low
-xntail_b fine_b nbias tail_b vss sky130_fd_pr__nfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 16 uA
+xntail_b fine_b nbias tail_b vss sky130_fd_pr__nfet_01v8 w=12.8 l=4 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 16 uA
 xntail_b_en tail_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while en is low
 
 * output capacitor, 29 pF for the ring's edge currents
