@@ -28,7 +28,7 @@ xrcascode cascode reference vss sky130_fd_pr__res_high_po w=0.69 l=62 $ 30 kohm,
 xnreference reference reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of the bias cell's xnref at its density
 xpreference reference_p string_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xpstring
 xpreference_cas cascode string_mirror reference_p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xpstring_cas
-xrreference reference_deg string_en vss sky130_fd_pr__res_high_po w=0.69 l=17.9 $ 8.8 kohm, half of the bias cell's xrdeg for twice its current
+xrreference reference_deg string_en vss sky130_fd_pr__res_high_po w=0.69 l=19.8 $ 9.6 kohm, 10 uA a branch at tt, where half of the bias cell's xrdeg gave 12.3 uA
 
 * start-up, a kick on the mirror line until the reference line rises
 xpstart start en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, as the bias cell's
