@@ -259,7 +259,9 @@ while target_index < 7
     * end of band choice
 
     * duty run, 125 steps a cycle and settled after 3 cycles, repeated with a step on vtune while
-    * its frequency is more than 1% off the target: first at the gain of its half, then by secant
+    * its frequency is more than 1% off the target: first at the gain of its half, then by secant,
+    * eight runs at most. The regulated ring at ff and -40 C tunes so little near the window's top
+    * that four runs left targets of 6 of its 10 samples over 1% off, and six runs one of them.
     let attempt = 0
     let done = 0
     let fresh = 1
@@ -293,7 +295,7 @@ while target_index < 7
       if abs(fnow - target) < 0.01*target
         let done = 1
       end
-      if attempt >= 4
+      if attempt >= 8
         let done = 1
       end
 

@@ -31,7 +31,9 @@ xring vdd 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco_regulated
 .include duty_body.inc
 
 * gmin stepping first, because source stepping alone failed at some points of the regulated ring
-* from the third run of a deck on, and a transient operating point then ran for minutes
-.option gminsteps=1
+* from the third run of a deck on, and a transient operating point then ran for minutes. Each
+* stepping point may take 200 iterations (itl2), because with the default 50 both steppings
+* failed at 12 of 48 band points of a sample at ff and -40 C.
+.option gminsteps=1 itl2=200
 
 .end

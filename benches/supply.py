@@ -170,7 +170,7 @@ RINGS = {
 BODY = ROOT / "benches/supply_body.inc"
 # gmin stepping first on the regulated ring, because source stepping alone failed at some of its
 # points from the third run of a deck on, and a transient operating point then ran for minutes
-OPTIONS = {"bare": [], "regulated": [".option gminsteps=1"]}
+OPTIONS = {"bare": [], "regulated": [".option gminsteps=1 itl2=200"]}
 READINGS = {
     "bare": ["band_700", "vtune_700", "f_nominal_mhz", "f_vdd_high_mhz", "f_vdd_low_mhz", "f_ring_high_mhz",
              "f_ring_low_mhz", "ring_step_v"],

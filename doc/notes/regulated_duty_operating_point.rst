@@ -41,23 +41,33 @@ between samples and between runs of the same sample.
 Cause
 -----
 
-Partly found. The divider's TSPC nodes float while osc is held, and at the operating point they
-settle at levels that only leakage and the 1 pS shunt define. At ss, sample 2, x1.toggle sat at
-0.92 V and mod2 at 0.80 V. Newton then has no well-conditioned point to converge to, and every
-operating point at ss and ff failed both kinds of gmin stepping before source stepping saved it
-(about 3.8 s each at ss). A sample has 7 to 16 transients, so operating points are about 40% of
-its time.
+The divider's TSPC nodes float while osc is held, and at the operating point they settle at
+levels that only leakage and the 1 pS shunt define. At ss, sample 2, x1.toggle sat at 0.92 V and
+mod2 at 0.80 V. The restorer's own operating point is analog as well. Its NAND sits at its
+self-biased trip point and leaves sharp in its linear region (1.08 V at ss, 125 °C, sample 3, band
+8), so osc hangs on a stage of high gain, and with osc free Newton has no well-conditioned point
+for the divider's latches. Every method then failed at some samples and bands, and a transient
+operating point ran for minutes.
 
-A nodeset of the divider's, the clock buffer's and the restorer's nodes at the solution of
-sample 2 at ss did not let sample 1 converge without source stepping, and did not shorten its
-operating points (4.4, 3.8, 3.8 and 4.8 s for four points in a scratch deck). Why source stepping
-fails at some points and not at others was not found.
+The failures show only in signoff's own runs, which use one thread and the HSPICE compatibility
+mode set by signoff's ngspice start-up file. The same deck run without that file converged at
+ss sample 3's first operating point by source stepping.
+
+In a scratch deck of that sample with signoff's start-up file, an operating point at each band
+and at vtune 0.5 V, vdd/2 and vdd − 0.5 V fell back to a transient operating point at 14 of the
+first 38 points. The same deck with a nodeset of osc at 0 V fell back at none of the 41 points
+it reached, and a nodeset of all the ring's nodes or of all the divider's nodes did as well. At
+tt, 125 °C and at ff, −40 °C, sample 10, no point fell back with or without the nodeset, because
+the failures of the ring bench there came after earlier transients.
+
+An iteration limit of 1,000 in place of 100 (itl1) did not help. The ring bench at tt, 125 °C and
+ss samples 3 and 4 of the duty bench still fell back to transient operating points.
 
 Fix
 ---
 
-None yet. The deck is unchanged, and the row stays unmeasured at ss samples 3 and 4 and ff
-sample 10. The time-out is 8 minutes, 2.5 times the slowest converged sample of the row run
-(172 s, three runs side by side). That does not rescue a transient operating point, which ran for
-over 1,150 s in the first row run. A start that avoids the divider's floating operating point,
-such as uic with a consistent start, was not tried.
+The regulated ring, drift and duty decks set a nodeset of osc at 0 V beside the kick of n1. It
+holds osc only while the operating point is found, so the transients are unchanged. With it the
+ring bench converged at every corner and both temperatures, the drift bench at tt and the duty
+bench at every sample (``signoff sim signoff/lulring.toml duty_regulated --corner C --samples 10``,
+regulator of the next revision).

@@ -8,6 +8,10 @@ The regulator bench at tt prints 83 nV/√Hz at 100 kHz, 15 nV/√Hz at 1 MHz an
 10 MHz at vreg (.noise of the schematic with the ring's stand-in load), against a budget of
 5 nV/√Hz from 100 kHz to 10 MHz.
 
+With the local reference of the later regulator the bench gives 68, 17.5 and 13.3 nV/√Hz at tt,
+62, 29.9 and 26.1 nV/√Hz at ss (125 °C) and 106, 14.8 and 9.6 nV/√Hz at ff (−40 °C) at the same
+three frequencies. Which devices lead at 100 kHz in the later regulator was not read.
+
 Cause
 -----
 

@@ -24,19 +24,23 @@ current. The bias cell itself is outside the regulator.
 Fix
 ---
 
-Not made. The candidate below met the row at tt but lost the loop's rejection at ss and 125 °C,
-so it was not kept. It is the way to continue:
+The regulator carries its own reference, a cascoded copy of the bias cell's beta multiplier, and
+ibias serves only its diode. The changes, in the order of the attempts below:
 
-- a local beta multiplier in the regulator, a copy of the bias cell's core at twice its current
-  (diode w=4 l=2, degenerated device w=16 l=2 on 8.8 kΩ of res_high_po), with a weak start-up
-  pull-up and a kick on the string's mirror line, feeding the string and the sink line. ibias then
-  serves only its diode.
-- the NMOS cascode gates on a line 0.3 V above the local diode (30 kΩ in the diode branch) in place
-  of ibias, which moves by 21 mV/V.
+- a local beta multiplier (diode w=4 l=2, degenerated device w=16 l=2 on res_high_po) with a weak
+  start-up pull-up and a kick on the string's mirror line, feeding the string and the sink line;
+- the NMOS cascode gates on a line 0.3 V above the local diode (30 kΩ in the diode branch) in
+  place of ibias, which moves by 21 mV/V;
 - PMOS mirrors of l=1 and cascodes of w=40, l=0.25, because the l=0.15 cascodes let the mirror's
-  drain move by 0.1 V/V.
-- a cascode on the sink, whose drain is the gate node and moves with vdd.
-- the pass device's mirror at 1:64 in place of 1:32, which doubles the loop gain.
+  drain move by 0.1 V/V;
+- a cascode on the sink, whose drain is the gate node and moves with vdd;
+- the pass device's mirror at 1:64 in place of 1:32, which doubles the loop gain;
+- the fine part's PMOS mirror at w=8 in place of w=2, which restored the loop at ss and 125 °C
+  (attempt 6);
+- the reference's resistor at 9.6 kΩ, for 10 µA a branch (regulator_reference_current).
+
+With all of them the supply bench gives 8.39 MHz/V and 0.46 ps at tt, 11.15 MHz/V and 0.45 ps at
+ss and 11.12 MHz/V and 0.65 ps at ff, and both rows are met at every corner.
 
 Attempts
 --------
@@ -93,6 +97,22 @@ Scratch figures are |vreg/vdd| at 10 Hz from .ac with the bias cell on vdd and a
      - not a bench corner
      - 274.1 MHz/V, 5.85 ps
 
+   * - 6: attempt 5 with the fine mirror at w=8, scratch
+     - 4.9 mV/V
+     - 5.6 mV/V
+     - 10.9 mV/V
+     - 1.1 mV/V
+   * - 6, bench
+     - 6.08 MHz/V, 0.42 ps
+     - 9.82 MHz/V, 0.54 ps
+     - not a bench corner
+     - 10.87 MHz/V, 0.41 ps
+   * - 6 with the reference at 10 µA, bench (as kept)
+     - 8.39 MHz/V, 0.46 ps
+     - 11.12 MHz/V, 0.65 ps
+     - not a bench corner
+     - 11.15 MHz/V, 0.45 ps
+
 Attempt 5 also met the regulator bench at tt (settle 1.25 µs, power 0.252 mW, band 7 to 8
 residual 0.23 counts, overshoot 0.72 mV) and was not run there at ss or ff. At ss and 125 °C the set
 line of attempts 3 to 5 moves by only 6.4 mV/V, while vreg moves by −0.10 V/V and the fold node by
@@ -102,5 +122,7 @@ pass mirror to 1:32 restored it. In the operating point of attempt 5 there the m
 driven off balance and its tails leave saturation. That is the likely cause and was not confirmed
 by a run. At ff the bench's transient pushing
 (32.7 MHz/V) is far above its own .ac figure at 10 kHz (6.9 MHz/V), which was not explained either.
-The pushing row stays missed, with its best figures from attempt 5, and the jitter row was met by
-the committed design at tt and ff.
+In attempt 5's operating point at ss and 125 °C, fine_mirror sat 1.4 V below vdd, so xnmiddle had
+no drain headroom. The wider fine mirror of attempt 6 gives it back, and the loop holds there.
+At ff the bench's transient pushing is still above its .ac figure at 10 kHz (11.1 against
+8.5 MHz/V in the kept design), which was not explained.
