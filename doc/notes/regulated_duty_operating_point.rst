@@ -66,8 +66,20 @@ ss samples 3 and 4 of the duty bench still fell back to transient operating poin
 Fix
 ---
 
-The regulated ring, drift and duty decks set a nodeset of osc at 0 V beside the kick of n1. It
-holds osc only while the operating point is found, so the transients are unchanged. With it the
-ring bench converged at every corner and both temperatures, the drift bench at tt and the duty
-bench at every sample (``signoff sim signoff/lulring.toml duty_regulated --corner C --samples 10``,
-regulator of the next revision).
+The regulated ring, drift and duty decks set a nodeset of osc at 0 V beside the kick of n1, and
+let each gmin or source stepping point take 200 iterations (itl2) in place of 50. The nodeset holds
+osc only while the operating point is found, so the transients are unchanged.
+
+The nodeset alone was not enough. In the row run of the duty bench with it
+(``signoff sim signoff/lulring.toml duty_regulated --corner C --samples 10 -j 3``, regulator with
+its local reference), every operating point of tt and ss converged, but ff sample 8 fell back to a
+transient operating point at its first point and timed out. A scratch deck of that sample, with
+an operating point at each band and at vtune 0.5 V, vdd/2 and vdd − 0.5 V, fell back at 12 of its
+48 points. With itl2=200 it fell back at none of 41 points, and a sample at ss, 125 °C and the tt,
+125 °C condition at none of 48 each. Looser tolerances (abstol 1e-10, vntol 1e-5) fell back at 17
+of 48 at ff, and a shunt of 10 or 100 pS on every node did not rescue ff sample 8's first point.
+
+With both, and with the search's eight runs a target (regulated_duty_search), every operating
+point of the next row run converged at all 30 samples, and the row read 48.45 to 50.51% at tt,
+49.00 to 50.92% at ss and 47.90 to 50.50% at ff. The ring bench converged at every corner and both
+temperatures, and the drift bench at tt.

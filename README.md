@@ -115,8 +115,43 @@ floor at the loop's 28 ps step is −67.8 dBc at tt. `python3 -m benches.loop --
 loop at any N from 8 to 14 (14 by default, as CI runs it). The loop's times are from that CI run,
 where other benches shared the machine, not from a quiet machine.
 
-The part not built yet, the supply-regulated ring, is listed in signoff/pending with its reason,
-and so is CI's run time, which is over its bounds.
+### Supply-regulated ring
+
+ring_vco_regulated (ip/ring_vco_regulated.spice) has the ports of ring_vco and runs a plain
+five-stage inverter ring (ip/ring_regulated.spice) on a rail set by a regulator
+(ip/regulator.spice). The band code picks one of 16 taps of a resistor string fed from the
+regulator's own reference, and vtune adds a fine part. A PMOS pass device on 29 pF holds the rail,
+and osc is restored to the full vdd swing before the divider and the buffer. The variant is not
+yet in a pll_core of its own, so its rows are the ring's and the regulator's. Every figure below is
+from the schematic, with the bias cell, the clock buffer and the divider as the ring's load, and
+comes from the same CI run as the table above. The bare ring's pushing and supply-induced jitter
+are printed beside the regulated ones with no limit.
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 62.0 to 145.1 | 59.0 to 118.7 | 65.4 to 188.7 | ring_regulated |
+| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1182.0 to 1246.4 | 1050.8 to 1103.8 | 1371.2 to 1430.8 | ring_regulated |
+| worst overlap of adjacent bands, ±T | ≥ 20% | 50.6 | 49.8 | 53.0 | ring_regulated |
+| 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 6.29 | | | ring_drift_regulated |
+| pushing at 700 MHz from a ±45 mV vdd step, regulated | ≤ 30 MHz/V | 8.39 | 11.15 | 11.12 | supply |
+| the same, bare ring | | 480.4 | 579.5 | 302.1 | supply |
+| jitter from 1 mV rms of white vdd noise, 10 kHz to 100 MHz, loop at 1.2 MHz, regulated | ≤ 1 ps | 0.46 | 0.45 | 0.65 | supply |
+| the same, bare ring | | 13.9 | 16.8 | 8.8 | supply |
+| vreg within 1% after en rises | ≤ 2 µs | 1.19 | 1.64 | 0.91 | regulator |
+| regulator power, ring current excluded | ≤ 0.3 mW at tt | 0.246 | 0.197 | 0.279 | regulator |
+| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 48.4 to 50.5 | 49.0 to 50.9 | 47.9 to 50.5 | duty_regulated |
+| band step 7 to 8 after four reference cycles, residual | < 1 count | 0.27 | 0.67 | 0.12 | regulator |
+| output noise at 100 kHz, 1 MHz and 10 MHz | 5 nV/√Hz budget | 68, 17.5, 13.3 | 62, 29.9, 26.1 | 106, 14.8, 9.6 | regulator |
+| fine gain a, vreg over vtune at 10 kHz | | 0.109 | 0.240 | 0.051 | regulator |
+
+The output noise misses its budget and the fine gain spreads by a factor of 4.7, both listed in
+signoff/pending as aims (doc/notes/regulator_noise_budget.rst,
+doc/notes/regulator_fine_gain_spread.rst). The regulator's own reference keeps the rail off vdd,
+because the bias cell's ibias moves by 12 to 16 %/V (doc/notes/regulator_supply_rejection.rst).
+
+The regulated variant's loop (pll_core_regulated, its pump-code scale, model and loop rows) is not
+built yet and is listed in signoff/pending with its reason, and so is CI's run time, which is over
+its bounds.
 
 ## Use
 
