@@ -339,8 +339,8 @@ The controller routed by the stock flow, the loop settling for a length taken fr
 loop, the cheaper benches and the plan for the supply-regulated variant were read by a reviewer
 who read the controller, the loop bench and its fit, the changed decks, the flow's constraints and
 the plan, recomputed the cases with the project's linear loop, and read a clean-clone CI run of
-revision 3acf1d0 with its run folders. R23 and R26 belong to the supply-regulated variant, which
-is not built yet, and are covered by the work on it.
+revision 3acf1d0 with its run folders. R23 and R26 belong to the supply-regulated variant. They
+are covered by its regulator bench and its ring bench, run on the schematic of revision 80add3b.
 
 .. list-table::
    :header-rows: 1
@@ -369,8 +369,16 @@ is not built yet, and are covered by the work on it.
      - The regulator as planned has no hold input, so its DAC filter cannot be bypassed during
        the search, and vreg would take about 28 µs to settle after en rises.
      - high
-     - The regulator takes hold, and its DAC filter is bypassed while hold is high.
-     - The regulator bench, with the supply-regulated variant.
+     - The regulator takes hold. While hold is high or en is low, a follower drives the set line
+       to its tap and transmission gates bypass the middle and bias line filters. The follower
+       is off in lock, and its offset leaves through the set line's filter after hold falls.
+     - The regulator bench (``signoff sim signoff/lulring.toml regulator --corner C``,
+       schematic). settle_us is 1.19, 1.64 and 0.91 µs at tt, ss and ff against the 2 µs row.
+       The band step from 7 to 8 leaves 1.18, 2.99 and 0.47 mV of vreg after four reference
+       cycles, 0.27, 0.67 and 0.12 of the bench's count (1/64 of the ring's frequency), or 0.49,
+       0.92 and 0.26 of a count of the search's 64-cycle window (6.25 MHz) through the bench's
+       S. When hold falls, vreg moves by −2.5, −3.2 and −2.0 mV with peaks of 6.0, 5.9 and 6.2 mV, from
+       a follower offset of −9.8, −9.1 and −10.3 mV.
    * - R24
      - CI is bound by the cores: in the run of 3acf1d0 the benches' wall times add up to
        16,320 s and the faults' to 2,578 s, about 160 minutes on a 2-core machine, before the
@@ -402,9 +410,16 @@ is not built yet, and are covered by the work on it.
      - The DAC of 16 steps of 32 mV spans 0.48 V, while the reference's own ±20% moves a target of
        1.2 V by ±0.24 V, and the ring needs about 0.9 to 1.37 V for 400 to 700 MHz.
      - high
-     - The DAC's span is sized from the sum of the ring's range, the reference's spread and the
-       fine span's overlap.
-     - The regulator bench and the ring bench on the variant, with the supply-regulated variant.
+     - The string is fed from a local copy of the bias cell's beta multiplier, and vreg stands one
+       vsg of the PMOS input device above the selected tap, so the reference follows the PMOS
+       corner and temperature as the ring's need does. The DAC has 16 codes of about 25 mV at
+       tt, and the fine gain is near 0.11 at tt.
+     - The regulator bench's vreg_low (code 0 at vtune 0.5 V) and vreg_high (code 15 at
+       vdd − 0.5 V) give 0.977 to 1.407 V at tt, 0.830 to 1.356 V at ss and 1.064 to 1.426 V at
+       ff, schematic. The bench does not print the span needed. The ring bench on the variant
+       (``signoff sim signoff/lulring.toml ring_regulated --corner C``, schematic) stands in for
+       it, with band 0 at 0.5 V at or under 188.7 MHz and band 15 at vdd − 0.5 V at or over
+       1050.8 MHz at every corner at −40 and 125 °C. Both benches run without mismatch.
 
 Changes to the plan after the first loop
 ----------------------------------------
