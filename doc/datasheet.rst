@@ -1342,11 +1342,11 @@ reference, the string, the sink and the fine tails are cut. The ring has no supp
 NAND output is high, its feedback resistor pulls the NAND's input to vdd and no branch conducts,
 whatever vreg does. Note that the stopped ring holds osc high, as the bare ring does.
 
-When en rises a weak pull-up kicks the local reference's mirror line until the reference line rises,
-and then lets go. The controller raises en with hold high and precharges for 100 reference cycles (2
-µs) before its first count, and the regulator_settle row asks vreg to come within 1% of its settled
-value in that time. While hold is high the follower moves the set line to each new tap, so a band
-step of the search reaches vreg within four reference cycles.
+When en rises a weak pull-up turns on a device that pulls the local reference's mirror line down,
+until the reference line rises and turns it off again. The controller raises en with hold high and
+precharges for 100 reference cycles (2 µs) before its first count, and the regulator_settle row asks
+vreg to come within 1% of its settled value in that time. While hold is high the follower moves the
+set line to each new tap, so a band step of the search reaches vreg within four reference cycles.
 
 When hold falls the follower turns off and the filters come in together. The follower's offset then
 leaves the set line through xrset with the filter's time constant of about 6.5 µs, and vreg moves
@@ -1665,14 +1665,14 @@ band 15 at vdd − 0.5 V at or over 1050.8 MHz (ss, −40 °C), against 400 and 
 overlap of adjacent bands is 49.8%, between bands 0 and 1 at ss and −40 °C, against at least 20%.
 
 Unlike the bare ring, the regulated ring is slower hot than cold in every band. Its bands are wider
-hot and overlap by 79 to 85%, against about 50% cold, where the lowest pair is the narrowest. Cold,
-the upper half of a band gains far less than its lower half. At ff and −40 °C band 6 gains 141.5 MHz
-from vtune 0.5 V to vdd/2 and 20.4 MHz from vdd/2 to vdd − 0.5 V, and 700 MHz lies in that upper
-half, so the gain there is 49 MHz/V. Hot the lower half gains 1.6 to 2.1 times as much as the upper
-half. The gain at 700 MHz therefore spreads from 49 MHz/V at ff and −40 °C to 594 MHz/V at ss and
-125 °C, a factor of 12, and the pump-code rule, which sees only the band step, does not take this
-out (doc/notes/regulator_fine_gain_spread.rst). The model and loop benches of the variant are not
-built, so no bandwidth has been read with these gains.
+hot, where the worst overlap is 79 to 85%, than cold, where it is 50 to 53% between the lowest pair.
+Cold, the upper half of a band gains far less than its lower half. At ff and −40 °C band 6 gains
+141.5 MHz from vtune 0.5 V to vdd/2 and 20.4 MHz from vdd/2 to vdd − 0.5 V, and 700 MHz lies in that
+upper half, so the gain there is 49 MHz/V. Hot the lower half gains 1.6 to 2.1 times as much as the
+upper half. The gain at 700 MHz therefore spreads from 49 MHz/V at ff and −40 °C to 594 MHz/V at ss
+and 125 °C, a factor of 12, and the pump-code rule, which sees only the band step, does not take
+this out (doc/notes/regulator_fine_gain_spread.rst). The model and loop benches of the variant are
+not built, so no bandwidth has been read with these gains.
 
 An earlier regulator (revision bb20602) showed the same cold compression of the upper half, and it
 missed the overlap row at −40 °C and the lowest band at ff and 125 °C
