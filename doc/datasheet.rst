@@ -1210,9 +1210,9 @@ ring_vco_regulated is the oscillator of the supply-regulated variant. It runs a 
 own rail, vreg, so that noise on vdd reaches the clock only through a regulator. It has the ports of
 ring_vco and contains two blocks and no devices of its own: regulator, which makes vreg from vdd,
 and ring_regulated, which oscillates on vreg and restores its output to full vdd swing. The
-controller drives it as it drives ring_vco, with its own scale of the pump-code rule.
-pll_core_regulated, which is pll_core with ring_vco_regulated in place of ring_vco, is not built
-yet.
+controller is to drive it as it drives ring_vco, with a scale of the pump-code rule of its own, but
+pll_core_regulated, which is pll_core with ring_vco_regulated in place of ring_vco, and that scale
+are not built yet.
 
 The drawn ring cannot be moved onto a regulated rail, because its PMOS legs and tuning mirror need
 1.1 to 1.4 V of source-gate voltage and leave a pass device no headroom at ss and −40 °C (R18).
@@ -1835,10 +1835,31 @@ The duty bench on the variant (benches/duty_regulated.sp) shares its body with t
 bench. It reaches each output frequency from 400 to 700 MHz in 50 MHz steps in the band and at the
 vtune that give it, and measures the high time of clk_out into 200 fF, in 10 mismatch samples at
 each corner. Each duty run waits 25 ns for the restorer's coupling capacitor to reach its running
-charge before its own 3 cycles of settling (doc/notes/regulated_ring_start.rst). No figures of it
-are recorded here for revision 80add3b. The row run on the regulator of revision bb20602 gave 47.84
-to 50.77% over 27 of 30 samples, and three samples failed every operating-point method
-(doc/notes/regulated_duty_operating_point.rst).
+charge before its own 3 cycles of settling (doc/notes/regulated_ring_start.rst). Each target takes
+up to eight runs, because at ff and −40 °C the ring tunes so little near the top of its window that
+four runs left some targets over 1% off (doc/notes/regulated_duty_search.rst).
+
+.. list-table:: Duty cycle at clk_out, 400 to 700 MHz, ``signoff sim signoff/lulring.toml duty_regulated --corner C --samples 10 -j 3``, schematic, decks of revision 700f5a9
+   :header-rows: 1
+
+   * - Corner
+     - Samples measured
+     - duty_pct, 70 targets
+     - Wall time a sample, ten runs on eight cores
+   * - tt
+     - 10 of 10
+     - 48.45 to 50.51%
+     - 94 to 151 s
+   * - ss
+     - 10 of 10
+     - 49.00 to 50.92%
+     - 129 to 249 s
+   * - ff
+     - 10 of 10
+     - 47.90 to 50.50%
+     - 148 to 358 s
+
+The row (45 to 55%) is met at every sample.
 
 Regulator figures
 ~~~~~~~~~~~~~~~~~
@@ -1947,11 +1968,9 @@ operating points for the DAC's span and one with en low.
      - 251
      - 439
 
-The bench's count is 1/64 of the ring's frequency. The controller's search counts the divided clock
-(divider at 8) over 64 reference cycles after its 4 cycles of settling, so one of its counts is 6.25
-MHz, and through the bench's S the band step residual is 0.49, 0.92 and 0.26 of such a count at tt,
-ss and ff. The counts over 256 cycles that give the band step are four times finer, and the residual
-decays during them. Its effect on those counts has not been read.
+The bench's count is 1/64 of the ring's frequency. The search counts fb_clk over 64 reference
+cycles, and near the target fb_clk runs at the reference's 50 MHz for every N, so one count is
+1/64 of the frequency there, as the architecture's 1.6% says.
 
 release_step_mv is read 0.2 to 0.3 µs after hold falls. The follower's offset leaves the set line
 later, with the filter's time constant of about 6.5 µs, and the loop follows it within the fine

@@ -263,8 +263,10 @@ The landed design, with the ring drawn and extracted back into the loop, was rea
 who read the netlists, the controller, the jitter estimate and the extraction, ran Netgen on the
 merged extraction against the schematic, synthesised the controller in Yosys and timed it in
 OpenSTA, and ran scratch simulations. The supply-regulated mode added to the plan was read by a
-second reviewer, who ran scratch rings and regulators. The regulated mode is not built yet. It
-stands in signoff/pending as supply_regulated_ring, and R18 to R21 are covered by the work on it.
+second reviewer, who ran scratch rings and regulators. The regulated variant's ring and regulator
+are built with their benches. Its loop (pll_core_regulated, the pump-code scale and the model and
+loop benches on it) is not built yet and stands in signoff/pending as regulated_loop, and the parts
+of R19 to R21 that need it are covered by that work.
 
 .. list-table::
    :header-rows: 1
@@ -302,8 +304,8 @@ stands in signoff/pending as supply_regulated_ring, and R18 to R21 are covered b
        voltage, which leaves a regulator about 60 mV of headroom at 1.2 mA.
      - high
      - The regulated mode gets its own core, a plain five-stage inverter ring on vreg.
-     - The ring bench on the regulated ring at every corner and both temperature ends, with the
-       regulated mode.
+     - benches/ring_regulated.sp at tt, ss and ff, each at −40 and 125 °C, in the
+       regulated_range_low, regulated_range_high and regulated_band_overlap rows.
    * - R19
      - A plain ring moves by 1.9 to 4.4 GHz per volt of its supply. Tuned by vreg directly, even
        pump code 1 put fc at 3.6 to 7.8 MHz. A reference without a bandgap spreads by more than
@@ -313,8 +315,9 @@ stands in signoff/pending as supply_regulated_ring, and R18 to R21 are covered b
      - The band code sets vreg in DAC steps on a filtered reference, vtune adds a fine part with
        a gain of about 0.1, the pass device is a PMOS with an amplifier, and the regulator's noise
        allowance is 5 to 10 nV/√Hz near fc.
-     - The model bench in the regulated mode, the supply bench and the regulator's .noise in the
-       jitter estimate, with the regulated mode.
+     - The supply bench (regulated_pushing and regulated_supply_jitter at tt, ss and ff) and the
+       regulator bench's .noise, which are built. The model bench of the regulated variant, with
+       the regulator's noise as a term of its jitter estimate, is not built yet.
    * - R20
      - The pump code from the band step holds fc only while Kvco over the band step is flat. A
        ring tuned by switched capacitance or width would move fc by 1.75 over N at one corner and
