@@ -1776,7 +1776,11 @@ corner's filter and fc = 1.2 MHz, the floor of the bandwidth row.
      - 8.8
 
 Each corner runs at its own temperature and supply (tt at 25 °C and 1.8 V, ss at 125 °C and 1.71 V,
-ff at −40 °C and 1.89 V). Both rows are met at every corner. The regulator takes the pushing down by
+ff at −40 °C and 1.89 V). Both rows are met at every corner. The CI run of revision e49de19
+read the same figures at tt and ss, but 22.7 MHz/V, 0.59 ps and an S of 3.20 GHz/V at ff, at the
+same band and vtune, while its .ac pushing at 10 kHz read 7.8 MHz/V. A step of 90 mV moves the
+regulated ring by only about 0.14%, so the step figure at ff is good to about ±10 MHz/V
+(doc/notes/regulator_supply_rejection.rst). The regulator takes the pushing down by
 a factor of 27 to 57 against the bare ring, and the supply-induced jitter by a factor of 14 to 37.
 An earlier regulator, fed from the bias cell's ibias, pushed by 114.9 to 147.4 MHz/V (revision
 d0a692f, doc/notes/regulator_supply_rejection.rst).

@@ -441,3 +441,54 @@ Tried and not kept:
   drifts by 20 to 80 ppm between the runs' halves, so a window of 20 to 40 ns reads +6 to +37 ppm
   over the 20 to 60 ns window. A preset read high by that much would move the start, so it was not
   run in the bench.
+
+Fifth round, with the regulated variant
+---------------------------------------
+
+The clean-clone run of revision e49de19 (``bash .ci/run`` with an empty HOME, 8 cores) took
+3,402 s and ended SIGNOFF PASS for lulring (46 of 46 rows, 4 of 4 faults) and for ring_vco. Its
+benches' wall times, from their run folders, add up to 21,836 s, of which the bare variant's take
+14,139 s and the regulated variant's 7,697 s, and the faults' to 1,368 s. So the 11,000 s of the
+bare benches, the 4,000 s that the regulated benches may add, the 35- and 45-minute bounds and
+the 30-minute aim are all missed. Only the faults' 2,000 s is met.
+
+The bare benches fell from 16,674 s in the run of afa2a87 to 14,139 s. The loop fell from 4,711 to
+3,949 s and the model bench from 3,032 to 2,197 s with the cut ring table of the fourth round, and
+the duty bench from 1,889 to 1,600 s. Run to run, the loop's and pfdcp's times also follow how much
+else shares the machine.
+
+.. list-table:: Regulated benches in the run of e49de19
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time a run
+     - Sum
+   * - duty_regulated
+     - 30
+     - 84 to 349 s
+     - 5,294 s
+   * - ring_regulated
+     - 6
+     - 150 to 397 s
+     - 1,610 s
+   * - regulator
+     - 3
+     - 102 to 145 s
+     - 365 s
+   * - supply
+     - 3
+     - 81 to 140 s
+     - 339 s
+   * - ring_drift_regulated
+     - 1
+     - 89 s
+     - 89 s
+
+The regulated duty bench is two thirds of the variant's cost. Each of its runs waits 25 ns for the
+regulator to take up the ring's current and for the restorer's coupling capacitor, about 60% of
+a run's simulated time at 550 MHz, and every search run is a full duty run at 125 steps a cycle. At ff and
+−40 °C its targets take up to eight runs (regulated_duty_search). Search runs read at 50 steps a
+cycle with only the 15 ns that the frequency needs, followed by one duty run at the found vtune,
+would by a count of time steps take about half of that. That change is to the shared duty body, which the bare bench runs
+too, and was not made or run.

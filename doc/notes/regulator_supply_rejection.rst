@@ -125,4 +125,9 @@ by a run. At ff the bench's transient pushing
 In attempt 5's operating point at ss and 125 °C, fine_mirror sat 1.4 V below vdd, so xnmiddle had
 no drain headroom. The wider fine mirror of attempt 6 gives it back, and the loop holds there.
 At ff the bench's transient pushing is still above its .ac figure at 10 kHz (11.1 against
-8.5 MHz/V in the kept design), which was not explained.
+8.5 MHz/V in the kept design), which was not explained. The CI run of revision e49de19, on the
+same design with itl2=200 in the regulated deck's options, read 22.7 MHz/V by the step and
+7.8 MHz/V by .ac at ff, at the same band, vtune and vreg, and S of 3.20 against 3.49 GHz/V. The
+step figure at ff is therefore good to about ±10 MHz/V. Each reading is the difference of two
+short transients 90 mV apart, about 0.14% of 700 MHz at 11 MHz/V, and a few hundred ppm of error
+in either run moves it that much. tt and ss read the same in both runs.

@@ -46,7 +46,7 @@ The drawn ring's own figures come from `signoff run signoff/ring_vco.toml` in th
 | area | | 39,028 µm² | layout | ring_vco area_um2 |
 | planted fault band_mirror_contact | caught by lvs | caught | layout | ring_vco faults |
 
-The rest come from one run of `bash .ci/run` on a clean clone of revision afa2a87, with an empty
+The rest come from one run of `bash .ci/run` on a clean clone of revision e49de19, with an empty
 HOME, on the 8-core machine of this workplace, whose `signoff run signoff/lulring.toml` runs each
 bench at tt, ss and ff. The flow rows are the controller's, placed and routed by the stock
 OpenROAD flow scripts (flow/run.sh).
@@ -65,29 +65,29 @@ as `signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for t
 | highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1007.3 to 1017.3 | 767.0 to 807.1 | 1268.0 to 1309.4 | extracted ring | ring |
 | worst overlap of adjacent bands, ±T | ≥ 20% | 33.2 | 24.5 | 38.3 | extracted ring | ring |
 | 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 0.55 | | | extracted ring | ring_drift |
-| ring frequency at the search's first count against the settled ring | ±1% | −0.009 | 0.013 | −0.075 | extracted ring | ring_start |
+| ring frequency at the search's first count against the settled ring | ±1% | 0.012 | 0.008 | −0.012 | extracted ring | ring_start |
 | smallest band step at a major carry of the code, against its neighbours' mean, vdd/2 | ≥ 0.5 | 1.011 | 1.042 | 0.980 | extracted ring | band_steps |
 | largest band step at a major carry, same | ≤ 1.5 | 1.023 | 1.064 | 1.016 | extracted ring | band_steps |
-| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.2 to 49.3 | 47.4 to 49.3 | 47.2 to 49.6 | extracted ring | duty |
+| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.2 to 49.1 | 47.3 to 49.4 | 47.0 to 49.3 | extracted ring | duty |
 | dividers N = 8 to 15 that miscount at 1.25 times the ring's top at the corner | 0 | 0 (1271.6 MHz) | 0 (1008.9 MHz) | 0 (1637.0 MHz) | schematic | divider |
 | dividers that miscount at 50 MHz | 0 | 0 | 0 | 0 | schematic | divider |
 | pump current per code unit at codes 5, 8 and 14 against code 15 | ≤ 1% | 0.025 | 0.023 | 0.026 | schematic | pfdcp_dc |
 | static phase error, 10 mismatch samples, five window points | ±150 ps | −15.2 to 41.5 | −24.2 to 44.5 | −10.1 to 40.1 | schematic | pfdcp |
-| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 21.86 | 21.86 | 21.86 to 22.51 | model fitted at the corner | model |
-| unity-gain frequency, N = 8 to 14, band step as measured, a count high and a count low, ±T | 1.2 to 3.5 MHz | 1.76 to 3.03 | 1.30 to 2.64 | 1.80 to 3.29 | model | model |
-| phase margin, same readings, ±T | ≥ 55° | 60.4 to 66.9 | 61.7 to 68.8 | 59.9 to 66.0 | model | model |
-| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.26 to 3.38 | 3.04 to 3.54 | 3.55 to 4.19 | model, estimated from simulated device noise | model |
-| phase error over the 20 held reference cycles | ≤ 150 ps | 26.1 | 24.4 | 13.7 | extracted ring | loop |
-| of which the linear loop's start tail | | 4.8 | 5.0 | 4.7 | model fitted in the loop run | loop |
+| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 21.86 to 22.51 | 21.86 | 21.86 to 22.51 | model fitted at the corner | model |
+| unity-gain frequency, N = 8 to 14, band step as measured, a count high and a count low, ±T | 1.2 to 3.5 MHz | 1.76 to 3.03 | 1.28 to 2.64 | 1.79 to 3.28 | model | model |
+| phase margin, same readings, ±T | ≥ 55° | 60.5 to 66.9 | 61.7 to 68.8 | 60.0 to 66.0 | model | model |
+| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.26 to 3.38 | 3.05 to 3.56 | 3.54 to 4.19 | model, estimated from simulated device noise | model |
+| phase error over the 20 held reference cycles | ≤ 150 ps | 26.3 | 24.4 | 13.2 | extracted ring | loop |
+| of which the linear loop's start tail | | 4.8 | 5.0 | 4.8 | model fitted in the loop run | loop |
 | phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1519 | extracted ring | loop |
-| reference spur at 700 MHz | ≤ −35 dBc | −66.3 | −67.8 (floor) | −59.8 | extracted ring | loop |
+| reference spur at 700 MHz | ≤ −35 dBc | −64.6 | −67.8 (floor) | −59.8 | extracted ring | loop |
 | power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.30 | 3.08 | 3.52 | extracted ring | loop |
-| model against transistors over the start from a 1.5 ns error | ≤ 20% | 13.5 | 13.4 | 11.9 | model and extracted ring | loop |
-| transistor loop's unity-gain frequency, gain fitted to a 0.25 ns reference step | 1.2 to 3.5 MHz | 2.33 | 1.255 | 3.29 | linear loop fitted to the extracted ring's loop | loop |
-| linear loop's own unity-gain frequency at the preset, and the fitted gain factor | | 2.03, 1.16 | 1.27, 0.99 | 2.85, 1.16 | model fitted in the loop run | loop |
+| model against transistors over the start from a 1.5 ns error | ≤ 20% | 13.8 | 14.0 | 12.3 | model and extracted ring | loop |
+| transistor loop's unity-gain frequency, gain fitted to a 0.25 ns reference step | 1.2 to 3.5 MHz | 2.29 | 1.260 | 3.30 | linear loop fitted to the extracted ring's loop | loop |
+| linear loop's own unity-gain frequency at the preset, and the fitted gain factor | | 2.03, 1.14 | 1.27, 0.99 | 2.84, 1.17 | model fitted in the loop run | loop |
 | band, band step in 256-cycle counts and pump code of the loop run |  | 7, 30, 10 | 11, 19, 15 | 5, 41, 7 |  | loop |
 | settling cycles chosen from the linear loop, and cycles after the 0.25 ns step |  | 104, 20 | 143, 34 | 77, 20 |  | loop |
-| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 1053 s, 1478 s | 1379 s, 1806 s | 1076 s, 1426 s |  | loop |
+| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 909 s, 1241 s | 1209 s, 1524 s | 877 s, 1182 s |  | loop |
 | controller setup slack, worse of ss_100C_1v60 and ff_n40C_1v95, 5% derate | ≥ 0 ns | 2.00 | | | routed layout of the controller | flow |
 | controller hold slack, same | ≥ 0 ns | 0.12 | | | routed layout of the controller | flow |
 | violations after detailed routing | 0 | 0 | | | routed layout of the controller | flow |
@@ -129,13 +129,13 @@ are printed beside the regulated ones with no limit.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 62.0 to 145.1 | 59.0 to 118.7 | 65.4 to 188.7 | ring_regulated |
-| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1182.0 to 1246.4 | 1050.8 to 1103.8 | 1371.2 to 1430.8 | ring_regulated |
-| worst overlap of adjacent bands, ±T | ≥ 20% | 50.6 | 49.8 | 53.0 | ring_regulated |
+| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 62.0 to 145.1 | 59.1 to 118.7 | 65.4 to 188.7 | ring_regulated |
+| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1182.0 to 1246.6 | 1051.0 to 1103.8 | 1371.3 to 1430.8 | ring_regulated |
+| worst overlap of adjacent bands, ±T | ≥ 20% | 50.5 | 49.5 | 52.9 | ring_regulated |
 | 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 6.29 | | | ring_drift_regulated |
-| pushing at 700 MHz from a ±45 mV vdd step, regulated | ≤ 30 MHz/V | 8.39 | 11.15 | 11.12 | supply |
+| pushing at 700 MHz from a ±45 mV vdd step, regulated | ≤ 30 MHz/V | 8.39 | 11.15 | 22.71 | supply |
 | the same, bare ring | | 480.4 | 579.5 | 302.1 | supply |
-| jitter from 1 mV rms of white vdd noise, 10 kHz to 100 MHz, loop at 1.2 MHz, regulated | ≤ 1 ps | 0.46 | 0.45 | 0.65 | supply |
+| jitter from 1 mV rms of white vdd noise, 10 kHz to 100 MHz, loop at 1.2 MHz, regulated | ≤ 1 ps | 0.46 | 0.45 | 0.59 | supply |
 | the same, bare ring | | 13.9 | 16.8 | 8.8 | supply |
 | vreg within 1% after en rises | ≤ 2 µs | 1.19 | 1.64 | 0.91 | regulator |
 | regulator power, ring current excluded | ≤ 0.3 mW at tt | 0.246 | 0.197 | 0.279 | regulator |
@@ -144,7 +144,10 @@ are printed beside the regulated ones with no limit.
 | output noise at 100 kHz, 1 MHz and 10 MHz | 5 nV/√Hz budget | 68, 17.5, 13.3 | 62, 29.9, 26.1 | 106, 14.8, 9.6 | regulator |
 | fine gain a, vreg over vtune at 10 kHz | | 0.109 | 0.240 | 0.051 | regulator |
 
-The output noise misses its budget and the fine gain spreads by a factor of 4.7, both listed in
+At ff the pushing step read 11.1 MHz/V in a `signoff sim` run of the same design and 22.7 MHz/V in
+this CI run, while the .ac of the same benches read 8.5 and 7.8 MHz/V, so the step figure there is
+good to about ±10 MHz/V (doc/notes/regulator_supply_rejection.rst). The output noise misses its
+budget and the fine gain spreads by a factor of 4.7, both listed in
 signoff/pending as aims (doc/notes/regulator_noise_budget.rst,
 doc/notes/regulator_fine_gain_spread.rst). The regulator's own reference keeps the rail off vdd,
 because the bias cell's ibias moves by 12 to 16 %/V (doc/notes/regulator_supply_rejection.rst).
@@ -181,35 +184,42 @@ controller's testbench in both simulators and `make flow` the controller's flow 
 
 `make signoff` runs `signoff run` on each configuration in signoff/, the whole sign-off at tt, ss
 and ff, at both temperature ends where a row asks for them, with mismatch where a row asks for it,
-and the planted faults. The clean-clone run of revision afa2a87 quoted above took 2,473 s on
-8 cores with the set-up, the tests and the layout, against 2,834 s for revision 3acf1d0, and ended
-SIGNOFF PASS for lulring (37 of 37 rows, 3 of 3 faults) and for ring_vco. It is still over the
-35-minute bound and the 30-minute aim (doc/notes/ci_run_time.rst). The wall times of the benches,
-from their run folders, were:
+and the planted faults. The clean-clone run of revision e49de19 quoted above took 3,402 s on
+8 cores with the set-up, the tests and the layout, and ended SIGNOFF PASS for lulring (46 of 46
+rows, 4 of 4 faults) and for ring_vco. It is over the 35-minute bound, the 45-minute bound set
+with the regulated variant and the 30-minute aim (doc/notes/ci_run_time.rst). The wall times of
+the benches, from their run folders, were:
 
 | Bench | Runs | Wall time a run | Sum |
 |---|---|---|---|
-| loop | 3 | 1,427 to 1,806 s | 4,711 s |
-| model | 6 | 484 to 550 s | 3,032 s |
-| pfdcp | 33 | 45 to 99 s | 1,924 s |
-| duty | 30 | 47 to 79 s | 1,889 s |
-| ring_start | 3 | 392 to 674 s | 1,533 s |
-| ring | 6 | 194 to 239 s | 1,339 s |
-| divider | 3 | 272 to 364 s | 942 s |
-| pfdcp_hold | 3 | 98 to 127 s | 328 s |
-| logic | 1 | 323 s | 323 s |
-| flow | 1 | 302 s | 302 s |
-| band_steps | 3 | 74 to 84 s | 232 s |
-| ring_drift | 1 | 66 s | 66 s |
-| pfdcp_dc | 3 | 13 to 15 s | 42 s |
-| bias, buffer, filter_ac, filter_hold | 12 | under 4 s | 11 s |
-| all benches | | | 16,674 s, against 11,000 s |
-| faults: band_search_wrong_way, band_leg_as_neighbour, pump_bits_reversed | 3 | 307, 211 and 41 s | 559 s, against 2,000 s |
+| loop | 3 | 1,182 to 1,525 s | 3,949 s |
+| model | 6 | 341 to 420 s | 2,197 s |
+| duty | 30 | 44 to 71 s | 1,600 s |
+| pfdcp | 33 | 39 to 74 s | 1,573 s |
+| ring_start | 3 | 359 to 652 s | 1,443 s |
+| ring | 6 | 183 to 259 s | 1,297 s |
+| divider | 3 | 228 to 332 s | 829 s |
+| pfdcp_hold | 3 | 96 to 113 s | 315 s |
+| logic | 1 | 306 s | 306 s |
+| flow | 1 | 276 s | 276 s |
+| band_steps | 3 | 75 to 80 s | 231 s |
+| ring_drift | 1 | 67 s | 67 s |
+| pfdcp_dc | 3 | 13 to 17 s | 43 s |
+| bias, buffer, filter_ac, filter_hold | 12 | under 4 s | 13 s |
+| bare variant's benches | | | 14,139 s, against 11,000 s |
+| duty_regulated | 30 | 84 to 349 s | 5,294 s |
+| ring_regulated | 6 | 150 to 397 s | 1,610 s |
+| regulator | 3 | 102 to 145 s | 365 s |
+| supply | 3 | 81 to 140 s | 339 s |
+| ring_drift_regulated | 1 | 89 s | 89 s |
+| regulated variant's benches | | | 7,697 s, against 4,000 s |
+| all benches | | | 21,836 s |
+| faults: regulator_inputs_swapped, band_search_wrong_way, band_leg_as_neighbour, pump_bits_reversed | 4 | 723, 359, 236 and 50 s | 1,368 s, against 2,000 s |
 
 The model bench runs three ngspice runs side by side in its run folder, so its core-seconds are
-about twice its wall time. All three faults were caught: the band leg sized as its neighbour by
-band_carry_low, the pump bits reversed by pump_code_scale and the band search turned the wrong way
-by logic_failures. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
+about twice its wall time. All four faults were caught: the band leg sized as its neighbour by
+band_carry_low, the pump bits reversed by pump_code_scale, the band search turned the wrong way
+by logic_failures and the regulator's amplifier inputs swapped by regulator_settle. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make bench BENCH=ring
 CORNER=ss` runs one bench at one corner. `make crossings` runs each block's shortest bench and
 the model bench at slow and cold and at fast and hot with low supply, outside CI, and `make plots`
