@@ -31,7 +31,12 @@ def sources(control=CONTROL):
                                                                            MODEL / f"{TOP}.sv"]
 
 
-def build(folder, simulator="verilator", control=CONTROL, jobs=1):
+def scale_option(flag, icp_scale):
+    """The controller's pump-code scale as a parameter of the model's top, or the default."""
+    return [] if icp_scale is None else [f"{flag}ICP_SCALE={int(icp_scale)}"]
+
+
+def build(folder, simulator="verilator", control=CONTROL, jobs=1, icp_scale=None):
     """Compile lulring_model and its bench into folder; returns the executable's path."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -45,11 +50,11 @@ def build(folder, simulator="verilator", control=CONTROL, jobs=1):
         # a run takes about a second, so the C++ is left unoptimised and its loops rolled to shorten the build
         command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--timescale", "1ps/1fs",
                    "-Wno-fatal", "--unroll-count", "2", "-j", str(jobs), "--top-module", TOP,
-                   "-Mdir", str(output), "-o", TOP,
+                   "-Mdir", str(output), "-o", TOP, *scale_option("-G", icp_scale),
                    "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *files]
     elif simulator == "icarus":
         executable = folder / f"{TOP}.vvp"
-        command = ["iverilog", "-g2012", "-s", TOP, "-o", str(executable), *files]
+        command = ["iverilog", "-g2012", "-s", TOP, *scale_option(f"-P{TOP}.", icp_scale), "-o", str(executable), *files]
     else:
         raise ValueError(f"model: unknown simulator {simulator}")
     log = folder / f"build_{simulator}.log"

@@ -1,16 +1,18 @@
 REFERENCE_HZ = 50e6
 # as lulring_control's ICP_SCALE: the code is ICP_SCALE N / (8 STEP), rounded
 ICP_SCALE = 168
+# the scale for each variant of the ring, the controller's parameter as each pll_core is built
+ICP_SCALES = {"bare": ICP_SCALE, "regulated": 212}
 SEARCH_RATIO = 8
 BAND_STEP_CYCLES = 256
 
 
-def pump_code(step_counts, ratio):
+def pump_code(step_counts, ratio, scale=ICP_SCALE):
     """The controller's pump code: it follows N over the measured band step, which tracks the
     oscillator gain."""
     if step_counts < 2:
         return (6 * ratio + 5) // 10
-    return max(1, min(15, (2 * ICP_SCALE * ratio + 8 * step_counts) // (16 * step_counts)))
+    return max(1, min(15, (2 * scale * ratio + 8 * step_counts) // (16 * step_counts)))
 
 
 def band_count(frequency):

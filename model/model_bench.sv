@@ -1,6 +1,8 @@
 `timescale 1ps/1fs
 
-module model_bench;
+module model_bench #(
+  parameter int ICP_SCALE = 168
+);
   import model_fit::*;
   import model_check::*;
 
@@ -18,7 +20,7 @@ module model_bench;
   logic [15:0] read_data;
   logic fb_clk, lock;
 
-  lulring_model dut (.ref_clk, .rst_n, .address, .write_data, .write_enable, .read_data, .fb_clk, .lock);
+  lulring_model #(.ICP_SCALE(ICP_SCALE)) dut (.ref_clk, .rst_n, .address, .write_data, .write_enable, .read_data, .fb_clk, .lock);
 
   // loop alone, for the step response
   logic step_ref = 1'b0, step_pd = 1'b1, step_vco_en = 1'b0, step_hold = 1'b1, step_hold_b = 1'b0;
