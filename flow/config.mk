@@ -3,6 +3,9 @@ export DESIGN_NICKNAME = lulring_control
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(LULRING_ROOT)/rtl/lulring_control.sv
+# the pump-code scale of the variant, which flow/run.sh takes from model/control.py
+$(if $(LULRING_ICP_SCALE),,$(error LULRING_ICP_SCALE is not set))
+export VERILOG_TOP_PARAMS = ICP_SCALE $(LULRING_ICP_SCALE)
 export SDC_FILE = $(LULRING_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

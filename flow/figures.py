@@ -117,16 +117,49 @@ def figures(work):
     return values, errors
 
 
+# the worst of the hardenings, which the rows judge
+WORST = {"setup_slack_ns": min, "hold_slack_ns": min, "route_violations": max, "derate_pct": min}
+
+
+def worst(values_by_variant):
+    """The worst of each figure over the variants' hardenings, for the figures that every
+    hardening gave."""
+    found = {}
+    for name, pick in WORST.items():
+        values = [values[name] for values in values_by_variant.values() if name in values]
+        if values and len(values) == len(values_by_variant):
+            found[name] = pick(values)
+    return found
+
+
+def text(name, value):
+    return f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+
+
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python3 -m flow.figures FLOW_FOLDER", file=sys.stderr)
+    if not arguments:
+        print("usage: python3 -m flow.figures FLOW_FOLDER...", file=sys.stderr)
         return 2
-    values, errors = figures(arguments[0])
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    for error in errors:
-        print(f"flow: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    variants = [pathlib.Path(folder).name for folder in arguments]
+    if len(set(variants)) != len(variants):
+        print("flow: two flow folders have the same name", file=sys.stderr)
+        return 2
+
+    # one folder prints the plain names, several add each variant's figures after the worst
+    values_by_variant, failed = {}, []
+    for variant, folder in zip(variants, arguments):
+        values, errors = figures(folder)
+        values_by_variant[variant] = values
+        failed += [f"flow: {variant}: {error}" if len(arguments) > 1 else f"flow: {error}" for error in errors]
+    for name, value in worst(values_by_variant).items():
+        print(text(name, value))
+    if len(arguments) > 1:
+        for variant, values in values_by_variant.items():
+            for name, value in values.items():
+                print(text(f"{name}_{variant}", value))
+    for error in failed:
+        print(error, file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

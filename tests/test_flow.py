@@ -121,5 +121,65 @@ class Bench(unittest.TestCase):
         self.assertEqual(lines, ["setup_slack_ns = 1.8214", "hold_slack_ns = 0.1392", "derate_pct = 5"])
 
 
+class Variants(unittest.TestCase):
+    def setUp(self):
+        self.work = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.work)
+
+    def folder(self, variant, corners, route):
+        files = {
+            ("reports", "6_corners.rpt"): corners,
+            ("logs", "5_2_route.json"): route,
+            ("results", "6_final.sdc"): "flow_final.sdc",
+        }
+        for (kind, name), source in files.items():
+            folder = self.work / variant / kind / figures.DESIGN
+            folder.mkdir(parents=True, exist_ok=True)
+            shutil.copy(CASES / source, folder / name)
+        return str(self.work / variant)
+
+    def run_bench(self, folders):
+        out, err = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            status = figures.main(folders)
+        return status, out.getvalue().splitlines(), err.getvalue()
+
+    def test_worst_of_both_hardenings(self):
+        bare = self.folder("bare", "flow_corners.rpt", "flow_route.json")
+        regulated = self.folder("regulated", "flow_corners_swapped.rpt", "flow_route_left.json")
+        status, lines, _ = self.run_bench([bare, regulated])
+        self.assertEqual(status, 0)
+        self.assertEqual(lines[:4], ["setup_slack_ns = 0.9125", "hold_slack_ns = -0.0421",
+                                     "route_violations = 3", "derate_pct = 5"])
+        self.assertIn("setup_slack_ns_bare = 1.8214", lines)
+        self.assertIn("hold_slack_ns_regulated = -0.0421", lines)
+        self.assertIn("route_violations_bare = 0", lines)
+
+    def test_worst_in_either_order(self):
+        bare = self.folder("bare", "flow_corners_swapped.rpt", "flow_route_left.json")
+        regulated = self.folder("regulated", "flow_corners.rpt", "flow_route.json")
+        status, lines, _ = self.run_bench([bare, regulated])
+        self.assertEqual(status, 0)
+        self.assertEqual(lines[:4], ["setup_slack_ns = 0.9125", "hold_slack_ns = -0.0421",
+                                     "route_violations = 3", "derate_pct = 5"])
+        self.assertIn("setup_slack_ns_regulated = 1.8214", lines)
+
+    def test_one_hardening_missing_a_report_fails(self):
+        bare = self.folder("bare", "flow_corners.rpt", "flow_route.json")
+        regulated = self.folder("regulated", "flow_corners_swapped.rpt", "flow_route.json")
+        (self.work / "regulated" / "reports" / figures.DESIGN / "6_corners.rpt").unlink()
+        status, lines, err = self.run_bench([bare, regulated])
+        self.assertEqual(status, 1)
+        self.assertNotIn("setup_slack_ns = 1.8214", lines)
+        self.assertFalse(any(line.startswith(("setup_slack_ns =", "hold_slack_ns =")) for line in lines))
+        self.assertIn("regulated", err)
+
+    def test_same_name_twice_fails(self):
+        bare = self.folder("bare", "flow_corners.rpt", "flow_route.json")
+        status, lines, _ = self.run_bench([bare, bare])
+        self.assertEqual(status, 2)
+        self.assertEqual(lines, [])
+
+
 if __name__ == "__main__":
     unittest.main()
