@@ -655,6 +655,26 @@ code that the model locks at.
 Controller implementation
 -------------------------
 
+Each variant builds the controller with its own scale of the pump-code rule, the parameter
+ICP_SCALE, so that icp = round(ICP_SCALE N / (8 STEP)) follows that variant's ratio of Kvco to
+band step. Both values are kept in model/control.py (ICP_SCALES).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Core
+     - ICP_SCALE
+     - Auto code
+   * - bare ring
+     - pll_core
+     - 168
+     - round(21 N / STEP)
+   * - supply-regulated ring
+     - pll_core_regulated
+     - 212
+     - round(26.5 N / STEP)
+
 The controller is placed and routed by the kit's stock OpenROAD flow scripts for sky130hd, run by
 flow/run.sh with flow/config.mk and flow/constraint.sdc in build/flow (or in the run folder of the
 flow bench). ref_clk is constrained at 20 ns. fb_clk is constrained at 5.08 ns, the drawn ring's
@@ -665,33 +685,48 @@ without ABC, and the flow repairs setup and hold at the slow corner (ss_100C_1v6
 corner (ff_n40C_1v95) together, with a hold margin of 0.1 ns. Cell and net delays are derated by
 5%, early and late.
 
-The figures below come from the flow bench (``signoff sim signoff/lulring.toml flow --corner
-tt``), which took 5.8 minutes on two cores. The slacks are timed on the routed layout with
-OpenRCX parasitics, one corner at a time, and include the recovery and removal checks of the
-reset synchronisers' outputs.
+The flow bench (flow/run.sh) hardens the controller once at each ICP_SCALE, side by side in its
+own folders with one core each, and the rows take the worst figure of the two. The figures below
+come from one run of ``bash flow/run.sh`` at revision 7303a1b, which took 7.6 minutes of wall time
+on two cores. The slacks are timed on the routed layout with OpenRCX parasitics, one corner at a
+time, and include the recovery and removal checks of the reset synchronisers' outputs.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Slow, ss_100C_1v60
-     - Fast, ff_n40C_1v95
+     - ICP_SCALE 168, slow, ss_100C_1v60
+     - ICP_SCALE 168, fast, ff_n40C_1v95
+     - ICP_SCALE 212, slow
+     - ICP_SCALE 212, fast
    * - setup slack, worst path group
-     - 1.82 ns (fb_clk)
-     - 4.11 ns (fb_clk)
+     - 2.00 ns (fb_clk)
+     - 4.10 ns (fb_clk)
+     - 1.74 ns (fb_clk)
+     - 4.04 ns (fb_clk)
    * - hold slack, worst path group
+     - 0.28 ns (removal)
+     - 0.12 ns (removal)
      - 0.30 ns (removal)
-     - 0.14 ns (removal)
+     - 0.15 ns (removal)
    * - derate on cell and net delays, early and late
      - 5%
      - 5%
-   * - standard cells, without 518 tap and 3,810 fill cells
-     - 1,576, of which 189 flip-flops
+     - 5%
+     - 5%
+   * - standard cells, without tap and fill cells
+     - 1,570, of which 190 flip-flops
+     -
+     - 1,605, of which 190 flip-flops
      -
    * - cell area with tap cells
-     - 15,748 µm², 41% of a 38,737 µm² core in a 200.6 µm square
+     - 15,758 µm², 41% of a 38,827 µm² core
+     -
+     - 16,029 µm², 40% of a 39,823 µm² core
      -
    * - violations after detailed routing
+     - 0
+     -
      - 0
      -
 

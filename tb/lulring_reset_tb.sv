@@ -1,6 +1,8 @@
 `timescale 1ps/1fs
 
-module lulring_reset_tb;
+module lulring_reset_tb #(
+  parameter int ICP_SCALE = 168
+);
 
   localparam int STDERR = 32'h8000_0002;
 
@@ -15,7 +17,7 @@ module lulring_reset_tb;
   logic [3:0]  band, icp;
   logic [2:0]  n;
 
-  lulring_control dut (.*);
+  lulring_control #(.ICP_SCALE(ICP_SCALE)) dut (.*);
 
   // fb_clk runs unrelated to the reference, as with the loop open
   initial begin
