@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from benches.measure import crossings, read_wrdata
-from benches.spice import Corner, SimulationError, analysis_seconds, preamble, run_ngspice
+from benches.spice import ROOT, Corner, SimulationError, analysis_seconds, preamble, run_ngspice
 
 REFERENCE_HZ = 50e6
 EDGE_S = 100e-12
@@ -77,6 +77,9 @@ FIT_TOLERANCE = 0.03
 PROBE_CURRENT_A = 2e-6
 
 NFET = "sky130_fd_pr__nfet_01v8"
+
+# the regulated variant's drop-in has ring_vco's ports but is no cell, so its file is included here
+RING_FILES = {"ring_vco": [], "ring_vco_regulated": [ROOT / "ip" / "ring_vco_regulated.spice"]}
 
 
 # fit file
@@ -880,8 +883,14 @@ def pfd_timing(corner, log):
 
 # filter
 
-def filter_deck(corner):
-    lines = preamble(corner, "loop filter small signal") + [".option method=trap klu"]
+def ring_includes(ring):
+    if ring not in RING_FILES:
+        raise ValueError(f"fit: no ring {ring!r}")
+    return [f".include {path}" for path in RING_FILES[ring]]
+
+
+def filter_deck(corner, ring="ring_vco"):
+    lines = preamble(corner, "loop filter small signal") + ring_includes(ring) + [".option method=trap klu"]
     lines += level_source("pd", 0)
     lines += ["xbias vdd 0 pd ibias_cp ibias_vco ibias_amp bias", "cw_ibias_cp ibias_cp 0 10f",
               "cw_ibias_vco ibias_vco 0 10f"]
@@ -893,7 +902,7 @@ def filter_deck(corner):
     lines += [
         "xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 en vctrl charge_pump",
         "xfilter vdd 0 hold hold_b vctrl vtune loop_filter",
-        "xring vdd 0 vtune band0 band1 band2 band3 ibias_vco vco_en hold osc ring_vco",
+        f"xring vdd 0 vtune band0 band1 band2 band3 ibias_vco vco_en hold osc {ring}",
         "cw_vctrl vctrl 0 10f",
         "cw_vtune vtune 0 10f",
         "cw_osc osc 0 8f",
@@ -942,8 +951,8 @@ def filter_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def filter_elements(corner, log):
-    run_ngspice(filter_deck(corner), "filter", corner)
+def filter_elements(corner, log, ring="ring_vco"):
+    run_ngspice(filter_deck(corner, ring), "filter", corner)
     into_ctrl = read_wrdata(corner.folder / "filter_ctrl.txt")
     into_tune = read_wrdata(corner.folder / "filter_tune.txt")
     alone = read_wrdata(corner.folder / "filter_alone.txt")
@@ -995,9 +1004,9 @@ def precharge(corner, log):
 
 # bias start-up
 
-def bias_deck(corner):
+def bias_deck(corner, ring="ring_vco"):
     pd = f"pwl(0 {corner.vdd:g} {BIAS_PD_FALL_S:.6e} {corner.vdd:g} {BIAS_PD_FALL_S + EDGE_S:.6e} 0)"
-    lines = preamble(corner, "bias start-up") + [".option method=trap klu"]
+    lines = preamble(corner, "bias start-up") + ring_includes(ring) + [".option method=trap klu"]
     lines += level_source("pd", pd)
     for name, level in (("up", 0), ("up_b", 1), ("down", 0), ("down_b", 1), ("hold", 1), ("hold_b", 0),
                         ("vco_en", 0), ("band0", 0), ("band1", 0), ("band2", 0), ("band3", 1)):
@@ -1010,7 +1019,7 @@ def bias_deck(corner):
         "vsense_vco ibias_vco ring_ibias 0",
         "xpump vdd 0 up up_b down down_b pump_ibias icp0 icp1 icp2 icp3 hold_b vctrl charge_pump",
         "xfilter vdd 0 hold hold_b vctrl vtune loop_filter",
-        "xring vdd 0 vtune band0 band1 band2 band3 ring_ibias vco_en hold osc ring_vco",
+        f"xring vdd 0 vtune band0 band1 band2 band3 ring_ibias vco_en hold osc {ring}",
         "cw_ibias_cp ibias_cp 0 10f",
         "cw_ibias_vco ibias_vco 0 10f",
         "cw_vctrl vctrl 0 10f",
@@ -1028,8 +1037,8 @@ def bias_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def bias_start(corner, log):
-    run_ngspice(bias_deck(corner), "bias", corner)
+def bias_start(corner, log, ring="ring_vco"):
+    run_ngspice(bias_deck(corner, ring), "bias", corner)
     waves = read_wrdata(corner.folder / "bias.txt")
     time_s = waves["time"]
     falls = crossings(time_s, waves["v(pd)"], corner.vdd / 2, "fall")

@@ -16,10 +16,12 @@ HORIZON_CYCLES = 1000
 
 class Loop:
     """Linear model of the locked loop: pump, passive third-order filter, oscillator and divider, with
-    the detector's sampling taken as a delay."""
+    the detector's sampling taken as a delay. tune_path, if given, is the factor against frequency
+    (Hz) that a block between vtune and the oscillator puts on kvco, the regulator's in the regulated
+    variant. It is known on the imaginary axis only, so such a loop has no start_response."""
 
     def __init__(self, pump_a, kvco_hz_per_v, ratio, r1_ohm, c1_f, c2_f, r3_ohm, c3_f,
-                 reference_hz=REFERENCE_HZ, delay_s=None):
+                 reference_hz=REFERENCE_HZ, delay_s=None, tune_path=None):
         values = {"pump_a": pump_a, "kvco_hz_per_v": kvco_hz_per_v, "ratio": ratio, "r1_ohm": r1_ohm,
                   "c1_f": c1_f, "reference_hz": reference_hz}
         for name, value in values.items():
@@ -40,6 +42,16 @@ class Loop:
         self.delay_s = 0.5 / reference_hz + 1e-9 if delay_s is None else delay_s
         if not (math.isfinite(self.delay_s) and self.delay_s >= 0):
             raise ValueError(f"delay_s must not be negative, not {self.delay_s}")
+        if tune_path is not None and not callable(tune_path):
+            raise ValueError("tune_path must be a function of frequency")
+        self.tune_path = tune_path
+
+    def _tune_path(self, s):
+        if self.tune_path is None:
+            return 1
+        if np.any(np.real(s) != 0):
+            raise ValueError("a measured tune path is known on the imaginary axis only")
+        return self.tune_path(np.abs(np.imag(s)) / (2 * np.pi))
 
     def _parts(self, frequency_hz):
         """The vctrl admittance and the vctrl-to-vtune transfer."""
@@ -62,7 +74,7 @@ class Loop:
         """The open-loop gain at the complex frequency s (rad/s)."""
         admittance, tune = self._parts_at(np.asarray(s, dtype=complex))
         pump = self.pump_a / (2 * np.pi) * tune / admittance
-        oscillator = 2 * np.pi * self.kvco_hz_per_v / s
+        oscillator = 2 * np.pi * self.kvco_hz_per_v * self._tune_path(s) / s
         return pump * oscillator / self.ratio * np.exp(-s * self.delay_s)
 
     def start_response(self, start_error_s, cycles):
@@ -109,6 +121,8 @@ class Loop:
         frequency = self.unity_gain_hz()
         admittance, tune = self._parts(frequency)
         phase = -np.angle(admittance, deg=True) + np.angle(tune, deg=True) - 90 - 360 * frequency * self.delay_s
+        if self.tune_path is not None:
+            phase += float(np.angle(self.tune_path(frequency), deg=True))
         return float(180 + phase)
 
     def vco_transfer(self, frequency_hz):
@@ -157,11 +171,11 @@ def pump_current(fit, code, vctrl):
     return float((up + down) / 2)
 
 
-def figures(fit, ratio, band, vtune, code):
+def figures(fit, ratio, band, vtune, code, tune_path=None):
     kvco = kvco_at(fit, band, vtune)
     pump = pump_current(fit, code, vtune)
     loop = Loop(pump, kvco, ratio, fit["r1_ohm"], fit["c1_f"], fit["c2_f"], fit["r3_ohm"], fit["c3_f"],
-                reference_hz=fit["reference_hz"])
+                reference_hz=fit["reference_hz"], tune_path=tune_path)
     return {
         "bandwidth_mhz": loop.unity_gain_hz() / 1e6,
         "phase_margin_deg": loop.phase_margin_deg(),
