@@ -75,6 +75,10 @@ AC_START_HZ = 1e4
 AC_STOP_HZ = 1e8
 FIT_TOLERANCE = 0.03
 PROBE_CURRENT_A = 2e-6
+# the regulator's input on vtune is no capacitance above about 10 MHz, near its own loop's
+# crossover, so with it as the load v(vtune) is checked up to there, three times the loop's
+# highest allowed bandwidth
+TUNE_CHECK_HZ = {"ring_vco": math.inf, "ring_vco_regulated": 10e6}
 
 NFET = "sky130_fd_pr__nfet_01v8"
 
@@ -373,7 +377,7 @@ def settling_time(time, currents, start, tolerance):
     return late - start
 
 
-def fit_filter(frequency, z):
+def fit_filter(frequency, z, tune_check_hz=math.inf):
     """Loop filter elements from its two-port impedance, z[k] = [[v(vctrl), v(vtune)] for a unit
     current into vctrl, [v(vctrl), v(vtune)] for a unit current into vtune] at frequency[k].
 
@@ -381,7 +385,8 @@ def fit_filter(frequency, z):
     with C3 from vtune to ground. R3 comes from the transfer admittance, C3 from what remains at vtune,
     and R1, C1 and C2 from a least-squares fit of the vctrl admittance over R1 C1, which leaves C1 and
     C2 linear. Returns r1_ohm, c1_f, c2_f, r3_ohm, c3_f and error, the largest relative error of the
-    fitted network's v(vctrl) and v(vtune) for a current into vctrl."""
+    fitted network's v(vctrl) and of its v(vtune) up to tune_check_hz, for a current into vctrl, and
+    tune_error, that of v(vtune) over the whole sweep."""
     frequency = np.asarray(frequency, dtype=float)
     z = np.asarray(z, dtype=complex)
     if frequency.ndim != 1 or z.shape != (len(frequency), 2, 2) or len(frequency) < 4:
@@ -421,8 +426,12 @@ def fit_filter(frequency, z):
     values = {"r1_ohm": tau / c1, "c1_f": c1, "c2_f": c2, "r3_ohm": 1 / conductance, "c3_f": c3}
 
     model = filter_impedance(frequency, **values)
-    error = max(np.max(np.abs(model[0] / z[:, 0, 0] - 1)), np.max(np.abs(model[1] / z[:, 0, 1] - 1)))
-    return values | {"error": float(error)}
+    tune = np.abs(model[1] / z[:, 0, 1] - 1)
+    checked = frequency <= tune_check_hz
+    if not checked.any():
+        raise ValueError(f"no frequency of the sweep lies at or below {tune_check_hz:g} Hz")
+    error = max(np.max(np.abs(model[0] / z[:, 0, 0] - 1)), np.max(tune[checked]))
+    return values | {"error": float(error), "tune_error": float(np.max(tune))}
 
 
 def filter_impedance(frequency, r1_ohm, c1_f, c2_f, r3_ohm, c3_f):
@@ -961,13 +970,13 @@ def filter_elements(corner, log, ring="ring_vco"):
     for column, waves in enumerate((into_ctrl, into_tune)):
         z[:, column, 0] = waves["ctrl_re"] + 1j * waves["ctrl_im"]
         z[:, column, 1] = waves["tune_re"] + 1j * waves["tune_im"]
-    values = fit_filter(frequency, z)
+    values = fit_filter(frequency, z, TUNE_CHECK_HZ[ring])
     log.append("filter fit: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()))
     log.append("elements alone: " + ", ".join(f"{name} {alone[name][0]:.4g}" for name in
                                                ("r1_alone", "r3_alone", "c1_alone", "c2_alone", "c3_alone")))
     if values["error"] > FIT_TOLERANCE:
         raise SimulationError(f"fit: the filter network misses the simulated impedance by {values['error']:.1%}")
-    return {key: value for key, value in values.items() if key != "error"}
+    return {key: value for key, value in values.items() if key not in ("error", "tune_error")}
 
 
 # precharge tap

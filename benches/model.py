@@ -5,7 +5,7 @@ import sys
 from benches import fit, fit_regulated, run
 from benches.loop import RATIO, RATIOS
 from benches.spice import Corner
-from model import control, jitter, loop as linear
+from model import control, jitter, jitter_regulated, loop as linear
 
 # the band step as the controller measured it, one count high and one count low
 READINGS = (("measured", 0), ("high", 1), ("low", -1))
@@ -107,10 +107,24 @@ def regulated_bench(corner):
 
     figures, details, assertions, top = lock_all(executable, path, table, corner.folder, scale, regulator.path)
 
+    # a jitter term that cannot be estimated leaves jitter_ps unprinted, so that its rows fail
+    # while the loop's rows keep their figures
+    pump = linear.pump_current(table, top["icp"], top["vtune"])
+    kvco = linear.kvco_at(table, top["band"], top["vtune"])
+    loop = linear.Loop(pump, kvco, RATIO, table["r1_ohm"], table["c1_f"], table["c2_f"], table["r3_ohm"],
+                       table["c3_f"], table["reference_hz"], tune_path=regulator.path)
+    try:
+        noise = jitter_regulated.estimate(corner, table, loop, regulator, top["icp"], corner.folder / "jitter")
+    except (ValueError, OSError, SystemExit) as error:
+        print(f"pll: no jitter estimate, {error}", file=sys.stderr)
+        noise = {}
+
     # the sign-off command reads every line of standard output as a figure or an error
     for name, values in figures.items():
         for value in values:
             print(f"{name} = {value:.6g}")
+    for name, value in noise.items():
+        print(f"{name} = {value:.6g}")
     for name, value in details.items():
         print(f"{name} = {value:.6g}")
     for name, value in regulator.figures().items():

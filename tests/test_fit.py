@@ -165,6 +165,19 @@ class FilterFit(unittest.TestCase):
         z[:, 0, 0] += 1e3
         self.assertGreater(fit.fit_filter(frequency, z)["error"], 0.05)
 
+    def test_tune_check_band(self):
+        # the transfer 1% off above 20 MHz only, as a load with its own resonance there would leave it
+        frequency = np.geomspace(1e4, 1e8, 81)
+        z = two_port(frequency)
+        z[frequency > 2e7, 0, 1] *= 1.01
+        z[frequency > 2e7, 1, 0] *= 1.01
+        whole = fit.fit_filter(frequency, z)
+        below = fit.fit_filter(frequency, z, 1e7)
+        self.assertLess(below["error"], 0.9 * whole["error"])
+        self.assertEqual(below["tune_error"], whole["tune_error"])
+        with self.assertRaises(ValueError):
+            fit.fit_filter(frequency, z, 1e3)
+
     def test_bad_shape(self):
         with self.assertRaises(ValueError):
             fit.fit_filter(np.geomspace(1e4, 1e8, 5), np.zeros((5, 2)))
