@@ -166,6 +166,14 @@ def closed_terms(loop, frequency, free_running, pump_frequency, pump_density, du
 def frequency_term(frequency, gain_hz_per_v, noise_frequency, noise_v2):
     """Free-running L (1/Hz) of a voltage noise that moves the ring's frequency by the given gain, which
     may vary with frequency: gain^2 S_v / (2 f^2)."""
+    noise_frequency = np.asarray(noise_frequency, dtype=float)
+    noise_v2 = np.asarray(noise_v2, dtype=float)
+    if noise_frequency.ndim != 1 or noise_frequency.shape != noise_v2.shape or len(noise_frequency) < 2:
+        raise ValueError("need matching frequency and density arrays of at least two points")
+    if noise_frequency[0] <= 0 or np.any(np.diff(noise_frequency) <= 0):
+        raise ValueError("noise frequencies must be positive and ascending")
+    if not np.all(np.isfinite(noise_v2)) or np.any(noise_v2 < 0):
+        raise ValueError("the noise density must be finite and not negative")
     density = jitter.resample(np.asarray(noise_frequency, dtype=float), np.asarray(noise_v2, dtype=float), frequency)
     return np.abs(gain_hz_per_v) ** 2 * density / (2 * frequency ** 2)
 
