@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from benches.measure import crossings, read_wrdata
-from benches.spice import Corner, SimulationError, analysis_seconds, preamble, run_ngspice
+from benches.spice import ROOT, Corner, SimulationError, analysis_seconds, preamble, run_ngspice
 
 REFERENCE_HZ = 50e6
 EDGE_S = 100e-12
@@ -75,8 +75,15 @@ AC_START_HZ = 1e4
 AC_STOP_HZ = 1e8
 FIT_TOLERANCE = 0.03
 PROBE_CURRENT_A = 2e-6
+# the regulator's input on vtune is no capacitance above about 10 MHz, near its own loop's
+# crossover, so with it as the load v(vtune) is checked up to there, three times the loop's
+# highest allowed bandwidth
+TUNE_CHECK_HZ = {"ring_vco": math.inf, "ring_vco_regulated": 10e6}
 
 NFET = "sky130_fd_pr__nfet_01v8"
+
+# the regulated variant's drop-in has ring_vco's ports but is no cell, so its file is included here
+RING_FILES = {"ring_vco": [], "ring_vco_regulated": [ROOT / "ip" / "ring_vco_regulated.spice"]}
 
 
 # fit file
@@ -370,7 +377,7 @@ def settling_time(time, currents, start, tolerance):
     return late - start
 
 
-def fit_filter(frequency, z):
+def fit_filter(frequency, z, tune_check_hz=math.inf):
     """Loop filter elements from its two-port impedance, z[k] = [[v(vctrl), v(vtune)] for a unit
     current into vctrl, [v(vctrl), v(vtune)] for a unit current into vtune] at frequency[k].
 
@@ -378,7 +385,8 @@ def fit_filter(frequency, z):
     with C3 from vtune to ground. R3 comes from the transfer admittance, C3 from what remains at vtune,
     and R1, C1 and C2 from a least-squares fit of the vctrl admittance over R1 C1, which leaves C1 and
     C2 linear. Returns r1_ohm, c1_f, c2_f, r3_ohm, c3_f and error, the largest relative error of the
-    fitted network's v(vctrl) and v(vtune) for a current into vctrl."""
+    fitted network's v(vctrl) and of its v(vtune) up to tune_check_hz, for a current into vctrl, and
+    tune_error, that of v(vtune) over the whole sweep."""
     frequency = np.asarray(frequency, dtype=float)
     z = np.asarray(z, dtype=complex)
     if frequency.ndim != 1 or z.shape != (len(frequency), 2, 2) or len(frequency) < 4:
@@ -418,8 +426,12 @@ def fit_filter(frequency, z):
     values = {"r1_ohm": tau / c1, "c1_f": c1, "c2_f": c2, "r3_ohm": 1 / conductance, "c3_f": c3}
 
     model = filter_impedance(frequency, **values)
-    error = max(np.max(np.abs(model[0] / z[:, 0, 0] - 1)), np.max(np.abs(model[1] / z[:, 0, 1] - 1)))
-    return values | {"error": float(error)}
+    tune = np.abs(model[1] / z[:, 0, 1] - 1)
+    checked = frequency <= tune_check_hz
+    if not checked.any():
+        raise ValueError(f"no frequency of the sweep lies at or below {tune_check_hz:g} Hz")
+    error = max(np.max(np.abs(model[0] / z[:, 0, 0] - 1)), np.max(tune[checked]))
+    return values | {"error": float(error), "tune_error": float(np.max(tune))}
 
 
 def filter_impedance(frequency, r1_ohm, c1_f, c2_f, r3_ohm, c3_f):
@@ -880,8 +892,14 @@ def pfd_timing(corner, log):
 
 # filter
 
-def filter_deck(corner):
-    lines = preamble(corner, "loop filter small signal") + [".option method=trap klu"]
+def ring_includes(ring):
+    if ring not in RING_FILES:
+        raise ValueError(f"fit: no ring {ring!r}")
+    return [f".include {path}" for path in RING_FILES[ring]]
+
+
+def filter_deck(corner, ring="ring_vco"):
+    lines = preamble(corner, "loop filter small signal") + ring_includes(ring) + [".option method=trap klu"]
     lines += level_source("pd", 0)
     lines += ["xbias vdd 0 pd ibias_cp ibias_vco ibias_amp bias", "cw_ibias_cp ibias_cp 0 10f",
               "cw_ibias_vco ibias_vco 0 10f"]
@@ -893,7 +911,7 @@ def filter_deck(corner):
     lines += [
         "xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 en vctrl charge_pump",
         "xfilter vdd 0 hold hold_b vctrl vtune loop_filter",
-        "xring vdd 0 vtune band0 band1 band2 band3 ibias_vco vco_en hold osc ring_vco",
+        f"xring vdd 0 vtune band0 band1 band2 band3 ibias_vco vco_en hold osc {ring}",
         "cw_vctrl vctrl 0 10f",
         "cw_vtune vtune 0 10f",
         "cw_osc osc 0 8f",
@@ -942,8 +960,8 @@ def filter_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def filter_elements(corner, log):
-    run_ngspice(filter_deck(corner), "filter", corner)
+def filter_elements(corner, log, ring="ring_vco"):
+    run_ngspice(filter_deck(corner, ring), "filter", corner)
     into_ctrl = read_wrdata(corner.folder / "filter_ctrl.txt")
     into_tune = read_wrdata(corner.folder / "filter_tune.txt")
     alone = read_wrdata(corner.folder / "filter_alone.txt")
@@ -952,13 +970,13 @@ def filter_elements(corner, log):
     for column, waves in enumerate((into_ctrl, into_tune)):
         z[:, column, 0] = waves["ctrl_re"] + 1j * waves["ctrl_im"]
         z[:, column, 1] = waves["tune_re"] + 1j * waves["tune_im"]
-    values = fit_filter(frequency, z)
+    values = fit_filter(frequency, z, TUNE_CHECK_HZ[ring])
     log.append("filter fit: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()))
     log.append("elements alone: " + ", ".join(f"{name} {alone[name][0]:.4g}" for name in
                                                ("r1_alone", "r3_alone", "c1_alone", "c2_alone", "c3_alone")))
     if values["error"] > FIT_TOLERANCE:
         raise SimulationError(f"fit: the filter network misses the simulated impedance by {values['error']:.1%}")
-    return {key: value for key, value in values.items() if key != "error"}
+    return {key: value for key, value in values.items() if key not in ("error", "tune_error")}
 
 
 # precharge tap
@@ -995,9 +1013,9 @@ def precharge(corner, log):
 
 # bias start-up
 
-def bias_deck(corner):
+def bias_deck(corner, ring="ring_vco"):
     pd = f"pwl(0 {corner.vdd:g} {BIAS_PD_FALL_S:.6e} {corner.vdd:g} {BIAS_PD_FALL_S + EDGE_S:.6e} 0)"
-    lines = preamble(corner, "bias start-up") + [".option method=trap klu"]
+    lines = preamble(corner, "bias start-up") + ring_includes(ring) + [".option method=trap klu"]
     lines += level_source("pd", pd)
     for name, level in (("up", 0), ("up_b", 1), ("down", 0), ("down_b", 1), ("hold", 1), ("hold_b", 0),
                         ("vco_en", 0), ("band0", 0), ("band1", 0), ("band2", 0), ("band3", 1)):
@@ -1010,7 +1028,7 @@ def bias_deck(corner):
         "vsense_vco ibias_vco ring_ibias 0",
         "xpump vdd 0 up up_b down down_b pump_ibias icp0 icp1 icp2 icp3 hold_b vctrl charge_pump",
         "xfilter vdd 0 hold hold_b vctrl vtune loop_filter",
-        "xring vdd 0 vtune band0 band1 band2 band3 ring_ibias vco_en hold osc ring_vco",
+        f"xring vdd 0 vtune band0 band1 band2 band3 ring_ibias vco_en hold osc {ring}",
         "cw_ibias_cp ibias_cp 0 10f",
         "cw_ibias_vco ibias_vco 0 10f",
         "cw_vctrl vctrl 0 10f",
@@ -1028,8 +1046,8 @@ def bias_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def bias_start(corner, log):
-    run_ngspice(bias_deck(corner), "bias", corner)
+def bias_start(corner, log, ring="ring_vco"):
+    run_ngspice(bias_deck(corner, ring), "bias", corner)
     waves = read_wrdata(corner.folder / "bias.txt")
     time_s = waves["time"]
     falls = crossings(time_s, waves["v(pd)"], corner.vdd / 2, "fall")
