@@ -11,7 +11,7 @@ import numpy
 
 from benches import measure
 from benches.spice import Corner, analysis_seconds, run_ngspice
-from model.control import band_count, band_step, pump_code
+from model.control import ICP_SCALES, band_count, band_step, pump_code
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ("bias", "pfd", "charge_pump", "loop_filter", "ring_vco", "divider", "clock_buffer")
@@ -44,6 +44,36 @@ EDGE_S = 100e-12
 MAXIMUM_STEP_S = 28e-12
 RING_NODE = "n1"
 
+
+@dataclasses.dataclass(frozen=True)
+class Variant:
+    name: str
+    core: str
+    ring: str
+    # the ring's own blocks, which it adds to the bench's cells
+    ring_blocks: tuple
+    kick_node: str
+    # subcircuits that no cell holds, which the decks include themselves
+    includes: tuple = ()
+    # the ring's node that the operating point starts low, relative to the ring instance's parent
+    low_node: str = ""
+    options: str = ""
+
+    @property
+    def scale(self):
+        return ICP_SCALES[self.name]
+
+
+VARIANTS = {
+    "bare": Variant("bare", "pll_core", "ring_vco", ("ring_vco",), RING_NODE),
+    # the regulated ring starts as its ring bench does, with n1 alone held and osc set low, and gmin
+    # stepping first with 200 iterations a step, because source stepping failed at some of its points
+    "regulated": Variant("regulated", "pll_core_regulated", "ring_vco_regulated", ("regulator", "ring_regulated"),
+                         f"xring.{RING_NODE}", ("ip/ring_vco_regulated.spice",), "osc",
+                         ".option gminsteps=1 itl2=200"),
+}
+BARE = VARIANTS["bare"]
+
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
@@ -52,15 +82,15 @@ def subcircuit(block, behavioural):
     return f"{block}_behavioural" if block in behavioural else block
 
 
-def core_text(behavioural):
+def core_text(behavioural, variant=BARE):
     """pll_core with the chosen blocks swapped for their stand-ins, and the filter's precharge held
     off, so that the filter starts at the preset vtune while hold parks the pump and the pfd. The
     deck then gives the filter its dc level through 10 Mohm, whose pull over the run is under
     0.1 ps of static phase error."""
-    text = (ROOT / "ip/pll_core.spice").read_text()
+    text = (ROOT / f"ip/{variant.core}.spice").read_text()
     text, count = re.subn(r"(?m)^xfilter (\S+) (\S+) hold hold_b ", r"xfilter \1 \2 \2 \1 ", text)
     if count != 1:
-        raise SystemExit("pll: pll_core has no filter instance on hold and hold_b")
+        raise SystemExit(f"pll: {variant.core} has no filter instance on hold and hold_b")
     for block in behavioural:
         text = re.sub(rf"(?m)^(x\w+ .*) {block}$", rf"\1 {block}_behavioural", text)
     return text
@@ -83,14 +113,21 @@ def sources(corner, band, pump_code, ratio, release=None):
     return lines
 
 
-def kick(ring, behavioural):
+def kick(ring, behavioural, variant=BARE):
     """The decks start from a dc point with en and hold high, as the band search leaves the ring, so
     its band lines start settled; one stage node is pulled off the metastable point to start it."""
-    return [] if "ring_vco" in behavioural else [f".ic v({ring}.{RING_NODE})=0"]
+    if "ring_vco" in behavioural:
+        return []
+    lines = [f".ic v({ring}.{variant.kick_node})=0"]
+    if variant.low_node:
+        parent = ring.rpartition(".")[0]
+        lines.append(f".nodeset v({parent + '.' if parent else ''}{variant.low_node})=0")
+    return lines + ([variant.options] if variant.options else [])
 
 
-def preamble(corner, title, behavioural):
+def preamble(corner, title, behavioural, variant=BARE):
     lines = [f"* {title} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / path}" for path in variant.includes]
     if behavioural:
         lines.append(f".include {ROOT / 'benches/behavioural.spice'}")
     return lines + [f"vdd vdd 0 {corner.vdd:g}", ".option method=trap klu"]
@@ -111,43 +148,46 @@ def transient(stop, vectors, tag):
     ]
 
 
-def ring_deck(corner, band, behavioural, vtune, stop, tag, ratio=RATIO):
-    lines = preamble(corner, "free-running ring", behavioural)
+def ring_deck(corner, band, behavioural, vtune, stop, tag, ratio=RATIO, variant=BARE, vectors=("v(clk_out)",)):
+    """Rising edges of clk_out, or with more vectors the waves of all of them."""
+    lines = preamble(corner, "free-running ring", behavioural, variant)
     lines += sources(corner, band, 8, ratio)
     lines += [
         f"xbias vdd 0 pd ibias_cp ibias_vco ibias_amp {subcircuit('bias', behavioural)}",
         f"vtune vtune 0 {vtune:.6g}",
-        f"xring vdd 0 vtune band0 band1 band2 band3 ibias_vco vco_en hold osc {subcircuit('ring_vco', behavioural)}",
+        f"xring vdd 0 vtune band0 band1 band2 band3 ibias_vco vco_en hold osc {subcircuit(variant.ring, behavioural)}",
         f"xdivider vdd 0 osc n0 n1 n2 fb_clk {subcircuit('divider', behavioural)}",
         f"xbuffer vdd 0 osc clk_out {subcircuit('clock_buffer', behavioural)}",
         "cw_osc osc 0 8f",
         "cspine clk_out 0 200f",
         "cfb fb_clk 0 10f",
-        *kick("xring", behavioural),
-        *transient(stop, ["v(clk_out)"], tag),
+        *kick("xring", behavioural, variant),
+        *transient(stop, list(vectors), tag),
     ]
     run_ngspice("\n".join(lines) + "\n", tag, corner)
     waves = measure.read_wrdata(corner.folder / f"{tag}.txt")
+    if tuple(vectors) != ("v(clk_out)",):
+        return waves
     return measure.crossings(waves["time"], waves["v(clk_out)"], corner.vdd / 2, "rise")
 
 
-def spur_floor(corner, band, vtune, behavioural, ratio=RATIO):
+def spur_floor(corner, band, vtune, behavioural, ratio=RATIO, variant=BARE):
     """The spur read on a ring that nothing modulates, at the loop's time step: the numerical floor
     under which a noiseless run's spur means nothing."""
-    edges = ring_deck(corner, band, behavioural, vtune, 60e-9 + (HELD_CYCLES + 1) / REFERENCE_HZ, "floor", ratio)
+    edges = ring_deck(corner, band, behavioural, vtune, 60e-9 + (HELD_CYCLES + 1) / REFERENCE_HZ, "floor", ratio, variant)
     return measure.spur_dbc(edges[edges > 60e-9][: HELD_CYCLES * ratio], REFERENCE_HZ)
 
 
-def ring_frequency(corner, band, behavioural, ratio=RATIO):
+def ring_frequency(corner, band, behavioural, ratio=RATIO, variant=BARE):
     """Output frequency with vtune at vdd/2, as the band search counts it."""
-    edges = ring_deck(corner, band, behavioural, corner.vdd / 2, 60e-9, f"band{band}", ratio)
+    edges = ring_deck(corner, band, behavioural, corner.vdd / 2, 60e-9, f"band{band}", ratio, variant)
     edges = edges[edges > 20e-9]
     if len(edges) < 4:
         raise SystemExit(f"pll: the ring gave {len(edges)} edges at band {band}")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def preset(corner, behavioural, ratio=RATIO):
+def preset(corner, behavioural, ratio=RATIO, variant=BARE):
     """The band that the controller would choose for N = ratio, its frequency at vdd/2, and the band
     step in counts of the divided-by-8 clock, as the controller measures it.
 
@@ -163,7 +203,7 @@ def preset(corner, behavioural, ratio=RATIO):
 
     def frequency(band):
         if band not in found:
-            found[band] = ring_frequency(corner, band, behavioural, ratio)
+            found[band] = ring_frequency(corner, band, behavioural, ratio, variant)
         return found[band]
 
     searched = 0
@@ -181,15 +221,15 @@ def preset(corner, behavioural, ratio=RATIO):
     return band, frequency(band), step
 
 
-def ring_frequency_at(corner, band, vtune, behavioural, tag, ratio=RATIO):
-    edges = ring_deck(corner, band, behavioural, vtune, 60e-9, tag, ratio)
+def ring_frequency_at(corner, band, vtune, behavioural, tag, ratio=RATIO, variant=BARE):
+    edges = ring_deck(corner, band, behavioural, vtune, 60e-9, tag, ratio, variant)
     edges = edges[edges > 20e-9]
     if len(edges) < 4:
         raise SystemExit(f"pll: the ring gave {len(edges)} edges at band {band}, vtune {vtune:.3f} V")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def preset_vtune(corner, band, frequency, behavioural, ratio=RATIO, offset_ppm=0.0):
+def preset_vtune(corner, band, frequency, behavioural, ratio=RATIO, offset_ppm=0.0, variant=BARE):
     """vtune at which the chosen band gives the output frequency, by two secant steps from vdd/2, so
     that the loop starts with a phase error and no frequency error, and the last secant's slope. A
     nonzero offset_ppm moves the preset along that slope so that the ring starts this far fast."""
@@ -197,7 +237,7 @@ def preset_vtune(corner, band, frequency, behavioural, ratio=RATIO, offset_ppm=0
     points = [(corner.vdd / 2, frequency)]
     vtune = corner.vdd / 2 + (TUNE_STEP_V if frequency < output_hz else -TUNE_STEP_V)
     for index in range(2):
-        points.append((vtune, ring_frequency_at(corner, band, vtune, behavioural, f"tune{index}", ratio)))
+        points.append((vtune, ring_frequency_at(corner, band, vtune, behavioural, f"tune{index}", ratio, variant)))
         (v0, f0), (v1, f1) = points[-2:]
         if f1 == f0:
             raise SystemExit("pll: the ring does not tune at the preset band")
@@ -210,9 +250,9 @@ def preset_vtune(corner, band, frequency, behavioural, ratio=RATIO, offset_ppm=0
     return vtune, slope
 
 
-def loop_deck(corner, band, code, vtune, behavioural, release, ref_edges, stop, tag, ratio=RATIO):
-    lines = preamble(corner, "closed loop", behavioural)
-    lines.append(core_text(behavioural))
+def loop_deck(corner, band, code, vtune, behavioural, release, ref_edges, stop, tag, ratio=RATIO, variant=BARE):
+    lines = preamble(corner, "closed loop", behavioural, variant)
+    lines.append(core_text(behavioural, variant))
     lines += sources(corner, band, code, ratio, release)
     lines += [f"vpreset preset_source 0 {vtune:.6g}", "rpreset preset_source xcore.xfilter.c1_top 10meg"]
     half = 0.5 / REFERENCE_HZ
@@ -224,23 +264,23 @@ def loop_deck(corner, band, code, vtune, behavioural, release, ref_edges, stop, 
     lines += [
         f"vref ref_source 0 {reference}",
         "rref ref_source ref_clk 200",
-        "xcore vdd 0 pd ref_clk hold hold_b vco_en band0 band1 band2 band3 icp0 icp1 icp2 icp3 n0 n1 n2 clk_out fb_clk ibias_amp pll_core",
+        f"xcore vdd 0 pd ref_clk hold hold_b vco_en band0 band1 band2 band3 icp0 icp1 icp2 icp3 n0 n1 n2 clk_out fb_clk ibias_amp {variant.core}",
         "cspine clk_out 0 200f",
         "cfb fb_clk 0 2f",
-        *kick("xcore.xring", behavioural),
+        *kick("xcore.xring", behavioural, variant),
         *transient(stop, ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xcore.vtune)", "v(xcore.vctrl)",
                           "v(xcore.xfilter.c1_top)", "i(vdd)"], tag),
     ]
     return "\n".join(lines) + "\n"
 
 
-def start(corner, band, code, vtune, behavioural, ratio=RATIO):
+def start(corner, band, code, vtune, behavioural, ratio=RATIO, variant=BARE):
     """Reference edges and the release of hold. The divider runs from an arbitrary count while hold
     is high, so its edges are found in a first run with hold never released; the first reference
     edge after the release then leads a divider edge by the start error, and hold falls on the
     reference's falling edge before it, as the controller releases it."""
-    run_ngspice(loop_deck(corner, band, code, vtune, behavioural, None, [], HOLD_S + 2 / REFERENCE_HZ, "start", ratio),
-                "start", corner)
+    run_ngspice(loop_deck(corner, band, code, vtune, behavioural, None, [], HOLD_S + 2 / REFERENCE_HZ, "start", ratio,
+                          variant), "start", corner)
     waves = measure.read_wrdata(corner.folder / "start.txt")
     edges = measure.crossings(waves["time"], waves["v(fb_clk)"], corner.vdd / 2, "rise")
     edges = edges[edges > HOLD_S]
@@ -315,7 +355,109 @@ def band_row(corner, band, vtune, slope, log, ratio=RATIO):
     return grid[indices], numpy.array([measured[index] for index in indices]), float(numpy.mean(delays))
 
 
-def loop_fit(corner, band, vtune, slope, ratio=RATIO):
+def point_figures(waves, level, output_hz, after):
+    """Frequency of clk_out's rising edges after a time, and the delays from osc to fb_clk there."""
+    from benches import fit
+
+    try:
+        time, osc, feedback, output = (waves[name] for name in ("time", "v(osc)", "v(fb_clk)", "v(clk_out)"))
+    except KeyError as error:
+        raise SystemExit(f"pll: the ring run lacks {error}") from None
+    edges = measure.crossings(time, output, level, "rise")
+    edges = edges[edges > after]
+    if len(edges) < 4:
+        raise SystemExit(f"pll: the ring gave {len(edges)} output edges after {after * 1e9:g} ns")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    delays = fit.divider_delays(measure.crossings(time, osc, level, "rise"),
+                                measure.crossings(time, feedback, level, "rise"), output_hz, after)
+    return frequency, delays
+
+
+def regulated_band_row(corner, band, vtune, log, ratio=RATIO, variant=VARIANTS["regulated"]):
+    """The preset band's frequency at the vtune grid points near the lock, and the divider delay, each
+    point a run of the ring as the preset reads it. The block fit's ring runs hold the bare ring's
+    nodes and kick, so they cannot serve here."""
+    from benches import fit
+
+    output_hz = REFERENCE_HZ * ratio
+    grid = fit.span_grid(corner.vdd, fit.VTUNE_STEP_V)
+    indices = band_indices(grid, vtune)
+    if len(indices) < 2:
+        raise SystemExit(f"pll: vtune {vtune:.3f} V leaves fewer than two grid points")
+
+    def point(index):
+        waves = ring_deck(corner, band, [], grid[index], 60e-9, f"row_{index}", ratio, variant,
+                          ("v(osc)", "v(fb_clk)", "v(clk_out)"))
+        return point_figures(waves, corner.vdd / 2, output_hz, 20e-9)
+
+    # two rings at a time
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(point, indices))
+    row = numpy.array([frequency for frequency, _ in results])
+    delays = numpy.concatenate([found for _, found in results])
+    if not len(delays):
+        raise SystemExit(f"pll: no divider edge was seen near N = {ratio}")
+    log.append(f"band {band}: " + ", ".join(f"{grid[index]:.2f} V {frequency / 1e6:.2f} MHz"
+                                            for index, frequency in zip(indices, row)))
+    log.append(f"divider delay at N = {ratio}: {numpy.mean(delays) * 1e12:.1f} ps, {len(delays)} edges")
+    return grid[indices], row, float(numpy.mean(delays))
+
+
+def variant_text(text, variant):
+    """A block fit's deck with the variant's ring in place of ring_vco as the load of vtune and ibias_vco,
+    started as the variant's own decks start it."""
+    if variant is BARE:
+        return text
+    text, count = re.subn(r"(?m)^(xring .*) ring_vco$", rf"\1 {variant.ring}", text)
+    supply = re.search(r"(?m)^vdd vdd 0 .*$", text)
+    if count != 1 or not supply:
+        raise SystemExit("pll: a fit deck has no single ring_vco instance or no vdd source")
+    added = [f".include {ROOT / path}" for path in variant.includes] + kick("xring", [], variant)[1:]
+    return text[:supply.end()] + "\n" + "\n".join(added) + text[supply.end():]
+
+
+def filter_elements(corner, log, variant=BARE):
+    """The block fit's filter elements, with the variant's ring loading vtune."""
+    from benches import fit
+
+    if variant is BARE:
+        return fit.filter_elements(corner, log)
+    run_ngspice(variant_text(fit.filter_deck(corner), variant), "filter", corner)
+    into_ctrl = measure.read_wrdata(corner.folder / "filter_ctrl.txt")
+    into_tune = measure.read_wrdata(corner.folder / "filter_tune.txt")
+    frequency = next(iter(into_ctrl.values()))
+    impedance = numpy.empty((len(frequency), 2, 2), dtype=complex)
+    for column, waves in enumerate((into_ctrl, into_tune)):
+        impedance[:, column, 0] = waves["ctrl_re"] + 1j * waves["ctrl_im"]
+        impedance[:, column, 1] = waves["tune_re"] + 1j * waves["tune_im"]
+    values = fit.fit_filter(frequency, impedance)
+    log.append("filter fit: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()))
+    if values["error"] > fit.FIT_TOLERANCE:
+        raise SystemExit(f"pll: the filter network misses the simulated impedance by {values['error']:.1%}")
+    return {key: value for key, value in values.items() if key != "error"}
+
+
+def bias_start(corner, log, variant=BARE):
+    """The block fit's bias start, with the variant's ring drawing ibias_vco."""
+    from benches import fit
+
+    if variant is BARE:
+        return fit.bias_start(corner, log)
+    run_ngspice(variant_text(fit.bias_deck(corner), variant), "bias", corner)
+    waves = measure.read_wrdata(corner.folder / "bias.txt")
+    falls = measure.crossings(waves["time"], waves["v(pd)"], corner.vdd / 2, "fall")
+    if len(falls) != 1:
+        raise SystemExit(f"pll: pd fell {len(falls)} times in the bias run")
+    currents = [waves["i(vsense_cp)"], waves["i(vsense_vco)"]]
+    try:
+        begun = fit.settling_time(waves["time"], currents, falls[0], fit.BIAS_TOLERANCE)
+    except ValueError as error:
+        raise SystemExit(f"pll: bias start-up, {error}") from None
+    log.append(f"bias: start {begun * 1e9:.0f} ns")
+    return begun
+
+
+def loop_fit(corner, band, vtune, slope, ratio=RATIO, variant=BARE):
     """What the settling and the comparison use, in a folder of its own: the pump table, the detector,
     the filter, the precharge and bias start, and the preset band near the lock, whose fit file
     declares that band alone."""
@@ -331,16 +473,20 @@ def loop_fit(corner, band, vtune, slope, ratio=RATIO):
     try:
         values["vctrl"], values["up"], values["down"] = fit.pump_table(fitting, log)
         values["pfd_delay_s"], values["reset_delay_s"] = fit.pfd_timing(fitting, log)
-        values |= fit.filter_elements(fitting, log)
+        values |= filter_elements(fitting, log, variant)
         values["precharge_v"], values["precharge_ohm"] = fit.precharge(fitting, log)
-        values["bias_start_s"] = fit.bias_start(fitting, log)
-        values["vtune"], row, values["divider_delay_s"] = band_row(fitting, band, vtune, slope, log, ratio)
+        values["bias_start_s"] = bias_start(fitting, log, variant)
+        if variant is BARE:
+            values["vtune"], row, values["divider_delay_s"] = band_row(fitting, band, vtune, slope, log, ratio)
+        else:
+            values["vtune"], row, values["divider_delay_s"] = regulated_band_row(fitting, band, vtune, log, ratio, variant)
     finally:
         log.append(f"fit took {clock.perf_counter() - began:.1f} s")
         (folder / "fit_log.txt").write_text("\n".join(log) + "\n")
     values["vco"] = fit.BandRows({band: row})
     path = folder / "fit.txt"
-    fit.write_fit(values, path, f"generated by python3 -m benches.loop at {corner.name}, N = {ratio}, band {band} near the lock")
+    fit.write_fit(values, path, f"generated by python3 -m benches.loop --variant {variant.name} at {corner.name}, "
+                                f"N = {ratio}, band {band} near the lock")
     return path
 
 
@@ -431,30 +577,31 @@ def gain_fit(linear_loop, errors, offset):
     return factor, fitted, float(numpy.max(numpy.abs(residual)) / FIT_STEP_S * 100)
 
 
-def loop(corner, behavioural, ratio=RATIO, offset_ppm=0.0):
+def loop(corner, behavioural, ratio=RATIO, offset_ppm=0.0, variant=BARE):
     from benches import fit, run
     from model import loop as linear
 
     began = clock.perf_counter()
     output_hz = REFERENCE_HZ * ratio
-    band, frequency, step = preset(corner, behavioural, ratio)
-    code = pump_code(step, ratio)
-    vtune, slope = preset_vtune(corner, band, frequency, behavioural, ratio, offset_ppm)
+    band, frequency, step = preset(corner, behavioural, ratio, variant)
+    code = pump_code(step, ratio, variant.scale)
+    vtune, slope = preset_vtune(corner, band, frequency, behavioural, ratio, offset_ppm, variant)
     measured_offset = {}
     if offset_ppm:
-        preset_hz = ring_frequency_at(corner, band, vtune, behavioural, "offset", ratio)
+        preset_hz = ring_frequency_at(corner, band, vtune, behavioural, "offset", ratio, variant)
         measured_offset["preset_offset_ppm"] = (preset_hz / output_hz - 1) * 1e6
 
     # the model builds while ngspice runs
     building = concurrent.futures.ThreadPoolExecutor(1)
-    built = building.submit(run.build, corner.folder / "model_build")
+    built = building.submit(run.build, corner.folder / "model_build",
+                            icp_scale=None if variant is BARE else variant.scale)
     fit_began = clock.perf_counter()
-    path = loop_fit(corner, band, vtune, slope, ratio)
+    path = loop_fit(corner, band, vtune, slope, ratio, variant)
     fit_seconds = clock.perf_counter() - fit_began
     linear_loop, settle, tail = settling(fit.read_fit(path), band, code, vtune, ratio)
 
     # the small step follows the held cycles, and one reference edge past its cycles closes them
-    release, before, first = start(corner, band, code, vtune, behavioural, ratio)
+    release, before, first = start(corner, band, code, vtune, behavioural, ratio, variant)
     period = 1 / REFERENCE_HZ
     cycles = settle + HELD_CYCLES
     try:
@@ -464,8 +611,8 @@ def loop(corner, behavioural, ratio=RATIO, offset_ppm=0.0):
     total = cycles + fitted_cycles
     edges = [first + k * period + FIT_STEP_S * (k >= cycles) for k in range(total + 1)]
     stop = edges[-1] + period / 2
-    text = run_ngspice(loop_deck(corner, band, code, vtune, behavioural, release, before + edges, stop, "loop", ratio),
-                       "loop", corner)
+    text = run_ngspice(loop_deck(corner, band, code, vtune, behavioural, release, before + edges, stop, "loop", ratio,
+                                 variant), "loop", corner)
 
     waves = measure.read_wrdata(corner.folder / "loop.txt")
     time = waves["time"]
@@ -555,17 +702,22 @@ def main(argv=None):
                         help="preset frequency offset, positive for a ring that starts fast")
     parser.add_argument("--floor", action="store_true", help="the spur's numerical floor on a ring that nothing modulates")
     parser.add_argument("--behavioural", default="", help="blocks to run as their stand-ins, with commas between them")
+    parser.add_argument("--variant", choices=tuple(VARIANTS), default="bare",
+                        help="the ring that pll_core is built with")
     args = parser.parse_args(argv)
+    variant = VARIANTS[args.variant]
     behavioural = [name for name in args.behavioural.split(",") if name]
-    if unknown := [name for name in behavioural if name not in BLOCKS]:
-        parser.error(f"no block {', '.join(unknown)}")
+    # the regulated ring has no stand-in
+    blocks = BLOCKS if variant is BARE else tuple(block for block in BLOCKS if block != "ring_vco")
+    if unknown := [name for name in behavioural if name not in blocks]:
+        parser.error(f"no block {', '.join(unknown)} with the {variant.name} ring")
     corner = Corner.from_environment()
     if args.floor:
-        band, frequency, _ = preset(corner, behavioural, args.ratio)
-        vtune, _ = preset_vtune(corner, band, frequency, behavioural, args.ratio)
-        print(f"spur_floor_dbc = {spur_floor(corner, band, vtune, behavioural, args.ratio):.6g}")
+        band, frequency, _ = preset(corner, behavioural, args.ratio, variant)
+        vtune, _ = preset_vtune(corner, band, frequency, behavioural, args.ratio, variant=variant)
+        print(f"spur_floor_dbc = {spur_floor(corner, band, vtune, behavioural, args.ratio, variant):.6g}")
     else:
-        loop(corner, behavioural, args.ratio, args.offset_ppm)
+        loop(corner, behavioural, args.ratio, args.offset_ppm, variant)
 
 
 if __name__ == "__main__":

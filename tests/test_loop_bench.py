@@ -10,7 +10,7 @@ import numpy as np
 from benches import fit, loop as bench
 from benches.spice import Corner
 from model import loop as linear
-from model.control import band_count, band_step
+from model.control import ICP_SCALES, band_count, band_step
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -22,8 +22,9 @@ class BandPreset(unittest.TestCase):
     def preset(self, middle, ratio=14):
         measured = []
 
-        def ring(corner, band, behavioural, ring_ratio):
+        def ring(corner, band, behavioural, ring_ratio, variant):
             self.assertEqual(ring_ratio, ratio)
+            self.assertIs(variant, bench.BARE)
             measured.append(band)
             return middle[band]
 
@@ -83,7 +84,7 @@ class BandPreset(unittest.TestCase):
         self.assertEqual(self.preset(self.ramp(412.5e6, 25e6), 8)[0], (0, 412.5e6, step))
 
     def test_failed_ring_run_fails(self):
-        def ring(corner, band, behavioural, ratio):
+        def ring(corner, band, behavioural, ratio, variant):
             raise SystemExit(f"pll: the ring gave 0 edges at band {band}")
 
         with mock.patch.object(bench, "ring_frequency", ring), self.assertRaises(SystemExit):
@@ -166,9 +167,23 @@ class Ratio(unittest.TestCase):
         return calls
 
     def test_ratio_and_offset_reach_the_loop(self):
-        self.assertEqual(self.run_main(), [("corner", [], 14, 0.0)])
-        self.assertEqual(self.run_main("--ratio", "11"), [("corner", [], 11, 0.0)])
-        self.assertEqual(self.run_main("--ratio", "8", "--offset-ppm", "3000"), [("corner", [], 8, 3000.0)])
+        bare = bench.BARE
+        self.assertEqual(self.run_main(), [("corner", [], 14, 0.0, bare)])
+        self.assertEqual(self.run_main("--ratio", "11"), [("corner", [], 11, 0.0, bare)])
+        self.assertEqual(self.run_main("--ratio", "8", "--offset-ppm", "3000"), [("corner", [], 8, 3000.0, bare)])
+
+    def test_variant_reaches_the_loop(self):
+        regulated = bench.VARIANTS["regulated"]
+        self.assertEqual(self.run_main("--variant", "regulated"), [("corner", [], 14, 0.0, regulated)])
+        self.assertEqual(self.run_main("--variant", "regulated", "--behavioural", "pfd"),
+                         [("corner", ["pfd"], 14, 0.0, regulated)])
+
+    def test_unknown_variant_and_missing_stand_in_refused(self):
+        for arguments in (("--variant", "nokit"), ("--variant", ""), ("--variant", "regulated", "--behavioural", "ring_vco")):
+            with self.subTest(arguments=arguments), contextlib.redirect_stderr(io.StringIO()), \
+                    self.assertRaises(SystemExit) as stop:
+                self.run_main(*arguments)
+            self.assertEqual(stop.exception.code, 2)
 
     def test_other_ratio_refused(self):
         for text in ("7", "15", "0", "-14", "11.5", "eleven", ""):
@@ -215,7 +230,7 @@ class Agreement(unittest.TestCase):
 class PresetOffset(unittest.TestCase):
     # a ring of 600 MHz + 200 MHz/V (vtune - 0.9 V) reaches 700 MHz at 1.4 V, and 0.3% more at 1.4105 V
     def vtune(self, offset_ppm, ratio=14):
-        def ring(corner, band, vtune, behavioural, tag, ring_ratio):
+        def ring(corner, band, vtune, behavioural, tag, ring_ratio, variant):
             return 600e6 + 200e6 * (vtune - 0.9)
 
         with mock.patch.object(bench, "ring_frequency_at", ring):
@@ -276,6 +291,90 @@ class FilterPreset(unittest.TestCase):
         lines = [line for line in text.splitlines() if line.startswith("xfilter ")]
         self.assertEqual(lines, ["xfilter vdd vss vss vdd vctrl vtune loop_filter"])
         self.assertIn("xpfd vdd vss ref_clk fb_clk hold ", text)
+
+
+def square(time, frequency, delay=0.0, vdd=1.8):
+    return np.where(np.sin(2 * np.pi * frequency * (time - delay)) >= 0, vdd, 0.0)
+
+
+def ring_waves(frequency, delay, ratio=14, stop=60e-9):
+    # osc and clk_out in phase, fb_clk rising delay after every ratio-th osc rise
+    time = np.arange(0, stop, 1e-12)
+    return {"time": time, "v(osc)": square(time, frequency), "v(clk_out)": square(time, frequency),
+            "v(fb_clk)": square(time, frequency / ratio, delay)}
+
+
+class RegulatedRing(unittest.TestCase):
+    regulated = bench.VARIANTS["regulated"]
+
+    def test_point_figures(self):
+        frequency, delays = bench.point_figures(ring_waves(700e6, 320e-12), 0.9, 700e6, 20e-9)
+        self.assertAlmostEqual(frequency, 700e6, delta=0.1e6)
+        self.assertEqual(len(delays), 2)
+        self.assertTrue(np.allclose(delays, 320e-12, atol=3e-12))
+
+    def test_point_figures_garbled(self):
+        waves = ring_waves(700e6, 320e-12)
+        for broken in ({key: value for key, value in waves.items() if key != "v(fb_clk)"},
+                       {**waves, "v(clk_out)": np.zeros_like(waves["time"])}):
+            with self.assertRaises(SystemExit):
+                bench.point_figures(broken, 0.9, 700e6, 20e-9)
+
+    def test_band_row_follows_the_grid(self):
+        # 700 MHz at 1.0 V and 300 MHz/V, so a row read in the wrong order would fall
+        def deck(corner_, band, behavioural, vtune, stop, tag, ratio, variant, vectors):
+            self.assertIs(variant, self.regulated)
+            self.assertEqual((band, ratio), (9, 14))
+            return ring_waves(700e6 + 300e6 * (vtune - 1.0), 280e-12)
+
+        with mock.patch.object(bench, "ring_deck", deck):
+            vtune, row, delay = bench.regulated_band_row(corner(), 9, 1.0, [], 14, self.regulated)
+        self.assertEqual([round(value, 2) for value in vtune], [0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4])
+        self.assertTrue(np.allclose(row, 700e6 + 300e6 * (vtune - 1.0), rtol=2e-4))
+        self.assertAlmostEqual(delay, 280e-12, delta=3e-12)
+
+    def test_band_row_without_divider_edges_fails(self):
+        def deck(corner_, band, behavioural, vtune, stop, tag, ratio, variant, vectors):
+            waves = ring_waves(700e6, 280e-12)
+            return {**waves, "v(fb_clk)": np.zeros_like(waves["time"])}
+
+        with mock.patch.object(bench, "ring_deck", deck), self.assertRaises(SystemExit):
+            bench.regulated_band_row(corner(), 9, 1.0, [], 14, self.regulated)
+
+    def test_core_and_start(self):
+        text = bench.loop_deck(corner(), 9, 9, 0.9, [], 80e-9, [90e-9, 110e-9], 125e-9, "loop", 14, self.regulated)
+        lines = text.splitlines()
+        self.assertIn("xring vdd vss vtune band0 band1 band2 band3 ibias_vco vco_en hold osc ring_vco_regulated", lines)
+        self.assertIn("xfilter vdd vss vss vdd vctrl vtune loop_filter", lines)
+        self.assertTrue(any(line.startswith("xcore ") and line.endswith(" pll_core_regulated") for line in lines))
+        self.assertIn(f".include {ROOT / 'ip/ring_vco_regulated.spice'}", lines)
+        for line in (".ic v(xcore.xring.xring.n1)=0", ".nodeset v(xcore.osc)=0", ".option gminsteps=1 itl2=200"):
+            self.assertIn(line, lines)
+
+    def test_bare_deck_keeps_its_start(self):
+        lines = bench.loop_deck(corner(), 9, 9, 0.9, [], 80e-9, [90e-9, 110e-9], 125e-9, "loop", 14).splitlines()
+        self.assertIn(".ic v(xcore.xring.n1)=0", lines)
+        self.assertFalse([line for line in lines if "regulated" in line or line.startswith((".nodeset", ".option gmin"))])
+        self.assertTrue(any(line.startswith("xcore ") and line.endswith(" pll_core") for line in lines))
+
+    def test_fit_deck_takes_the_variant_ring(self):
+        deck = fit.filter_deck(corner())
+        self.assertEqual(bench.variant_text(deck, bench.BARE), deck)
+        lines = bench.variant_text(deck, self.regulated).splitlines()
+        self.assertIn("xring vdd 0 vtune band0 band1 band2 band3 ibias_vco vco_en hold osc ring_vco_regulated", lines)
+        self.assertFalse([line for line in lines if line.endswith(" ring_vco")])
+        self.assertLess(lines.index(".nodeset v(osc)=0"), lines.index(".control"))
+
+    def test_fit_deck_without_one_ring_fails(self):
+        deck = fit.filter_deck(corner())
+        ring = next(line for line in deck.splitlines() if line.startswith("xring "))
+        for broken in (deck.replace(ring + "\n", ""), deck.replace(ring, ring + "\n" + ring)):
+            with self.assertRaises(SystemExit):
+                bench.variant_text(broken, self.regulated)
+
+    def test_pump_code_takes_the_variant_scale(self):
+        self.assertEqual(self.regulated.scale, ICP_SCALES["regulated"])
+        self.assertEqual(bench.BARE.scale, ICP_SCALES["bare"])
 
 
 if __name__ == "__main__":
