@@ -24,6 +24,9 @@ START_ERROR_S = 1.5e-9
 # the start's tail left in the held window, a ninth of the detector's static error under mismatch
 TAIL_BOUND_S = 5e-12
 TUNE_STEP_V = 0.1
+# the regulated ring's fine part flattens where its pair runs out of tail current, which two secant
+# steps cannot see, so its preset is measured and must lie this close to the output frequency
+PRESET_TOLERANCE = 0.005
 # the start's pump pulses lift vtune by up to 0.21 V over the preset (ss), and the model's band row
 # must cover that
 START_SWING_V = 0.3
@@ -58,6 +61,8 @@ class Variant:
     # the ring's node that the operating point starts low, relative to the ring instance's parent
     low_node: str = ""
     options: str = ""
+    # the ring's lines hold an offset while hold is high, so the lock is read with hold low
+    held_offset: bool = False
 
     @property
     def scale(self):
@@ -70,7 +75,7 @@ VARIANTS = {
     # stepping first with 200 iterations a step, because source stepping failed at some of its points
     "regulated": Variant("regulated", "pll_core_regulated", "ring_vco_regulated", ("regulator", "ring_regulated"),
                          f"xring.{RING_NODE}", ("ip/ring_vco_regulated.spice",), "osc",
-                         ".option gminsteps=1 itl2=200"),
+                         ".option gminsteps=1 itl2=200", True),
 }
 BARE = VARIANTS["bare"]
 
@@ -93,12 +98,20 @@ def core_text(behavioural, variant=BARE):
         raise SystemExit(f"pll: {variant.core} has no filter instance on hold and hold_b")
     for block in behavioural:
         text = re.sub(rf"(?m)^(x\w+ .*) {block}$", rf"\1 {block}_behavioural", text)
+    # the regulator's follower leaves about 10 mV on its set line while hold is high, which drains
+    # over several microseconds once hold falls, so its hold is tied low and the dc point starts it
+    # with its lines settled, as they are in lock
+    if variant.held_offset:
+        text, count = re.subn(rf"(?m)^(xring .*) hold (\S+) {variant.ring}$", rf"\1 vss \2 {variant.ring}", text)
+        if count != 1:
+            raise SystemExit(f"pll: {variant.core} has no {variant.ring} instance on hold")
     return text
 
 
-def sources(corner, band, pump_code, ratio, release=None):
-    """Control inputs as the logic drives them, each through 200 ohm. hold falls at release, if given."""
-    levels = {"pd": 0, "hold": 1, "hold_b": 0, "vco_en": 1}
+def sources(corner, band, pump_code, ratio, release=None, held=True):
+    """Control inputs as the logic drives them, each through 200 ohm. hold falls at release, if given,
+    and is low throughout unless held."""
+    levels = {"pd": 0, "hold": int(held), "hold_b": 1 - int(held), "vco_en": 1}
     levels |= {f"band{index}": bit for index, bit in enumerate(bits(band, 4))}
     levels |= {f"icp{index}": bit for index, bit in enumerate(bits(pump_code, 4))}
     levels |= {f"n{index}": bit for index, bit in enumerate(bits(ratio - 8, 3))}
@@ -148,10 +161,11 @@ def transient(stop, vectors, tag):
     ]
 
 
-def ring_deck(corner, band, behavioural, vtune, stop, tag, ratio=RATIO, variant=BARE, vectors=("v(clk_out)",)):
+def ring_deck(corner, band, behavioural, vtune, stop, tag, ratio=RATIO, variant=BARE, vectors=("v(clk_out)",),
+              held=True):
     """Rising edges of clk_out, or with more vectors the waves of all of them."""
     lines = preamble(corner, "free-running ring", behavioural, variant)
-    lines += sources(corner, band, 8, ratio)
+    lines += sources(corner, band, 8, ratio, held=held)
     lines += [
         f"xbias vdd 0 pd ibias_cp ibias_vco ibias_amp {subcircuit('bias', behavioural)}",
         f"vtune vtune 0 {vtune:.6g}",
@@ -222,7 +236,8 @@ def preset(corner, behavioural, ratio=RATIO, variant=BARE):
 
 
 def ring_frequency_at(corner, band, vtune, behavioural, tag, ratio=RATIO, variant=BARE):
-    edges = ring_deck(corner, band, behavioural, vtune, 60e-9, tag, ratio, variant)
+    """Output frequency as the loop sees it, with hold low where the variant's lines differ."""
+    edges = ring_deck(corner, band, behavioural, vtune, 60e-9, tag, ratio, variant, held=not variant.held_offset)
     edges = edges[edges > 20e-9]
     if len(edges) < 4:
         raise SystemExit(f"pll: the ring gave {len(edges)} edges at band {band}, vtune {vtune:.3f} V")
@@ -387,7 +402,7 @@ def regulated_band_row(corner, band, vtune, log, ratio=RATIO, variant=VARIANTS["
 
     def point(index):
         waves = ring_deck(corner, band, [], grid[index], 60e-9, f"row_{index}", ratio, variant,
-                          ("v(osc)", "v(fb_clk)", "v(clk_out)"))
+                          ("v(osc)", "v(fb_clk)", "v(clk_out)"), held=not variant.held_offset)
         return point_figures(waves, corner.vdd / 2, output_hz, 20e-9)
 
     # two rings at a time
@@ -577,7 +592,22 @@ def gain_fit(linear_loop, errors, offset):
     return factor, fitted, float(numpy.max(numpy.abs(residual)) / FIT_STEP_S * 100)
 
 
-def loop(corner, behavioural, ratio=RATIO, offset_ppm=0.0, variant=BARE):
+def lock_frequency(corner, band, frequency, behavioural, ratio=RATIO, variant=BARE):
+    """The chosen band's frequency at vdd/2 as the loop sees it, which differs from the search's count
+    where the variant's lines hold an offset while hold is high."""
+    if not variant.held_offset:
+        return frequency
+    return ring_frequency_at(corner, band, corner.vdd / 2, behavioural, "middle", ratio, variant)
+
+
+def check_preset(frequency, ratio, band, vtune, offset_ppm=0.0):
+    target = REFERENCE_HZ * ratio * (1 + offset_ppm * 1e-6)
+    if not (math.isfinite(frequency) and abs(frequency / target - 1) <= PRESET_TOLERANCE):
+        raise SystemExit(f"pll: band {band} gives {frequency / 1e6:.2f} MHz at its preset vtune {vtune:.3f} V, "
+                         f"{(frequency / target - 1) * 100:+.2f}% from {target / 1e6:.2f} MHz")
+
+
+def loop(corner, behavioural, ratio=RATIO, offset_ppm=0.0, variant=BARE, forced_band=None):
     from benches import fit, run
     from model import loop as linear
 
@@ -585,8 +615,18 @@ def loop(corner, behavioural, ratio=RATIO, offset_ppm=0.0, variant=BARE):
     output_hz = REFERENCE_HZ * ratio
     band, frequency, step = preset(corner, behavioural, ratio, variant)
     code = pump_code(step, ratio, variant.scale)
-    vtune, slope = preset_vtune(corner, band, frequency, behavioural, ratio, offset_ppm, variant)
     measured_offset = {}
+    if forced_band is not None:
+        measured_offset["searched_band"] = band
+        band = forced_band
+        frequency = ring_frequency(corner, band, behavioural, ratio, variant)
+    locked_hz = lock_frequency(corner, band, frequency, behavioural, ratio, variant)
+    if variant.held_offset:
+        measured_offset["held_shift_mhz"] = (locked_hz - frequency) / 1e6
+    vtune, slope = preset_vtune(corner, band, locked_hz, behavioural, ratio, offset_ppm, variant)
+    if variant.held_offset:
+        check_preset(ring_frequency_at(corner, band, vtune, behavioural, "preset", ratio, variant), ratio, band, vtune,
+                     offset_ppm)
     if offset_ppm:
         preset_hz = ring_frequency_at(corner, band, vtune, behavioural, "offset", ratio, variant)
         measured_offset["preset_offset_ppm"] = (preset_hz / output_hz - 1) * 1e6
@@ -684,6 +724,16 @@ def ratio_argument(text):
     return ratio
 
 
+def band_argument(text):
+    try:
+        band = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"the band must be a whole number from 0 to 15, not {text!r}") from None
+    if not 0 <= band <= 15:
+        raise argparse.ArgumentTypeError(f"the band must be 0 to 15, not {band}")
+    return band
+
+
 def offset_argument(text):
     try:
         offset = float(text)
@@ -704,6 +754,8 @@ def main(argv=None):
     parser.add_argument("--behavioural", default="", help="blocks to run as their stand-ins, with commas between them")
     parser.add_argument("--variant", choices=tuple(VARIANTS), default="bare",
                         help="the ring that pll_core is built with")
+    parser.add_argument("--band", type=band_argument, default=None,
+                        help="lock in this band in place of the searched one, keeping the searched pump code")
     args = parser.parse_args(argv)
     variant = VARIANTS[args.variant]
     behavioural = [name for name in args.behavioural.split(",") if name]
@@ -714,10 +766,11 @@ def main(argv=None):
     corner = Corner.from_environment()
     if args.floor:
         band, frequency, _ = preset(corner, behavioural, args.ratio, variant)
+        frequency = lock_frequency(corner, band, frequency, behavioural, args.ratio, variant)
         vtune, _ = preset_vtune(corner, band, frequency, behavioural, args.ratio, variant=variant)
         print(f"spur_floor_dbc = {spur_floor(corner, band, vtune, behavioural, args.ratio, variant):.6g}")
     else:
-        loop(corner, behavioural, args.ratio, args.offset_ppm, variant)
+        loop(corner, behavioural, args.ratio, args.offset_ppm, variant, args.band)
 
 
 if __name__ == "__main__":

@@ -168,15 +168,15 @@ class Ratio(unittest.TestCase):
 
     def test_ratio_and_offset_reach_the_loop(self):
         bare = bench.BARE
-        self.assertEqual(self.run_main(), [("corner", [], 14, 0.0, bare)])
-        self.assertEqual(self.run_main("--ratio", "11"), [("corner", [], 11, 0.0, bare)])
-        self.assertEqual(self.run_main("--ratio", "8", "--offset-ppm", "3000"), [("corner", [], 8, 3000.0, bare)])
+        self.assertEqual(self.run_main(), [("corner", [], 14, 0.0, bare, None)])
+        self.assertEqual(self.run_main("--ratio", "11"), [("corner", [], 11, 0.0, bare, None)])
+        self.assertEqual(self.run_main("--ratio", "8", "--offset-ppm", "3000"), [("corner", [], 8, 3000.0, bare, None)])
 
     def test_variant_reaches_the_loop(self):
         regulated = bench.VARIANTS["regulated"]
-        self.assertEqual(self.run_main("--variant", "regulated"), [("corner", [], 14, 0.0, regulated)])
+        self.assertEqual(self.run_main("--variant", "regulated"), [("corner", [], 14, 0.0, regulated, None)])
         self.assertEqual(self.run_main("--variant", "regulated", "--behavioural", "pfd"),
-                         [("corner", ["pfd"], 14, 0.0, regulated)])
+                         [("corner", ["pfd"], 14, 0.0, regulated, None)])
 
     def test_unknown_variant_and_missing_stand_in_refused(self):
         for arguments in (("--variant", "nokit"), ("--variant", ""), ("--variant", "regulated", "--behavioural", "ring_vco")):
@@ -322,8 +322,9 @@ class RegulatedRing(unittest.TestCase):
 
     def test_band_row_follows_the_grid(self):
         # 700 MHz at 1.0 V and 300 MHz/V, so a row read in the wrong order would fall
-        def deck(corner_, band, behavioural, vtune, stop, tag, ratio, variant, vectors):
+        def deck(corner_, band, behavioural, vtune, stop, tag, ratio, variant, vectors, held):
             self.assertIs(variant, self.regulated)
+            self.assertFalse(held)
             self.assertEqual((band, ratio), (9, 14))
             return ring_waves(700e6 + 300e6 * (vtune - 1.0), 280e-12)
 
@@ -334,7 +335,7 @@ class RegulatedRing(unittest.TestCase):
         self.assertAlmostEqual(delay, 280e-12, delta=3e-12)
 
     def test_band_row_without_divider_edges_fails(self):
-        def deck(corner_, band, behavioural, vtune, stop, tag, ratio, variant, vectors):
+        def deck(corner_, band, behavioural, vtune, stop, tag, ratio, variant, vectors, held):
             waves = ring_waves(700e6, 280e-12)
             return {**waves, "v(fb_clk)": np.zeros_like(waves["time"])}
 
@@ -344,8 +345,10 @@ class RegulatedRing(unittest.TestCase):
     def test_core_and_start(self):
         text = bench.loop_deck(corner(), 9, 9, 0.9, [], 80e-9, [90e-9, 110e-9], 125e-9, "loop", 14, self.regulated)
         lines = text.splitlines()
-        self.assertIn("xring vdd vss vtune band0 band1 band2 band3 ibias_vco vco_en hold osc ring_vco_regulated", lines)
+        # the regulator's hold is tied low, and the pfd's and pump's are released as in the bare loop
+        self.assertIn("xring vdd vss vtune band0 band1 band2 band3 ibias_vco vco_en vss osc ring_vco_regulated", lines)
         self.assertIn("xfilter vdd vss vss vdd vctrl vtune loop_filter", lines)
+        self.assertIn("xpfd vdd vss ref_clk fb_clk hold up up_b down down_b pfd", lines)
         self.assertTrue(any(line.startswith("xcore ") and line.endswith(" pll_core_regulated") for line in lines))
         self.assertIn(f".include {ROOT / 'ip/ring_vco_regulated.spice'}", lines)
         for line in (".ic v(xcore.xring.xring.n1)=0", ".nodeset v(xcore.osc)=0", ".option gminsteps=1 itl2=200"):
@@ -371,6 +374,49 @@ class RegulatedRing(unittest.TestCase):
         for broken in (deck.replace(ring + "\n", ""), deck.replace(ring, ring + "\n" + ring)):
             with self.assertRaises(SystemExit):
                 bench.variant_text(broken, self.regulated)
+
+    def test_core_without_a_held_ring_fails(self):
+        broken = bench.dataclasses.replace(self.regulated, ring="ring_nokit")
+        with self.assertRaises(SystemExit):
+            bench.core_text([], broken)
+
+    def test_held_levels(self):
+        def levels(held):
+            lines = bench.sources(corner(), 8, 9, 14, held=held)
+            return {line.split()[0]: line.split()[3] for line in lines if line.startswith("vhold")}
+
+        self.assertEqual(levels(True), {"vhold": "1.8", "vhold_b": "0"})
+        self.assertEqual(levels(False), {"vhold": "0", "vhold_b": "1.8"})
+
+    def test_lock_is_read_with_hold_low(self):
+        # 27 MHz lower with hold low, as the regulated ring's set line reads at tt
+        calls = []
+
+        def ring(corner_, band, vtune, behavioural, tag, ratio, variant):
+            calls.append((band, vtune, variant))
+            return 642e6
+
+        with mock.patch.object(bench, "ring_frequency_at", ring):
+            self.assertEqual(bench.lock_frequency(corner(), 7, 669e6, [], 14, self.regulated), 642e6)
+            self.assertEqual(bench.lock_frequency(corner(), 7, 669e6, [], 14, bench.BARE), 669e6)
+        self.assertEqual(calls, [(7, 0.9, self.regulated)])
+
+    def test_forced_band(self):
+        self.assertEqual(Ratio.run_main(self, "--variant", "regulated", "--band", "8"),
+                         [("corner", [], 14, 0.0, self.regulated, 8)])
+        for text in ("16", "-1", "eight"):
+            with self.subTest(band=text), contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit):
+                Ratio.run_main(self, "--band", text)
+
+    def test_preset_check(self):
+        bench.check_preset(700.5e6, 14, 7, 1.1)
+        bench.check_preset(551.5e6, 11, 7, 1.1)
+        bench.check_preset(702.1e6, 14, 7, 1.1, 3000)
+        # the saturated band 7 of the regulated ring at tt, 2.4% slow, and a run 1% fast
+        for frequency, ratio, offset in ((683.5e6, 14, 0), (707e6, 14, 0), (700e6, 11, 0), (697e6, 14, 3000),
+                                         (math.nan, 14, 0)):
+            with self.subTest(frequency=frequency, ratio=ratio), self.assertRaises(SystemExit):
+                bench.check_preset(frequency, ratio, 7, 1.343, offset)
 
     def test_pump_code_takes_the_variant_scale(self):
         self.assertEqual(self.regulated.scale, ICP_SCALES["regulated"])
