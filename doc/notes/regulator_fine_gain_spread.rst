@@ -4,28 +4,92 @@ Fine gain spreads against the band step
 Seen
 ----
 
-The regulator bench prints a fine gain (vreg over vtune at 10 kHz) of 0.114 at tt, 0.189 at ss
-(125 °C), 0.066 at ff (−40 °C), 0.199 at tt and 125 °C and 0.211 at ff and 125 °C (schematic),
-while the band step moves from about 25 mV at tt to 31 mV hot and 22 mV cold. The ratio of the
-fine gain to the band step, and with it Kvco over the band step, then runs from 2.9 to 6.4 per volt,
-about ±40% around tt.
+The regulator bench prints a fine gain (vreg over vtune at 10 kHz) of 0.114 at tt, 0.189 at ss (125
+°C), 0.066 at ff (−40 °C), 0.199 at tt and 125 °C and 0.211 at ff and 125 °C (schematic), while the
+band step moves from about 25 mV at tt to 31 mV hot and 22 mV cold. The ratio of the fine gain to
+the band step, and with it Kvco over the band step, then runs from 2.9 to 6.4 per volt, about ±40%
+around tt.
 
-With the local reference of the later regulator the same bench gives 0.109 at tt, 0.240 at ss
-(125 °C) and 0.051 at ff (−40 °C), so the spread has grown.
+With the local reference of the later regulator the same bench gives 0.109 at tt, 0.240 at ss (125
+°C) and 0.051 at ff (−40 °C), so the spread has grown.
 
 Cause
 -----
 
-The fine part is the current of a degenerated NMOS pair (15 kΩ) into the gate node, set against
-the input device's transconductance. That transconductance follows the input device's current and
-temperature, the pair's follows its resistor and its own devices, and the band step follows the
-bias current times the string's resistance. Nothing ties the three together.
+The fine part is the current of a degenerated NMOS pair (15 kΩ) into the gate node, set against the
+input device's transconductance. That transconductance follows the input device's current and
+temperature, the pair's follows its resistor and its own devices, and the band step follows the bias
+current times the string's resistance. Nothing ties the three together.
 
 Fix
 ---
 
-Not made. The pump-code rule sees only the band step, so this spread lands on the loop's
-bandwidth. A fine part whose gain is a ratio of like elements, for example a fine pair degenerated
-by the same res_high_po as the string and a tail taken from the string's current, is the way to
-try next, and the model bench must judge the bandwidth rows with the measured gain at each
-condition meanwhile.
+Not made. A redesign of the fine part was tried on the schematic and reached the spread, but it
+slowed the band step and raised the pushing, so it was not kept.
+
+The tried regulator changed three things. The fine pair's degeneration went from 15 kΩ to about 60
+kΩ (res_high_po, l = 120), so that its gain is close to 2/R and its tails times the resistor cover
+the window at −40 °C. The old pair was steered to one side there, because the string's top (the
+pair's other input) sits at 0.55 V cold against 0.9 V hot, while 16 µA times 15 kΩ gives only 0.24 V
+of range. The sink became a 12 kΩ res_high_po under its cascode, with the cascode's gate on a copy
+of the cascode line filtered by 600 kΩ and 10 pF and bypassed while hold is high. The input device's
+current is then the cascode line's offset over a resistor of the string's kind, and follows the
+string rather than the NMOS corner. Both fold mirrors got 5 kΩ of source degeneration, since they
+gave 59% of vreg's noise at 1 MHz.
+
+A resistor in the input device's source, so that a = 2 R_x / R_f, was tried first. With 0.25 to 2 kΩ
+it gave a spread of 1.44 to 1.64 in the scratch deck, but every current at the gate node reaches
+vreg through R_x plus the input device's 1/gm (about 2 kΩ), so each kilohm raised the noise at 1 MHz
+by about a quarter. It was dropped.
+
+The regulator bench on the tried design gave these figures (schematic, the ring as the load). The
+step is vreg's move from band 7 to band 8.
+
++--------------------------------+---------------+-----------------+-----------------+
+| Figure                         | tt, 27 °C     | ss, 125 °C      | ff, −40 °C      |
++================================+===============+=================+=================+
+| fine gain a                    | 0.0728        | 0.136           | 0.0375          |
++--------------------------------+---------------+-----------------+-----------------+
+| step (mV)                      | 22.5          | 33.3            | 13.7            |
++--------------------------------+---------------+-----------------+-----------------+
+| a over the step (1/V)          | 3.23          | 4.09            | 2.74            |
++--------------------------------+---------------+-----------------+-----------------+
+| fine span a · 0.8 V (steps)    | 2.6           | 3.3             | 2.2             |
++--------------------------------+---------------+-----------------+-----------------+
+| flatness to 3.5 MHz (dB, °)    | 0.21, 0.11    | 0.09, −0.26     | 0.35, 0.07      |
++--------------------------------+---------------+-----------------+-----------------+
+| settling after en (µs)         | 1.41          | 1.01            | 1.67            |
++--------------------------------+---------------+-----------------+-----------------+
+| band step residual (counts)    | 0.10          | 1.05            | 1.09            |
++--------------------------------+---------------+-----------------+-----------------+
+| power (mW)                     | 0.197         | 0.172           | 0.222           |
++--------------------------------+---------------+-----------------+-----------------+
+
+The spread of a over the step fell from 3.3 to 1.49 over these three conditions. The scratch deck
+(the regulator alone on a linear stand-in load of 606 Ω to 0.98 V, every corner at −40, 27 and 125
+°C) gave 1.54, and output noise at 1 MHz of 12.7 to 19.7 nV/√Hz against 15.7 to 26.1 for the old
+design. The bench gave 49.9, 14.8 and 12.7 nV/√Hz at 100 kHz, 1 MHz and 10 MHz at tt (old 68, 17.5
+and 13.3) and 87, 11.6 and 8.4 nV/√Hz at ff, −40 °C (old 106, 14.8 and 9.6). The ring bench at ff,
+−40 °C kept its rows (lowest band 164.8 MHz, highest 1329.7 MHz, worst overlap 60.9%), and the
+supply bench at tt gave 0.32 ps of supply jitter.
+
+Two regressions stopped it. The band step's residual after four reference cycles passed one count at
+ss, 125 °C and at ff, −40 °C (0.67 and 0.12 before), and settling at ff, −40 °C rose from 0.91 to
+1.67 µs. The 10 pF of the sink's filter hangs through its bypass switches on the shared cascode
+line, which has 30 kΩ of source resistance and also sets the string's cascode, so a kick from the
+band step settles over about 0.3 µs. The same bench deck at ff, −40 °C, run without that capacitor,
+gave 0.05 counts and 0.94 µs, but 34 nV/√Hz at 1 MHz. The pushing at tt rose from 8.4 to 29.6 MHz/V
+against the limit of 30 (at ff from 22.7 to 25.0 MHz/V, with 0.50 ps of supply jitter), and its
+cause was not found.
+
+The next attempt should give the sink's cascode a line of its own (a further 10 µA branch of the
+local mirror with its own 30 kΩ), so that its filter never loads the string's cascode, and find what
+couples vdd into vreg through the new sink or the degenerated PMOS fold mirror before the supply
+bench is run at every corner. Until then the model bench must judge the bandwidth rows with the
+measured gain at each condition.
+
+The figures came from `signoff sim signoff/lulring.toml regulator --corner tt`, the same with
+`--corner ss --at temp=125` and `--corner ff --at temp=-40`, `signoff sim signoff/lulring.toml
+ring_regulated --corner ff --at temp=-40` and `signoff sim signoff/lulring.toml supply` at
+`--corner tt` and `--corner ff`, each on the tried design in place of ip/regulator.spice. The drift bench, the other conditions of
+the ring bench and the supply bench at ss were not run on it.
