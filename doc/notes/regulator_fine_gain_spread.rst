@@ -4,14 +4,14 @@ Fine gain spreads against the band step
 Seen
 ----
 
-The regulator bench prints a fine gain (vreg over vtune at 10 kHz) of 0.114 at tt, 0.189 at ss (125
-°C), 0.066 at ff (−40 °C), 0.199 at tt and 125 °C and 0.211 at ff and 125 °C (schematic), while the
-band step moves from about 25 mV at tt to 31 mV hot and 22 mV cold. The ratio of the fine gain to
-the band step, and with it Kvco over the band step, then runs from 2.9 to 6.4 per volt, about ±40%
-around tt.
+The regulator bench prints a fine gain (vreg over vtune at 10 kHz) of 0.114 at tt, 0.189 at ss
+(125 °C ), 0.066 at ff (−40 °C), 0.199 at tt and 125 °C and 0.211 at ff and 125 °C (schematic),
+while the band step moves from about 25 mV at tt to 31 mV hot and 22 mV cold. The ratio of the fine
+gain to the band step, and with it Kvco over the band step, then runs from 2.9 to 6.4 per volt,
+about ±40% around tt.
 
-With the local reference of the later regulator the same bench gives 0.109 at tt, 0.240 at ss (125
-°C) and 0.051 at ff (−40 °C), so the spread has grown.
+With the local reference of the later regulator the same bench gives 0.109 at tt, 0.240 at ss
+(125 °C ) and 0.051 at ff (−40 °C), so the spread has grown.
 
 Cause
 -----
@@ -24,15 +24,16 @@ current times the string's resistance. Nothing ties the three together.
 Fix
 ---
 
-Not made. A redesign of the fine part was tried on the schematic and reached the spread, but it
-slowed the band step and raised the pushing, so it was not kept.
+Not made. A redesign of the fine part was tried on the schematic in two steps. Neither held the
+spread of the fine gain over the band step within 1.6 with the ring as the load, and the first also
+slowed the band step, so neither was kept.
 
-The tried regulator changed three things. The fine pair's degeneration went from 15 kΩ to about 60
-kΩ (res_high_po, l = 120), so that its gain is close to 2/R and its tails times the resistor cover
-the window at −40 °C. The old pair was steered to one side there, because the string's top (the
-pair's other input) sits at 0.55 V cold against 0.9 V hot, while 16 µA times 15 kΩ gives only 0.24 V
-of range. The sink became a 12 kΩ res_high_po under its cascode, with the cascode's gate on a copy
-of the cascode line filtered by 600 kΩ and 10 pF and bypassed while hold is high. The input device's
+The first step changed three things. The fine pair's degeneration went from 15 kΩ to about 60 kΩ
+(res_high_po, l = 120), so that its gain is close to 2/R and its tails times the resistor cover the
+window at −40 °C. The old pair was steered to one side there, because the string's top (the pair's
+other input) sits at 0.55 V cold against 0.9 V hot, while 16 µA times 15 kΩ gives only 0.24 V of
+range. The sink became a 12 kΩ res_high_po under its cascode, with the cascode's gate on a copy of
+the cascode line filtered by 600 kΩ and 10 pF and bypassed while hold is high. The input device's
 current is then the cascode line's offset over a resistor of the string's kind, and follows the
 string rather than the NMOS corner. Both fold mirrors got 5 kΩ of source degeneration, since they
 gave 59% of vreg's noise at 1 MHz.
@@ -42,8 +43,8 @@ it gave a spread of 1.44 to 1.64 in the scratch deck, but every current at the g
 vreg through R_x plus the input device's 1/gm (about 2 kΩ), so each kilohm raised the noise at 1 MHz
 by about a quarter. It was dropped.
 
-The regulator bench on the tried design gave these figures (schematic, the ring as the load). The
-step is vreg's move from band 7 to band 8.
+The regulator bench on the first step gave these figures (schematic, the ring as the load). The step
+is vreg's move from band 7 to band 8.
 
 +--------------------------------+---------------+-----------------+-----------------+
 | Figure                         | tt, 27 °C     | ss, 125 °C      | ff, −40 °C      |
@@ -65,13 +66,13 @@ step is vreg's move from band 7 to band 8.
 | power (mW)                     | 0.197         | 0.172           | 0.222           |
 +--------------------------------+---------------+-----------------+-----------------+
 
-The spread of a over the step fell from 3.3 to 1.49 over these three conditions. The scratch deck
-(the regulator alone on a linear stand-in load of 606 Ω to 0.98 V, every corner at −40, 27 and 125
-°C) gave 1.54, and output noise at 1 MHz of 12.7 to 19.7 nV/√Hz against 15.7 to 26.1 for the old
-design. The bench gave 49.9, 14.8 and 12.7 nV/√Hz at 100 kHz, 1 MHz and 10 MHz at tt (old 68, 17.5
-and 13.3) and 87, 11.6 and 8.4 nV/√Hz at ff, −40 °C (old 106, 14.8 and 9.6). The ring bench at ff,
-−40 °C kept its rows (lowest band 164.8 MHz, highest 1329.7 MHz, worst overlap 60.9%), and the
-supply bench at tt gave 0.32 ps of supply jitter.
+Read this way, the spread of a over the step fell from 3.3 to 1.49 over these three conditions. The
+scratch deck (the regulator alone on a linear stand-in load of 606 Ω to 0.98 V, every corner at −40,
+27 and 125 °C) gave 1.54, and output noise at 1 MHz of 12.7 to 19.7 nV/√Hz against 15.7 to 26.1 for
+the old design. The bench gave 49.9, 14.8 and 12.7 nV/√Hz at 100 kHz, 1 MHz and 10 MHz at tt (old
+68, 17.5 and 13.3) and 87, 11.6 and 8.4 nV/√Hz at ff, −40 °C (old 106, 14.8 and 9.6). The ring bench
+at ff, −40 °C kept its rows (lowest band 164.8 MHz, highest 1329.7 MHz, worst overlap 60.9%), and
+the supply bench at tt gave 0.32 ps of supply jitter.
 
 Two regressions stopped it. The band step's residual after four reference cycles passed one count at
 ss, 125 °C and at ff, −40 °C (0.67 and 0.12 before), and settling at ff, −40 °C rose from 0.91 to
@@ -82,14 +83,45 @@ gave 0.05 counts and 0.94 µs, but 34 nV/√Hz at 1 MHz. The pushing at tt rose 
 against the limit of 30 (at ff from 22.7 to 25.0 MHz/V, with 0.50 ps of supply jitter), and its
 cause was not found.
 
-The next attempt should give the sink's cascode a line of its own (a further 10 µA branch of the
-local mirror with its own 30 kΩ), so that its filter never loads the string's cascode, and find what
-couples vdd into vreg through the new sink or the degenerated PMOS fold mirror before the supply
-bench is run at every corner. Until then the model bench must judge the bandwidth rows with the
-measured gain at each condition.
+The first step's ratio at ff, −40 °C is flattered. There the 10 pF also pulled the string's current
+during the band step, so its DAC step read 17 mV against 22 mV in the scratch deck, and vreg's step
+13.7 mV.
+
+In the second step the sink's cascode got a line of its own (a further 10 µA branch of the local
+mirror into its own 30 kΩ and diode), so that its filter no longer loads the string's cascode. The
+same bench decks, rerun directly with this regulator in place, gave these figures.
+
++--------------------------------+---------------+-----------------+-----------------+
+| Figure                         | tt, 27 °C     | ss, 125 °C      | ff, −40 °C      |
++================================+===============+=================+=================+
+| fine gain a                    | 0.0735        | 0.137           | 0.0366          |
++--------------------------------+---------------+-----------------+-----------------+
+| step (mV)                      | 25.9          | 37.2            | 20.5            |
++--------------------------------+---------------+-----------------+-----------------+
+| a over the step (1/V)          | 2.84          | 3.68            | 1.79            |
++--------------------------------+---------------+-----------------+-----------------+
+| settling after en (µs)         | 1.23          | 1.74            | 0.88            |
++--------------------------------+---------------+-----------------+-----------------+
+| band step residual (counts)    | 0.25          | 1.05            | 0.13            |
++--------------------------------+---------------+-----------------+-----------------+
+| noise at 100 kHz, 1 and 10 MHz | 51, 15.0, 12.8| 52, 23.5, 22.1  | 95, 11.8, 8.4   |
++--------------------------------+---------------+-----------------+-----------------+
+| power (mW)                     | 0.210         | 0.192           | 0.228           |
++--------------------------------+---------------+-----------------+-----------------+
+
+The band step at ff, −40 °C is back to its old residual, but the spread of a over the step is 2.06
+with the ring as the load, against 1.54 in the scratch deck with its linear load. The ring's share
+of the input device's current (the pass mirror's I_load / 64) therefore still moves a by about a
+third between the corners, and the residual at ss, 125 °C stays over one count. The next attempt
+should hold the input device's current against the load, by a larger pass-mirror ratio or a replica
+of the load share added back at the gate node, and judge each step on the regulator bench rather
+than on a linear load. The cause of the pushing at tt must be found before the supply bench is run
+at every corner. Until then the model bench must judge the bandwidth rows with the measured gain at
+each condition.
 
 The figures came from `signoff sim signoff/lulring.toml regulator --corner tt`, the same with
 `--corner ss --at temp=125` and `--corner ff --at temp=-40`, `signoff sim signoff/lulring.toml
 ring_regulated --corner ff --at temp=-40` and `signoff sim signoff/lulring.toml supply` at
-`--corner tt` and `--corner ff`, each on the tried design in place of ip/regulator.spice. The drift bench, the other conditions of
+`--corner tt` and `--corner ff`, each on the first step's design in place of ip/regulator.spice. The second step's figures came from
+the regulator bench's decks as written by those runs, with the cell replaced, run by ngspice -b. The drift bench, the other conditions of
 the ring bench and the supply bench at ss were not run on it.
