@@ -5,7 +5,7 @@ Seen
 ----
 
 The regulator bench prints a fine gain (vreg over vtune at 10 kHz) of 0.114 at tt, 0.189 at ss
-(125 °C ), 0.066 at ff (−40 °C), 0.199 at tt and 125 °C and 0.211 at ff and 125 °C (schematic),
+(125 °C), 0.066 at ff (−40 °C), 0.199 at tt and 125 °C and 0.211 at ff and 125 °C (schematic),
 while the band step moves from about 25 mV at tt to 31 mV hot and 22 mV cold. The ratio of the fine
 gain to the band step, and with it Kvco over the band step, then runs from 2.9 to 6.4 per volt,
 about ±40% around tt.
