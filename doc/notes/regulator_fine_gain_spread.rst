@@ -11,7 +11,7 @@ gain to the band step, and with it Kvco over the band step, then runs from 2.9 t
 about ±40% around tt.
 
 With the local reference of the later regulator the same bench gives 0.109 at tt, 0.240 at ss
-(125 °C ) and 0.051 at ff (−40 °C), so the spread has grown.
+(125 °C) and 0.051 at ff (−40 °C), so the spread has grown.
 
 Cause
 -----
