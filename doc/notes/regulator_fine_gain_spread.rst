@@ -1,4 +1,6 @@
-Fine gain spreads against the band step
+Fine gai A DC sweep of vtune in the scratch deck at tt found the old pair
+saturated in the upper half of the window, where vreg moved 21.0 mV from 0.7 to 0.8 V of vtune but
+0.45 mV from 1.2 to 1.3 V.n spreads against the band step
 =======================================
 
 Seen
