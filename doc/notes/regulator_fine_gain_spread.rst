@@ -1,6 +1,4 @@
-Fine gai A DC sweep of vtune in the scratch deck at tt found the old pair
-saturated in the upper half of the window, where vreg moved 21.0 mV from 0.7 to 0.8 V of vtune but
-0.45 mV from 1.2 to 1.3 V.n spreads against the band step
+Fine gain spreads against the band step
 =======================================
 
 Seen
@@ -34,7 +32,9 @@ The first step changed three things. The fine pair's degeneration went from 15 k
 (res_high_po, l = 120), so that its gain is close to 2/R and its tails times the resistor cover the
 window at −40 °C. The old pair was steered to one side there, because the string's top (the pair's
 other input) sits at 0.55 V cold against 0.9 V hot, while 16 µA times 15 kΩ gives only 0.24 V of
-range. The sink became a 12 kΩ res_high_po under its cascode, with the cascode's gate on a copy of
+range. A DC sweep of vtune in the scratch deck at tt found the old pair saturated in the
+upper half of the window, where vreg moved 21.0 mV from 0.7 to 0.8 V of vtune but 0.45 mV from 1.2
+to 1.3 V. The sink became a 12 kΩ res_high_po under its cascode, with the cascode's gate on a copy of
 the cascode line filtered by 600 kΩ and 10 pF and bypassed while hold is high. The input device's
 current is then the cascode line's offset over a resistor of the string's kind, and follows the
 string rather than the NMOS corner. Both fold mirrors got 5 kΩ of source degeneration, since they
