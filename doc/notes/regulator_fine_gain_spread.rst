@@ -127,3 +127,119 @@ ring_regulated --corner ff --at temp=-40` and `signoff sim signoff/lulring.toml 
 `--corner tt` and `--corner ff`, each on the first step's design in place of ip/regulator.spice. The second step's figures came from
 the regulator bench's decks as written by those runs, with the cell replaced, run by ngspice -b. The drift bench, the other conditions of
 the ring bench and the supply bench at ss were not run on it.
+
+A third attempt moved the fine part off the gate node, and was not kept either. The old fine part
+steers xpin's current, so the whole fine span appears as a change of xpin's vsg. xpin runs in weak
+inversion, where ±30 to 40 mV of vsg is about ±1 nUt, so its current, its gm and with them the local
+fine gain change by a factor of two to three across the tuning window. That bend adds to the old
+pair's own saturation, and it remains whatever the pair does. In the third attempt xntune (w = 320,
+l = 0.5, 35 kΩ of source resistor) feeds a PMOS mirror with two outputs. One lifts the string's foot
+through a 3.6 kΩ string unit, so every tap and, below the filter's corner, the set line move by the
+fine part. The other lifts the foot of the set filter's capacitors through an equal resistor, so the
+set line carries the fine part above the corner too. xpin's current then no longer depends on vtune,
+there is no balance point to place, and a is a resistor ratio over xntune's degeneration. The old
+middle line and pair were removed. For the hold offset the follower got longer devices (input pair
+w = 200, l = 2, mirror w = 40, l = 4), and the fold mirrors got the first step's 5 kΩ of degeneration.
+
+A scratch deck of the regulator with the bias cell and a linear load (606 Ω to 0.98 V, schematic)
+gave these figures. The slopes are dvreg/dvtune over 0.1 V around 0.5, 0.9 and 1.3 V, and the hold
+offset is vreg with hold high minus vreg with hold low at the operating point.
+
++--------------------------------------+------------+--------------+--------------+-------------+
+| Figure                               | tt, 27 °C  | ss, 125 °C   | ff, −40 °C   | tt, −40 °C  |
++======================================+============+==============+==============+=============+
+| slope at 0.5, 0.9, 1.3 V             | 0.058,     | 0.065,       | 0.046,       | 0.041,      |
+|                                      | 0.080,     | 0.080,       | 0.078,       | 0.078,      |
+|                                      | 0.083      | 0.083        | 0.077        | 0.078       |
++--------------------------------------+------------+--------------+--------------+-------------+
+| largest over smallest slope          | 1.42       | 1.28         | 1.69         | 1.92        |
++--------------------------------------+------------+--------------+--------------+-------------+
+| span 0.5 to 1.3 V (steps)            | 2.54       | 1.87         | 3.32         | 3.15        |
++--------------------------------------+------------+--------------+--------------+-------------+
+| span above, below 0.9 V (steps)      | 1.34, 1.20 | 0.98, 0.89   | 1.76, 1.56   | 1.69, 1.46  |
++--------------------------------------+------------+--------------+--------------+-------------+
+| a over the step (1/V)                | 3.24       | 2.37         | 4.31         | 4.12        |
++--------------------------------------+------------+--------------+--------------+-------------+
+| hold offset (mV)                     | 1.69       | 1.64         | 1.78         | 1.78        |
++--------------------------------------+------------+--------------+--------------+-------------+
+
+Against the old design in the same deck (slope ratio 40, 5.7, 32 and 36, hold offset 9.6 to
+10.8 mV) the shape is much straighter, but the low end stays soft when cold, because xntune is
+then in weak inversion at 0.5 V and its 1/gm approaches the 35 kΩ.
+
+The regulator bench, with this cell in place of ip/regulator.spice and the ring as the load, gave:
+
++--------------------------------+----------------+----------------+----------------+
+| Figure                         | tt, 27 °C      | ss, 125 °C     | ff, −40 °C     |
++================================+================+================+================+
+| fine gain a                    | 0.0784         | 0.0779         | 0.0786         |
++--------------------------------+----------------+----------------+----------------+
+| step, vreg band 7 to 8 (mV)    | 24.4           | 33.1           | 19.5           |
++--------------------------------+----------------+----------------+----------------+
+| a over the step (1/V)          | 3.21           | 2.35           | 4.03           |
++--------------------------------+----------------+----------------+----------------+
+| flatness to 3.5 MHz (dB, °)    | −0.44, −19.0   | −0.39, −20.9   | −0.51, −17.2   |
++--------------------------------+----------------+----------------+----------------+
+| offset left after the release  | −1.52          | −0.76          | −1.77          |
+| (mV)                           |                |                |                |
++--------------------------------+----------------+----------------+----------------+
+| step at the release, peak (mV) | −60.1, 150.6   | −65.7, 154.1   | −56.7, 145.1   |
++--------------------------------+----------------+----------------+----------------+
+| band step residual (counts)    | 1.02           | 1.87           | 0.52           |
++--------------------------------+----------------+----------------+----------------+
+| settling after en (µs)         | 1.05           | 1.55           | 0.44           |
++--------------------------------+----------------+----------------+----------------+
+| noise at 100 kHz, 1 and 10 MHz | 110, 22.5, 19.1| 100, 25.6, 23.2| 125, 20.8, 16.3|
+| (nV/√Hz)                       |                |                |                |
++--------------------------------+----------------+----------------+----------------+
+| power (mW)                     | 0.213          | 0.207          | 0.232          |
++--------------------------------+----------------+----------------+----------------+
+
+The spread of a over the step is 1.71 with the ring as the load, against 2.06 for the second step
+and 8.5 for the design in place, because a no longer depends on xpin's current. The ratio still
+follows the step, which moves with the string's current. The supply bench at tt gave 31.1 MHz/V of
+pushing (limit 30) and 12.2 ps of supply jitter (limit 1), so the attempt fails the supply rows, the
+flatness, the band step residual and the noise, and was not kept.
+
+Two further runs at tt split the losses between the follower and xntune. Each changed one part
+back towards the old design:
+
++-----------------------------------+----------------+-----------------+-----------------+
+| Figure, tt                        | as tried       | old follower    | old follower,   |
+|                                   |                | pair            | xntune w = 80   |
++===================================+================+=================+=================+
+| step at the release (mV)          | −60.1          | −30.9           | −19.3           |
++-----------------------------------+----------------+-----------------+-----------------+
+| offset left after the release (mV)| −1.52          | −6.10           | −7.84           |
++-----------------------------------+----------------+-----------------+-----------------+
+| flatness to 3.5 MHz (dB, °)       | −0.44, −19.0   | −0.09, −17.8    | −0.04, −10.5    |
++-----------------------------------+----------------+-----------------+-----------------+
+| band step residual (counts)       | 1.02           | 0.36            | 0.38            |
++-----------------------------------+----------------+-----------------+-----------------+
+| noise at 1 MHz (nV/√Hz)           | 22.5           | 22.9            | 22.7            |
++-----------------------------------+----------------+-----------------+-----------------+
+| pushing (MHz/V)                   | 31.1           | 37.0            | 32.8            |
++-----------------------------------+----------------+-----------------+-----------------+
+| supply jitter (ps)                | 12.2           | 4.48            | 2.62            |
++-----------------------------------+----------------+-----------------+-----------------+
+
+The old follower pair is w = 40, l = 0.35, with the mirror kept at w = 20, l = 4. The long pair
+puts about 400 µm² of gate on the set line, which stays there while the follower is off and
+doubles the kick at the release, lowers the gain at 3.5 MHz and nearly triples the supply jitter.
+Without it the offset goes back to 6 to 8 mV, so the offset comes mostly from the input pair,
+whose drains sit at unequal voltages, and little from the mirror. The follower's offset therefore
+wants a cascoded input pair of small gate area, or a switch that shorts xrset once the follower has
+let go. The rest of the phase lag is in the new path. In the scratch deck at tt, with xntune at
+w = 80, about 7° of it is the pole of the mirror's diode node (three w = 80, l = 0.5 gates on about
+12 µA), 2° the input capacitance of xntune behind the deck's 16 kΩ source, and 3° the path from the
+set line to vreg. The pushing, 31 to 37 MHz/V against 8.4 for the design in place, was not traced.
+A likely part is the channel-length modulation of the two l = 0.5 mirror outputs, whose
+source-drain voltage follows vdd, so a cascode on them is the next step. The kick that is left
+with the old follower, and its cause, were not compared against the design in place.
+
+The bench figures came from `signoff sim signoff/lulring.toml regulator --corner tt`, the same
+with `--corner ss --at temp=125` and `--corner ff --at temp=-40`, and `signoff sim
+signoff/lulring.toml supply --corner tt`, each with the third attempt in place of
+ip/regulator.spice, and the same regulator and supply runs at tt for the two variants. The ring,
+drift and model benches and the supply bench at ss and ff were not run on any of them, and the
+fault patch was only checked to apply (git apply --check) with its context rebased.
