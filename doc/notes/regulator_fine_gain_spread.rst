@@ -232,14 +232,23 @@ wants a cascoded input pair of small gate area, or a switch that shorts xrset on
 let go. The rest of the phase lag is in the new path. In the scratch deck at tt, with xntune at
 w = 80, about 7° of it is the pole of the mirror's diode node (three w = 80, l = 0.5 gates on about
 12 µA), 2° the input capacitance of xntune behind the deck's 16 kΩ source, and 3° the path from the
-set line to vreg. The pushing, 31 to 37 MHz/V against 8.4 for the design in place, was not traced.
-A likely part is the channel-length modulation of the two l = 0.5 mirror outputs, whose
-source-drain voltage follows vdd, so a cascode on them is the next step. The kick that is left
-with the old follower, and its cause, were not compared against the design in place.
+set line to vreg. The kick that is left with the old follower was not compared against the design in place.
+
+The pushing, 31 to 37 MHz/V against 8.4 for the design in place, comes partly from the
+channel-length modulation of the two l = 0.5 mirror outputs, whose source-drain voltage follows
+vdd. With the old follower, xntune at w = 80 and a cascode (w = 80, l = 0.25, gate on the local
+mirror line) on each output, the supply bench at tt gave 25.7 MHz/V and 2.41 ps, and with the fold
+mirrors' degeneration also removed 23.7 MHz/V and 2.12 ps. The supply jitter therefore stays about
+twice its limit without either, and its path was not found. The likeliest is the mirror's diode
+node, which cannot follow vdd above its pole, so that vdd moves the copy into the set filter's foot,
+and from there the set line, at high frequency. The cascodes also lowered a to 0.066 at tt and
+bent the low end further (slope ratio 1.77 at tt and 2.72 at ff, −40 °C, in the scratch deck),
+because the outputs were left with about 0.25 V of source-drain voltage.
 
 The bench figures came from `signoff sim signoff/lulring.toml regulator --corner tt`, the same
 with `--corner ss --at temp=125` and `--corner ff --at temp=-40`, and `signoff sim
 signoff/lulring.toml supply --corner tt`, each with the third attempt in place of
-ip/regulator.spice, and the same regulator and supply runs at tt for the two variants. The ring,
+ip/regulator.spice, the same regulator and supply runs at tt for the two variants, and the
+supply run at tt for the two cascoded ones. The ring,
 drift and model benches and the supply bench at ss and ff were not run on any of them, and the
 fault patch was only checked to apply (git apply --check) with its context rebased.
