@@ -238,8 +238,8 @@ The pushing, 31 to 37 MHz/V against 8.4 for the design in place, comes partly fr
 channel-length modulation of the two l = 0.5 mirror outputs, whose source-drain voltage follows
 vdd. With the old follower, xntune at w = 80 and a cascode (w = 80, l = 0.25, gate on the local
 mirror line) on each output, the supply bench at tt gave 25.7 MHz/V and 2.41 ps, and with the fold
-mirrors' degeneration also removed 23.7 MHz/V and 2.12 ps. The supply jitter therefore stays about
-twice its limit without either, and its path was not found. The likeliest is the mirror's diode
+mirrors' degeneration also removed 23.7 MHz/V and 2.12 ps. Neither change brings the supply
+jitter near its limit of 1 ps, and its path was not found. The likeliest is the mirror's diode
 node, which cannot follow vdd above its pole, so that vdd moves the copy into the set filter's foot,
 and from there the set line, at high frequency. The cascodes also lowered a to 0.066 at tt and
 bent the low end further (slope ratio 1.77 at tt and 2.72 at ff, −40 °C, in the scratch deck),
@@ -249,6 +249,6 @@ The bench figures came from `signoff sim signoff/lulring.toml regulator --corner
 with `--corner ss --at temp=125` and `--corner ff --at temp=-40`, and `signoff sim
 signoff/lulring.toml supply --corner tt`, each with the third attempt in place of
 ip/regulator.spice, the same regulator and supply runs at tt for the two variants, and the
-supply run at tt for the two cascoded ones. The ring,
-drift and model benches and the supply bench at ss and ff were not run on any of them, and the
-fault patch was only checked to apply (git apply --check) with its context rebased.
+supply run at tt for the two cascoded ones. The ring, drift and model benches and the supply
+bench at ss and ff were not run on any of them, and the fault patch was only checked to apply
+(git apply --check) with its context rebased.
