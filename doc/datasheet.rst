@@ -1245,9 +1245,9 @@ ring_vco_regulated is the oscillator of the supply-regulated variant. It runs a 
 own rail, vreg, so that noise on vdd reaches the clock only through a regulator. It has the ports of
 ring_vco and contains two blocks and no devices of its own: regulator, which makes vreg from vdd,
 and ring_regulated, which oscillates on vreg and restores its output to full vdd swing. The
-controller is to drive it as it drives ring_vco, with a scale of the pump-code rule of its own, but
-pll_core_regulated, which is pll_core with ring_vco_regulated in place of ring_vco, and that scale
-are not built yet.
+controller drives it as it drives ring_vco, with a scale of the pump-code rule of its own
+(ICP_SCALE 212), in pll_core_regulated, which is pll_core with ring_vco_regulated in place of
+ring_vco (Regulated loop below).
 
 The drawn ring cannot be moved onto a regulated rail, because its PMOS legs and tuning mirror need
 1.1 to 1.4 V of source-gate voltage and leave a pass device no headroom at ss and −40 °C (R18).
@@ -1706,8 +1706,8 @@ Cold, the upper half of a band gains far less than its lower half. At ff and −
 upper half, so the gain there is 49 MHz/V. Hot the lower half gains 1.6 to 2.1 times as much as the
 upper half. The gain at 700 MHz therefore spreads from 49 MHz/V at ff and −40 °C to 594 MHz/V at ss
 and 125 °C, a factor of 12, and the pump-code rule, which sees only the band step, does not take
-this out (doc/notes/regulator_fine_gain_spread.rst). The model and loop benches of the variant are
-not built, so no bandwidth has been read with these gains.
+this out (doc/notes/regulator_fine_gain_spread.rst). The model bench of the variant reads the loop
+at these gains (Regulated loop below).
 
 An earlier regulator (revision bb20602) showed the same cold compression of the upper half, and it
 missed the overlap row at −40 °C and the lowest band at ff and 125 °C
@@ -1861,9 +1861,8 @@ of 5 nV/√Hz from 100 kHz to 10 MHz. The budget is missed at every corner and f
      - 26.1
      - 9.6
 
-The regulator is its own term of the variant's jitter estimate, through the measured S. That
-estimate belongs to the model bench of the variant, which is not built, so no jitter has been
-computed from these figures. The contributors were traced on an earlier version of the regulator,
+The regulator is its own term of the variant's jitter estimate, through the measured S (Regulated
+loop below). The contributors were traced on an earlier version of the regulator,
 before it had its own reference (doc/notes/regulator_noise_budget.rst), and have not been traced
 again on this one.
 

@@ -4,27 +4,43 @@ lulring is a clock-multiplier IP for a many-core inference accelerator. It is an
 charge-pump PLL on SKY130 that multiplies a 50 MHz reference by N = 8 to 14 and drives 400 to
 700 MHz into the chip's clock spine (200 fF), from 1.8 V ±5% and −40 to 125 °C. Every analog block
 is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and
-res_high_po. The oscillator is a five-stage current-starved ring whose range is set by a 4-bit
-band code, because corner spread moves a SKY130 ring by a factor of 2 to 2.5. A SystemVerilog
-controller powers the loop up, chooses the band by counting the divided clock, and sets the pump
-code from the band step it measures, so that the loop bandwidth holds over process, temperature
-and N.
+res_high_po. A SystemVerilog controller powers the loop up, chooses the ring's band by counting the
+divided clock, and sets the pump code from the band step it measures, so that the loop bandwidth
+holds over process, temperature and N.
+
+The IP comes in two variants that differ only in the ring. The bare variant (ip/pll_core.spice)
+runs a five-stage current-starved ring, ring_vco, from vdd, with a 4-bit band code on its legs.
+The supply-regulated variant (ip/pll_core_regulated.spice) runs a plain five-stage inverter ring,
+ring_regulated, on a rail vreg set by its own regulator: the band code picks one of 16 taps of a
+resistor string and vtune adds a small fine part, so that the accelerator's supply noise reaches
+the clock only through the regulator. ring_vco_regulated has ring_vco's ports, and the controller
+is the same but for its pump-code scale (ICP_SCALE), a parameter set for each variant.
 
 ```
-ref_clk ─► pfd ─up/down─► charge_pump ─vctrl─► loop_filter ─vtune─► ring_vco ─osc─┬─► clock_buffer ─► clk_out
-            ▲                  ▲                    ▲                   ▲          │
-            │ hold             │ icp[3:0], hold_b   │ hold, hold_b      │ band[3:0], vco_en, hold
-            │      bias ─ ibias_cp (vgs / R1)   bias ─ ibias_vco ───────┘          │
-            └──── fb_clk ◄── divider (N = 8 + n[2:0]) ◄────────────────────────────┘
-                    │
-                    └──► lulring_control (ref_clk domain): pd, vco_en, hold, band, icp, n, lock
+                         bias, ibias_cp                        bias, ibias_vco
+                               │                                     │
+ref_clk ─► pfd ─up/down─► charge_pump ─vctrl─► loop_filter ─vtune─► ring ─osc─┬─► clock_buffer ─► clk_out
+            ▲                                                                 │
+            └ fb_clk ◄── divider (N = 8 + n[2:0]) ◄───────────────────────────┘
+                │
+                └──► lulring_control (ref_clk domain): pd, vco_en, hold, band[3:0], icp[3:0], n[2:0], lock
+
+ring, bare variant (ring_vco):
+  vtune, band[3:0], ibias_vco ─► five current-starved stages on vdd ─► osc
+
+ring, regulated variant (ring_vco_regulated):
+  band[3:0] ─► 16-tap string on the regulator's own reference ─► set ──┐
+  vtune ─────► fine pair ──────────────────────────────────────────────┴─► amplifier, PMOS pass, 29 pF
+                                                                           │ vreg
+                                 osc ◄─ restorer (full vdd swing) ◄─ ring_regulated (five inverters on vreg)
 ```
 
-The blocks are in ip/, one file each, and ip/pll_core.spice connects them. The controller is
-rtl/lulring_control.sv, its testbench is in tb/, and model/ holds the real-number model, the
-linear loop, the controller's pump-code rule and the jitter estimate. benches/ holds the ngspice
-decks and the Python that runs the loop and model benches (`python3 -m benches.loop`,
-`python3 -m benches.model`), the block fit and the measurements. doc/datasheet.rst describes the design,
+The blocks are in ip/, one file each, and ip/pll_core.spice and ip/pll_core_regulated.spice
+connect them. The controller is rtl/lulring_control.sv, its testbench is in tb/, and model/ holds
+the real-number model, the linear loop, the controller's pump-code rule and the jitter estimates.
+benches/ holds the ngspice decks and the Python that runs the loop and model benches
+(`python3 -m benches.loop`, `python3 -m benches.model`, each with `--variant regulated` for the
+regulated variant), the block fits and the measurements. doc/datasheet.rst describes the design,
 doc/design_review.rst the reviews of the plan and doc/notes/ each design failure met on the way,
 with its cause and fix.
 
