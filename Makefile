@@ -55,5 +55,6 @@ plots: layout
 	python3 -m pip install --quiet matplotlib
 	python3 doc/plots.py
 	python3 doc/phase_noise.py
+	python3 doc/phase_noise.py --variant regulated
 	python3 doc/supply_rejection.py
 	$(PYTHON_EXE) doc/ring_layout.py

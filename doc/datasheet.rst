@@ -2026,6 +2026,119 @@ Kvco over the band step is the fine gain over the DAC step, which the controller
 takes as the same at every corner, so this spread reaches the loop's bandwidth
 (doc/notes/regulator_fine_gain_spread.rst).
 
+Regulated loop (pll_core_regulated)
+-----------------------------------
+
+pll_core_regulated is pll_core with ring_vco_regulated in place of ring_vco. Its ports, its
+controller and every other block are the bare variant's, and only one ring is built into each
+core, so no selector is needed. The controller runs with ICP_SCALE 212 (Controller
+implementation), which puts the codes of the regulated ring's band steps of 35 to 100 counts at 2
+to 11 over N = 8 to 14.
+
+The model bench of the variant (``python3 -m benches.model --variant regulated``, bench
+model_regulated) fits the pump, detector, filter, precharge and bias as for the bare variant, with
+the regulated ring as the filter's load. The ring's table is composed from two fits: the frequency
+and supply current of ring_regulated on a swept vreg source, loaded by the buffer and divider, and
+vreg against band and vtune from .dc sweeps of the regulator loaded by that current. One transient of
+ring_vco_regulated at the 700 MHz point checks the composition, within 0.7 to 1.3% at the three
+conditions run. The vtune path of the regulator has no pole below about 20 MHz, so the linear loop
+takes its measured .ac response, divided by its slope at dc, in series with Kvco. The controller RTL
+runs unchanged in the real-number model at ICP_SCALE 212, for N = 8 to 14, and the linear loop is
+read at the locked band and vtune with the band step as measured, one count high and one count low.
+
+The jitter estimate of the variant has five terms: the ring's own white and flicker noise on a
+clean vreg, from the impulse sensitivity of ring_regulated and its devices' .noise, the regulator's
+output noise from .noise at vreg with the ring as its load, referred through S, the loop filter's
+resistors through Kvco and the vtune path, and the pump. Every term is an estimate from simulated
+device noise. doc/phase_noise_regulated.png shows them at the worst condition of the last sign-off
+run.
+
+.. image:: phase_noise_regulated.png
+
+The loop bench of the variant (``python3 -m benches.loop --variant regulated``, bench
+loop_regulated) runs pll_core_regulated on transistors at tt and N = 14, as the bare loop bench
+does, from the band that the search keeps and the vtune at which the ring gives 700 MHz with the
+regulator's lines settled in lock. A preset more than 0.5% from 700 MHz stops the bench, because the
+secant steps cannot see the fine part flatten.
+
+Results
+~~~~~~~
+
+Figures from the clean-clone CI run of revision eba7d18 (schematic, model fitted at the
+condition). The bandwidth and margin are taken over N = 8 to 14 and the three readings of the band
+step. At tt and 125 °C and at ff and 125 °C the bench stopped at its filter fit
+(doc/notes/regulated_filter_fit_hot.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt, −40 °C
+     - ff, −40 °C
+     - ss, −40 °C
+     - ss, 125 °C
+   * - lock time from reset, µs
+     - 25
+     - 21.9, N = 8 not locked in 60
+     - 21.9, N = 10 and 13 not locked in 60
+     - 21.9
+     - 21.9
+   * - unity-gain frequency, MHz
+     - 1.2 to 3.5
+     - 0.184 to 5.89
+     - 0.196 to 5.61
+     - 1.20 to 5.37
+     - 5.19 to 8.90
+   * - phase margin, °
+     - 55
+     - 32.7 to 68.2
+     - 28.0 to 66.8
+     - 42.7 to 69.1
+     - 6.6 to 37.5
+   * - jitter at 700 MHz, ps (estimate)
+     - 15 (12 stretch)
+     - 9.43
+     - 11.75
+     - 7.90
+     - 18.19
+   * - of which the regulator's term
+     -
+     - 9.09
+     - 11.39
+     - 7.48
+     - 17.03
+
+The fine gain at vdd/2 and its ratio to the DAC step were 0.049 and 2.35 per volt at tt and
+−40 °C, 0.026 and 1.21 at ff and −40 °C and 0.324 and 10.3 at ss and 125 °C, and S at 700 MHz 3.20,
+3.40 and 2.00 GHz/V, in ``signoff sim signoff/lulring.toml model_regulated`` runs of revision
+ae3678d at those conditions. The regulated ring's tuning curves from the ring bench of the same CI
+run are in doc/tuning_curves_regulated.png.
+
+.. image:: tuning_curves_regulated.png
+
+The rows miss because the regulator's fine part does not do what the pump-code rule assumes. vreg
+is bent against vtune: the fine pair balances at the string's top, near 0.7 V at tt and −40 °C, and
+is steered to one side a few hundred millivolts away, so a band reaches about 25 MHz above its vdd/2
+frequency and about 120 MHz below it, and Kvco moves by a factor of seven within one band
+(doc/notes/regulated_fine_span_shape.rst). The controller chooses the band from the vdd/2
+frequencies, so some targets lock at the flat end of a band or do not lock. Across the corners the
+fine gain over the DAC step spreads by 8.5, which one scale cannot take out.
+
+At tt and N = 14 the loop bench stops at its preset. The search keeps band 7, which the ring gives
+at 669.1 MHz with hold high, but once hold falls the follower's offset of about 10 mV drains from
+the set line and band 7 tops out at 684 MHz (doc/notes/regulated_loop_held_offset.rst). Locked by
+hand in band 8 with the searched code 9, outside sign-off, the transistor loop held 9.17 ps of
+phase error, drew 2.29 mW and agreed with its model within 7.80%, but its fitted unity-gain
+frequency was 5.38 MHz against 3.5 (doc/notes/regulated_loop_bandwidth.rst).
+
+Three attempts at the regulator are recorded in doc/notes/regulator_fine_gain_spread.rst. A
+degenerated fine pair with a resistor sink brought the spread to 2.06 but left the band step's
+residual over one count at ss and 125 °C. A fine part moved onto the foot of the string and of the
+set filter made vreg linear in vtune, the hold offset 1.5 mV and the spread 1.71, but raised the
+pushing to 31 MHz/V and the supply-induced jitter to 12 ps at tt. Neither was kept, and the rows
+stand in signoff/pending with these figures.
+
 Phase-frequency detector
 ------------------------
 

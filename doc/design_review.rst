@@ -264,9 +264,9 @@ who read the netlists, the controller, the jitter estimate and the extraction, r
 merged extraction against the schematic, synthesised the controller in Yosys and timed it in
 OpenSTA, and ran scratch simulations. The supply-regulated mode added to the plan was read by a
 second reviewer, who ran scratch rings and regulators. The regulated variant's ring and regulator
-are built with their benches. Its loop (pll_core_regulated, the pump-code scale and the model and
-loop benches on it) is not built yet and stands in signoff/pending as regulated_loop, and the parts
-of R19 to R21 that need it are covered by that work.
+are built with their benches, and so is its loop: pll_core_regulated, the controller at its own
+pump-code scale, and the model and loop benches on it. Their rows that miss stand in
+signoff/pending with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -316,8 +316,11 @@ of R19 to R21 that need it are covered by that work.
        a gain of about 0.1, the pass device is a PMOS with an amplifier, and the regulator's noise
        allowance is 5 to 10 nV/√Hz near fc.
      - The supply bench (regulated_pushing and regulated_supply_jitter at tt, ss and ff) and the
-       regulator bench's .noise, which are built. The model bench of the regulated variant, with
-       the regulator's noise as a term of its jitter estimate, is not built yet.
+       regulator bench's .noise. The model bench of the regulated variant (model_regulated)
+       carries the regulator's noise through the measured S as its own term of the jitter estimate,
+       at every corner and at −40 and 125 °C. Its rows miss at ss and 125 °C, where the regulator's
+       term is 17.0 ps, and stand in signoff/pending
+       (doc/notes/regulated_jitter_regulator_term.rst).
    * - R20
      - The pump code from the band step holds fc only while Kvco over the band step is flat. A
        ring tuned by switched capacitance or width would move fc by 1.75 over N at one corner and
@@ -325,15 +328,22 @@ of R19 to R21 that need it are covered by that work.
      - high
      - With DAC-step bands, Kvco over the band step is the fine gain over the DAC step at every
        band and corner.
-     - The model bench in the regulated mode at N = 8 and 14 at every condition, and a unit test
-       of the code rule on a table whose gain rises with frequency, with the regulated mode.
+     - The model bench of the regulated variant (model_regulated) at N = 8 to 14 at every
+       condition and the three readings of the step, with the controller at ICP_SCALE 212, and the
+       unit test of the code rule on a table whose gain rises with frequency
+       (tests/test_control.py). The model bench shows the case as found: the regulator's fine
+       gain is not flat over the tuning window and its ratio to the DAC step spreads by 8.5 over
+       the corners, so the bandwidth and margin rows miss and stand in signoff/pending with three
+       recorded attempts (doc/notes/regulated_fine_span_shape.rst,
+       doc/notes/regulator_fine_gain_spread.rst).
    * - R21
      - An OR of the two rings' outputs relies on a stopped ring holding osc low, but the stopped
        bare ring holds osc high (1.800 V on the extracted ring at tt).
      - high
-     - ring_select is a 2:1 selector driven by the mode bit.
-     - A ring_select transient each way counting divider edges, and a logic and model case that
-       changes the mode while locked, with the regulated mode.
+     - No selector. Switching rings at run time is not part of the specification, so each
+       pll_core holds one ring.
+     - None needed: each pll_core holds one ring (pll_core.spice and pll_core_regulated.spice),
+       so there is no run-time mode to switch and no selector.
 
 Review after the flow
 ---------------------
@@ -408,7 +418,10 @@ are covered by its regulator bench and its ring bench, run on the schematic of r
        In the clean-clone CI run of revision afa2a87 the transistor loop's fc is 2.33, 1.255 and
        3.29 MHz at tt, ss and ff.
      - The project row transistor_bandwidth at tt, ss and ff, and a unit test that recovers gain
-       factors of 0.7 and 1.3 from responses of the linear loop.
+       factors of 0.7 and 1.3 from responses of the linear loop. For the regulated variant the
+       row regulated_transistor_bandwidth of loop_regulated at tt, which is not measured because
+       the bench stops at its preset (doc/notes/regulated_loop_held_offset.rst) and stands in
+       signoff/pending.
    * - R26
      - The DAC of 16 steps of 32 mV spans 0.48 V, while the reference's own ±20% moves a target of
        1.2 V by ±0.24 V, and the ring needs about 0.9 to 1.37 V for 400 to 700 MHz.

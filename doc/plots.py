@@ -2,9 +2,10 @@
 
 python3 doc/plots.py [RUNS]
 
-RUNS is a folder laid out as the sign-off run's spec folder (ring/CORNER_temp_T/run.log and
-loop/tt/), by default build/signoff/lulring/spec. Writes doc/tuning_curves.png and
-doc/lock_transient.png. Both are generated files: they are redrawn by this script after a sign-off
+RUNS is a folder laid out as the sign-off run's spec folder (ring/CORNER_temp_T/run.log,
+ring_regulated/CORNER_temp_T/run.log and loop/tt/), by default build/signoff/lulring/spec. Writes
+doc/tuning_curves.png, doc/tuning_curves_regulated.png and doc/lock_transient.png. All three are
+generated files: they are redrawn by this script after a sign-off
 run and committed with it.
 """
 
@@ -32,12 +33,12 @@ def figures(log):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)$", text)}
 
 
-def tuning_curves(runs):
+def tuning_curves(runs, bench="ring", output="doc/tuning_curves.png"):
     axes = pyplot.subplots(2, 3, figsize=(10, 6.4), sharey=True)[1]
     for row, temp in enumerate(TEMPERATURES):
         for axis, (corner, vdd) in zip(axes[row], CORNERS.items()):
             # a whole run names the point tt_temp_-40, a single bench tt_temp_-40.0
-            folders = [runs / "ring" / f"{corner}_temp_{temp}", runs / "ring" / f"{corner}_temp_{temp:.1f}"]
+            folders = [runs / bench / f"{corner}_temp_{temp}", runs / bench / f"{corner}_temp_{temp:.1f}"]
             folder = next((folder for folder in folders if folder.is_dir()), folders[0])
             found = figures(folder / "run.log")
             vtune = [0.5, vdd / 2, vdd - 0.5]
@@ -49,7 +50,7 @@ def tuning_curves(runs):
             axis.set_xlabel("vtune (V)")
         axes[row][0].set_ylabel("frequency (MHz)")
     pyplot.tight_layout()
-    pyplot.savefig(ROOT / "doc/tuning_curves.png", dpi=90)
+    pyplot.savefig(ROOT / output, dpi=90)
     pyplot.close()
 
 
@@ -72,4 +73,5 @@ def lock_transient(runs):
 if __name__ == "__main__":
     runs = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS
     tuning_curves(runs)
+    tuning_curves(runs, "ring_regulated", "doc/tuning_curves_regulated.png")
     lock_transient(runs)

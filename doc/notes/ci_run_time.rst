@@ -492,3 +492,16 @@ a run's simulated time at 550 MHz, and every search run is a full duty run at 12
 cycle with only the 15 ns that the frequency needs, followed by one duty run at the found vtune,
 would by a count of time steps take about half of that. That change is to the shared duty body, which the bare bench runs
 too, and was not made or run.
+
+Sixth round, with the regulated loop
+------------------------------------
+
+The clean-clone CI run of revision eba7d18 (empty HOME, 8 cores) took 4,347 s and ended SIGNOFF OPEN
+for lulring, with every failed row on the pending list, and SIGNOFF PASS for ring_vco. The benches'
+wall times add up to 25,318 s and the faults' to 1,046 s. Against the run of e49de19 the regulated
+loop added model_regulated (791 s, two of its six runs stopping early at the filter fit) and
+loop_regulated (95 s, stopped at its preset), and the logic and flow benches now run at both
+pump-code scales (555 s against 306 s, and 474 s against 276 s). The other benches took 5 to 15%
+longer on a machine that ran more of them at once. No bench was made cheaper in this round, so the
+run is over the 50-minute bound, and the regulated duty bench (5,829 s) remains the largest saving
+in reach (Fifth round).

@@ -62,7 +62,7 @@ The drawn ring's own figures come from `signoff run signoff/ring_vco.toml` in th
 | area | | 39,028 µm² | layout | ring_vco area_um2 |
 | planted fault band_mirror_contact | caught by lvs | caught | layout | ring_vco faults |
 
-The rest come from one run of `bash .ci/run` on a clean clone of revision e49de19, with an empty
+The rest come from one run of `bash .ci/run` on a clean clone of revision eba7d18, with an empty
 HOME, on the 8-core machine of this workplace, whose `signoff run signoff/lulring.toml` runs each
 bench at tt, ss and ff. The flow rows are the controller's, placed and routed by the stock
 OpenROAD flow scripts (flow/run.sh).
@@ -93,19 +93,19 @@ as `signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for t
 | unity-gain frequency, N = 8 to 14, band step as measured, a count high and a count low, ±T | 1.2 to 3.5 MHz | 1.76 to 3.03 | 1.28 to 2.64 | 1.79 to 3.28 | model | model |
 | phase margin, same readings, ±T | ≥ 55° | 60.5 to 66.9 | 61.7 to 68.8 | 60.0 to 66.0 | model | model |
 | random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.26 to 3.38 | 3.05 to 3.56 | 3.54 to 4.19 | model, estimated from simulated device noise | model |
-| phase error over the 20 held reference cycles | ≤ 150 ps | 26.3 | 24.4 | 13.2 | extracted ring | loop |
+| phase error over the 20 held reference cycles | ≤ 150 ps | 26.1 | 24.3 | 14.6 | extracted ring | loop |
 | of which the linear loop's start tail | | 4.8 | 5.0 | 4.8 | model fitted in the loop run | loop |
-| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1519 | extracted ring | loop |
-| reference spur at 700 MHz | ≤ −35 dBc | −64.6 | −67.8 (floor) | −59.8 | extracted ring | loop |
+| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1520 | extracted ring | loop |
+| reference spur at 700 MHz | ≤ −35 dBc | −67.8 (floor) | −67.8 (floor) | −59.8 | extracted ring | loop |
 | power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.30 | 3.08 | 3.52 | extracted ring | loop |
-| model against transistors over the start from a 1.5 ns error | ≤ 20% | 13.8 | 14.0 | 12.3 | model and extracted ring | loop |
-| transistor loop's unity-gain frequency, gain fitted to a 0.25 ns reference step | 1.2 to 3.5 MHz | 2.29 | 1.260 | 3.30 | linear loop fitted to the extracted ring's loop | loop |
+| model against transistors over the start from a 1.5 ns error | ≤ 20% | 13.7 | 14.0 | 12.4 | model and extracted ring | loop |
+| transistor loop's unity-gain frequency, gain fitted to a 0.25 ns reference step | 1.2 to 3.5 MHz | 2.30 | 1.259 | 3.30 | linear loop fitted to the extracted ring's loop | loop |
 | linear loop's own unity-gain frequency at the preset, and the fitted gain factor | | 2.03, 1.14 | 1.27, 0.99 | 2.84, 1.17 | model fitted in the loop run | loop |
 | band, band step in 256-cycle counts and pump code of the loop run |  | 7, 30, 10 | 11, 19, 15 | 5, 41, 7 |  | loop |
 | settling cycles chosen from the linear loop, and cycles after the 0.25 ns step |  | 104, 20 | 143, 34 | 77, 20 |  | loop |
-| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 909 s, 1241 s | 1209 s, 1524 s | 877 s, 1182 s |  | loop |
-| controller setup slack, worse of ss_100C_1v60 and ff_n40C_1v95, 5% derate | ≥ 0 ns | 2.00 | | | routed layout of the controller | flow |
-| controller hold slack, same | ≥ 0 ns | 0.12 | | | routed layout of the controller | flow |
+| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 991 s, 1396 s | 1276 s, 1647 s | 958 s, 1340 s |  | loop |
+| controller setup slack, worse of ss_100C_1v60 and ff_n40C_1v95 and of ICP_SCALE 168 and 212, 5% derate | ≥ 0 ns | 1.735 | | | routed layout of the controller | flow |
+| controller hold slack, same | ≥ 0 ns | 0.119 | | | routed layout of the controller | flow |
 | violations after detailed routing | 0 | 0 | | | routed layout of the controller | flow |
 
 The controller measures the band step over two counts of 256 reference cycles, so that a count
@@ -119,7 +119,7 @@ the pump reference was raised by 5.4% (doc/notes/transistor_bandwidth_ss.rst). T
 is 9 to 23% of the step, because the linear loop takes the detector as a delay, so the fitted
 factor is good to about that much.
 
-The logic bench (`bash tb/run.sh`, Verilator and Icarus) ran 25 cases with no failure, and the
+The logic bench (`bash tb/run.sh`, Verilator and Icarus) ran 45 cases at both pump-code scales with no failure, and the
 reset test in Icarus found no unknown output. The loop run starts from the vtune at which the
 preset band gives 700 MHz and settles for as many reference cycles as the linear loop at the
 corner needs to bring a 1.5 ns start within 5 ps (doc/notes/loop_settling_tail.rst). It then holds
@@ -131,17 +131,18 @@ floor at the loop's 28 ps step is −67.8 dBc at tt. `python3 -m benches.loop --
 loop at any N from 8 to 14 (14 by default, as CI runs it). The loop's times are from that CI run,
 where other benches shared the machine, not from a quiet machine.
 
-### Supply-regulated ring
+### Supply-regulated variant
 
 ring_vco_regulated (ip/ring_vco_regulated.spice) has the ports of ring_vco and runs a plain
 five-stage inverter ring (ip/ring_regulated.spice) on a rail set by a regulator
 (ip/regulator.spice). The band code picks one of 16 taps of a resistor string fed from the
 regulator's own reference, and vtune adds a fine part. A PMOS pass device on 29 pF holds the rail,
-and osc is restored to the full vdd swing before the divider and the buffer. The variant is not
-yet in a pll_core of its own, so its rows are the ring's and the regulator's. Every figure below is
-from the schematic, with the bias cell, the clock buffer and the divider as the ring's load, and
-comes from the same CI run as the table above. The bare ring's pushing and supply-induced jitter
-are printed beside the regulated ones with no limit.
+and osc is restored to the full vdd swing before the divider and the buffer. pll_core_regulated
+(ip/pll_core_regulated.spice) is pll_core with it in place of ring_vco, and the controller runs it
+at ICP_SCALE 212. Every figure below is from the schematic, with the bias cell, the clock buffer
+and the divider as the ring's load, or from the model fitted to it, and comes from the same CI run
+as the table above. The bare ring's pushing and supply-induced jitter are printed beside the
+regulated ones with no limit.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -159,18 +160,64 @@ are printed beside the regulated ones with no limit.
 | band step 7 to 8 after four reference cycles, residual | < 1 count | 0.27 | 0.67 | 0.12 | regulator |
 | output noise at 100 kHz, 1 MHz and 10 MHz | 5 nV/√Hz budget | 68, 17.5, 13.3 | 62, 29.9, 26.1 | 106, 14.8, 9.6 | regulator |
 | fine gain a, vreg over vtune at 10 kHz | | 0.109 | 0.240 | 0.051 | regulator |
+| lock time from reset, band search included, N = 8 to 14, ±T, model | ≤ 25 µs | 21.87, N = 8 not locked in 60 at −40 °C | 21.87 | 21.87, N = 10 and 13 not locked in 60 at −40 °C | model_regulated |
+| unity-gain frequency, N = 8 to 14, three readings of the band step, ±T, model | 1.2 to 3.5 MHz | 0.184 to 5.89 | 1.20 to 8.90 | 0.196 to 5.61 | model_regulated |
+| phase margin, same, ±T, model | ≥ 55° | 32.7 to 68.2 | 6.6 to 69.1 | 28.0 to 66.8 | model_regulated |
+| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T, model, estimated from simulated device noise | ≤ 15 ps (12 ps stretch) | 9.43 | 7.90 to 18.19 | 11.75 | model_regulated |
+| of which the regulator's output noise through S | | 9.09 | 7.48 to 17.03 | 11.39 | model_regulated |
+| held phase error, power, model agreement and fitted unity-gain frequency of the transistor loop, N = 14 | ≤ 150 ps, ≤ 9 mW, ≤ 20%, 1.2 to 3.5 MHz | not measured: the bench stops at its preset | | | loop_regulated |
 
 At ff the pushing step read 11.1 MHz/V in a `signoff sim` run of the same design and 22.7 MHz/V in
 this CI run, while the .ac of the same benches read 8.5 and 7.8 MHz/V, so the step figure there is
-good to about ±10 MHz/V (doc/notes/regulator_supply_rejection.rst). The output noise misses its
-budget and the fine gain spreads by a factor of 4.7, both listed in
-signoff/pending as aims (doc/notes/regulator_noise_budget.rst,
-doc/notes/regulator_fine_gain_spread.rst). The regulator's own reference keeps the rail off vdd,
-because the bias cell's ibias moves by 12 to 16 %/V (doc/notes/regulator_supply_rejection.rst).
+good to about ±10 MHz/V (doc/notes/regulator_supply_rejection.rst). The regulator's own reference
+keeps the rail off vdd, because the bias cell's ibias moves by 12 to 16 %/V
+(doc/notes/regulator_supply_rejection.rst).
 
-The regulated variant's loop (pll_core_regulated, its pump-code scale, model and loop rows) is not
-built yet and is listed in signoff/pending with its reason, and so is CI's run time, which is over
-its bounds.
+The ring's and the regulator's rows are met. The variant's loop rows are not, and stand in
+signoff/pending with their figures and three recorded attempts at the regulator
+(doc/notes/regulator_fine_gain_spread.rst). vreg is bent against vtune, because the fine pair
+balances at the string's top and is steered to one side a few hundred millivolts away, so Kvco moves
+by a factor of seven within a band, and the fine gain over the DAC step spreads by 8.5 over the
+corners, which one pump-code scale cannot take out (doc/notes/regulated_fine_span_shape.rst). At tt
+and 125 °C and at ff and 125 °C the model bench stops at its filter fit, which misses the simulated
+impedance by 3.5 and 4.2% against its 3% check with the regulator as the filter's load
+(doc/notes/regulated_filter_fit_hot.rst). The loop bench stops at its preset, because the band that
+the search keeps at tt reaches only 683.6 MHz once the hold follower's offset has drained from the
+set line (doc/notes/regulated_loop_held_offset.rst). Locked by hand in the next band outside
+sign-off, the transistor loop held 9.17 ps, drew 2.29 mW and agreed with its model within 7.8%, at a
+fitted unity-gain frequency of 5.38 MHz (doc/notes/regulated_loop_bandwidth.rst). The regulator's
+output noise misses its 5 nV/√Hz budget (doc/notes/regulator_noise_budget.rst), and its term
+dominates the variant's jitter.
+
+## Release
+
+`signoff run signoff/ring_vco.toml --release` on revision eba7d18 in this checkout, beside the
+shared lock, ended as follows:
+
+```
+signoff 1.6c: ring_vco (analog, sky130); logs in build/signoff/ring_vco
+N/A   rebuilt      no [[rebuilt]] view is listed
+N/A   lef          no block is handed over with a LEF
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 3 s
+        note: wire resistance is extracted only where parasitics = "rc"
+PASS  lvs          1 of 1 items passed, 4 s
+PASS  drc          1 of 1 items passed, 9 s
+        note: density rules run only on cells with density = true
+        note: antenna rules are not run
+PASS  spec         2 of 2 items passed, 35 s
+        note: decks with kit devices that are in no layout: ring_alone (105)
+        note: mismatch was not simulated
+N/A   goals        no [[goal]] has a bound
+PASS  faults       1 of 1 items passed, 13 s
+figures: ring_vco.area_um2=39028
+SIGNOFF PASS ring_vco: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+`signoff run signoff/lulring.toml --release` was not run on this revision. By `signoff help`, the
+release bars allow no open item but a row marked out_of_reach, and lulring has nine rows of the
+regulated variant and three aims open in signoff/pending, none marked out_of_reach, so it cannot
+pass a release until they are met or so marked.
 
 ## Use
 
@@ -200,39 +247,43 @@ controller's testbench in both simulators and `make flow` the controller's flow 
 
 `make signoff` runs `signoff run` on each configuration in signoff/, the whole sign-off at tt, ss
 and ff, at both temperature ends where a row asks for them, with mismatch where a row asks for it,
-and the planted faults. The clean-clone run of revision e49de19 quoted above took 3,402 s on
-8 cores with the set-up, the tests and the layout, and ended SIGNOFF PASS for lulring (46 of 46
-rows, 4 of 4 faults) and for ring_vco. It is over the 35-minute bound, the 45-minute bound set
-with the regulated variant and the 30-minute aim (doc/notes/ci_run_time.rst). The wall times of
-the benches, from their run folders, were:
+and the planted faults. The clean-clone run of revision eba7d18 quoted above took 4,347 s on
+8 cores with the set-up, the tests and the layout, exited 0 and ended SIGNOFF OPEN for lulring
+(46 of 54 rows met, and every row that failed on the pending list; 4 of 4 faults caught) and
+SIGNOFF PASS for ring_vco. It is over the 50-minute bound and the 30-minute aim
+(doc/notes/ci_run_time.rst). The wall times of the benches, from their run folders, were:
 
 | Bench | Runs | Wall time a run | Sum |
 |---|---|---|---|
-| loop | 3 | 1,182 to 1,525 s | 3,949 s |
-| model | 6 | 341 to 420 s | 2,197 s |
-| duty | 30 | 44 to 71 s | 1,600 s |
-| pfdcp | 33 | 39 to 74 s | 1,573 s |
-| ring_start | 3 | 359 to 652 s | 1,443 s |
-| ring | 6 | 183 to 259 s | 1,297 s |
-| divider | 3 | 228 to 332 s | 829 s |
-| pfdcp_hold | 3 | 96 to 113 s | 315 s |
-| logic | 1 | 306 s | 306 s |
-| flow | 1 | 276 s | 276 s |
-| band_steps | 3 | 75 to 80 s | 231 s |
-| ring_drift | 1 | 67 s | 67 s |
-| pfdcp_dc | 3 | 13 to 17 s | 43 s |
-| bias, buffer, filter_ac, filter_hold | 12 | under 4 s | 13 s |
-| bare variant's benches | | | 14,139 s, against 11,000 s |
-| duty_regulated | 30 | 84 to 349 s | 5,294 s |
-| ring_regulated | 6 | 150 to 397 s | 1,610 s |
-| regulator | 3 | 102 to 145 s | 365 s |
-| supply | 3 | 81 to 140 s | 339 s |
+| loop | 3 | 1,340 to 1,648 s | 4,384 s |
+| model | 6 | 339 to 437 s | 2,398 s |
+| duty | 30 | 51 to 83 s | 1,841 s |
+| pfdcp | 33 | 41 to 112 s | 1,765 s |
+| ring_start | 3 | 386 to 687 s | 1,547 s |
+| ring | 6 | 199 to 258 s | 1,321 s |
+| divider | 3 | 272 to 372 s | 940 s |
+| logic, both pump-code scales | 1 | 555 s | 555 s |
+| flow, both pump-code scales | 1 | 474 s | 474 s |
+| pfdcp_hold | 3 | 106 to 130 s | 345 s |
+| band_steps | 3 | 104 s | 312 s |
+| ring_drift | 1 | 73 s | 73 s |
+| pfdcp_dc | 3 | 16 to 21 s | 54 s |
+| bias, buffer, filter_ac, filter_hold | 12 | under 3 s | 10 s |
+| bare variant's benches with logic and flow | | | 16,019 s, against 11,000 s |
+| duty_regulated | 30 | 86 to 436 s | 5,829 s |
+| ring_regulated | 6 | 177 to 416 s | 1,718 s |
+| model_regulated | 6 | 37 to 202 s | 791 s |
+| regulator | 3 | 116 to 164 s | 419 s |
+| supply | 3 | 76 to 149 s | 357 s |
+| loop_regulated | 1 | 95 s | 95 s |
 | ring_drift_regulated | 1 | 89 s | 89 s |
-| regulated variant's benches | | | 7,697 s, against 4,000 s |
-| all benches | | | 21,836 s |
-| faults: regulator_inputs_swapped, band_search_wrong_way, band_leg_as_neighbour, pump_bits_reversed | 4 | 723, 359, 236 and 50 s | 1,368 s, against 2,000 s |
+| regulated variant's benches | | | 9,298 s |
+| all benches | | | 25,318 s |
+| faults: regulator_inputs_swapped, band_search_wrong_way, band_leg_as_neighbour, pump_bits_reversed | 4 | | 1,046 s, against 2,000 s |
 
-The model bench runs three ngspice runs side by side in its run folder, so its core-seconds are
+The two short model_regulated runs are the hot ones at tt and ff, which stop at the filter fit,
+and loop_regulated stops at its preset, so a run of the regulated loop in full would add about
+700 s. The model bench runs three ngspice runs side by side in its run folder, so its core-seconds are
 about twice its wall time. All four faults were caught: the band leg sized as its neighbour by
 band_carry_low, the pump bits reversed by pump_code_scale, the band search turned the wrong way
 by logic_failures and the regulator's amplifier inputs swapped by regulator_settle. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
