@@ -73,7 +73,8 @@ First review
      - Duty judged at every band at vdd/2 is set by bands that never reach the output.
      - medium
      - Duty measured at each output frequency, in the band and at the vtune that give it.
-     - The duty bench, not built yet.
+     - The duty bench (duty_cycle row) and the regulated duty bench (regulated_duty_cycle row),
+       10 mismatch samples at tt, ss and ff.
    * - R9
      - One script fitting every block and running the whole transistor loop took 13 to 33 minutes
        a corner.
