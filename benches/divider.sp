@@ -41,17 +41,17 @@ xn15 vdd drive fb15 fixture bit0=1 bit1=1 bit2=1
 
 .control
 * signoff gives a deck its corner's supply but not the corner's name, so the ring's top is chosen
-* by the supply. The tops are the ring bench's f_high_mhz at revision 1e2511d (extracted ring, the
-* faster temperature end), and they must be updated when the ring changes.
+* by the supply. The tops are the ring bench's f_high_mhz of the ring with seven tuning units a leg
+* (extracted ring, the faster temperature end), and they must be updated when the ring changes.
 let supply_mv = floor(1000*supply + 0.5)
 if supply_mv eq 1800
-  set ring_top = 1017.3
+  set ring_top = 1094.5
 end
 if supply_mv eq 1710
-  set ring_top = 807.1
+  set ring_top = 850.8
 end
 if supply_mv eq 1890
-  set ring_top = 1309.6
+  set ring_top = 1430.8
 end
 if $?ring_top eq 0
   echo Error: no ring top is known for a supply of $&supply_mv mV

@@ -6,6 +6,7 @@
 .csparam startup = {settle_time}
 .csparam duty_startup = {duty_settle_time}
 .csparam tune_gain = {tune_steps_per_volt}
+.csparam floor_steps = {floor_band_steps}
 
 vdd vdd 0 {vdd}
 
@@ -73,7 +74,6 @@ let first_rise = 0
 let last_rise = 0
 let seed_low = 0
 let seed_high = 8
-let floor_steps = 4.2
 let seeds_valid = 0
 let period_fixed = 0
 let period_slope = 0
@@ -185,10 +185,9 @@ while seed < 2
 end
 
 * band formula of this sample, the vdd/2 period as a fixed delay plus one inverse to the stage
-* current, which is linear in the code with a floor of 4.2 steps. Fitted to the band readings of
-* two samples at tt, ss and ff, it came within 0.9% of every band from 400 to 700 MHz, where a
-* line through the same two bands was up to 4.4% off. vtune is counted in band steps of that
-* current, at its own gain below and above vdd/2.
+* current, which is linear in the code with a floor of floor_steps steps (the deck's
+* floor_band_steps). vtune is counted in band steps of that current, at its own gain below and
+* above vdd/2.
 * band formula
 let seeds_valid = 1
 if fmid[seed_low] <= 0

@@ -13,8 +13,9 @@ duty bench on ring_vco_regulated, clk_out duty cycle at each output frequency in
 * 27 ns after the start, so each duty run waits 25 ns before its own 3 cycles of settling.
 .param settle_time=15n duty_settle_time=25n
 
-* vtune in band steps a volt, first guess of the secant steps, from the ring bench at tt
-.param tune_steps_per_volt=2.5
+* vtune in band steps a volt, first guess of the secant steps, from the ring bench at tt, and the
+* floor of the band formula in band steps
+.param tune_steps_per_volt=2.5 floor_band_steps=4.2
 
 xring vdd 0 vtune band0 band1 band2 band3 ibias en hold osc ring_vco_regulated
 

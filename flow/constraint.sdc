@@ -2,8 +2,8 @@ current_design lulring_control
 
 set ref_period 20.0
 
-# the drawn ring's top band at ff, 1311.1 MHz, through the divider at 8 with 20% margin
-set fb_period [expr {8.0e3 / (1.2 * 1311.1)}]
+# the drawn ring's top band at ff, 1430.8 MHz, through the divider at 8 with 20% margin
+set fb_period [expr {8.0e3 / (1.2 * 1430.8)}]
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 create_clock -name fb_clk -period $fb_period [get_ports fb_clk]

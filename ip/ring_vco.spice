@@ -30,10 +30,15 @@ xnband3_7 dn_band3 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.2
 xnfloor_sw sn on dn_floor vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 2x switch unit
 xnfloor_0 dn_floor vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xnfloor_1 dn_floor vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-xntune_sw sn on dn_tune vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 3x switch unit
-xntune_0 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xntune_sw0 sn on dn_tune vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 $ 3.5x switch unit
+xntune_sw1 sn on dn_tune vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 $ 3.5x switch unit
+xntune_0 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, seven a leg so that a band tunes over about six band steps
 xntune_1 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xntune_2 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xntune_3 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xntune_4 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xntune_5 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xntune_6 dn_tune vnt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * pmos legs, switched on the drain side
 xpband0_sw sp sel0_b dp_band0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1x switch unit
@@ -58,10 +63,17 @@ xpband3_7 dp_band3 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.8
 xpfloor_sw sp on_b dp_floor vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x switch unit
 xpfloor_0 dp_floor vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
 xpfloor_1 dp_floor vpb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
-xptune_sw sp on_b dp_tune vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 3x switch unit
+xptune_sw0 sp on_b dp_tune vdd sky130_fd_pr__pfet_01v8 w=2.625 l=0.15 ad=0.76125 as=0.76125 pd=5.83 ps=5.83 $ 1.75x switch unit
+xptune_sw1 sp on_b dp_tune vdd sky130_fd_pr__pfet_01v8 w=2.625 l=0.15 ad=0.76125 as=0.76125 pd=5.83 ps=5.83 $ 1.75x switch unit
+xptune_sw2 sp on_b dp_tune vdd sky130_fd_pr__pfet_01v8 w=2.625 l=0.15 ad=0.76125 as=0.76125 pd=5.83 ps=5.83 $ 1.75x switch unit
+xptune_sw3 sp on_b dp_tune vdd sky130_fd_pr__pfet_01v8 w=2.625 l=0.15 ad=0.76125 as=0.76125 pd=5.83 ps=5.83 $ 1.75x switch unit
 xptune_0 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
 xptune_1 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
 xptune_2 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xptune_3 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xptune_4 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xptune_5 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+xptune_6 dp_tune vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
 
 * tap, the same on every node
 xptap tap out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives divider, buffer and 8 fF
@@ -111,8 +123,8 @@ xpsel3 sel3 sel3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xnsel3 sel3 sel3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 
 * band reference, the vgs of xnm1 across xrref
-* xnm1 runs at about 44 uA/um, where its vgs rises with temperature about as fast as the
-* resistor, so the unit current stays nearly flat.
+* xnm1 runs at about 12 uA/um, where its vgs falls with temperature, so the unit current falls
+* by about 7% from -40 to 125 C and offsets most of the ring's own speed-up.
 * its current comes from ibias, because fed from vpr it let the loop latch with vpr near ground.
 xnib ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA user diode
 xpref vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit, diode of the pmos line
@@ -138,7 +150,7 @@ xnbm bias_d ibias bias_s vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=
 xnbmen bias_s en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while en is low
 xpbd bias_d bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror
 xpbm ref_b bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, feeds xnm1
-xnm1 ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 44 uA/um, sets the temperature slope
+xnm1 ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 12 uA/um, sets the temperature slope
 * xccomp keeps the loop stable once the filter capacitors leave vpr when hold falls.
 xccomp ref_b vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, dominant pole
 xpnr vnr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
@@ -179,14 +191,41 @@ xncap9 vss vnb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 xncap10 vss vnb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
 xncap11 vss vnb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
 
-* V-to-I
+* V-to-I, referred to vdd/2 by a replica
+* The replica takes the V-to-I's current at vtune = vdd/2 out of vt_d again, so the tuning current
+* at the middle of the window is the bleed's, from the band line, and xnvt's vgs, which falls by
+* about 0.2 V from -40 to 125 C, moves only the bottom of the window. The divider puts the middle
+* of the window at vdd/2 as the supply moves.
 xnvt vt_d vtune vt_s vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the resistors set the gain
 xrdeg0 vt_s rdeg_1 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ 4 units in series
 xrdeg1 rdeg_1 rdeg_2 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xrdeg2 rdeg_2 rdeg_3 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xrdeg3 rdeg_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xnbleed vt_d vnb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 12 uA, keeps the tuning lines biased below 0.5 V, long for flicker
+xnbleed0 vt_d vnb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 12 uA, long for flicker
+xnbleed1 vt_d vnb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as xnbleed0, the two set the middle of the window
 xnvten vt_top en vt_d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mV drop
+xnvr vr_e vcm vr_s vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xnvt
+xrrep0 vr_s rrep_1 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ as xrdeg
+xrrep1 rrep_1 rrep_2 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrrep2 rrep_2 rrep_3 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xrrep3 rrep_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
+xnvren vr_d en vr_e vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xnvten, off while en is low
+xpvr0 vr_d vr_d vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvt0
+xpvr1 vr_d vr_d vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvt0
+xpvrm0 vt_d vr_d vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1:1 into vt_d
+xpvrm1 vt_d vr_d vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvrm0
+* vcm is filtered near 80 kHz, because its resistors' noise reaches the ring as vtune's would,
+* and split between the rails so that it follows vdd/2 above the pole as well.
+xrcm_top vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 600 kohm, 1.5 uA, never switched off
+xrcm_bottom vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 600 kohm
+xccm_n0 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
+xccm_n1 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
+xccm_n2 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
+xccm_n3 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
+xccm_p0 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
+xccm_p1 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
+xccm_p2 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
+xccm_p3 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.84 pF
 * the shared tuning path is three times a unit's length, because its flicker is common to all
 * five stages. The stage legs stay short, so xnvtd is narrowed from 3 to 2.2 um to keep the
 * mirror's gain where the lengths no longer match.

@@ -237,8 +237,8 @@ proc stage {name reset_n reset_p} {
     }
     mos $name n 1.4 0.15 1 en sn dnf
     mos $name n 1 0.35 2 vnb vss dnf
-    mos $name n 2.1 0.15 1 en sn dnt
-    mos $name n 1 0.35 3 vnt vss dnt
+    repeat 2 $name n 2.45 0.15 en sn dnt
+    mos $name n 1 0.35 7 vnt vss dnt
 
     repeat 4 $name p 4 0.15 in sp out
     mos $name p 3 0.15 1 out vdd tap
@@ -251,8 +251,8 @@ proc stage {name reset_n reset_p} {
     }
     mos $name p 3 0.15 1 en_b sp dpf
     mos $name p 3 0.35 2 vpb vdd dpf
-    repeat 2 $name p 2.25 0.15 en_b sp dpt
-    mos $name p 3 0.35 3 vpt vdd dpt
+    repeat 4 $name p 2.625 0.15 en_b sp dpt
+    mos $name p 3 0.35 7 vpt vdd dpt
 }
 
 # band select and line bypass logic
@@ -283,27 +283,29 @@ proc logic {name} {
 }
 
 # band reference, line bypass and V-to-I
-set analog_ngate {ibias ref_b en ref_a vnr en_b bypass vtune vnb vt_top vnt}
-set analog_nsd {vss ibias vpr bias_s bias_d ref_b vnr vpb vnb vt_s vt_d vt_top vpt vdd vnt}
-set analog_psd {vdd vpr ref_a bias_d ref_b vnr vpb vnb vt_top vnt}
-set analog_pgate {vpr bias_d bypass_b vpt}
+set analog_ngate {ibias ref_b en ref_a vnr en_b bypass vtune vcm vnb vt_top vnt}
+set analog_nsd {vss ibias vpr bias_s bias_d ref_b vnr vpb vnb vt_s vt_d vt_top vr_s vr_e vr_d vpt vdd vnt}
+set analog_psd {vdd vpr ref_a bias_d ref_b vnr vpb vnb vt_top vt_d vr_d vnt}
+set analog_pgate {vpr bias_d bypass_b vpt vr_d}
 
 proc analog {name} {
     mos $name n 2 2 1 ibias vss ibias
     mos $name n 2 0.5 2 ref_b vss vpr
     mos $name n 2 2 2 ibias bias_s bias_d
     mos $name n 1 0.15 1 en vss bias_s
-    mos $name n 0.42 0.5 1 ref_a vss ref_b
+    mos $name n 1.68 0.5 1 ref_a vss ref_b
     mos $name n 1 0.35 1 vnr vss vnr
     mos $name n 0.42 0.15 1 en_b vss ref_b
     mos $name n 1 0.15 1 bypass vpr vpb
     repeat 8 $name n 2.5 0.15 bypass vnr vnb
     mos $name n 2.5 0.5 8 vtune vt_s vt_d
-    mos $name n 2.4 3 1 vnb vss vt_d
+    repeat 2 $name n 2.4 3 vnb vss vt_d
     repeat 2 $name n 2 0.15 en vt_d vt_top
     repeat 2 $name n 2 0.3 vt_top vpt vdd
     mos $name n 0.8 1 1 vnb vss vpt
     repeat 2 $name n 2.2 1.05 vnt vss vnt
+    mos $name n 2.5 0.5 8 vcm vr_s vr_e
+    repeat 2 $name n 2 0.15 en vr_e vr_d
 
     mos $name p 3 0.35 1 vpr vdd vpr
     mos $name p 3 0.35 1 vpr vdd ref_a
@@ -317,12 +319,18 @@ proc analog {name} {
     mos $name p 3 1.05 3 vpt vdd vnt
     mos $name p 3 1.05 3 vpt vdd vnt
     mos $name p 3 1.05 3 vpt vdd vnt
+    mos $name p 3 1.05 3 vr_d vdd vr_d
+    mos $name p 3 1.05 3 vr_d vdd vr_d
+    mos $name p 3 1.05 3 vr_d vdd vt_d
+    mos $name p 3 1.05 3 vr_d vdd vt_d
 }
 
 # band line capacitors, gate to the line and channel to the rail
 proc capacitors {name} {
     repeat 6 $name n 10 10 vnb vss vss
+    repeat 2 $name n 10 10 vcm vss vss
     repeat 6 $name p 10 10 vpb vdd vdd
+    repeat 2 $name p 10 10 vcm vdd vdd
 }
 
 # resistor units in series, entered at the top of the first unit
@@ -363,10 +371,10 @@ set strips [dict create]
 set uses [dict create]
 set spines [dict create]
 set base 0.0
-set base [strip capacitors_n $base {vnb} {vss} {vdd} {vpb} 10 10]
-set base [strip capacitors_p $base {vnb} {vss} {vdd} {vpb} 10 10]
-set base [strip filters $base {} {vpr vpb vnr vnb} {vdd} {} 29.6 0]
-set base [strip references $base {} {ref_a vt_s vss} {vdd} {} 8.8 0]
+set base [strip capacitors_n $base {vnb vcm} {vss} {vdd} {vpb vcm} 10 10]
+set base [strip capacitors_p $base {vnb vcm} {vss} {vdd} {vpb vcm} 10 10]
+set base [strip filters $base {} {vpr vpb vnr vnb vdd vcm vss} {vdd} {} 29.6 0]
+set base [strip references $base {} {ref_a vt_s vr_s vss} {vdd} {} 8.8 0]
 set base [strip analog $base $analog_ngate $analog_nsd $analog_psd $analog_pgate 2.5 3]
 set base [strip logic $base $logic_ngate $logic_nsd $logic_psd $logic_pgate 0.84 1.68]
 foreach name {stage1 stage5 stage2 stage4 stage3} {
@@ -385,6 +393,9 @@ resistors filters sky130_fd_pr__res_high_po_0p35 0.35 25 24 vpr vpb
 resistors filters sky130_fd_pr__res_high_po_0p35 0.35 25 24 vnr vnb
 resistors references sky130_fd_pr__res_high_po_1p41 1.41 4.2 16 ref_a vss
 resistors references sky130_fd_pr__res_high_po_1p41 1.41 4.2 4 vt_s vss
+resistors references sky130_fd_pr__res_high_po_1p41 1.41 4.2 4 vr_s vss
+resistors filters sky130_fd_pr__res_high_po_0p35 0.35 25 24 vdd vcm
+resistors filters sky130_fd_pr__res_high_po_0p35 0.35 25 24 vcm vss
 dict for {name strip} $strips {
     set strip_right [expr {max($strip_right, [dict get $strip cursor_n], [dict get $strip cursor_p]) + 0.2}]
 }
@@ -401,7 +412,7 @@ for {set k 0} {$k < 5} {incr k} {
 
 # nets of several buses, each on its own spine
 set column 0
-foreach net {vss vdd vnb vnt vpb vpt en en_b sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b bypass bypass_b vpr vnr ref_a ref_b vt_s ibias bias_d hold band0 band1 band2 band3} {
+foreach net {vss vdd vnb vnt vpb vpt en en_b sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b bypass bypass_b vpr vnr ref_a ref_b vt_s vt_d vr_s vr_d vcm ibias bias_d hold band0 band1 band2 band3} {
     set stops {}
     dict for {name strip} $strips {
         foreach bus {ngate nsd psd pgate} {
@@ -444,7 +455,7 @@ label vtune c m2
 pin osc
 
 # inner nets that benches probe, named so that the project's extraction keeps their names
-foreach net {n1 n2 n3 n4 n5 vnb vpb vnt vpt} { pin $net }
+foreach net {n1 n2 n3 n4 n5 vnb vpb vnt vpt vcm} { pin $net }
 box values 0 0 0 0
 
 gds write ring_vco.gds

@@ -1,6 +1,6 @@
 REFERENCE_HZ = 50e6
 # as lulring_control's ICP_SCALE: the code is ICP_SCALE N / (8 STEP), rounded
-ICP_SCALE = 168
+ICP_SCALE = 123
 # the scale for each variant of the ring, the controller's parameter as each pll_core is built
 ICP_SCALES = {"bare": ICP_SCALE, "regulated": 212}
 SEARCH_RATIO = 8

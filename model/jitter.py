@@ -43,11 +43,12 @@ KAPPA_FIT_HZ = (1e6, 100e6)
 # the pump conducts into vctrl during the reset pulse and the phase error, taken at the
 # specification's static phase error limit
 PHASE_ERROR_S = 150e-12
-PUMP_UNIT_A = 4e-6
+PUMP_UNIT_A = 2.1e-6
 
 # devices of the paths into the ring's band and tuning lines, by instance name in ring_vco
 BAND_FILTER = ("xrfp", "xrfn")
-V_TO_I = ("xnvt", "xrdeg", "xnbleed", "xnvten", "xpvt", "xnshift", "xnshift_bias", "xpvtm", "xnvtd", "xcvt")
+V_TO_I = ("xnvt", "xrdeg", "xnbleed", "xnvten", "xpvt", "xnshift", "xnshift_bias", "xpvtm", "xnvtd", "xcvt",
+          "xnvr", "xrrep", "xnvren", "xpvr", "xpvrm", "xrcm_top", "xrcm_bottom", "xccm_n", "xccm_p")
 
 LABEL = "estimate from simulated device noise"
 TERMS = ("ring_white", "ring_flicker", "band_filter", "bias_path", "v_to_i", "loop_filter", "pump")

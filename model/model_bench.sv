@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 
 module model_bench #(
-  parameter int ICP_SCALE = 168
+  parameter int ICP_SCALE = 123
 );
   import model_fit::*;
   import model_check::*;

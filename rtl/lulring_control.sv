@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 
 module lulring_control #(
-  parameter int ICP_SCALE = 168
+  parameter int ICP_SCALE = 123
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,

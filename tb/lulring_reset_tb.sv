@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 
 module lulring_reset_tb #(
-  parameter int ICP_SCALE = 168
+  parameter int ICP_SCALE = 123
 );
 
   localparam int STDERR = 32'h8000_0002;

@@ -98,7 +98,9 @@ awk '
 
 # Rings whose band step at the target is STEP counts of 256 cycles, with the bands spaced by a
 # constant ratio so that the gain rises with frequency. Each band keeps the shape of band 8 about
-# the precharge level, scaled to its own step, and the target lies 0.3 of the step above band 7.
+# the precharge level, counted in band steps and taken as a power of that ratio, so that a ring
+# that tunes over several steps never runs below zero. The target lies 0.3 of the step above
+# band 7.
 step_ring() {
   awk -v ratio="$1" -v counts="$2" '
     $1 == "precharge_v" { level = $2 }
@@ -119,7 +121,7 @@ step_ring() {
       for (band = 0; band < 16; band++) {
         base = lower * growth ^ (band - 7)
         for (k = 1; k <= points; k++)
-          printf "vco %d %s %.7e\n", band, grid[k], base * (1 + (growth - 1) * (hz[k] - centre) / (above - centre))
+          printf "vco %d %s %.7e\n", band, grid[k], base * growth ^ ((hz[k] - centre) / (above - centre))
       }
     }' "$fit"
 }

@@ -23,10 +23,10 @@ class PumpCode(unittest.TestCase):
         self.assertEqual(scale("tb/lulring_tb.sv"), rtl)
 
     def test_rounds_to_nearest(self):
-        # 168 N / (8 STEP): 168 * 14 / 256 = 9.19, 168 * 8 / 192 = 7.0, 168 * 8 / 128 = 10.5 rounds up
-        self.assertEqual(control.pump_code(32, 14), 9)
-        self.assertEqual(control.pump_code(24, 8), 7)
-        self.assertEqual(control.pump_code(16, 8), 11)
+        # 123 N / (8 STEP): 123 * 14 / 256 = 6.73, 123 * 8 / 192 = 5.13, 123 * 8 / 128 = 7.69
+        self.assertEqual(control.pump_code(32, 14), 7)
+        self.assertEqual(control.pump_code(24, 8), 5)
+        self.assertEqual(control.pump_code(16, 8), 8)
 
     def test_larger_step_gives_smaller_code(self):
         self.assertGreater(control.pump_code(24, 14), control.pump_code(40, 14))
@@ -102,10 +102,10 @@ class PumpCodeOnRisingGain(unittest.TestCase):
             self.assertLess(wide[ratio][1], narrow[ratio][1])
 
     def test_known_codes(self):
-        # 212 * 14 / (8 * 42) = 8.83 and 168 * 14 / (8 * 42) = 7.0; an inverted scale gives 1 and a
+        # 212 * 14 / (8 * 42) = 8.83 and 123 * 14 / (8 * 42) = 5.13; an inverted scale gives 1 and a
         # factor of 2 gives 4 or 15 (clamped from 17.7)
         self.assertEqual(control.pump_code(42, 14, control.ICP_SCALES["regulated"]), 9)
-        self.assertEqual(control.pump_code(42, 14, control.ICP_SCALES["bare"]), 7)
+        self.assertEqual(control.pump_code(42, 14, control.ICP_SCALES["bare"]), 5)
         self.assertEqual(control.pump_code(100, 8, control.ICP_SCALES["regulated"]), 2)
         self.assertEqual(control.pump_code(35, 14, control.ICP_SCALES["regulated"]), 11)
 

@@ -96,7 +96,7 @@ def choice(target, low=3, high=8, low_frequency=None, high_frequency=None, ratio
         "let nearest = 0",
         "let distance = 0",
         "let index = 0",
-        re.search(r"(?m)^let floor_steps = \S+$", DECK.read_text())[0],
+        f"let floor_steps = {FLOOR}",
         f"let seed_low = {low}",
         f"let seed_high = {high}",
         f"let fmid[{low}] = {law(low) if low_frequency is None else low_frequency!r}",

@@ -52,3 +52,52 @@ saturation later), fell by a third with the inverter switches twice as wide at t
 legs. The supply part cannot be taken out of the bias, because the ring's frequency follows its
 stage current only as about its 0.4th power, so a flat frequency would need the current to fall
 by 15 to 20% for every 90 mV.
+
+Fix
+---
+
+A band must tune over half a band step plus the drift on each side of its lock point. Two changes
+to ring_vco give it that, and the loop gain is brought back in the charge pump and the controller.
+
+* Seven tuning units a leg in place of three, so that a band tunes over about ten band steps a volt
+  (8.8 to 12.6 at 700 MHz over the corners and temperatures, ring bench) in place of 2.4 to 4.0.
+* The V-to-I is referred to vdd/2. A replica of xnvt and its resistors (xnvr, xrrep) takes its
+  gate from a divider of two 600 kΩ resistors between vdd and vss (vcm, filtered near 80 kHz) and
+  takes its current out of vt_d again through a PMOS mirror (xpvr, xpvrm). The tuning current at
+  vtune = vdd/2 is then the bleed's, two units of 12 µA from the band line, and the vgs of xnvt
+  moves only the bottom of the window. The middle of the window follows the supply.
+* xnm1 is 1.68 µm wide in place of 0.42 µm, so that the band unit current falls by about 7% from
+  −40 to 125 °C and takes out part of the ring's own speed-up.
+* The charge pump's reference diode is 8 cells in place of 2.5, so that a pump cell carries 2.1 µA
+  in place of 6.8 µA, and the controller's ICP_SCALE is 123 in place of 168, chosen so that the
+  model bench's unity-gain frequencies over every N, reading and condition sit inside 1.2 to
+  3.5 MHz with the same ratio of room at both ends. The regulated variant keeps ICP_SCALE 212, so
+  its loop runs at about a third of its former gain.
+
+With the wider tuning the bare ring's pushing fell from 480 to 229 MHz/V at tt (supply bench,
+``signoff sim signoff/lulring.toml supply --corner tt``), because the replica's divider lowers the
+tuning current as vdd rises.
+
+The choice came from scratch runs of the band hold bench on the extracted netlist with the tuning
+units, the replica, the bleed and xnm1 edited (benches.band_hold with its points spread over
+threads, without signoff's .spiceinit):
+
+===============================================================  ======  ======  ======
+Ring                                                             tt      ss      ff
+===============================================================  ======  ======  ======
+as drawn                                                         −4.72   −8.64   −1.63
+six tuning units                                                 +0.10   −4.88
+nine tuning units                                                        −3.73
+six units, replica, bleed ×3                                             −7.54
+nine units, replica, bleed ×3, xnm1 1.68 µm                      −2.29   +1.93   −18.3
+nine units, replica, bleed ×2, xnm1 1.68 µm                      +11.5   +5.57   +20.3
+six units, replica, bleed ×2, xnm1 1.68 µm                       +5.43   +1.40
+seven units, replica, bleed ×2, xnm1 1.68 µm                     +9.60   +2.00   +13.6
+six units, replica, bleed ×2, xnm1 2.52 µm                       +7.28   +0.36
+===============================================================  ======  ======  ======
+
+The replica is what made the wider tuning pay. With more tuning units alone the tuning current's
+temperature slope grows with them, as doc/notes/tuning_leg_density.rst found, and the ss margin
+stayed under zero. A bleed of three units put band 0 above 400 MHz at 0.5 V at tt and ff. Nine
+units met the row widely but gave 640 to 750 MHz/V near 700 MHz, which the pump code cannot take
+out. The drawn ring with six units gave +0.38% at ss, so seven were drawn.
