@@ -84,6 +84,23 @@ NFET = "sky130_fd_pr__nfet_01v8"
 
 # the regulated variant's drop-in has ring_vco's ports but is no cell, so its file is included here
 RING_FILES = {"ring_vco": [], "ring_vco_regulated": [ROOT / "ip" / "ring_vco_regulated.spice"]}
+RING_CORES = {"ring_vco": "pll_core", "ring_vco_regulated": "pll_core_regulated"}
+
+
+def pump_cell(ring="ring_vco", folder=ROOT / "ip"):
+    """The charge pump as the core that holds the ring instantiates it, its parameters included, so
+    that a fit measures the pump of that core."""
+    if ring not in RING_CORES:
+        raise ValueError(f"fit: no ring {ring!r}")
+    path = pathlib.Path(folder) / f"{RING_CORES[ring]}.spice"
+    instances = [line.split() for line in path.read_text().splitlines() if line.split()[:1] == ["xpump"]]
+    if len(instances) != 1 or "charge_pump" not in instances[0]:
+        raise ValueError(f"fit: {path} has no single xpump instance of charge_pump")
+    words = instances[0]
+    parameters = words[words.index("charge_pump") + 1:]
+    if any("=" not in word for word in parameters):
+        raise ValueError(f"fit: the xpump instance of {path} ends with {' '.join(parameters)!r}, not parameters")
+    return " ".join(["charge_pump"] + parameters)
 
 
 # fit file
@@ -746,7 +763,7 @@ def ring_table(corner, log):
 
 # pump
 
-def pump_deck(corner, grid):
+def pump_deck(corner, grid, ring="ring_vco"):
     step = grid[1] - grid[0]
     # noopiter skips the plain Newton try at each point. Under ngbehavior=hsa, which the sign-off
     # start-up file sets, every dc sweep point starts its operating point afresh, and the bias cell
@@ -762,7 +779,7 @@ def pump_deck(corner, grid):
         lines += level_source(name, 0)
     lines += level_source("en", f"{corner.vdd:g}")
     lines += [
-        "xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 en vctrl charge_pump",
+        f"xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 en vctrl {pump_cell(ring)}",
         f"vctrl vctrl 0 {corner.vdd / 2:g}",
         ".control",
         "set wr_singlescale",
@@ -780,9 +797,9 @@ def pump_deck(corner, grid):
     return "\n".join(lines) + "\n"
 
 
-def pump_table(corner, log):
+def pump_table(corner, log, ring="ring_vco"):
     grid = span_grid(corner.vdd, VCTRL_STEP_V)
-    run_ngspice(pump_deck(corner, grid), "pump", corner)
+    run_ngspice(pump_deck(corner, grid, ring), "pump", corner)
     up = np.zeros((CODES, len(grid)))
     down = np.zeros_like(up)
     for code in range(CODES):
@@ -810,7 +827,7 @@ def leakage_floor(current, limit=1e-9):
 
 # detector
 
-def pfd_deck(corner, stop):
+def pfd_deck(corner, stop, ring="ring_vco"):
     period = 1 / REFERENCE_HZ
 
     def clock(offsets):
@@ -840,7 +857,7 @@ def pfd_deck(corner, stop):
     lines += level_source("filter_hold_b", 0)
     lines += [
         "xpfd vdd 0 ref fb hold up up_b down down_b pfd",
-        "xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 en vctrl charge_pump",
+        f"xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 en vctrl {pump_cell(ring)}",
         "xfilter vdd 0 filter_hold filter_hold_b vctrl vtune loop_filter",
         "cw_fb fb 0 10f",
         "cw_up up 0 3f",
@@ -861,10 +878,10 @@ def pfd_deck(corner, stop):
     return "\n".join(lines) + "\n"
 
 
-def pfd_timing(corner, log):
+def pfd_timing(corner, log, ring="ring_vco"):
     period = 1 / REFERENCE_HZ
     stop = 5e-9 + len(PFD_OFFSETS_S) * period
-    run_ngspice(pfd_deck(corner, stop), "pfd", corner)
+    run_ngspice(pfd_deck(corner, stop, ring), "pfd", corner)
     waves = read_wrdata(corner.folder / "pfd.txt")
     level = corner.vdd / 2
     edges = {(name, edge): crossings(waves["time"], waves[f"v({name})"], level, edge)
@@ -898,7 +915,7 @@ def ring_includes(ring):
     return [f".include {path}" for path in RING_FILES[ring]]
 
 
-def filter_deck(corner, ring="ring_vco"):
+def filter_deck(corner, ring="ring_vco", pump=None):
     lines = preamble(corner, "loop filter small signal") + ring_includes(ring) + [".option method=trap klu"]
     lines += level_source("pd", 0)
     lines += ["xbias vdd 0 pd ibias_cp ibias_vco ibias_amp bias", "cw_ibias_cp ibias_cp 0 10f",
@@ -909,7 +926,7 @@ def filter_deck(corner, ring="ring_vco"):
     for bit in range(4):
         lines += level_source(f"icp{bit}", f"{(8 >> bit & 1) * corner.vdd:g}")
     lines += [
-        "xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 en vctrl charge_pump",
+        f"xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 en vctrl {pump or pump_cell(ring)}",
         "xfilter vdd 0 hold hold_b vctrl vtune loop_filter",
         f"xring vdd 0 vtune band0 band1 band2 band3 ibias_vco vco_en hold osc {ring}",
         "cw_vctrl vctrl 0 10f",
@@ -1013,7 +1030,7 @@ def precharge(corner, log):
 
 # bias start-up
 
-def bias_deck(corner, ring="ring_vco"):
+def bias_deck(corner, ring="ring_vco", pump=None):
     pd = f"pwl(0 {corner.vdd:g} {BIAS_PD_FALL_S:.6e} {corner.vdd:g} {BIAS_PD_FALL_S + EDGE_S:.6e} 0)"
     lines = preamble(corner, "bias start-up") + ring_includes(ring) + [".option method=trap klu"]
     lines += level_source("pd", pd)
@@ -1026,7 +1043,7 @@ def bias_deck(corner, ring="ring_vco"):
         "xbias vdd 0 pd ibias_cp ibias_vco ibias_amp bias",
         "vsense_cp ibias_cp pump_ibias 0",
         "vsense_vco ibias_vco ring_ibias 0",
-        "xpump vdd 0 up up_b down down_b pump_ibias icp0 icp1 icp2 icp3 hold_b vctrl charge_pump",
+        f"xpump vdd 0 up up_b down down_b pump_ibias icp0 icp1 icp2 icp3 hold_b vctrl {pump or pump_cell(ring)}",
         "xfilter vdd 0 hold hold_b vctrl vtune loop_filter",
         f"xring vdd 0 vtune band0 band1 band2 band3 ring_ibias vco_en hold osc {ring}",
         "cw_ibias_cp ibias_cp 0 10f",

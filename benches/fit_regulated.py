@@ -477,8 +477,8 @@ def measure(corner, target_hz=700e6):
     # the blocks shared with the bare variant go beside the span's runs, then the ring's two chains,
     # so that at most two ngspice runs go at a time
     steps = [
-        ("pump", lambda: fit.pump_table(corner, log)),
-        ("detector", lambda: fit.pfd_timing(corner, log)),
+        ("pump", lambda: fit.pump_table(corner, log, "ring_vco_regulated")),
+        ("detector", lambda: fit.pfd_timing(corner, log, "ring_vco_regulated")),
         ("filter", lambda: fit.filter_elements(corner, log, "ring_vco_regulated")),
         ("precharge", lambda: fit.precharge(corner, log)),
         ("bias", lambda: fit.bias_start(corner, log, "ring_vco_regulated")),

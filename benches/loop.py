@@ -93,8 +93,9 @@ def core_text(behavioural, variant=BARE):
     text, count = re.subn(r"(?m)^xfilter (\S+) (\S+) hold hold_b ", r"xfilter \1 \2 \2 \1 ", text)
     if count != 1:
         raise SystemExit(f"pll: {variant.core} has no filter instance on hold and hold_b")
+    # a stand-in takes none of the block's instance parameters
     for block in behavioural:
-        text = re.sub(rf"(?m)^(x\w+ .*) {block}$", rf"\1 {block}_behavioural", text)
+        text = re.sub(rf"(?m)^(x\w+ .*?) {block}(?: \w+=\S+)*$", rf"\1 {block}_behavioural", text)
     # the regulator's follower leaves about 10 mV on its set line while hold is high, which drains
     # over several microseconds once hold falls, so its hold is tied low and the dc point starts it
     # with its lines settled, as they are in lock
@@ -434,7 +435,7 @@ def filter_elements(corner, log, variant=BARE):
 
     if variant is BARE:
         return fit.filter_elements(corner, log)
-    run_ngspice(variant_text(fit.filter_deck(corner), variant), "filter", corner)
+    run_ngspice(variant_text(fit.filter_deck(corner, pump=fit.pump_cell(variant.ring)), variant), "filter", corner)
     into_ctrl = measure.read_wrdata(corner.folder / "filter_ctrl.txt")
     into_tune = measure.read_wrdata(corner.folder / "filter_tune.txt")
     frequency = next(iter(into_ctrl.values()))
@@ -455,7 +456,7 @@ def bias_start(corner, log, variant=BARE):
 
     if variant is BARE:
         return fit.bias_start(corner, log)
-    run_ngspice(variant_text(fit.bias_deck(corner), variant), "bias", corner)
+    run_ngspice(variant_text(fit.bias_deck(corner, pump=fit.pump_cell(variant.ring)), variant), "bias", corner)
     waves = measure.read_wrdata(corner.folder / "bias.txt")
     falls = measure.crossings(waves["time"], waves["v(pd)"], corner.vdd / 2, "fall")
     if len(falls) != 1:
@@ -483,8 +484,8 @@ def loop_fit(corner, band, vtune, slope, ratio=RATIO, variant=BARE):
               "window_low_v": fit.WINDOW_MARGIN_V, "window_high_v": corner.vdd - fit.WINDOW_MARGIN_V}
     began = clock.perf_counter()
     try:
-        values["vctrl"], values["up"], values["down"] = fit.pump_table(fitting, log)
-        values["pfd_delay_s"], values["reset_delay_s"] = fit.pfd_timing(fitting, log)
+        values["vctrl"], values["up"], values["down"] = fit.pump_table(fitting, log, variant.ring)
+        values["pfd_delay_s"], values["reset_delay_s"] = fit.pfd_timing(fitting, log, variant.ring)
         values |= filter_elements(fitting, log, variant)
         values["precharge_v"], values["precharge_ohm"] = fit.precharge(fitting, log)
         values["bias_start_s"] = bias_start(fitting, log, variant)

@@ -1,4 +1,4 @@
-* unit legs of 2.1 ua at tt, an eighth of the reference. Every current device is built from 2 um (nmos) or 4 um
+* unit legs of one reference cell's current: 2.1 ua at tt in pll_core, 6.6 ua in pll_core_regulated. Every current device is built from 2 um (nmos) or 4 um
 * (pmos) fingers, because the kit bins its models on finger width and a wider
 * reference finger would skew the mirror ratio by several percent.
 .subckt charge_pump_ncell d g c vss
@@ -33,13 +33,15 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends charge_pump_nor2
 
-.subckt charge_pump vdd vss up up_b down down_b ibias icp0 icp1 icp2 icp3 en vctrl
-* nmos reference, a low-voltage cascode diode for the 17 ua of ibias
-xref_s ref_s ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ 8 cells of fingers, so a cell takes an eighth for the ring's gain of about 10 band steps a volt
-xref_c ibias vcn ref_s vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ 8 cascodes
+.subckt charge_pump vdd vss up up_b down down_b ibias icp0 icp1 icp2 icp3 en vctrl reference_fingers=32
+* nmos reference, a low-voltage cascode diode for the 17 ua of ibias. A cell is 4 of its fingers, so
+* 32 fingers give cells of an eighth for ring_vco's gain of about 10 band steps a volt, and
+* pll_core_regulated sets 10 for its ring's lower gain.
+xref_s ref_s ibias vss vss sky130_fd_pr__nfet_01v8 w={2*reference_fingers} l=2 nf={reference_fingers} ad={0.58*floor((reference_fingers+1)/2)} as={0.58*(floor(reference_fingers/2)+1)} pd={4.58*floor((reference_fingers+1)/2)} ps={4.58*(floor(reference_fingers/2)+1)}
+xref_c ibias vcn ref_s vss sky130_fd_pr__nfet_01v8 w={reference_fingers} l=0.5 nf={reference_fingers/2} ad={0.58*floor((reference_fingers/2+1)/2)} as={0.58*(floor(reference_fingers/4)+1)} pd={4.58*floor((reference_fingers/2+1)/2)} ps={4.58*(floor(reference_fingers/4)+1)} $ a cascode finger for two
 
 * cascode gate lines, from plain mirrors so that they start without vcn
-xvcp_n vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ one cell, about 2.1 ua
+xvcp_n vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ one cell
 xvcp_d vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the cell w/l, vcp about 0.65 v
 xvcn_p vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the vcp branch
 xvcn_d vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eighth of the cell w/l, vcn about 0.83 v
@@ -127,12 +129,12 @@ xfn_in an vctrl fn_tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5
 xfn_out dummy dummy fn_tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ same as xfn_in
 xfn_load an an vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ low vgs keeps xfn_in saturated up to vdd - 0.4 v
 xfn_mirror dummy an vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ same as xfn_load
-xfn_tail fn_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ two cells, 4.2 ua
+xfn_tail fn_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ two cells
 xfp_in ap vctrl fp_tail vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ covers the bottom of the window
 xfp_out dummy dummy fp_tail vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ same as xfp_in
 xfp_load ap ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for mirror accuracy
 xfp_mirror dummy ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xfp_load
-xfp_tail fp_tail gp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ two cells, 4.2 ua
+xfp_tail fp_tail gp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ two cells
 
 * dummy hold capacitor, absorbs the current of one source during a phase error
 xdummy_c1 dummy vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pf each, halves the charge-sharing gain error

@@ -7,7 +7,7 @@ import numpy as np
 
 from benches import measure
 from benches.fit_regulated import bias_lines
-from benches.fit import level_source
+from benches.fit import level_source, pump_cell
 from benches.spice import preamble, run_ngspice
 from model import jitter
 
@@ -137,7 +137,7 @@ def path_noise(corner, vtune, pump_code):
     body += level_source("hold", 0) + level_source("hold_b", f"{vdd:g}")
     body += [f"vctrl_source vctrl_source 0 dc {vtune:.6f} ac 1", "ldc vctrl_source vctrl 1e9",
              "xfilter vdd 0 hold hold_b vctrl vtune loop_filter", "cw_vtune vtune 0 10f",
-             "xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 hold_b pump_out charge_pump",
+             f"xpump vdd 0 up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 hold_b pump_out {pump_cell('ring_vco_regulated')}",
              f"vpump pump_out pump_sense dc {vtune:.6f}", "rpump pump_sense 0 1 noisy=0"]
     for name, level in (("up", 1), ("up_b", 0), ("down", 1), ("down_b", 0)):
         body += level_source(name, f"{level * vdd:g}")

@@ -371,3 +371,36 @@ class RingMeasurements(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PumpCell(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = pathlib.Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def core(self, name, *lines):
+        (self.path / f"{name}.spice").write_text(f".subckt {name} vdd vss\n" + "\n".join(lines) + "\n.ends\n")
+
+    def test_parameters_of_each_core(self):
+        self.core("pll_core", "xpump vdd vss up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 hold_b vctrl charge_pump")
+        self.core("pll_core_regulated", "xbias vdd vss pd ibias_cp ibias_vco ibias_amp bias",
+                  "xpump vdd vss up up_b down down_b ibias_cp icp0 icp1 icp2 icp3 hold_b vctrl charge_pump reference_fingers=10")
+        self.assertEqual(fit.pump_cell("ring_vco", self.path), "charge_pump")
+        self.assertEqual(fit.pump_cell("ring_vco_regulated", self.path), "charge_pump reference_fingers=10")
+
+    def test_project_cores(self):
+        self.assertEqual(fit.pump_cell("ring_vco"), "charge_pump")
+        self.assertRegex(fit.pump_cell("ring_vco_regulated"), r"^charge_pump reference_fingers=\d+$")
+
+    def test_missing_doubled_or_garbled_instance_fails(self):
+        for lines in ((), ("xpump a b charge_pump", "xpump c d charge_pump"), ("xpump a b pump",),
+                      ("xpump a b charge_pump reference_fingers",)):
+            with self.subTest(lines=lines):
+                self.core("pll_core", *lines)
+                with self.assertRaises(ValueError):
+                    fit.pump_cell("ring_vco", self.path)
+        with self.assertRaises(ValueError):
+            fit.pump_cell("nokit_ring", self.path)
