@@ -57,6 +57,10 @@ cspine clk_out 0 200f
 .ic v(xfilter.c1_top)={ic_c1_top} v(vctrl)={ic_vctrl} v(vtune)={ic_vtune}
 .ic v(xbias.pbias)={ic_pbias} v(xbias.pline)={ic_pline} v(xbias.sense_ref)={ic_sense_ref}
 .ic v(xring.vpb)={ic_vpb} v(xring.vnb)={ic_vnb}
+* The ring's nodes at their stopped levels. The stopped runs hold them there anyway, and in the
+* settled run they keep its operating point off the ring's metastable point, where with some
+* orderings of the extracted netlist it failed to converge at ss.
+.ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd} v(xring.n5)=0
 
 * The first count of the search starts after 100 cycles of precharge and 4 of settling, at 3.08 us.
 * The running part starts at 1 us, 10 ns before vco_en rises, so the count starts at 2.08 us in it.

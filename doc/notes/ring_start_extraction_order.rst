@@ -1,0 +1,56 @@
+Start deck's settled run failed at ss with one ordering of the extraction
+==========================================================================
+
+Seen
+----
+
+In the clean-clone CI run of revision 19e2b13 the start deck (benches/ring_start.sp) stopped at ss
+and 125 °C in its settled run, with "Transient op failed, timestep too small", and search_start
+gave no value there. At tt and ff it ran. The same deck at ss had given −0.069% in a
+``signoff sim`` run of the same design a few hours before.
+
+Cause
+-----
+
+Magic's extraction of the same GDS writes the capacitors in a different order from one run of
+``make layout`` to the next. The two netlists held the same devices and the same 2,198 capacitors
+with the same values, but in another order, and that order sets the order of the matrix and the
+path of each Newton iteration. The settled run starts from the operating point of the running
+ring, its metastable point, with the deck's eight slow nodes held by .ic. With the CI run's
+ordering, gmin and source stepping both failed there, and ngspice's transient operating point
+stopped on its smallest step. The deck's own ``op`` before it, without the .ic holds, converged
+through the transient operating point with both orderings.
+
+Fix
+---
+
+The deck holds the ring's five nodes by .ic at their stopped levels, n1, n3 and n5 low and n2 and
+n4 high, in every run. The stopped runs hold them there anyway through the ring's reset devices,
+and in the settled run the hold keeps the operating point off the metastable point, so the ring
+starts from its reset pattern when the run begins.
+
+Scratch runs of the deck that signoff wrote in that CI run, with the hold added (ngspice 45 with
+signoff's start-up file):
+
+==========================================  ====================  =========================
+Run                                         count_error_pct       Wall time, shared machine
+==========================================  ====================  =========================
+ss, 125 °C, CI run's extraction, no hold    no value (op failed)  972 s in the CI run
+ss, 125 °C, CI run's extraction, hold       −0.091                1,202 s
+ss, 125 °C, earlier extraction, hold        −0.089                1,204 s
+ss, 125 °C, earlier extraction, no hold     −0.069                ``signoff sim``, earlier
+tt, CI run's extraction, hold               −0.086                523 s
+tt, CI run's extraction, no hold (CI run)   −0.075                425 s
+ff, CI run's extraction, hold               +0.002                642 s
+ff, CI run's extraction, no hold (CI run)   −0.087                633 s
+==========================================  ====================  =========================
+
+Against the runs without the hold, the frequency of the search's first count moved by 0.004% at tt,
+0.006% at ss and 0.060% at ff, and the settled frequency by 0.015%, 0.014% and 0.029%, the settled
+ring now starting from its reset pattern and not from its metastable point. These lie within the
+few hundredths of a percent by which the start already scattered at ff (ring_start_seam.rst),
+against a row of ±1%.
+
+Tried and not kept: ``.option gminsteps=0 rshunt=1e12``, as the ring decks use, got past the
+failing operating point with the CI run's ordering, but at ss it spent over 25 minutes in
+transient operating points with either ordering before it was stopped.
