@@ -39,21 +39,21 @@ Loop
      - 0.5 V to vdd − 0.5 V on vtune
      -
    * - Oscillator gain near 700 MHz
-     - 44 to 265 MHz/V, at the band and vtune that the controller chooses for 700 MHz
-     - ring bench, extracted ring, CI run of afa2a87 at each corner, −40 and 125 °C
+     - 229 to 785 MHz/V, at the band and vtune that the controller chooses for 700 MHz
+     - ring bench, extracted ring, CI run of 19e2b13 at each corner, −40 and 125 °C
    * - Pump current
-     - icp × 6.9 µA at tt, icp = round(21 N / STEP) set by the controller from the 256-cycle band step (55.4 µA at icp = 8, tt)
-     - pfdcp_dc bench, CI run of afa2a87 at tt
+     - icp × 2.17 µA at tt, icp = round(15.375 N / STEP) set by the controller from the 256-cycle band step (17.4 µA at icp = 8, tt)
+     - pfdcp_dc bench, CI run of 19e2b13 at tt
    * - R1, C1, C2
      - 20.57 kΩ, 28.13 pF, 0.310 pF at tt
      - filter_ac bench, ``signoff sim`` at tt
    * - R3, C3
-     - 5.98 kΩ, 0.060 pF at tt, plus 24 to 43 fF of ring input on vtune
-     - filter_ac bench, and a scratch ac run of ring_vco at tt
+     - 5.98 kΩ, 0.060 pF at tt, plus the ring's input on vtune (Ring oscillator, Ports)
+     - filter_ac bench
 
-On the extracted ring the oscillator gain near 700 MHz spreads by a factor of 4.8 over the
-corners and temperatures, and the controller's pump code, set from the band step, takes out only
-part of it (doc/notes/loop_gain_drawn_ring.rst). The bandwidth and phase margin over corners and N
+On the extracted ring the oscillator gain near 700 MHz spreads by a factor of 3.4 over the
+corners and temperatures, and the controller's pump code, set from the band step, takes out most
+of it (doc/notes/loop_gain_drawn_ring.rst). The bandwidth and phase margin over corners and N
 are in Loop gain over corners, from the model.
 
 Ports of pll_core
@@ -88,7 +88,7 @@ ip/pll_core.spice connects the blocks and their estimated wire loads. It is not 
      - band code
    * - icp0 to icp3
      - input
-     - pump code, 4 µA a step
+     - pump code, 2.17 µA a step at tt
    * - n0 to n2
      - input
      - N − 8
@@ -108,11 +108,14 @@ Operation
 The control logic lowers pd, waits 50 reference cycles for the bias, raises vco_en and holds hold
 high for 100 cycles of precharge and for the band search. The ring's band lines settle while hold
 keeps their filters bypassed. The start deck (benches/ring_start.sp) follows this sequence from pd
-falling and finds the ring within 0.08% of its settled frequency at the start of the first count
-at every corner (724.98 MHz against 725.05 MHz at tt, and −0.009%, +0.013% and −0.075% at tt, ss
-and ff, extracted ring, from one run of ``bash .ci/run`` on a clean clone of revision afa2a87). The
-deck runs the interval with the ring stopped as its own transient at a 1 ns step and starts the
-running ring from the state it ends with (doc/notes/ring_start_seam.rst). hold falls
+falling and finds the ring within 0.1% of its settled frequency at the start of the first count
+at every corner (766.96 MHz against 767.62 MHz at tt, and −0.086%, −0.091% and +0.002% at tt, ss
+and ff, extracted ring, from scratch runs of the decks of the clean-clone CI run of revision
+19e2b13 with the ring's nodes held as the deck now holds them). The deck runs the interval with
+the ring stopped as its own transient at a 1 ns step and starts the running ring from the state it
+ends with (doc/notes/ring_start_seam.rst). The settled run holds the ring's nodes at their stopped
+levels in its operating point, because from the ring's metastable point it failed to converge at
+ss with one ordering of the extracted netlist (doc/notes/ring_start_extraction_order.rst). hold falls
 on a reference edge, which releases the pfd, the pump and the ring's filters together and closes
 the loop.
 
@@ -174,146 +177,142 @@ keeps the reading.
      - ff
    * - start_error_ps, phase error at the first compared edge
      - at least 1000
-     - 1502
-     - 1495
-     - 1519
+     - 1503
+     - 1484
+     - 1517
    * - lock_error_ps, largest phase error over the 20 held cycles
      - at most 150
-     - 26.1
-     - 24.4
-     - 13.7
+     - 2.6
+     - 3.6
+     - 19.8
    * - held_mean_ps, mean phase error over the held cycles
      - 
-     - −25.3
-     - −22.6
-     - −10.4
+     - 2.2
+     - 2.6
+     - 18.2
    * - tail_ps, the linear loop's start error left in the held cycles
      - 
-     - 4.8
-     - 5.0
+     - 4.9
+     - 4.9
      - 4.7
    * - settle_cycles, settling length chosen
      - 
-     - 104
-     - 143
-     - 77
+     - 105
+     - 134
+     - 82
    * - settle_us, from the first compared edge to the last excursion over 150 ps
      - 
      - 0.16
-     - 0.94
-     - 0.12
+     - 0.54
+     - 0.16
    * - bandwidth_mhz, linear loop at the preset
      - 
-     - 2.03
-     - 1.27
-     - 2.85
+     - 1.87
+     - 1.79
+     - 1.83
    * - phase_margin_deg, linear loop at the preset
      - 
-     - 65.7
-     - 68.8
-     - 62.1
+     - 66.4
+     - 66.7
+     - 65.4
    * - loop_gain_ratio, fitted factor on the linear loop's gain
      - 
-     - 1.16
-     - 0.99
-     - 1.16
+     - 1.18
+     - 1.11
+     - 1.15
    * - transistor_bandwidth_mhz, unity-gain frequency of the fitted loop
      - 1.2 to 3.5
-     - 2.33
-     - 1.255
-     - 3.29
+     - 2.20
+     - 1.98
+     - 2.09
    * - gain_fit_error_pct, largest residual of the fit, share of the 0.25 ns step
      - 
-     - 17.0
-     - 9.6
-     - 23.0
+     - 15.9
+     - 12.6
+     - 17.6
    * - fit_cycles, cycles after the 0.25 ns step
      - 
+     - 22
      - 20
-     - 34
-     - 20
+     - 26
    * - spur_raw_dbc, reference spur at clk_out over the held cycles
      - at most −35
-     - −66.3
-     - −77.5
-     - −59.8
+     - −69.4
+     - −77.9
+     - −68.0
    * - spur_dbc, as judged (the floor where the reading lies under it)
      - at most −35
-     - −66.3
      - −67.8
-     - −59.8
+     - −67.8
+     - −67.8
    * - power_mw, all blocks at 700 MHz with the spine
      - at most 9 at tt (stretch 6)
-     - 3.30
-     - 3.08
-     - 3.52
+     - 3.03
+     - 2.72
+     - 3.41
    * - model_error_pct, model against transistors over the start
      - at most 20
-     - 13.5
-     - 13.4
-     - 11.9
+     - 5.3
+     - 9.6
+     - 8.6
    * - band
      - 
-     - 7
+     - 6
      - 11
-     - 5
+     - 3
    * - band_step_counts, the controller's STEP over 256 cycles
      - 
-     - 30
-     - 19
-     - 41
+     - 26
+     - 16
+     - 40
    * - pump_code
      - 
-     - 10
-     - 15
-     - 7
+     - 8
+     - 13
+     - 5
    * - start_offset_ppm, band at vdd/2 against 700 MHz
      - 
-     - −29514
-     - −19034
-     - 23859
+     - −19016
+     - 11436
+     - −27417
    * - preset_vtune_v
      - 
-     - 1.048
-     - 1.087
-     - 0.882
+     - 0.928
+     - 0.823
+     - 0.970
    * - loop_cpu_s, ngspice's own analysis time of the closed loop
      - 
-     - 1053
-     - 1379
+     - 1038
      - 1076
+     - 1055
    * - wall_s, the bench's wall time
      - 66 min time-out
-     - 1478
-     - 1806
-     - 1426
+     - 1374
+     - 1422
+     - 1388
 
-These come from the loop bench in the clean-clone CI run of revision afa2a87 (``signoff run
+These come from the loop bench in the clean-clone CI run of revision 19e2b13 (``signoff run
 signoff/lulring.toml``), extracted ring, other blocks schematic, N = 14. Each corner runs at its
 own temperature and supply: tt at 25 °C and 1.8 V, ss at 125 °C and 1.71 V, ff at −40 °C and
 1.89 V. One corner alone runs as ``signoff sim signoff/lulring.toml loop --corner C``, and tt is
-``make``. At ss the controller measures a band step of 19 counts and sets the pump code to its
-top, 15, and band 11 locks in its flat top at 1.09 V, so the loop is slowest there and settles
-longest (doc/notes/loop_gain_drawn_ring.rst, doc/notes/bandwidth_half_step.rst). The times are
-from that CI run, where other benches shared the machine, and move from run to run.
+``make``. The band step is 16 counts at ss and 40 at ff, and the pump code of 13 and 5 that the
+controller sets from it holds the preset's unity-gain frequency within 1.79 to 1.87 MHz over the
+three corners. The times are from that CI run, where other benches shared the machine, and move
+from run to run.
 
 Of the held error, the settling leaves at most 5 ps of the start (tail_ps) at every corner, and
 the rest is nearly constant over the 20 cycles (held_mean_ps). The detector and pump alone give
-2.6 to 5.5 ps at tt, −1.6 to 3.3 ps at ss and −0.6 to 4.6 ps at ff without mismatch (pfdcp,
-nominal rows below), and −24 to 45 ps with it. The loop's held mean differs from these in part
-because the ring's frequency at a fixed vtune is still drifting over the held cycles and the loop tracks
-that ramp: C1 falls by 1.29 mV/µs at tt and 0.41 mV/µs at ss, a net pump current of 37 nA and
-13 nA, worth about −12 ps and −3 ps. One run at ss on a copy with R1 scaled by 0.95 (fc 1.15 MHz)
-held 23.8 ps (doc/notes/loop_settling_tail.rst). The spur is
-taken from the timing of clk_out's rising edges over the 20 held cycles, as the 50 MHz component of
-their phase, and at ss the reading lies under the floor. ngspice's devices are silent in transient, so
-this run says nothing about random jitter.
+the static phase errors of the pfdcp rows below, which with a pump cell of 2.17 µA spread to
+about 100 ps under mismatch. The held mean at ff, 18.2 ps, lies within the nominal pfdcp figures
+there. The spur is taken from the timing of clk_out's rising edges over the 20 held cycles, as
+the 50 MHz component of their phase, and at every corner the reading lies under the floor.
+ngspice's devices are silent in transient, so this run says nothing about random jitter.
 
 .. image:: lock_transient.png
 
 The lock transient at tt (drawn by doc/plots.py's lock_transient from the loop bench of the
-clean-clone CI run of afa2a87, extracted ring): the phase error at each reference edge, and vtune
-over the whole run, with the 0.25 ns step of the reference after 124 cycles (104 settling and 20
+clean-clone CI run of 19e2b13, extracted ring): the phase error at each reference edge, and vtune
+over the whole run, with the 0.25 ns step of the reference after 125 cycles (105 settling and 20
 held).
 
 The loop was closed on behavioural stand-ins first (benches/behavioural.spice), and the blocks were
@@ -373,14 +372,15 @@ Loop gain over corners
 The unity-gain frequency goes as Icp·R1·Kvco/N. Icp·R1 follows only the vgs of the pump's
 reference, and the controller sets the code from the band step it measures, which follows the
 ring's frequency per unit current as the average gain of a band does
-(doc/notes/loop_gain_spread.rst). On the extracted ring the tuning curves bend, flat at the top
-when hot and at the bottom when cold, so the gain at a lock point half a band step from vdd/2 can
-be half the gain at vdd/2, and a code set from the band step leaves the unity-gain frequency spread
-by a factor of about 2 over N (doc/notes/loop_gain_drawn_ring.rst). R1 and C2 are set for 1.3
-times the first plan's loop gain to keep those points over the floor. The table gives the unity-gain frequency and the phase
-margin for each N at the band, code and vtune at which the model locks from reset, with the band
-search and the count errors of the controller's own counts. They come from the model bench in one
-run of ``bash .ci/run`` on a clean clone of revision afa2a87 (``signoff run
+(doc/notes/loop_gain_spread.rst). With seven tuning units a band spans several band steps over
+the window, so the lock point half a band step from vdd/2 lies in the straight part of its curve,
+and a code set from the band step leaves the unity-gain frequency spread by a factor of 2.2 over
+every N and condition. R1 and C2 are set for 1.3 times the first plan's loop gain, and ICP_SCALE
+is 123, chosen so that both ends of that spread keep room to the limits. The table gives the
+unity-gain frequency and the phase margin for each N at the band, code and vtune at which the
+model locks from reset, with the band search and the count errors of the controller's own counts.
+They come from the model bench in one run of ``bash .ci/run`` on a clean clone of revision 19e2b13
+(``signoff run
 signoff/lulring.toml``), model fitted at the corner to the extracted ring. The bench fits every
 block at that corner and temperature, the ring on its extracted netlist and the other blocks as
 schematics, and keeps the corner's supply and resistor and capacitor corner at both temperatures.
@@ -397,67 +397,63 @@ One condition alone runs as ``signoff sim signoff/lulring.toml model --corner C 
      - ff, −40 °C
      - ff, 125 °C
    * - 8
-     - 2.98, 60.7°; 2.98 high, 2.98 low (band 2, step 35, code 5, 0.92 V)
-     - 1.92, 66.2°; 1.92 high, 1.92 low (band 1, step 40, code 4, 1.02 V)
-     - 2.64, 61.7°; 2.28 high, 2.64 low (band 4, step 25, code 7, 0.93 V)
-     - 2.24, 63.7°; 2.24 high, 2.24 low (band 3, step 29, code 6, 0.86 V)
-     - 3.29, 59.9°; 2.49 high, 3.29 low (band 0, step 48, code 4, 1.05 V)
-     - 3.00, 61.2°; 2.28 high, 3.00 low (band 0, step 48, code 4, 0.98 V)
+     - 2.03, 65.8°; 2.03 high, 2.03 low (band 0, step 32, code 4, 0.92 V)
+     - 2.69, 62.0°; 2.69 high, 2.69 low (band 0, step 34, code 4, 0.90 V)
+     - 1.58, 67.8°; 1.58 high, 1.89 low (band 2, step 23, code 5, 0.89 V)
+     - 2.00, 65.4°; 2.00 high, 2.00 low (band 1, step 26, code 5, 0.90 V)
+     - 2.41, 64.0°; 2.41 high, 2.41 low (band 0, step 42, code 3, 0.85 V)
+     - 3.12, 60.7°; 3.12 high, 3.12 low (band 0, step 43, code 3, 0.89 V)
    * - 9
-     - 2.54, 63.3°; 2.54 high, 3.02 low (band 3, step 35, code 5, 0.91 V)
-     - 2.17, 65.0°; 2.17 high, 2.59 low (band 2, step 35, code 5, 0.97 V)
-     - 2.01, 65.8°; 1.76 high, 2.01 low (band 6, step 25, code 8, 0.72 V)
-     - 1.98, 65.4°; 1.98 high, 2.25 low (band 4, step 26, code 7, 0.91 V)
-     - 2.97, 61.5°; 2.97 high, 2.97 low (band 1, step 48, code 4, 0.98 V)
-     - 2.89, 61.8°; 2.89 high, 2.89 low (band 1, step 48, code 4, 0.88 V)
+     - 1.74, 66.8°; 1.74 high, 1.74 low (band 1, step 32, code 4, 0.92 V)
+     - 2.28, 64.5°; 2.28 high, 2.28 low (band 1, step 34, code 4, 0.90 V)
+     - 1.53, 68.0°; 1.53 high, 1.53 low (band 4, step 24, code 6, 0.83 V)
+     - 2.08, 64.9°; 2.08 high, 2.08 low (band 3, step 24, code 6, 0.84 V)
+     - 2.07, 65.0°; 2.07 high, 2.07 low (band 0, step 42, code 3, 0.90 V)
+     - 2.63, 63.1°; 2.63 high, 2.63 low (band 0, step 43, code 3, 0.94 V)
    * - 10
-     - 2.61, 62.9°; 2.61 high, 3.03 low (band 4, step 33, code 6, 0.88 V)
-     - 2.26, 64.5°; 2.26 high, 2.26 low (band 3, step 35, code 6, 0.94 V)
-     - 2.31, 63.9°; 2.31 high, 2.56 low (band 7, step 23, code 9, 0.84 V)
-     - 1.55, 67.8°; 1.55 high, 1.74 low (band 5, step 25, code 8, 1.04 V)
-     - 2.65, 63.0°; 2.65 high, 2.65 low (band 2, step 48, code 4, 0.90 V)
-     - 1.80, 66.0°; 1.80 high, 1.80 low (band 1, step 48, code 4, 1.12 V)
+     - 1.87, 66.4°; 1.87 high, 1.87 low (band 2, step 30, code 5, 0.92 V)
+     - 2.42, 63.7°; 2.42 high, 2.42 low (band 2, step 33, code 5, 0.89 V)
+     - 1.52, 68.1°; 1.52 high, 1.73 low (band 5, step 21, code 7, 0.88 V)
+     - 1.94, 65.8°; 1.94 high, 2.20 low (band 4, step 21, code 7, 0.87 V)
+     - 2.35, 64.2°; 2.35 high, 2.35 low (band 0, step 42, code 4, 0.96 V)
+     - 2.86, 62.0°; 2.17 high, 2.86 low (band 0, step 43, code 4, 0.99 V)
    * - 11
-     - 2.62, 62.9°; 2.62 high, 2.62 low (band 5, step 32, code 7, 0.88 V)
-     - 2.31, 64.2°; 1.99 high, 2.31 low (band 4, step 35, code 7, 0.90 V)
-     - 2.34, 63.7°; 2.34 high, 2.54 low (band 8, step 21, code 11, 0.95 V)
-     - 2.35, 62.9°; 2.15 high, 2.35 low (band 7, step 22, code 11, 0.78 V)
-     - 2.88, 61.9°; 2.88 high, 2.88 low (band 3, step 44, code 5, 0.84 V)
-     - 2.30, 64.5°; 2.30 high, 2.30 low (band 2, step 45, code 5, 1.00 V)
+     - 1.62, 67.1°; 1.62 high, 1.94 low (band 3, step 31, code 5, 0.93 V)
+     - 2.06, 65.6°; 2.06 high, 2.46 low (band 3, step 31, code 5, 0.89 V)
+     - 1.45, 68.3°; 1.45 high, 1.62 low (band 7, step 20, code 8, 0.83 V)
+     - 1.93, 65.9°; 1.70 high, 1.93 low (band 6, step 22, code 8, 0.82 V)
+     - 2.09, 64.9°; 2.09 high, 2.09 low (band 1, step 42, code 4, 0.94 V)
+     - 2.56, 63.5°; 2.56 high, 2.56 low (band 1, step 43, code 4, 0.97 V)
    * - 12
-     - 2.60, 63.0°; 2.60 high, 2.60 low (band 6, step 31, code 8, 0.88 V)
-     - 2.26, 64.5°; 2.26 high, 2.26 low (band 5, step 31, code 8, 0.90 V)
-     - 2.20, 64.6°; 2.02 high, 2.37 low (band 10, step 21, code 12, 0.82 V)
-     - 2.00, 65.3°; 1.85 high, 2.00 low (band 8, step 20, code 13, 0.92 V)
-     - 2.95, 61.6°; 2.47 high, 2.95 low (band 3, step 45, code 6, 1.00 V)
-     - 2.69, 62.8°; 2.26 high, 2.69 low (band 3, step 45, code 6, 0.90 V)
+     - 1.96, 66.1°; 1.69 high, 1.96 low (band 4, step 28, code 7, 0.93 V)
+     - 2.12, 65.4°; 2.12 high, 2.12 low (band 4, step 32, code 6, 0.89 V)
+     - 1.56, 67.9°; 1.56 high, 1.71 low (band 8, step 18, code 10, 0.89 V)
+     - 1.69, 67.2°; 1.51 high, 1.69 low (band 7, step 21, code 9, 0.88 V)
+     - 1.88, 65.4°; 1.88 high, 2.32 low (band 2, step 42, code 4, 0.92 V)
+     - 2.85, 62.1°; 2.85 high, 2.85 low (band 2, step 40, code 5, 0.95 V)
    * - 13
-     - 2.55, 63.3°; 2.55 high, 2.55 low (band 7, step 31, code 9, 0.90 V)
-     - 2.16, 65.0°; 2.16 high, 2.39 low (band 6, step 29, code 9, 0.90 V)
-     - 1.48, 68.2°; 1.48 high, 1.58 low (band 12, step 19, code 14, 0.69 V)
-     - 1.94, 65.7°; 1.80 high, 2.08 low (band 10, step 21, code 13, 0.74 V)
-     - 2.69, 62.8°; 2.69 high, 2.69 low (band 4, step 45, code 6, 0.94 V)
-     - 2.58, 63.3°; 2.58 high, 2.58 low (band 4, step 44, code 6, 0.81 V)
+     - 1.74, 66.9°; 1.74 high, 1.74 low (band 6, step 29, code 7, 0.86 V)
+     - 2.10, 65.4°; 2.10 high, 2.10 low (band 5, step 29, code 7, 0.90 V)
+     - 1.56, 67.9°; 1.44 high, 1.56 low (band 10, step 17, code 12, 0.87 V)
+     - 1.78, 66.7°; 1.78 high, 1.94 low (band 9, step 18, code 11, 0.84 V)
+     - 2.08, 65.0°; 2.08 high, 2.08 low (band 3, step 40, code 5, 0.91 V)
+     - 2.56, 63.5°; 2.56 high, 2.56 low (band 3, step 40, code 5, 0.94 V)
    * - 14
-     - 2.72, 62.3°; 2.48 high, 2.72 low (band 8, step 28, code 11, 0.91 V)
-     - 1.95, 66.1°; 1.76 high, 1.95 low (band 7, step 30, code 10, 0.94 V)
-     - 1.88, 66.4°; 1.88 high, 1.88 low (band 13, step 17, code 15, 0.95 V)
-     - 1.30, 68.8°; 1.30 high, 1.30 low (band 11, step 19, code 15, 1.08 V)
-     - 2.86, 62.1°; 2.86 high, 2.86 low (band 5, step 42, code 7, 0.88 V)
-     - 1.87, 65.9°; 1.87 high, 1.87 low (band 4, step 41, code 7, 1.09 V)
+     - 1.74, 66.8°; 1.74 high, 1.95 low (band 7, step 26, code 8, 0.87 V)
+     - 2.28, 64.5°; 2.03 high, 2.28 low (band 6, step 25, code 9, 0.92 V)
+     - 1.43, 68.4°; 1.43 high, 1.53 low (band 12, step 16, code 13, 0.86 V)
+     - 1.79, 66.7°; 1.79 high, 1.92 low (band 11, step 16, code 13, 0.82 V)
+     - 2.18, 64.7°; 1.83 high, 2.18 low (band 3, step 39, code 6, 0.97 V)
+     - 2.31, 64.6°; 2.31 high, 2.31 low (band 4, step 41, code 5, 0.92 V)
 
 Over all six conditions, N = 8 to 14 and the three readings of the band step, the unity-gain
-frequency lies within 1.296 to 3.287 MHz, against 1.2 to 3.5 MHz, and the margin within 59.9 to
-68.8°, against at least 55°. A count either way moves the code by at most one step, and at
-ss and 125 °C, N = 14 the code stays at its top of 15 at every reading
-(doc/notes/band_step_resolution.rst). The lowest frequencies are the lock points half a band
-step from vdd/2 at ss: N = 14 at 125 °C in the flat top of band 11, and N = 13 at −40 °C near the
-V-to-I's knee in band 12, both with the pump code at or next to its top
-(doc/notes/bandwidth_half_step.rst). The margin to the floor at ss and 125 °C is 8%, after the
-pump reference was raised by 5.4% for the transistor loop (doc/notes/transistor_bandwidth_ss.rst),
-and the highest frequency, ff at −40 °C, N = 8, lies 6% under the ceiling. The lock time from
-reset, band search and the two 256-cycle counts of the band step included, is 21.86 to 22.51 µs,
-against 25 µs.
+frequency lies within 1.426 to 3.123 MHz, against 1.2 to 3.5 MHz, and the margin within 60.7 to
+68.4°, against at least 55°. A count either way moves the code by at most one step
+(doc/notes/band_step_resolution.rst), and the codes run from 3 (ff, N = 8) to 13 (ss and 125 °C,
+N = 14), so none reaches the top of 15. The lowest frequency is N = 14 at ss and −40 °C in band
+12, 19% over the floor, and the highest N = 8 at ff and 125 °C in band 0 with code 3, 11% under
+the ceiling, where one code is a third of the loop gain. The lock time from reset, band search and
+the two 256-cycle counts of the band step included, is 21.86 to 22.50 µs, against 25 µs.
 
 Jitter
 ------
@@ -494,109 +490,112 @@ with the gain of the extracted ring.
      - ff, −40 °C
      - ff, 125 °C
    * - ring, white
-     - 1.45
-     - 1.86
-     - 1.46
-     - 1.96
-     - 1.59
-     - 1.99
-   * - ring, flicker
-     - 1.97
-     - 1.81
-     - 1.82
+     - 2.08
      - 2.38
-     - 2.45
-     - 1.90
-   * - band-line filter resistors
-     - 0.60
-     - 0.46
-     - 0.64
-     - 0.55
-     - 0.60
-     - 0.47
-   * - bias and band mirrors
-     - 1.13
-     - 0.97
-     - 1.29
-     - 1.29
-     - 1.10
-     - 0.99
-   * - V-to-I and tuning mirrors
-     - 1.72
-     - 1.34
-     - 1.16
-     - 0.84
-     - 2.41
-     - 1.60
-   * - loop filter resistors
-     - 0.60
-     - 0.62
-     - 0.37
-     - 0.34
-     - 0.88
-     - 0.77
-   * - charge pump
-     - 0.72
-     - 0.74
-     - 0.53
-     - 0.51
-     - 0.91
-     - 0.80
-   * - total
-     - 3.38
-     - 3.26
-     - 3.04
-     - 3.54
-     - 4.19
-     - 3.55
-   * - band, code and vtune at N = 14
-     - 8, 11, 0.91 V
-     - 7, 10, 0.94 V
-     - 13, 15, 0.95 V
-     - 11, 15, 1.08 V
-     - 5, 7, 0.88 V
-     - 4, 7, 1.09 V
-   * - fc at N = 14 (MHz)
-     - 2.72
+     - 1.92
+     - 2.24
+     - 2.10
+     - 2.79
+   * - ring, flicker
+     - 3.40
+     - 2.00
+     - 2.75
      - 1.95
-     - 1.88
-     - 1.30
-     - 2.86
-     - 1.87
+     - 3.50
+     - 2.39
+   * - band-line filter resistors
+     - 1.42
+     - 0.77
+     - 1.33
+     - 0.81
+     - 1.08
+     - 0.97
+   * - bias and band mirrors
+     - 2.46
+     - 1.22
+     - 2.43
+     - 1.35
+     - 1.77
+     - 1.50
+   * - V-to-I and tuning mirrors
+     - 7.22
+     - 6.22
+     - 4.74
+     - 4.40
+     - 8.88
+     - 9.49
+   * - loop filter resistors
+     - 2.04
+     - 2.49
+     - 1.21
+     - 1.63
+     - 2.78
+     - 4.05
+   * - charge pump
+     - 1.37
+     - 1.67
+     - 0.93
+     - 1.28
+     - 1.59
+     - 2.06
+   * - total
+     - 9.06
+     - 7.71
+     - 6.62
+     - 5.91
+     - 10.49
+     - 11.29
+   * - band, code and vtune at N = 14
+     - 7, 8, 0.87 V
+     - 6, 9, 0.92 V
+     - 12, 13, 0.86 V
+     - 11, 13, 0.82 V
+     - 3, 6, 0.97 V
+     - 4, 5, 0.92 V
+   * - fc at N = 14 (MHz)
+     - 1.74
+     - 2.28
+     - 1.43
+     - 1.79
+     - 2.18
+     - 2.31
    * - κ of the whole ring (√s)
-     - 9.06×10⁻⁹
-     - 9.17×10⁻⁹
-     - 6.93×10⁻⁹
-     - 7.49×10⁻⁹
-     - 1.14×10⁻⁸
-     - 9.92×10⁻⁹
+     - 2.16×10⁻⁸
+     - 2.65×10⁻⁸
+     - 1.34×10⁻⁸
+     - 1.80×10⁻⁸
+     - 2.90×10⁻⁸
+     - 3.96×10⁻⁸
    * - L(1 MHz), free-running (dBc/Hz)
-     - −97.7
-     - −100.2
-     - −101.1
-     - −101.7
-     - −95.1
-     - −99.5
+     - −91.6
+     - −92.2
+     - −95.8
+     - −95.8
+     - −88.7
+     - −88.7
    * - 1/f³ corner (MHz)
-     - 3.4
-     - 1.4
+     - 2.1
+     - 0.7
+     - 2.0
+     - 0.6
      - 2.4
-     - 1.6
-     - 4.1
-     - 1.4
+     - 0.7
 
 These come from the model bench in the same run of ``bash .ci/run`` on a clean clone of revision
-afa2a87 (``signoff run signoff/lulring.toml``). Over the six conditions the worst estimate is
-4.19 ps at ff, −40 °C, against 15 ps (stretch 12 ps). The ring's flicker is the largest term at
-four of them, and its white noise, by under 5%, at tt and ff at 125 °C. The V-to-I comes next
-at tt and ff at −40 °C. The shared tuning path is three times a unit's length for that reason
+19e2b13 (``signoff run signoff/lulring.toml``). Over the six conditions the worst estimate is
+11.29 ps at ff, 125 °C, against 15 ps (stretch 12 ps). The V-to-I and tuning mirrors are the
+largest term at every condition, 4.40 to 9.49 ps: the seven-unit legs carry the shared tuning
+path's noise at 7/3 of its former gain, and the replica adds the noise of its own device, its
+resistors and its mirror, referred to vdd/2. On the ring with three tuning units the same bench
+gave 3.04 to 4.19 ps, with the ring's flicker the largest term (doc/notes/band_hold_drift.rst). The
+shared tuning path is three times a unit's length for its flicker
 (doc/notes/tuning_path_flicker.rst). The estimate with the loop forced to the 1.2 MHz bandwidth
 floor has not been run on the extracted ring.
 
 .. image:: phase_noise.png
 
-Closed-loop phase noise by source at ff, −40 °C, the worst of the six conditions (drawn by
-doc/phase_noise.py from the model bench's phase_noise.txt in the CI run of afa2a87, an estimate from simulated device noise, with the ring's device noise read on its
+Closed-loop phase noise by source at ff, 125 °C, the worst of the six conditions (drawn by
+doc/phase_noise.py from the model bench's phase_noise.txt in the CI run of 19e2b13, an estimate from simulated device noise, with the ring's device noise read on its
 schematic and its gain on the extracted ring).
 
 
@@ -668,8 +667,8 @@ band step. Both values are kept in model/control.py (ICP_SCALES).
      - Auto code
    * - bare ring
      - pll_core
-     - 168
-     - round(21 N / STEP)
+     - 123
+     - round(15.375 N / STEP)
    * - supply-regulated ring
      - pll_core_regulated
      - 212
@@ -677,8 +676,8 @@ band step. Both values are kept in model/control.py (ICP_SCALES).
 
 The controller is placed and routed by the kit's stock OpenROAD flow scripts for sky130hd, run by
 flow/run.sh with flow/config.mk and flow/constraint.sdc in build/flow (or in the run folder of the
-flow bench). ref_clk is constrained at 20 ns. fb_clk is constrained at 5.08 ns, the drawn ring's
-top band at ff (1311.1 MHz) divided by 8 with 20% margin, and the two clocks are asynchronous,
+flow bench). ref_clk is constrained at 20 ns. fb_clk is constrained at 4.66 ns, the drawn ring's
+top band at ff (1430.8 MHz) divided by 8 with 20% margin, and the two clocks are asynchronous,
 because fb_clk reaches the ref_clk domain only through the Gray code's synchroniser. The bus
 inputs and all outputs are given 20% of the reference period outside the block. Synthesis maps
 without ABC, and the flow repairs setup and hold at the slow corner (ss_100C_1v60) and the fast
@@ -687,27 +686,27 @@ corner (ff_n40C_1v95) together, with a hold margin of 0.1 ns. Cell and net delay
 
 The flow bench (flow/run.sh) hardens the controller once at each ICP_SCALE, side by side in its
 own folders with one core each, and the rows take the worst figure of the two. The figures below
-come from one run of ``bash flow/run.sh`` at revision 7303a1b, which took 7.6 minutes of wall time
-on two cores. The slacks are timed on the routed layout with OpenRCX parasitics, one corner at a
+come from the flow bench in the clean-clone CI run of revision 19e2b13, which took 8.1 minutes of
+wall time on two cores. The slacks are timed on the routed layout with OpenRCX parasitics, one corner at a
 time, and include the recovery and removal checks of the reset synchronisers' outputs.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - ICP_SCALE 168, slow, ss_100C_1v60
-     - ICP_SCALE 168, fast, ff_n40C_1v95
+     - ICP_SCALE 123, slow, ss_100C_1v60
+     - ICP_SCALE 123, fast, ff_n40C_1v95
      - ICP_SCALE 212, slow
      - ICP_SCALE 212, fast
    * - setup slack, worst path group
-     - 2.00 ns (fb_clk)
-     - 4.10 ns (fb_clk)
-     - 1.74 ns (fb_clk)
-     - 4.04 ns (fb_clk)
+     - 1.38 ns (fb_clk)
+     - 3.61 ns (fb_clk)
+     - 1.31 ns (fb_clk)
+     - 3.63 ns (fb_clk)
    * - hold slack, worst path group
-     - 0.28 ns (removal)
-     - 0.12 ns (removal)
      - 0.30 ns (removal)
+     - 0.15 ns (removal)
+     - 0.32 ns (removal)
      - 0.15 ns (removal)
    * - derate on cell and net delays, early and late
      - 5%
@@ -715,14 +714,14 @@ time, and include the recovery and removal checks of the reset synchronisers' ou
      - 5%
      - 5%
    * - standard cells, without tap and fill cells
-     - 1,570, of which 190 flip-flops
+     - 1,553, of which 190 flip-flops
      -
      - 1,605, of which 190 flip-flops
      -
    * - cell area with tap cells
-     - 15,758 µm², 41% of a 38,827 µm² core
+     - 15,844 µm², 41% of a 39,007 µm² core
      -
-     - 16,029 µm², 40% of a 39,823 µm² core
+     - 16,072 µm², 40% of a 39,823 µm² core
      -
    * - violations after detailed routing
      - 0
@@ -730,10 +729,11 @@ time, and include the recovery and removal checks of the reset synchronisers' ou
      - 0
      -
 
-The worst setup path is the fb_clk domain's counter and Gray register. The count path from the
-synchroniser's second flop to the sequencer has 8.30 ns of slack at the slow corner (a scratch
-report on the same routed database), where both flops on the falling edge had missed by 1.10 ns
-before routing (doc/notes/count_synchroniser_half_period.rst).
+The worst setup path is the fb_clk domain's counter and Gray register, whose period fell from
+5.08 to 4.66 ns with the ring's faster top band. The count path from the synchroniser's second flop
+to the sequencer had 8.30 ns of slack at the slow corner in a scratch report on the routed database
+of revision 7303a1b, where both flops on the falling edge had missed by 1.10 ns before routing
+(doc/notes/count_synchroniser_half_period.rst).
 
 Ring oscillator (ring_vco)
 --------------------------
@@ -745,14 +745,22 @@ inverter switches and switched on their drain side:
 
 * a floor leg of two units,
 * four band legs of 1, 2, 4 and 8 units, selected by ``band0`` to ``band3``,
-* a tuning leg of three units on the tuning lines.
+* a tuning leg of seven units on the tuning lines.
 
 A stage therefore carries (2 + band) units of band current plus the tuning current. The band and
 floor units take their gate lines (vnb, vpb) from a reference current set by the vgs of xnm1 across
-16 resistor units. The tuning lines (vnt, vpt) come from a source-degenerated NMOS on 4 of the same
-resistor units, through mirrors of two units into the three-unit tuning legs. Band step and tuning
-span both scale as one over the sheet resistance, so the overlap of adjacent bands holds over the
-corners. Both band lines pass through a 600 kΩ, 10 pF low-pass filter (27 kHz), which removes the
+16 resistor units. The tuning lines (vnt, vpt) come from a source-degenerated NMOS (xnvt) on 4 of
+the same resistor units, through mirrors of two units into the seven-unit tuning legs. A replica of
+xnvt and its resistors (xnvr, xrrep), with its gate on vcm, takes the V-to-I's current at vtune =
+vdd/2 out of its drain node again through a PMOS mirror, so that the tuning current at the middle
+of the window is that of two bleed devices on the band line (xnbleed), and the vgs of xnvt, which
+falls by about 0.2 V from −40 to 125 °C, moves only the bottom of the window. vcm is vdd/2 from two
+600 kΩ resistors, filtered near 80 kHz, so the middle of the window follows the supply. Band step
+and tuning span both scale as one over the sheet resistance, so the overlap of adjacent bands holds
+over the corners. A band tunes over about ten band steps a volt, 8.9 to 12.7 at 700 MHz over the
+corners and temperatures (the ring bench's kvco_700_mhz_per_v over the band step there), so the band
+held after calibration still reaches its target when the die or the supply moves (Temperature
+drift, below). Both band lines pass through a 600 kΩ, 10 pF low-pass filter (27 kHz), which removes the
 noise of the reference from the band current. The filters are bypassed while ``en`` is low or
 ``hold`` is high, so the lines have settled before the band search and stay settled through it.
 
@@ -770,7 +778,7 @@ Ports
      - 1.8 V ±5%
    * - vtune
      - input
-     - tuning voltage, 0.5 V to vdd − 0.5 V, 24 to 43 fF
+     - tuning voltage, 0.5 V to vdd − 0.5 V
    * - band0 to band3
      - input
      - band code, band0 is the least significant bit
@@ -787,24 +795,30 @@ Ports
      - output
      - ring output, to divider clk and clock_buffer osc
 
-The vtune capacitance comes from an ac run at tt (scratch run of the schematic) and falls from
-43 fF at 0.5 V to 24 fF at 1.3 V, because the degenerated input device follows its gate.
+vtune drives the gate of xnvt alone. On the ring with three tuning units, before the replica was
+added, an ac run at tt (scratch run of the schematic) gave 43 fF at 0.5 V falling to 24 fF at
+1.3 V, because the degenerated input device follows its gate. xnvt and its resistors are unchanged,
+but that run has not been repeated on the present ring.
 
 Operation
 ~~~~~~~~~
 
 With ``en`` low every leg switch is open, the reference and the V-to-I are cut, and the nodes are
-held by small reset devices. The ring then draws leakage only (2 nA at tt, 53 nA at ss). When ``en``
-rises the reference starts within 320 ns, and with ``hold`` high the band lines settle within about
-1 µs of that at the slowest corner (ss, −40 °C). A band step under ``hold`` settles to 0.01% within
-20 ns. When ``hold`` falls the filters come in and the frequency moves by at most 0.15%. These
-figures come from scratch runs of the schematic at vdd/2, enable runs at band 9 (tt, ss at 125 °C
-and −40 °C, ff at −40 °C) and band steps from 8 to 9 (tt, ss at −40 °C).
+held by small reset devices. The vcm divider stays on, 1.5 µA at 1.8 V, so that vcm has settled
+through its 80 kHz filter when ``en`` rises. On the ring with three tuning units, before the replica
+and the divider were added, the disabled ring drew leakage only (2 nA at tt, 53 nA at ss), the
+reference started within 320 ns of ``en`` rising, and with ``hold`` high the band lines settled
+within about 1 µs of that at the slowest corner (ss, −40 °C). A band step under ``hold`` settled to
+0.01% within 20 ns, and when ``hold`` fell the filters came in and moved the frequency by at most
+0.15%. These figures come from scratch runs of that schematic at vdd/2, enable runs at band 9 (tt,
+ss at 125 °C and −40 °C, ff at −40 °C) and band steps from 8 to 9 (tt, ss at −40 °C), and have not
+been repeated on the present ring. The start deck (Operation, under Loop) follows the same
+sequence on the present extracted ring.
 
 Devices
 ~~~~~~~
 
-.. list-table:: Device classes, currents at tt from an operating-point run of the schematic
+.. list-table:: Device classes, currents at tt from a scratch transient of the schematic, band 8, vtune 0.5, 0.9 and 1.3 V
    :header-rows: 1
 
    * - Device
@@ -812,44 +826,61 @@ Devices
      - Number
      - Current at tt
    * - inverter switches xnsw, xpsw
-     - 12/0.15, 24/0.15
+     - 8/0.15, 16/0.15
      - one pair a stage
-     - 417 µA a side during an edge at 700 MHz
+     - 110, 134 and 153 µA average; at 698 MHz (band 0, 0.9 V) 0.34 mA (NMOS) and 0.29 mA (PMOS)
+       at the peak of an edge
    * - tap inverter xntap, xptap
      - 1.5/0.15, 3/0.15
      - one pair a stage
-     -
+     - 11 to 15 µA average
    * - NMOS unit
      - 1.0/0.35
-     - 20 a stage, 1 in xnnr, 2 in xnvtd
-     - 32.8 µA
+     - 24 a stage (17 band and floor, 7 tuning), 1 in xnnr
+     - band unit 10.7, 9.0 and 7.7 µA average, 39 µA peak
    * - PMOS unit
      - 3.0/0.35
-     - 20 a stage, 7 in the reference and tuning mirrors
-     - 34.4 µA
-   * - drain switches, per unit
-     - 0.7/0.15 (NMOS), 1.5/0.15 (PMOS)
+     - 24 a stage (17 band and floor, 7 tuning), 3 in the reference
+     - band unit 9.7, 8.3 and 8.2 µA average, 33 µA peak
+   * - drain switches
+     - 0.7/0.15 (NMOS) and 1.5/0.15 (PMOS) a unit, tuning legs 2 × 2.45 and 4 × 2.625
      - one a leg
-     -
-   * - tuning leg, three units
+     - their leg's
+   * - tuning leg, seven units
      - as the units
      - one a side a stage
-     - 23, 80 and 162 µA at vtune 0.5, 0.9 and 1.3 V
+     - NMOS 2.2, 43 and 76 µA, PMOS 12, 50 and 70 µA average
    * - xnm1, reference device
-     - 0.42/0.5
+     - 1.68/0.5
      - 1
-     - 20 µA, twice ibias
-   * - xrref, xrdeg, resistor unit
+     - 18.3 µA, about 11 µA/µm
+   * - xrref, xrdeg, xrrep, resistor unit
      - 1.41/4.2 res_high_po, about 1.25 kΩ
-     - 27 and 4
-     - 32 µA in xrref
+     - 16, 4 and 4
+     - 42 µA in xrref
    * - xnvt, V-to-I
      - 20/0.5
      - 1
-     - 1 to 94 µA over the window, with 12 µA of bleed beside it
+     - 0.8, 37 and 94 µA
+   * - xnvr, replica of xnvt, gate on vcm
+     - 20/0.5
+     - 1
+     - 36 µA at every vtune, taken out of vt_d by xpvrm0 and xpvrm1
+   * - xnbleed0, xnbleed1, bleed on the band line
+     - 2.4/3
+     - 2
+     - 18.8 µA each
+   * - xrcm_top, xrcm_bottom, vcm divider
+     - 0.35/600 res_high_po, 600 kΩ
+     - 2
+     - 1.5 µA, vcm 0.900 V
    * - band line filters
      - 0.35/600 res_high_po and 12 gates of 10/10
      - one a line
+     -
+   * - vcm filter
+     - 8 gates of 10/10, 4 on each rail
+     - 1
      -
    * - vnb bypass gate
      - 20/0.15 both devices
@@ -860,16 +891,22 @@ Devices
      - 1
      -
 
+The currents come from scratch transients of the schematic ring with the bias cell at tt, 25 °C
+and 1.8 V, band 8, hold high for the first 1 µs and low after, with 0 V sense sources on the
+first stage's devices. Stage currents are averages over whole cycles of the last 100 ns, and the
+reference and V-to-I currents are dc. The schematic ring runs at 1155, 1376 and 1567 MHz in band 8
+at the three vtune points, because it carries no wiring; 700 MHz lies in band 0 at 0.9 V. The ring
+draws 0.86, 1.08 and 1.33 mA from vdd there.
+
 Band plan
 ~~~~~~~~~
 
 The ring's range rows run at both ends of the temperature range at every corner, because the
 slow ring is slowest cold and the bias spreads with temperature. The figures below are from the
-extracted ring, re-centred for its drawn wiring, with the bias cell feeding ibias and the clock
-buffer and divider as schematics. They come from the ring bench in one run of ``bash .ci/run`` on
-a clean clone of revision afa2a87 (``signoff run signoff/lulring.toml``), extracted ring, other
-blocks schematic. Each corner keeps its supply and its resistor and capacitor corner at both
-temperatures.
+extracted ring, with the bias cell feeding ibias and the clock buffer and divider as schematics.
+They come from the ring bench in one run of ``bash .ci/run`` on a clean clone of revision 19e2b13
+(``signoff run signoff/lulring.toml``). Each corner keeps its supply and its resistor and capacitor
+corner at both temperatures.
 
 .. list-table:: Band plan figures, ring bench, ``signoff sim signoff/lulring.toml ring --corner C --at temp=T``, extracted ring, other blocks schematic
    :header-rows: 1
@@ -882,40 +919,40 @@ temperatures.
      - ff, −40 °C
      - ff, 125 °C
    * - f_low_mhz (band 0, vtune 0.5 V)
-     - 210.9
-     - 233.8
-     - 172.7
-     - 202.4
-     - 255.1
-     - 268.6
+     - 221.6
+     - 158.3
+     - 221.7
+     - 170.9
+     - 185.0
+     - 175.1
    * - f_high_mhz (band 15, vtune vdd − 0.5 V)
-     - 1007.3
-     - 1017.3
-     - 767.0
-     - 807.1
-     - 1309.4
-     - 1268.0
+     - 1094.5
+     - 1080.0
+     - 827.4
+     - 850.8
+     - 1430.8
+     - 1351.0
    * - band 0 at vdd/2 (MHz)
-     - 278
-     - 317
-     - 211
-     - 257
-     - 365
-     - 389
+     - 388
+     - 396
+     - 310
+     - 337
+     - 485
+     - 458
    * - band 15 at vdd/2 (MHz)
-     - 971
-     - 998
-     - 743
-     - 793
-     - 1258
-     - 1243
+     - 1000
+     - 1012
+     - 770
+     - 805
+     - 1291
+     - 1256
    * - worst overlap_pct
-     - 48.6
-     - 33.2
-     - 37.2
-     - 24.5
-     - 55.1
-     - 38.3
+     - 80.9
+     - 79.9
+     - 75.6
+     - 77.7
+     - 83.8
+     - 80.1
    * - tuning_monotonic
      - 1
      - 1
@@ -924,79 +961,144 @@ temperatures.
      - 1
      - 1
    * - band for 700 MHz, as the controller chooses it, and its vtune
-     - 8, 0.92 V
-     - 7, 0.96 V
-     - 13, 0.98 V
-     - 11, 1.11 V
-     - 5, 0.86 V
-     - 4, 1.13 V
+     - 7, 0.87 V
+     - 6, 0.92 V
+     - 12, 0.87 V
+     - 11, 0.82 V
+     - 3, 0.99 V
+     - 4, 0.90 V
    * - gain over 50 mV above that vtune (MHz/V)
-     - 163
-     - 104
-     - 78
-     - 44
-     - 265
-     - 126
+     - 459
+     - 432
+     - 229
+     - 244
+     - 716
+     - 785
 
 .. csv-table:: Band frequencies in MHz at vdd/2, same runs
    :header: "Band", "tt, −40 °C", "tt, 125 °C", "ss, −40 °C", "ss, 125 °C", "ff, −40 °C", "ff, 125 °C"
 
-   0, 278, 317, 211, 257, 365, 389
-   1, 336, 379, 257, 306, 439, 465
-   2, 394, 439, 303, 355, 512, 538
-   3, 448, 494, 346, 398, 582, 607
-   4, 503, 549, 388, 443, 651, 676
-   5, 553, 599, 427, 482, 716, 739
-   6, 603, 650, 466, 522, 781, 802
-   7, 650, 695, 501, 557, 841, 860
-   8, 697, 742, 538, 594, 903, 920
-   9, 740, 783, 570, 626, 959, 972
-   10, 784, 824, 603, 658, 1015, 1024
-   11, 824, 861, 633, 686, 1066, 1071
-   12, 863, 899, 663, 716, 1119, 1119
-   13, 900, 933, 691, 742, 1166, 1161
-   14, 937, 967, 718, 769, 1214, 1205
-   15, 971, 998, 743, 793, 1258, 1243
+   0, 388, 396, 310, 337, 485, 458
+   1, 437, 450, 348, 378, 550, 526
+   2, 487, 503, 386, 418, 615, 594
+   3, 534, 552, 422, 456, 677, 658
+   4, 581, 602, 458, 494, 739, 722
+   5, 625, 647, 491, 528, 798, 781
+   6, 669, 692, 524, 562, 856, 840
+   7, 710, 734, 555, 593, 911, 895
+   8, 753, 776, 587, 626, 967, 950
+   9, 791, 814, 616, 654, 1017, 999
+   10, 830, 851, 645, 683, 1069, 1048
+   11, 866, 885, 671, 708, 1116, 1092
+   12, 902, 920, 698, 735, 1163, 1138
+   13, 935, 952, 722, 759, 1207, 1178
+   14, 969, 983, 747, 783, 1251, 1219
+   15, 1000, 1012, 770, 805, 1291, 1256
 
-The range is met at every condition: band 0 at 0.5 V lies at or under 269 MHz and band 15 at
-vdd − 0.5 V at or over 767 MHz (ss, −40 °C), against 400 and 700 MHz. The vdd/2 points no longer
-hold the margins planned in What changed in SKY130 (band 15 at least 800 MHz at ss, band 0 at most
-350 MHz at ff): band 15 at vdd/2 gives 743 to 793 MHz at ss, and band 0 at vdd/2 365 to 389 MHz
-at ff. The worst overlap of adjacent bands is 24.5%, between bands 13 and 14 at ss and 125 °C,
-against at least 20%.
+The range is met at every condition: band 0 at 0.5 V lies at or under 222 MHz and band 15 at
+vdd − 0.5 V at or over 827 MHz (ss, −40 °C), against 400 and 700 MHz. The vdd/2 points do not hold
+the margins planned in What changed in SKY130 (band 15 at least 800 MHz at ss, band 0 at most
+350 MHz at ff): band 15 at vdd/2 gives 770 to 805 MHz at ss, and band 0 at vdd/2 458 to 485 MHz at
+ff. The wide tuning covers both, because band 0 reaches 185 MHz at 0.5 V at ff and band 15
+827 MHz at vdd − 0.5 V at ss. The worst overlap of adjacent bands is 75.6%, between bands 13 and 14
+at ss and −40 °C, against at least 20%.
 
 The controller ends its search by counting the searched band and its upper neighbour at vdd/2
 and keeping the closer of the two, so the lock point lies within half a band step of vdd/2, and
-each half of a band must cover half a step. Cold the extracted ring's tuning curves are convex,
-as on the schematic (doc/notes/band_choice_knee.rst): at ss and −40 °C the upper half of band 13
-gains 76 MHz/V against 52 MHz/V in its lower half. Hot they flatten in their upper half: at tt and
-125 °C band 7 gains 86 MHz/V in its upper half against 124 MHz/V in its lower half. In the ring
-tables that the model bench fitted at ss, the smaller half of a band covers at least 0.61 of a
-band step (upper half, 125 °C) and 0.63 of a step (lower half, −40 °C). The upper half alone,
-which an earlier search used, falls short of a whole step at 125 °C by up to 1.7% at tt, 2.4% at
-ss and 1.5% at ff, and its lock points left the window (doc/notes/band_upper_half_hot.rst).
+each half of a band must cover half a step and the drift that follows calibration. Over every
+band and condition of the table the lower half of a band, from 0.5 V to vdd/2, covers at least
+1.79 band steps (band 14 at ss and −40 °C), and the upper half at least 2.14 (band 13 at ss and
+125 °C), with the step taken between the band's vdd/2 point and its neighbour's.
 
 .. image:: tuning_curves.png
 
 Tuning curves of the sixteen bands at tt, ss and ff, each at −40 and 125 °C (drawn by
-doc/plots.py from the ring bench of the clean-clone CI run of afa2a87, extracted ring), with the output range
-shaded.
+doc/plots.py from the ring bench of the clean-clone CI run of 19e2b13, extracted ring), with the
+output range shaded.
 
 Temperature drift
 ~~~~~~~~~~~~~~~~~
 
-At tt the loop may lock at −40 °C and the chip then heat to 125 °C with the band frozen, or the
-other way round. The drift bench chooses as the controller does, the closer of the searched
-band and its upper neighbour at vdd/2: band 8 at −40 °C (697.4 MHz) and band 7 at 125 °C, the same
-bands as the highest at or below 700 MHz. At the other extreme, 700 MHz
-lies 0.54% inside the window of the band chosen cold and 1.27% inside the window of the band chosen
-hot, so drift_margin_pct is 0.54%, against at least 0%, and the row is met. The margin is small
-(doc/notes/band_drift_upper_half.rst). The band chosen cold runs at 742.4 MHz at vdd/2 at 125 °C, a
-drift of +379 ppm/°C. These come from the ring_drift bench in one run of ``bash .ci/run`` on a
-clean clone of revision 000f856 (``signoff run signoff/lulring.toml``), extracted ring, other
-blocks schematic, at tt only.
+The controller chooses the band once, in the calibration after reset, and holds it. The die may
+then warm or cool over −40 to 125 °C and the supply move over 1.71 to 1.89 V, and the held band
+must still reach N × 50 MHz inside the tuning window. The band hold bench (benches/band_hold.py,
+row band_hold_margin) chooses the band for N = 8 to 14 at one temperature and supply as the
+controller does, by its binary search at vdd/2 and the closer of the searched band and its upper
+neighbour, and measures that band's window, vtune 0.5 V to vdd − 0.5 V, at another. It makes ten
+moves at each corner: between the two temperature ends both ways and from 25 °C to each end at the
+corner's supply, and from calibration at 1.8 V to 1.71 V and to 1.89 V at −40, 25 and 125 °C. Each
+corner keeps its resistor and capacitor corner. A case's margin is the distance of N × 50 MHz
+inside the window as a share of N × 50 MHz (negative outside), and each figure below is the worst
+over N = 8 to 14. They come from the band hold bench in one run of ``bash .ci/run`` on a clean clone
+of revision 19e2b13 (``signoff run signoff/lulring.toml``), extracted ring, other blocks schematic.
+The bench writes every case to band_hold_cases.txt in its run folder.
 
-The unit current over temperature has not been read on the re-centred, extracted ring.
+.. list-table:: Margin of N × 50 MHz inside the held band's window (%), worst over N = 8 to 14, band hold bench, extracted ring
+   :header-rows: 1
+
+   * - Move
+     - tt
+     - ss
+     - ff
+   * - calibrated at −40 °C, run at 125 °C
+     - 17.60
+     - 6.14
+     - 25.22
+   * - calibrated at 125 °C, run at −40 °C
+     - 16.97
+     - 6.03
+     - 29.28
+   * - calibrated at 25 °C, run at −40 °C
+     - 16.97
+     - 6.03
+     - 33.36
+   * - calibrated at 25 °C, run at 125 °C
+     - 16.30
+     - 8.43
+     - 25.22
+   * - −40 °C, calibrated at 1.8 V, run at 1.71 V
+     - 10.19
+     - 2.84
+     - 17.80
+   * - −40 °C, calibrated at 1.8 V, run at 1.89 V
+     - 14.43
+     - 7.27
+     - 29.28
+   * - 25 °C, calibrated at 1.8 V, run at 1.71 V
+     - 7.44
+     - 4.63
+     - 18.57
+   * - 25 °C, calibrated at 1.8 V, run at 1.89 V
+     - 24.84
+     - 8.75
+     - 30.64
+   * - 125 °C, calibrated at 1.8 V, run at 1.71 V
+     - 7.84
+     - 2.74
+     - 16.25
+   * - 125 °C, calibrated at 1.8 V, run at 1.89 V
+     - 22.41
+     - 12.37
+     - 30.95
+   * - hold_margin_pct, the worst of all
+     - 7.44
+     - 2.74
+     - 16.25
+   * - worst case, and the window of its band at the run point
+     - N = 14, band 6, 524.1 to 752.1 MHz
+     - N = 14, band 9, 561.0 to 719.2 MHz
+     - N = 14, band 4, 465.3 to 813.8 MHz
+
+Every case holds, against at least 0%. The worst case at every corner is N = 14 calibrated at 1.8 V
+and run at 1.71 V: at 25 °C at tt and at 125 °C at ss and ff. Of the temperature moves the worst is
+6.03% at ss, N = 14 calibrated at 125 °C or at 25 °C and run at −40 °C, in band 11.
+
+The drift bench (benches/ring_drift.sp, row band_temperature_drift) makes the same temperature
+moves at tt for 700 MHz alone. It keeps band 7 at −40 °C (711.1 MHz at vdd/2) and band 6 at
+125 °C, and 700 MHz lies 17.74% inside the window of the band chosen cold when run hot and 17.15%
+inside the window of the band chosen hot when run cold, so drift_margin_pct is 17.15%. Band 7 runs
+at 732.1 MHz at vdd/2 at 125 °C, a drift of +177 ppm/°C (drift_ppm_per_c). These come from the
+ring_drift bench in the same CI run, at tt only.
 
 Design by the κ procedure
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1022,7 +1124,8 @@ where I is the starved current of one side during an edge, Vov the overdrive of 
 current needed for a given frequency. The current was raised until the gates took about a fifth of
 the share, within the 2.0 mW budget. The table holds the hand estimate at 700 MHz, with the band and
 vtune of the ring bench at each corner and the unit currents and overdrives of an operating-point
-run of the schematic.
+run of the schematic, made on the schematic ring with three tuning units before it was drawn and
+not redone since. The present ring's κ, with the noise of its shared paths, is in Jitter above.
 
 .. list-table:: Gate-level κ at 700 MHz, hand estimate from the step 3 expression
    :header-rows: 1
@@ -1077,18 +1180,23 @@ Further changes come from the kit:
 * The long PMOS devices need a vsg of 1.1 to 1.4 V, so no node can sit under a PMOS diode and
   still carry a degeneration voltage. The tuning mirror is held up by a level shifter, and the
   reference senses a vgs with a gain stage instead of a follower (ring_pmos_headroom.rst).
-* The reference voltage is the vgs of xnm1 at about 48 µA/µm, which rises with temperature nearly
-  as fast as res_high_po, so the band current is flat over temperature. xnm1 takes a fixed current
-  from ibias, because fed from the loop it let the reference latch (ring_reference_latch.rst), and
-  ref_b carries 4 pF to keep the loop stable without the filter capacitors
-  (ring_reference_oscillation.rst).
+* The reference voltage is the vgs of xnm1 at about 11 µA/µm, where it falls with temperature, so
+  the band unit current falls by about 7% from −40 to 125 °C and takes out part of the ring's own
+  speed-up (band_hold_drift.rst). xnm1 takes a fixed current from ibias, because fed from the loop
+  it let the reference latch (ring_reference_latch.rst), and ref_b carries 4 pF to keep the loop
+  stable without the filter capacitors (ring_reference_oscillation.rst).
+* A band held after calibration must reach its target after the die or the supply moves, so a band
+  tunes over about ten band steps a volt, and the V-to-I is referred to vdd/2 by a replica, which
+  takes xnvt's falling vgs out of the middle of the window (band_hold_drift.rst).
 * vnb sits near 1 V, where a small transmission gate hardly conducts at ss and −40 °C. The vnb
   bypass is 20 µm wide on both devices (ring_band_line_bypass.rst).
 
-On the schematic before the ring was drawn, the gain near 700 MHz spread from 114 MHz/V at ss to
+On the schematic with three tuning units, before the ring was drawn, the gain near 700 MHz spread
+from 114 MHz/V at ss to
 323 MHz/V at ff (ring bench, schematic), because the V-to-I follows the sheet resistance and the
 window, and the ring's frequency per unit of current differs between corners. On the extracted
-ring the spread is 44 to 211 MHz/V (Band plan above). The loop must be designed for that spread.
+ring with seven tuning units the spread is 229 to 785 MHz/V (Band plan above). The loop must be
+designed for that spread.
 
 Verification
 ~~~~~~~~~~~~
@@ -1111,6 +1219,13 @@ searches the band at vdd/2 as the controller does, binary over four bits and the
 upper neighbour, and then measures the window of that band at the other temperature. It prints
 drift_margin_pct, the worse of the two distances of 700 MHz inside the window as a share of
 700 MHz (negative outside), and drift_ppm_per_c at the cold band and vdd/2.
+
+The band hold bench (benches/band_hold.py) runs the same ring, load and drive as the ring bench.
+At each calibration point it runs the controller's binary search and the closer-neighbour choice
+at vdd/2 for N = 8 to 14, and at each run point it measures the chosen bands at vtune = 0.5 V and
+vdd − 0.5 V, in one ngspice run a point. It prints hold_margin_pct, temperature_margin_pct,
+supply_margin_pct, the worst margin of each of the ten moves as MOVE_pct, and the worst case's
+N, band, points and window as worst_*. A corner takes 5 to 8 minutes on one core.
 
 Layout
 ~~~~~~
@@ -1135,35 +1250,41 @@ simulation time and moves band 15 by 0.03% (doc/notes/extracted_ring_run_time.rs
 
 doc/ring_layout.py draws the plot from that GDS with the klayout module.
 
-.. list-table:: Drawn ring, from signoff run signoff/ring_vco.toml (extracted layout, capacitance only)
+.. list-table:: Drawn ring, from signoff run signoff/ring_vco.toml in the clean-clone CI run of 19e2b13 (extracted layout, capacitance only)
    :header-rows: 1
 
    * - Figure
      - Value
    * - area (ring_vco.area_um2)
-     - 39,028 µm², about 69 × 308 µm
+     - 47,925 µm², about 129 × 371 µm
    * - devices
-     - 536 in Magic's netlist, 278 once parallel units are merged
+     - 479 matched by LVS, 336 in the simulated netlist once parallel units are merged
    * - DRC, KLayout deck and Magic
      - no errors
    * - LVS
      - match
    * - extracted capacitance, all nets
-     - 3.7 pF
+     - 4.7 pF
    * - each ring node n1 to n5
      - 27 to 31 fF
    * - band lines vnb and vpb
-     - 296 and 281 fF
+     - 350 and 324 fF
    * - tuning lines vnt and vpt
-     - 122 and 136 fF
+     - 163 and 181 fF
+   * - vcm
+     - 110 fF
 
-The wiring slowed the ring to 0.57 of the schematic, so the ring was re-centred for it
+The seven-unit tuning legs, the replica and the vcm divider with its capacitors made the block 23%
+larger than the three-unit ring's 39,028 µm². The capacitances are the sums of the extracted
+capacitors on each net in build/gds/ring_vco.spice of that run.
+
+The wiring slows the ring to 0.55 to 0.58 of the schematic, so the ring was re-centred for it
 (doc/notes/ring_drawn_wiring.rst): 16 reference resistor units in place of 27, a 3:2 tuning mirror,
 and inverters of 8 and 16 µm in place of 12 and 24 µm. The ring_alone bench (benches/ring_alone.sp)
 runs the ring with the bias cell, loaded by the input of its buffer and divider, in band 15 at
 vtune = vdd − 0.5 V.
 
-.. list-table:: Band 15 at vdd − 0.5 V, ring_alone, signoff run signoff/ring_vco.toml on a clean clone of 69fd64e (extracted) and signoff sim --schematic (schematic, re-centred ring, no wire estimates)
+.. list-table:: Band 15 at vdd − 0.5 V, ring_alone, signoff run signoff/ring_vco.toml in the clean-clone CI run of 19e2b13 (extracted) and signoff sim --schematic of the same revision (schematic, no wire estimates)
    :header-rows: 1
 
    * - Corner
@@ -1171,29 +1292,29 @@ vtune = vdd − 0.5 V.
      - Schematic, MHz
      - Ratio
    * - tt, −40 °C
-     - 1008.5
-     - 1786.0
-     - 0.565
+     - 1095.4
+     - 1946.2
+     - 0.563
    * - tt, 125 °C
-     - 1018.4
-     - 1781.8
-     - 0.572
+     - 1079.9
+     - 1916.7
+     - 0.563
    * - ss, −40 °C, 1.71 V
-     - 767.5
-     - 1345.3
-     - 0.571
-   * - ss, 125 °C, 1.71 V
-     - 808.0
-     - 1421.2
+     - 828.2
+     - 1455.7
      - 0.569
+   * - ss, 125 °C, 1.71 V
+     - 851.1
+     - 1519.4
+     - 0.560
    * - ff, −40 °C, 1.89 V
-     - 1311.1
-     - 2390.4
-     - 0.548
+     - 1431.3
+     - 2620.9
+     - 0.546
    * - ff, 125 °C, 1.89 V
-     - 1269.0
-     - 2144.4
-     - 0.592
+     - 1350.4
+     - 2312.0
+     - 0.584
 
 ring_range_high (at least 700 MHz) is met at every corner on the extracted ring. The figures of
 Closed loop at the typical corner, Loop gain over corners, Jitter, Band plan, Temperature drift and
@@ -1205,12 +1326,12 @@ Duty cycle
 
 The duty bench (benches/duty.sp) reads two bands of each sample at vdd/2, band 8 and the band that
 band 8 puts nearest 400 MHz, and fits them to the sample's band formula, a vdd/2 period of
-``t0 + t1/(b + 4.2)`` in band b. At each output frequency from 400 to 700 MHz in 50 MHz steps it
+``t0 + t1/(b + 6.5)`` in band b, with vtune counted at about ten band steps a volt. At each output frequency from 400 to 700 MHz in 50 MHz steps it
 takes the band whose vdd/2 frequency by the formula is nearest, as the controller does, sets vtune
 by the rest of a band step and then by secant steps to within 1% of the frequency, and measures
 the high time of ``clk_out`` into 200 fF over four cycles. A point left more than 1% off prints
 no figure. It runs 10 mismatch samples at each corner, 70 values a corner. The figures come from the
-duty bench in one run of ``bash .ci/run`` on a clean clone of revision afa2a87 (``signoff run
+duty bench in one run of ``bash .ci/run`` on a clean clone of revision 19e2b13 (``signoff run
 signoff/lulring.toml``), extracted ring, other blocks schematic. One corner alone runs as
 ``signoff sim signoff/lulring.toml duty --corner C``.
 
@@ -1223,20 +1344,20 @@ signoff/lulring.toml``), extracted ring, other blocks schematic. One corner alon
      - Bands used, 400 to 700 MHz
    * - tt
      - 45 to 55%
-     - 47.2 to 49.3
-     - 2 to 8
+     - 47.0 to 49.4
+     - 0 to 7
    * - ss
      - 45 to 55%
-     - 47.4 to 49.3
-     - 3 to 12
+     - 47.5 to 50.0
+     - 1 to 11
    * - ff
      - 45 to 55%
-     - 47.2 to 49.6
-     - 0 to 5
+     - 46.4 to 49.4
+     - 0 to 4
 
 Because the bench keeps the nearest band, vtune lies in the lower half of the window where the
-upper neighbour is nearer, as in the locked loop. In the same run vtune stayed within 0.70 to
-1.07 V, and every point came within 1.00% of its frequency.
+upper neighbour is nearer, as in the locked loop. In the same run vtune stayed within 0.80 to
+0.97 V, and every point came within 1.00% of its frequency (0.998% at worst, at ff).
 
 Supply-regulated ring (ring_vco_regulated)
 ------------------------------------------
@@ -1740,7 +1861,7 @@ It ran as ``signoff sim signoff/lulring.toml ring_drift_regulated --corner tt`` 
    * - drift_ppm_per_c, cold band at vdd/2
      - −644
 
-The row is met with a margin of 6.29%, against 0.54% for the extracted bare ring. The regulated ring
+The row is met with a margin of 6.29%, against 17.15% for the extracted bare ring. The regulated ring
 drifts by −644 ppm/°C at a fixed code and vtune, which the fine span takes up.
 
 Supply rejection
@@ -1794,21 +1915,21 @@ corner's filter and fc = 1.2 MHz, the floor of the bandwidth row.
      - 0.53
      - 0.52
      - 0.55
-   * - bare_pushing_mhz_v, bare ring
+   * - bare_pushing_mhz_v, bare ring, from the clean-clone CI run of 19e2b13
      -
-     - 480.4
-     - 579.5
-     - 302.1
-   * - bare_s_ghz_v, bare ring from the whole vdd
+     - 228.5
+     - 450.1
+     - 134.7
+   * - bare_s_ghz_v, bare ring from the whole vdd, same run
      -
-     - 0.451
-     - 0.561
-     - 0.271
-   * - bare_supply_jitter_ps, bare ring
+     - 0.185
+     - 0.420
+     - −0.097
+   * - bare_supply_jitter_ps, bare ring, same run
      -
-     - 13.9
-     - 16.8
-     - 8.8
+     - 6.60
+     - 13.05
+     - 3.91
 
 Each corner runs at its own temperature and supply (tt at 25 °C and 1.8 V, ss at 125 °C and 1.71 V,
 ff at −40 °C and 1.89 V). Both rows are met at every corner. The CI run of revision e49de19
@@ -1816,14 +1937,17 @@ read the same figures at tt and ss, but 22.7 MHz/V, 0.59 ps and an S of 3.20 GHz
 same band and vtune, while its .ac pushing at 10 kHz read 7.8 MHz/V. A step of 90 mV moves the
 regulated ring by only about 0.14%, so the step figure at ff is good to about ±10 MHz/V
 (doc/notes/regulator_supply_rejection.rst). The regulator takes the pushing down by
-a factor of 27 to 57 against the bare ring, and the supply-induced jitter by a factor of 14 to 37.
+a factor of 12 to 40 against the bare ring with seven tuning units, and the supply-induced jitter
+by a factor of 6 to 29. The bare ring's S from vdd is small and changes sign at ff, because its
+V-to-I is referred to vdd/2 and the tuning current falls as vdd rises.
 An earlier regulator, fed from the bias cell's ibias, pushed by 114.9 to 147.4 MHz/V (revision
 d0a692f, doc/notes/regulator_supply_rejection.rst).
 
 .. image:: supply_rejection.png
 
 Pushing at 700 MHz against the frequency of the vdd disturbance (drawn by doc/supply_rejection.py
-from the supply bench runs above, schematic). The regulated curves are S times the .ac of vreg
+from the supply bench of the clean-clone CI run of 19e2b13, schematic, whose regulated step read
+22.7 MHz/V at ff). The regulated curves are S times the .ac of vreg
 against vdd, and the bare ring's lines are its step pushing drawn flat. The regulator's rejection
 falls above a few megahertz, and the regulated pushing peaks at 179, 123 and 290 MHz/V near 50, 32
 and 71 MHz at tt, ss and ff. The jitter row is met all the same, because a frequency disturbance at
@@ -2033,7 +2157,9 @@ pll_core_regulated is pll_core with ring_vco_regulated in place of ring_vco. Its
 controller and every other block are the bare variant's, and only one ring is built into each
 core, so no selector is needed. The controller runs with ICP_SCALE 212 (Controller
 implementation), which puts the codes of the regulated ring's band steps of 35 to 100 counts at 2
-to 11 over N = 8 to 14.
+to 11 over N = 8 to 14. The regulated ring's gain is about a third of ring_vco's, so the core
+sets the charge pump's reference_fingers to 10, for cells of about 6.9 µA at tt in place of the
+bare core's 2.17 µA (Charge pump).
 
 The model bench of the variant (``python3 -m benches.model --variant regulated``, bench
 model_regulated) fits the pump, detector, filter, precharge and bias as for the bare variant, with
@@ -2067,7 +2193,10 @@ Results
 Figures from the clean-clone CI run of revision eba7d18 (schematic, model fitted at the
 condition). The bandwidth and margin are taken over N = 8 to 14 and the three readings of the band
 step. At tt and 125 °C and at ff and 125 °C the bench stopped at its filter fit
-(doc/notes/regulated_filter_fit_hot.rst).
+(doc/notes/regulated_filter_fit_hot.rst). ``signoff sim`` runs of all six conditions on the
+present revision, whose pll_core_regulated keeps the pump's cells of 6.9 µA, gave the same figures
+and the same two stops, to the digits shown but at ff and −40 °C, where they read 11.77 ps,
+0.196 to 5.60 MHz and 27.9 to 66.8°.
 
 .. list-table::
    :header-rows: 1
@@ -2214,17 +2343,20 @@ Results
 
 The figures come from the schematic, with junction areas and wire loads, on
 the pfdcp deck (pfd, charge_pump and loop_filter, icp = 14, vctrl at the
-centre of the window). The nominal rows were run by hand at the corner's
-models, the mismatch rows by ``signoff sim`` with 10 samples. The skew is the
-larger of the rising and falling crossing differences of a pair.
+centre of the window). At tt, ss and ff the sampled figures come from the
+clean-clone CI run of revision 19e2b13 and the nominal ones from scratch copies
+of its decks with mismatch off. The two crossing rows were run by hand and by
+``signoff sim`` on an earlier revision, with the pump's former cells of
+6.9 uA, and have not been repeated. The skew is the larger of the rising and
+falling crossing differences of a pair.
 
 ==================  ===========  ===========  =========  ===========
 Corner              Reset pulse  Reset pulse  up skew    down skew
                     nominal ps   10 samples   ps         ps
 ==================  ===========  ===========  =========  ===========
-tt                  263          250 to 265   2.8        6.0
-ss                  328          310 to 331   5.0        9.6
-ff                  215          206 to 217   1.9        3.8
+tt                  263          253 to 266   2.8        6.0
+ss                  328          312 to 332   5.0        9.6
+ff                  215          208 to 214   1.9        3.8
 ss, -40 C           303          285 to 305   13.6       9.7
 ff, 125 C, 1.71 V   252          240 to 255   1.6        2.5
 ==================  ===========  ===========  =========  ===========
@@ -2252,7 +2384,7 @@ up       input      UP current to vctrl while high
 up_b     input      complement of up
 down     input      DOWN current from vctrl while high
 down_b   input      complement of down
-ibias    input      10 uA sourced by the bias block
+ibias    input      about 17 uA sourced by the bias block
 icp0     input      code bit, 1 unit
 icp1     input      code bit, 2 units
 icp2     input      code bit, 4 units
@@ -2261,13 +2393,20 @@ en       input      hold_b, low parks both currents in the dummy node
 vctrl    output     loop filter node
 =======  =========  ==================================================
 
-The pump current is icp x 4 uA in each direction. The logic uses codes 5 to
-15, which give 20 to 60 uA.
+The pump current is icp times one reference cell's current in each direction:
+2.17 uA at tt in pll_core and about 6.9 uA in pll_core_regulated (Legs and
+references). In the model bench the controller sets codes 3 to 13 in pll_core,
+7 to 28 uA at tt.
+
+The subcircuit takes one parameter, reference_fingers, the number of 2 um
+fingers of the NMOS reference diode. pll_core leaves it at 32 and
+pll_core_regulated sets 10, because the regulated ring's gain is about a third
+of ring_vco's and its loop needs cells of the former size.
 
 Legs and references
 ~~~~~~~~~~~~~~~~~~~
 
-A unit leg carries 4 uA. The NMOS cell is a source device of w 8 um and l 2 um
+A unit leg carries one cell's current. The NMOS cell is a source device of w 8 um and l 2 um
 in four fingers under a cascode of w 4 um and l 0.5 um, and the PMOS cell is a
 source device of w 32 um and l 2 um in eight fingers under a cascode of w 16 um
 and l 0.5 um. Both source devices run at the same overdrive, and the cascode
@@ -2275,8 +2414,9 @@ gate lines hold their drains 0.12 to 0.19 V from the rail at every corner.
 The DOWN sink has 15 NMOS cells and the UP source 15 PMOS cells, wired as legs
 of 1, 2, 4 and 8 cells to icp0 to icp3.
 
-ibias flows into a low-voltage cascode diode of 2.5 NMOS cells (ten 2 um
-fingers). Two NMOS cells from it feed a PMOS low-voltage cascode diode of two
+ibias flows into a low-voltage cascode diode of reference_fingers 2 um fingers,
+8 NMOS cells in pll_core and 2.5 in pll_core_regulated, so that a cell carries
+an eighth or 0.4 of ibias. Two NMOS cells from it feed a PMOS low-voltage cascode diode of two
 PMOS cells, which sets the gate line of the UP legs. Every current device uses
 2 um (NMOS) or 4 um (PMOS) fingers, because the kit bins its models on finger
 width (charge_pump_finger_bins). The cascode gate lines, vcn and vcp, come from
@@ -2308,8 +2448,8 @@ Dummy follower
 ~~~~~~~~~~~~~~
 
 The follower is two five-transistor amplifiers in parallel, an NMOS pair
-(w 24 um, l 0.5 um, 8 uA tail) for the upper part of the window and a PMOS
-pair (w 32 um, l 0.5 um, 8 uA tail) for the lower part. Their outputs and
+(w 24 um, l 0.5 um, tail of two cells) for the upper part of the window and a
+PMOS pair (w 32 um, l 0.5 um, tail of two cells) for the lower part. Their outputs and
 their inverting inputs are the dummy node, and their non-inverting inputs are
 vctrl. The NMOS pair's loads have a low gate voltage (w 32 um, l 0.5 um), which
 keeps the pair saturated up to about vdd - 0.4 V. Two MIM capacitors of 1.25
@@ -2317,24 +2457,26 @@ pF hold the dummy node while one current is steered away during a phase
 error.
 
 The follower's error matters more than its speed, because each millivolt
-between dummy and vctrl moves the static phase error by roughly 1 ps at
-icp = 14. The follower also has to carry the difference of the UP and DOWN
-currents whenever both sit in the dummy node, and its transconductance turns
-that difference into an offset (charge_pump_dummy_offset). With both currents
-steered to the dummy node, the offset stays within 11 mV over the window at
-tt, ss, ff and both crossings (pfdcp_dc, schematic).
+between dummy and vctrl moves the static phase error, in inverse proportion to
+the pump current. The follower also has to carry the difference of the UP and
+DOWN currents whenever both sit in the dummy node, and its transconductance
+turns that difference into an offset (charge_pump_dummy_offset). With both
+currents steered to the dummy node, the offset stays within 10.5 mV over the
+window at tt, ss and ff (pfdcp_dc, schematic, pll_core's pump, CI run of
+19e2b13).
 
-The pump presents 66 to 96 fF at vctrl with both currents in the dummy node
-(pfdcp_dc, schematic, every corner), mostly the follower's input gates
+The pump presents 67 to 92 fF at vctrl with both currents in the dummy node
+(pfdcp_dc, same run, every corner), mostly the follower's input gates
 (charge_pump_vctrl_load). With UP steered to vctrl at the top of the window,
-its switch node brings this to 179 to 201 fF.
+its switch node brings this to 207 to 211 fF.
 
 Results
 ~~~~~~~
 
-The figures come from the schematic, with junction areas and wire loads, in the
-clean-clone CI run of revision afa2a87, each corner at its own temperature (tt
-25 C, ss 125 C, ff -40 C). pfdcp_dc holds vctrl at five points of the window
+The figures come from pll_core's pump (reference_fingers 32) on the schematic,
+with junction areas and wire loads, in the clean-clone CI run of revision
+19e2b13, each corner at its own temperature (tt 25 C, ss 125 C, ff -40 C).
+pfdcp_dc holds vctrl at five points of the window
 (0.5 V to vdd - 0.5 V) with static inputs. The mismatch is (UP - DOWN) over their
 mean. pump_code_error_pct is the largest departure of the UP or DOWN current per
 code unit at codes 5, 8 and 14 from that of code 15, at the centre of the window,
@@ -2344,15 +2486,16 @@ against at most 1% (the pump_code_scale row).
 Corner              icp 5   icp 8   icp 14  icp 15  Mismatch at      Code
                     uA      uA      uA      uA      icp 14, %        error, %
 ==================  ======  ======  ======  ======  ===============  ==========
-tt                  34.6    55.4    96.9    103.9   -0.23 to -0.01   0.025
-ss                  31.7    50.7    88.7    95.1    -0.13 to 0.08    0.023
-ff                  39.2    62.7    109.7   117.5   -0.34 to -0.03   0.026
+tt                  10.85   17.35   30.36   32.53   -0.23 to 0.15    0.017
+ss                  9.90    15.84   27.71   29.69   -0.07 to 0.25    0.032
+ff                  12.34   19.74   34.54   37.01   -0.41 to 0.13    0.017
 ==================  ======  ======  ======  ======  ===============  ==========
 
 The currents are UP at the centre of the window.
 
 pfdcp runs pfd, charge_pump and loop_filter at icp = 14 with 50 MHz on both
-inputs, in the same CI run, nominal and with 10 mismatch samples (50 values each).
+inputs, with 10 mismatch samples (50 values each) in the same CI run, and
+nominal in scratch copies of that run's decks with mismatch off.
 The limit is 150 ps either way. The DC mismatch comes from a second pump in the
 deck, which is a sample of its own under mismatch. Power is that of the pfd and
 the pump at the centre of the window, with ibias counted in the bias block.
@@ -2361,22 +2504,22 @@ the pump at the centre of the window, with ibias counted in the bias block.
 Corner              Phase error     Phase error     DC mismatch   Power
                     nominal, ps     10 samples, ps  10 samples %  uW
 ==================  ==============  ==============  ============  ========
-tt                  2.6 to 5.5      -15.2 to 41.5   -2.5 to 2.2   298
-ss                  -1.6 to 3.3     -24.2 to 44.5   -2.0 to 2.0   273
-ff                  -0.6 to 4.6     -10.1 to 40.1   -2.9 to 2.5   345
+tt                  7.7 to 17.1     -14.2 to 96.5   -3.0 to 3.0   125
+ss                  -0.5 to 20.9    -33.7 to 98.0   -2.4 to 2.6   115
+ff                  1.8 to 26.5     -12.7 to 98.4   -3.7 to 3.4   141
 ==================  ==============  ==============  ============  ========
 
 pfdcp_hold runs the loop's precharge for 2 us: hold high, en low, ref at
 50 MHz and fb at 45 MHz, with the filter's divider holding vctrl near vdd/2.
 A second copy leaves its pfd running, so that up and down toggle, with en low.
-The runs are by ``signoff sim`` at each corner.
+The figures come from the same CI run.
 
 =======  ===============  =================  ==============
 Corner   hold_drift_mv    parked_drift_mv    Pump supply uA
 =======  ===============  =================  ==============
-tt       2.0e-8           6.6e-5             83.5
-ss       3.4e-9           6.2e-5             87.0
-ff       2.4e-8           6.5e-5             82.4
+tt       1.7e-8           7.4e-5             46.3
+ss       4.5e-9           5.6e-5             44.1
+ff       2.1e-8           7.7e-5             51.1
 =======  ===============  =================  ==============
 
 A copy of pfdcp_hold with the pfd running and en high, as in the plan before
@@ -2766,12 +2909,15 @@ tt, about 0.45 mW charges the spine itself.
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs each block's shortest bench once, outside CI, at slow and cold (ss,
-−40 °C, 1.71 V, resistors and capacitors high) and at fast and hot with low supply (ff, 125 °C,
-1.71 V, resistors and capacitors low), with ``signoff sim`` on the schematic. Every row held in
-the run recorded here. The start deck failed at slow and cold at first, because its count window
-was too short for the slowest band 8 (doc/notes/ring_start_count_window.rst), and both of its
-figures below are from the mended deck.
+``make crossings`` runs each block's shortest bench and the model bench once, outside CI, at slow
+and cold (ss, −40 °C, 1.71 V, resistors and capacitors high) and at fast and hot with low supply
+(ff, 125 °C, 1.71 V, resistors and capacitors low), with ``signoff sim``, the ring extracted and
+the other blocks as schematics. Every row held in the runs recorded here. The bias, filter, buffer
+and divider rows come from a run before the ring was drawn and have not been repeated, because
+none of those blocks has changed since. The pump, ring, start and model rows come from runs of
+the present revision, with seven tuning units and pump cells of 2.17 µA. The start deck failed at
+slow and cold at first, because its count window was too short for the slowest band 8
+(doc/notes/ring_start_count_window.rst), and both of its figures below are from the mended deck.
 
 .. list-table::
    :header-rows: 1
@@ -2802,8 +2948,12 @@ figures below are from the mended deck.
      - 30.1
    * - pfdcp_hold, hold_drift_mv
      - at most 1
-     - 8.4e-9
-     - 3.7e-9
+     - 1.6e-8
+     - 2.3e-9
+   * - pfdcp_dc, pump_code_error_pct
+     - at most 1
+     - 0.029
+     - 0.092
    * - buffer, rise_ps and fall_ps
      - at most 100
      - 70.7, 52.1
@@ -2814,20 +2964,37 @@ figures below are from the mended deck.
      - 0
    * - ring, f_low_mhz
      - at most 400
-     - 130.9
-     - 154.9
+     - 221.7
+     - 179.6
    * - ring, f_high_mhz
      - at least 700
-     - 838.4
-     - 1189.1
+     - 827.4
+     - 1180.6
    * - ring, worst overlap_pct
      - at least 20
-     - 53.6
-     - 46.4
+     - 75.6
+     - 79.4
    * - ring_start, count_error_pct
      - within ±1
-     - −0.091
-     - 0.003
+     - −0.064
+     - −0.070
+
+   * - model, lock time from reset, N = 8 to 14
+     - at most 25 µs
+     - 21.87
+     - 21.87 to 22.51
+   * - model, unity-gain frequency over N and the three readings
+     - 1.2 to 3.5 MHz
+     - 1.43 to 1.89
+     - 1.92 to 2.84
+   * - model, phase margin, same
+     - at least 55°
+     - 66.4 to 68.4
+     - 62.0 to 65.7
+   * - model, jitter at 700 MHz, estimate from simulated device noise
+     - at most 15 ps
+     - 6.60
+     - 8.11
 
 The bias current spreads from 6.9 µA to 15.3 µA over the crossings, and the pump current with it.
-The loop model must carry that spread into the bandwidth.
+The model bench carries that spread into the bandwidth.

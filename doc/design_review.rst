@@ -455,8 +455,8 @@ Changes to the plan after the first loop
      - benches/bias.sp and pfdcp_dc.sp at every corner and both temperature ends.
    * - The band search counts with the divider at 8, and the chosen band and its upper
        neighbour are counted over 128 cycles to measure the band step. The pump code is
-       round(ICP_SCALE N / (8 STEP)), ICP_SCALE = 84. Since R22 the counts run over 256 cycles
-       and ICP_SCALE is 168.
+       round(ICP_SCALE N / (8 STEP)), ICP_SCALE = 84. Since R22 the counts run over 256 cycles,
+       and ICP_SCALE is 123 for the bare ring.
      - R12, and the review of the change below (D1).
      - The model bench at every condition, and the logic bench.
    * - The search ends by keeping the closer of the searched band and its upper neighbour, from
@@ -473,6 +473,10 @@ Changes to the plan after the first loop
    * - The shared tuning path of ring_vco is three times a unit's length.
      - R13.
      - benches/ring.sp at every corner and temperature, and the jitter row.
+   * - ring_vco tunes about ten band steps a volt, with seven tuning units a leg and its V-to-I
+       referred to vdd/2; ICP_SCALE 123.
+     - A held band missed its target once temperature or supply moved (band_hold_drift.rst).
+     - benches/band_hold.py, tt, ss, ff.
 
 Review of the changes after the first loop
 ------------------------------------------

@@ -7,7 +7,7 @@ xnsw out in sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 p
 * units and switches are kept short, because their channel and junction charge on sn and sp
 * is shared with the node at every edge and, when large, puts the ring into a fast state that
 * the starving current no longer sets
-* every unit carries the reference current, about 55 uA at tt
+* every unit carries the reference current, about 42 uA at tt
 xnband0_sw sn sel0 dn_band0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 1x switch unit
 xnband0_0 dn_band0 vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xnband1_sw sn sel1 dn_band1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 2x switch unit
@@ -123,7 +123,7 @@ xpsel3 sel3 sel3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xnsel3 sel3 sel3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 
 * band reference, the vgs of xnm1 across xrref
-* xnm1 runs at about 12 uA/um, where its vgs falls with temperature, so the unit current falls
+* xnm1 runs at about 11 uA/um, where its vgs falls with temperature, so the unit current falls
 * by about 7% from -40 to 125 C and offsets most of the ring's own speed-up.
 * its current comes from ibias, because fed from vpr it let the loop latch with vpr near ground.
 xnib ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA user diode
@@ -150,7 +150,7 @@ xnbm bias_d ibias bias_s vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=
 xnbmen bias_s en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while en is low
 xpbd bias_d bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror
 xpbm ref_b bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, feeds xnm1
-xnm1 ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 12 uA/um, sets the temperature slope
+xnm1 ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 11 uA/um, sets the temperature slope
 * xccomp keeps the loop stable once the filter capacitors leave vpr when hold falls.
 xccomp ref_b vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, dominant pole
 xpnr vnr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
@@ -201,7 +201,7 @@ xrdeg0 vt_s rdeg_1 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ 4 units in serie
 xrdeg1 rdeg_1 rdeg_2 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xrdeg2 rdeg_2 rdeg_3 vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
 xrdeg3 rdeg_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.2 $ unit
-xnbleed0 vt_d vnb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 12 uA, long for flicker
+xnbleed0 vt_d vnb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 19 uA at tt, long for flicker
 xnbleed1 vt_d vnb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as xnbleed0, the two set the middle of the window
 xnvten vt_top en vt_d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mV drop
 xnvr vr_e vcm vr_s vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xnvt
@@ -233,7 +233,7 @@ xccm_p3 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58
 xpvt0 vt_top vpt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ three times a unit's length, for flicker
 xpvt1 vt_top vpt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvt0
 xnshift vdd vt_top vpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift
-xnshift_bias vpt vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 12 uA
+xnshift_bias vpt vnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 15 uA
 xcvt vt_top vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, dominant pole of the shift loop
 xpvtm0 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvt0
 xpvtm1 vnt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.05 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xpvt0

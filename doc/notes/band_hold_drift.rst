@@ -64,7 +64,7 @@ to ring_vco give it that, and the loop gain is brought back in the charge pump a
 * The V-to-I is referred to vdd/2. A replica of xnvt and its resistors (xnvr, xrrep) takes its
   gate from a divider of two 600 kΩ resistors between vdd and vss (vcm, filtered near 80 kHz) and
   takes its current out of vt_d again through a PMOS mirror (xpvr, xpvrm). The tuning current at
-  vtune = vdd/2 is then the bleed's, two units of 12 µA from the band line, and the vgs of xnvt
+  vtune = vdd/2 is then the bleed's, two devices of about 19 µA on the band line, and the vgs of xnvt
   moves only the bottom of the window. The middle of the window follows the supply.
 * xnm1 is 1.68 µm wide in place of 0.42 µm, so that the band unit current falls by about 7% from
   −40 to 125 °C and takes out part of the ring's own speed-up.
@@ -101,3 +101,41 @@ temperature slope grows with them, as doc/notes/tuning_leg_density.rst found, an
 stayed under zero. A bleed of three units put band 0 above 400 MHz at 0.5 V at tt and ff. Nine
 units met the row widely but gave 640 to 750 MHz/V near 700 MHz, which the pump code cannot take
 out. The drawn ring with six units gave +0.38% at ss, so seven were drawn.
+
+Result
+------
+
+In the clean-clone CI run of revision 19e2b13 (``signoff run signoff/lulring.toml``, extracted ring)
+every case holds:
+
+======  ===============  ===========================  =============================
+Corner  hold_margin_pct  Worst temperature move       Worst case
+======  ===============  ===========================  =============================
+tt      +7.44            +16.30, 25 to 125 °C         25 °C, 1.8 to 1.71 V, N = 14
+ss      +2.74            +6.03, 125 or 25 to −40 °C   125 °C, 1.8 to 1.71 V, N = 14
+ff      +16.25           +25.22, to 125 °C            125 °C, 1.8 to 1.71 V, N = 14
+======  ===============  ===========================  =============================
+
+ring_drift, at tt for 700 MHz, rose from 0.54% to 17.15%, and the ring bench's overlap of adjacent
+bands from 24.5% to 75.6% at its worst. Every other row of the bare variant held at every corner
+in the same run, except search_start at ss, whose deck failed its operating point
+(ring_start_extraction_order.rst).
+
+The repair has costs, each within its limit:
+
+* The jitter estimate rose from 3.04 to 4.19 ps to 5.91 to 11.29 ps (model bench, same run),
+  against 15 ps and the 12 ps stretch. The V-to-I and tuning mirrors are now the largest term,
+  4.40 to 9.49 ps, because the seven-unit legs carry the shared tuning path's noise at 7/3 of its
+  former gain and the replica adds its own.
+* With pump cells of 2.17 µA the static phase error under mismatch spreads to −33.7 to 98.4 ps
+  (pfdcp, 10 samples a corner), from −24.2 to 44.5 ps, against ±150 ps.
+* The drawn ring grew from 39,028 to 47,925 µm².
+* The bare ring's pushing fell from 480 to 229 MHz/V at tt (supply bench), and its
+  supply-induced jitter from 13.9 to 6.6 ps.
+
+The regulated variant shares the charge pump. Its ring's gain is about a third of ring_vco's, and
+with the bare core's pump cells its model bench gave 14.0 to 29.2 ps of jitter at −40 °C where it
+had given 7.9 to 11.8 ps. The pump's reference therefore takes its finger count as a parameter,
+reference_fingers, which pll_core leaves at 32 and pll_core_regulated sets to 10, so the regulated
+core keeps its cells of 6.9 µA and its figures (``signoff sim`` runs of model_regulated at all six
+conditions and of loop_regulated at tt on the present revision).

@@ -505,3 +505,15 @@ pump-code scales (555 s against 306 s, and 474 s against 276 s). The other bench
 longer on a machine that ran more of them at once. No bench was made cheaper in this round, so the
 run is over the 50-minute bound, and the regulated duty bench (5,829 s) remains the largest saving
 in reach (Fifth round).
+
+Seventh round, with the band hold bench
+---------------------------------------
+
+The clean-clone CI run of revision 19e2b13 (empty HOME, 8 cores) took 4,197 s. The benches' wall
+times add up to 25,768 s and the faults' to 869 s. The band hold bench added 1,144 s over its three
+corners, and ring_start took 2,029 s against 1,547 s, most of it in its settled run at ss, which
+failed its operating point in that run (ring_start_extraction_order.rst). The duty bench took
+2,400 s against 1,841 s on the ring with seven tuning units. The regulated duty bench took 5,135 s
+against 5,829 s with no change to it, so the machine's load moves a bench by 10% or more between
+runs, and the duty bench's rise was not split between the two. No bench was made cheaper in this
+round, so the run is over the 50-minute bound.

@@ -14,7 +14,9 @@ The supply-regulated variant (ip/pll_core_regulated.spice) runs a plain five-sta
 ring_regulated, on a rail vreg set by its own regulator: the band code picks one of 16 taps of a
 resistor string and vtune adds a small fine part, so that the accelerator's supply noise reaches
 the clock only through the regulator. ring_vco_regulated has ring_vco's ports, and the controller
-is the same but for its pump-code scale (ICP_SCALE), a parameter set for each variant.
+is the same but for its pump-code scale (ICP_SCALE), a parameter set for each variant. The
+regulated ring's gain is about a third of ring_vco's, so pll_core_regulated also gives the charge
+pump's reference fewer fingers (reference_fingers), for cells of 6.9 µA in place of 2.17 µA at tt.
 
 ```
                          bias, ibias_cp                        bias, ibias_vco
@@ -58,11 +60,11 @@ The drawn ring's own figures come from `signoff run signoff/ring_vco.toml` in th
 |---|---|---|---|---|
 | DRC, kit's KLayout deck and Magic | 0 errors | 0 | layout | ring_vco drc |
 | LVS | match | match | layout | ring_vco lvs |
-| highest band at vtune = vdd − 0.5 V, tt, ss, ff at −40 and 125 °C | ≥ 700 MHz | 767.5 (ss, −40 °C) to 1311.1 | extracted ring | ring_vco ring_alone |
-| area | | 39,028 µm² | layout | ring_vco area_um2 |
+| highest band at vtune = vdd − 0.5 V, tt, ss, ff at −40 and 125 °C | ≥ 700 MHz | 828.2 (ss, −40 °C) to 1431.3 | extracted ring | ring_vco ring_alone |
+| area | | 47,925 µm² | layout | ring_vco area_um2 |
 | planted fault band_mirror_contact | caught by lvs | caught | layout | ring_vco faults |
 
-The rest come from one run of `bash .ci/run` on a clean clone of revision eba7d18, with an empty
+The rest come from one run of `bash .ci/run` on a clean clone of revision 19e2b13, with an empty
 HOME, on the 8-core machine of this workplace, whose `signoff run signoff/lulring.toml` runs each
 bench at tt, ss and ff. The flow rows are the controller's, placed and routed by the stock
 OpenROAD flow scripts (flow/run.sh).
@@ -77,46 +79,51 @@ as `signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for t
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 210.9 to 233.8 | 172.7 to 202.4 | 255.1 to 268.6 | extracted ring | ring |
-| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1007.3 to 1017.3 | 767.0 to 807.1 | 1268.0 to 1309.4 | extracted ring | ring |
-| worst overlap of adjacent bands, ±T | ≥ 20% | 33.2 | 24.5 | 38.3 | extracted ring | ring |
-| 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 0.55 | | | extracted ring | ring_drift |
-| ring frequency at the search's first count against the settled ring | ±1% | 0.012 | 0.008 | −0.012 | extracted ring | ring_start |
-| smallest band step at a major carry of the code, against its neighbours' mean, vdd/2 | ≥ 0.5 | 1.011 | 1.042 | 0.980 | extracted ring | band_steps |
-| largest band step at a major carry, same | ≤ 1.5 | 1.023 | 1.064 | 1.016 | extracted ring | band_steps |
-| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.2 to 49.1 | 47.3 to 49.4 | 47.0 to 49.3 | extracted ring | duty |
-| dividers N = 8 to 15 that miscount at 1.25 times the ring's top at the corner | 0 | 0 (1271.6 MHz) | 0 (1008.9 MHz) | 0 (1637.0 MHz) | schematic | divider |
+| lowest band at vtune = 0.5 V, ±T | ≤ 400 MHz | 158.3 to 221.6 | 170.9 to 221.7 | 175.1 to 185.0 | extracted ring | ring |
+| highest band at vtune = vdd − 0.5 V, ±T | ≥ 700 MHz | 1080.0 to 1094.5 | 827.4 to 850.8 | 1351.0 to 1430.8 | extracted ring | ring |
+| worst overlap of adjacent bands, ±T | ≥ 20% | 79.9 | 75.6 | 80.1 | extracted ring | ring |
+| 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 17.15 | | | extracted ring | ring_drift |
+| N × 50 MHz inside the window of the band held from calibration, N = 8 to 14, after the die moves between −40, 25 and 125 °C at the corner's supply | ≥ 0% | 16.30 | 6.03 | 25.22 | extracted ring | band_hold |
+| the same, after the supply moves from 1.8 V to 1.71 or 1.89 V at −40, 25 and 125 °C | ≥ 0% | 7.44 | 2.74 | 16.25 | extracted ring | band_hold |
+| ring frequency at the search's first count against the settled ring | ±1% | −0.086 | −0.091 | 0.002 | extracted ring | ring_start |
+| smallest band step at a major carry of the code, against its neighbours' mean, vdd/2 | ≥ 0.5 | 0.973 | 0.944 | 0.973 | extracted ring | band_steps |
+| largest band step at a major carry, same | ≤ 1.5 | 1.010 | 1.031 | 1.006 | extracted ring | band_steps |
+| duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.0 to 49.4 | 47.5 to 50.0 | 46.4 to 49.4 | extracted ring | duty |
+| dividers N = 8 to 15 that miscount at 1.25 times the ring's top at the corner | 0 | 0 (1368.1 MHz) | 0 (1063.5 MHz) | 0 (1788.5 MHz) | schematic | divider |
 | dividers that miscount at 50 MHz | 0 | 0 | 0 | 0 | schematic | divider |
-| pump current per code unit at codes 5, 8 and 14 against code 15 | ≤ 1% | 0.025 | 0.023 | 0.026 | schematic | pfdcp_dc |
-| static phase error, 10 mismatch samples, five window points | ±150 ps | −15.2 to 41.5 | −24.2 to 44.5 | −10.1 to 40.1 | schematic | pfdcp |
-| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 21.86 to 22.51 | 21.86 | 21.86 to 22.51 | model fitted at the corner | model |
-| unity-gain frequency, N = 8 to 14, band step as measured, a count high and a count low, ±T | 1.2 to 3.5 MHz | 1.76 to 3.03 | 1.28 to 2.64 | 1.79 to 3.28 | model | model |
-| phase margin, same readings, ±T | ≥ 55° | 60.5 to 66.9 | 61.7 to 68.8 | 60.0 to 66.0 | model | model |
-| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 3.26 to 3.38 | 3.05 to 3.56 | 3.54 to 4.19 | model, estimated from simulated device noise | model |
-| phase error over the 20 held reference cycles | ≤ 150 ps | 26.1 | 24.3 | 14.6 | extracted ring | loop |
-| of which the linear loop's start tail | | 4.8 | 5.0 | 4.8 | model fitted in the loop run | loop |
-| phase error at the start of the run | ≥ 1000 ps | 1502 | 1495 | 1520 | extracted ring | loop |
-| reference spur at 700 MHz | ≤ −35 dBc | −67.8 (floor) | −67.8 (floor) | −59.8 | extracted ring | loop |
-| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.30 | 3.08 | 3.52 | extracted ring | loop |
-| model against transistors over the start from a 1.5 ns error | ≤ 20% | 13.7 | 14.0 | 12.4 | model and extracted ring | loop |
-| transistor loop's unity-gain frequency, gain fitted to a 0.25 ns reference step | 1.2 to 3.5 MHz | 2.30 | 1.259 | 3.30 | linear loop fitted to the extracted ring's loop | loop |
-| linear loop's own unity-gain frequency at the preset, and the fitted gain factor | | 2.03, 1.14 | 1.27, 0.99 | 2.84, 1.17 | model fitted in the loop run | loop |
-| band, band step in 256-cycle counts and pump code of the loop run |  | 7, 30, 10 | 11, 19, 15 | 5, 41, 7 |  | loop |
-| settling cycles chosen from the linear loop, and cycles after the 0.25 ns step |  | 104, 20 | 143, 34 | 77, 20 |  | loop |
-| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 991 s, 1396 s | 1276 s, 1647 s | 958 s, 1340 s |  | loop |
-| controller setup slack, worse of ss_100C_1v60 and ff_n40C_1v95 and of ICP_SCALE 168 and 212, 5% derate | ≥ 0 ns | 1.735 | | | routed layout of the controller | flow |
-| controller hold slack, same | ≥ 0 ns | 0.119 | | | routed layout of the controller | flow |
+| pump current per code unit at codes 5, 8 and 14 against code 15 | ≤ 1% | 0.017 | 0.032 | 0.017 | schematic | pfdcp_dc |
+| static phase error, 10 mismatch samples, five window points | ±150 ps | −14.2 to 96.5 | −33.7 to 98.0 | −12.7 to 98.4 | schematic | pfdcp |
+| lock time from reset, band search included, N = 8 to 14, ±T | ≤ 25 µs | 21.86 to 22.50 | 21.86 to 22.50 | 21.86 to 22.50 | model fitted at the corner | model |
+| unity-gain frequency, N = 8 to 14, band step as measured, a count high and a count low, ±T | 1.2 to 3.5 MHz | 1.62 to 2.69 | 1.43 to 2.20 | 1.83 to 3.12 | model | model |
+| phase margin, same readings, ±T | ≥ 55° | 62.0 to 67.1 | 64.1 to 68.4 | 60.7 to 65.4 | model | model |
+| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T | ≤ 15 ps (12 ps stretch) | 7.71 to 9.06 | 5.91 to 6.62 | 10.49 to 11.29 | model, estimated from simulated device noise | model |
+| phase error over the 20 held reference cycles | ≤ 150 ps | 2.6 | 3.6 | 19.8 | extracted ring | loop |
+| of which the linear loop's start tail | | 4.9 | 4.9 | 4.7 | model fitted in the loop run | loop |
+| phase error at the start of the run | ≥ 1000 ps | 1503 | 1484 | 1517 | extracted ring | loop |
+| reference spur at 700 MHz | ≤ −35 dBc | −67.8 (floor) | −67.8 (floor) | −67.8 (floor) | extracted ring | loop |
+| power of all blocks at 700 MHz | ≤ 9 mW at tt (6 mW stretch) | 3.03 | 2.72 | 3.41 | extracted ring | loop |
+| model against transistors over the start from a 1.5 ns error | ≤ 20% | 5.3 | 9.6 | 8.6 | model and extracted ring | loop |
+| transistor loop's unity-gain frequency, gain fitted to a 0.25 ns reference step | 1.2 to 3.5 MHz | 2.20 | 1.98 | 2.09 | linear loop fitted to the extracted ring's loop | loop |
+| linear loop's own unity-gain frequency at the preset, and the fitted gain factor | | 1.87, 1.18 | 1.79, 1.11 | 1.83, 1.15 | model fitted in the loop run | loop |
+| band, band step in 256-cycle counts and pump code of the loop run |  | 6, 26, 8 | 11, 16, 13 | 3, 40, 5 |  | loop |
+| settling cycles chosen from the linear loop, and cycles after the 0.25 ns step |  | 105, 22 | 134, 20 | 82, 26 |  | loop |
+| ngspice time of the closed loop, and the bench's wall time | 66 min time-out | 1038 s, 1374 s | 1076 s, 1422 s | 1055 s, 1389 s |  | loop |
+| controller setup slack, worse of ss_100C_1v60 and ff_n40C_1v95 and of ICP_SCALE 123 and 212, 5% derate | ≥ 0 ns | 1.309 | | | routed layout of the controller | flow |
+| controller hold slack, same | ≥ 0 ns | 0.148 | | | routed layout of the controller | flow |
 | violations after detailed routing | 0 | 0 | | | routed layout of the controller | flow |
 
 The controller measures the band step over two counts of 256 reference cycles, so that a count
 either way moves the pump code by at most one step, and the bandwidth and phase margin rows hold
 at all three readings of the step (doc/notes/band_step_resolution.rst). It keeps the closer of the
 searched band and its upper neighbour, so every lock lies within half a band step of vdd/2
-(doc/notes/band_upper_half_hot.rst). The margins are smallest at ss and 125 °C, where N = 14 locks
-in the flat top of band 11 with the pump code at its top. There the loop bench's fit found the
-transistor loop's gain 1.3% under the model's and its unity-gain frequency under the floor, and
-the pump reference was raised by 5.4% (doc/notes/transistor_bandwidth_ss.rst). The fit's residual
-is 9 to 23% of the step, because the linear loop takes the detector as a delay, so the fitted
+(doc/notes/band_upper_half_hot.rst). It then holds that band, and a band tunes over about ten
+band steps a volt, so the band held after calibration still reaches N × 50 MHz inside the tuning
+window when the die moves between −40, 25 and 125 °C or the supply between 1.71 and 1.89 V: the
+band_hold rows above give the worst of N = 8 to 14 over ten such moves at each corner, and the
+datasheet's Temperature drift gives each move (doc/notes/band_hold_drift.rst). The wider tuning
+raises the oscillator gain to 229 to 785 MHz/V near 700 MHz, so a pump cell carries 2.17 µA at tt
+and ICP_SCALE is 123, and the V-to-I's noise is now the largest jitter term. The fit's residual
+is 13 to 18% of the step, because the linear loop takes the detector as a delay, so the fitted
 factor is good to about that much.
 
 The logic bench (`bash tb/run.sh`, Verilator and Icarus) ran 45 cases at both pump-code scales with no failure, and the
@@ -140,9 +147,14 @@ regulator's own reference, and vtune adds a fine part. A PMOS pass device on 29 
 and osc is restored to the full vdd swing before the divider and the buffer. pll_core_regulated
 (ip/pll_core_regulated.spice) is pll_core with it in place of ring_vco, and the controller runs it
 at ICP_SCALE 212. Every figure below is from the schematic, with the bias cell, the clock buffer
-and the divider as the ring's load, or from the model fitted to it, and comes from the same CI run
-as the table above. The bare ring's pushing and supply-induced jitter are printed beside the
-regulated ones with no limit.
+and the divider as the ring's load, or from the model fitted to it. The rows of the ring, the
+regulator, the duty cycle and the supply come from the same CI run as the table above and agree
+with the CI run of eba7d18 to the digits shown. In that run of 19e2b13 the regulated core's pump
+still had the bare core's cells of 2.17 µA, so the model_regulated and loop_regulated rows come
+from `signoff sim` runs of each of their conditions at the present revision, whose pump has cells
+of 6.9 µA. They agree with the CI run of eba7d18 within 0.2% at ff and −40 °C and to the digits
+shown elsewhere. The bare
+ring's pushing and supply-induced jitter are printed beside the regulated ones with no limit.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -151,9 +163,9 @@ regulated ones with no limit.
 | worst overlap of adjacent bands, ±T | ≥ 20% | 50.5 | 49.5 | 52.9 | ring_regulated |
 | 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 6.29 | | | ring_drift_regulated |
 | pushing at 700 MHz from a ±45 mV vdd step, regulated | ≤ 30 MHz/V | 8.39 | 11.15 | 22.71 | supply |
-| the same, bare ring | | 480.4 | 579.5 | 302.1 | supply |
+| the same, bare ring | | 228.5 | 450.1 | 134.7 | supply |
 | jitter from 1 mV rms of white vdd noise, 10 kHz to 100 MHz, loop at 1.2 MHz, regulated | ≤ 1 ps | 0.46 | 0.45 | 0.59 | supply |
-| the same, bare ring | | 13.9 | 16.8 | 8.8 | supply |
+| the same, bare ring | | 6.60 | 13.05 | 3.91 | supply |
 | vreg within 1% after en rises | ≤ 2 µs | 1.19 | 1.64 | 0.91 | regulator |
 | regulator power, ring current excluded | ≤ 0.3 mW at tt | 0.246 | 0.197 | 0.279 | regulator |
 | duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 48.4 to 50.5 | 49.0 to 50.9 | 47.9 to 50.5 | duty_regulated |
@@ -161,10 +173,10 @@ regulated ones with no limit.
 | output noise at 100 kHz, 1 MHz and 10 MHz | 5 nV/√Hz budget | 68, 17.5, 13.3 | 62, 29.9, 26.1 | 106, 14.8, 9.6 | regulator |
 | fine gain a, vreg over vtune at 10 kHz | | 0.109 | 0.240 | 0.051 | regulator |
 | lock time from reset, band search included, N = 8 to 14, ±T, model | ≤ 25 µs | 21.87, N = 8 not locked in 60 at −40 °C | 21.87 | 21.87, N = 10 and 13 not locked in 60 at −40 °C | model_regulated |
-| unity-gain frequency, N = 8 to 14, three readings of the band step, ±T, model | 1.2 to 3.5 MHz | 0.184 to 5.89 | 1.20 to 8.90 | 0.196 to 5.61 | model_regulated |
-| phase margin, same, ±T, model | ≥ 55° | 32.7 to 68.2 | 6.6 to 69.1 | 28.0 to 66.8 | model_regulated |
-| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T, model, estimated from simulated device noise | ≤ 15 ps (12 ps stretch) | 9.43 | 7.90 to 18.19 | 11.75 | model_regulated |
-| of which the regulator's output noise through S | | 9.09 | 7.48 to 17.03 | 11.39 | model_regulated |
+| unity-gain frequency, N = 8 to 14, three readings of the band step, ±T, model | 1.2 to 3.5 MHz | 0.184 to 5.89 | 1.21 to 8.90 | 0.196 to 5.60 | model_regulated |
+| phase margin, same, ±T, model | ≥ 55° | 32.7 to 68.2 | 6.6 to 69.1 | 27.9 to 66.8 | model_regulated |
+| random jitter at 700 MHz, 10 kHz to 25 MHz, ±T, model, estimated from simulated device noise | ≤ 15 ps (12 ps stretch) | 9.43 | 7.90 to 18.19 | 11.77 | model_regulated |
+| of which the regulator's output noise through S | | 9.09 | 7.48 to 17.03 | 11.41 | model_regulated |
 | held phase error, power, model agreement and fitted unity-gain frequency of the transistor loop, N = 14 | ≤ 150 ps, ≤ 9 mW, ≤ 20%, 1.2 to 3.5 MHz | not measured: the bench stops at its preset | | | loop_regulated |
 
 At ff the pushing step read 11.1 MHz/V in a `signoff sim` run of the same design and 22.7 MHz/V in
@@ -191,8 +203,8 @@ dominates the variant's jitter.
 
 ## Release
 
-`signoff run signoff/ring_vco.toml --release` on revision eba7d18 in this checkout, beside the
-shared lock, ended as follows:
+`signoff run signoff/ring_vco.toml --release`, with the ring of revision 19e2b13, in this checkout
+beside the shared lock, ended as follows:
 
 ```
 signoff 1.6c: ring_vco (analog, sky130); logs in build/signoff/ring_vco
@@ -202,15 +214,15 @@ PASS  lock         2 of 2 items passed, 0 s
 PASS  pex          1 of 1 items passed, 3 s
         note: wire resistance is extracted only where parasitics = "rc"
 PASS  lvs          1 of 1 items passed, 4 s
-PASS  drc          1 of 1 items passed, 9 s
+PASS  drc          1 of 1 items passed, 13 s
         note: density rules run only on cells with density = true
         note: antenna rules are not run
-PASS  spec         2 of 2 items passed, 35 s
+PASS  spec         2 of 2 items passed, 53 s
         note: decks with kit devices that are in no layout: ring_alone (105)
         note: mismatch was not simulated
 N/A   goals        no [[goal]] has a bound
 PASS  faults       1 of 1 items passed, 13 s
-figures: ring_vco.area_um2=39028
+figures: ring_vco.area_um2=47925
 SIGNOFF PASS ring_vco: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
@@ -247,43 +259,49 @@ controller's testbench in both simulators and `make flow` the controller's flow 
 
 `make signoff` runs `signoff run` on each configuration in signoff/, the whole sign-off at tt, ss
 and ff, at both temperature ends where a row asks for them, with mismatch where a row asks for it,
-and the planted faults. The clean-clone run of revision eba7d18 quoted above took 4,347 s on
-8 cores with the set-up, the tests and the layout, exited 0 and ended SIGNOFF OPEN for lulring
-(46 of 54 rows met, and every row that failed on the pending list; 4 of 4 faults caught) and
-SIGNOFF PASS for ring_vco. It is over the 50-minute bound and the 30-minute aim
-(doc/notes/ci_run_time.rst). The wall times of the benches, from their run folders, were:
+and the planted faults. The clean-clone run of revision 19e2b13 quoted above took 4,197 s on
+8 cores with the set-up, the tests and the layout. It exited 1 with SIGNOFF FAIL for lulring, because
+the start deck's settled run at ss failed its operating point ("Transient op failed, timestep too
+small") and search_start gave no value there. Every other row that failed was on the pending list,
+4 of 4 faults were caught, and ring_vco ended SIGNOFF PASS. The start deck now holds the ring's
+nodes at their stopped levels in that operating point (doc/notes/ring_start_extraction_order.rst),
+and its figures above come from scratch runs of that CI run's decks with the hold added. The run is over the 50-minute bound and the
+30-minute aim (doc/notes/ci_run_time.rst). The wall times of the benches, from their run folders,
+were:
 
 | Bench | Runs | Wall time a run | Sum |
 |---|---|---|---|
-| loop | 3 | 1,340 to 1,648 s | 4,384 s |
-| model | 6 | 339 to 437 s | 2,398 s |
-| duty | 30 | 51 to 83 s | 1,841 s |
-| pfdcp | 33 | 41 to 112 s | 1,765 s |
-| ring_start | 3 | 386 to 687 s | 1,547 s |
-| ring | 6 | 199 to 258 s | 1,321 s |
-| divider | 3 | 272 to 372 s | 940 s |
-| logic, both pump-code scales | 1 | 555 s | 555 s |
-| flow, both pump-code scales | 1 | 474 s | 474 s |
-| pfdcp_hold | 3 | 106 to 130 s | 345 s |
-| band_steps | 3 | 104 s | 312 s |
-| ring_drift | 1 | 73 s | 73 s |
-| pfdcp_dc | 3 | 16 to 21 s | 54 s |
-| bias, buffer, filter_ac, filter_hold | 12 | under 3 s | 10 s |
-| bare variant's benches with logic and flow | | | 16,019 s, against 11,000 s |
-| duty_regulated | 30 | 86 to 436 s | 5,829 s |
-| ring_regulated | 6 | 177 to 416 s | 1,718 s |
-| model_regulated | 6 | 37 to 202 s | 791 s |
-| regulator | 3 | 116 to 164 s | 419 s |
-| supply | 3 | 76 to 149 s | 357 s |
+| loop | 3 | 1,374 to 1,422 s | 4,185 s |
+| duty | 30 | 51 to 137 s | 2,400 s |
+| model | 6 | 318 to 402 s | 2,141 s |
+| ring_start, ss stopped at its settled run | 3 | 425 to 972 s | 2,029 s |
+| pfdcp | 33 | 39 to 112 s | 1,725 s |
+| ring | 6 | 190 to 244 s | 1,315 s |
+| band_hold | 3 | 292 to 462 s | 1,144 s |
+| divider | 3 | 202 to 250 s | 657 s |
+| logic, both pump-code scales | 1 | 497 s | 497 s |
+| flow, both pump-code scales | 1 | 486 s | 486 s |
+| pfdcp_hold | 3 | 83 to 115 s | 285 s |
+| band_steps | 3 | 82 to 90 s | 261 s |
+| ring_drift | 1 | 76 s | 76 s |
+| pfdcp_dc | 3 | 12 to 21 s | 48 s |
+| bias, buffer, filter_ac, filter_hold | 12 | under 4 s | 11 s |
+| bare variant's benches with logic and flow | | | 17,260 s, against 11,000 s |
+| duty_regulated | 30 | 76 to 380 s | 5,135 s |
+| ring_regulated | 6 | 135 to 373 s | 1,484 s |
+| model_regulated, with the bare core's pump cells | 6 | 152 to 188 s | 994 s |
+| regulator | 3 | 107 to 148 s | 382 s |
+| supply | 3 | 77 to 139 s | 335 s |
 | loop_regulated | 1 | 95 s | 95 s |
-| ring_drift_regulated | 1 | 89 s | 89 s |
-| regulated variant's benches | | | 9,298 s |
-| all benches | | | 25,318 s |
-| faults: regulator_inputs_swapped, band_search_wrong_way, band_leg_as_neighbour, pump_bits_reversed | 4 | | 1,046 s, against 2,000 s |
+| ring_drift_regulated | 1 | 83 s | 83 s |
+| regulated variant's benches | | | 8,508 s |
+| all benches | | | 25,768 s |
+| faults: regulator_inputs_swapped, band_search_wrong_way, band_leg_as_neighbour, pump_bits_reversed | 4 | | 869 s, against 2,000 s |
 
-The two short model_regulated runs are the hot ones at tt and ff, which stop at the filter fit,
-and loop_regulated stops at its preset, so a run of the regulated loop in full would add about
-700 s. The model bench runs three ngspice runs side by side in its run folder, so its core-seconds are
+In that run the regulated model's hot conditions at tt and ff passed their filter fit with the bare
+core's pump cells. With the present pump they stop there, as in the CI run of eba7d18, and
+loop_regulated stops at its preset, so a run of the regulated loop in full would add about 700 s.
+The model bench runs three ngspice runs side by side in its run folder, so its core-seconds are
 about twice its wall time. All four faults were caught: the band leg sized as its neighbour by
 band_carry_low, the pump bits reversed by pump_code_scale, the band search turned the wrong way
 by logic_failures and the regulator's amplifier inputs swapped by regulator_settle. The last line of `signoff run` is the verdict, and only SIGNOFF PASS
