@@ -108,10 +108,9 @@ Operation
 The control logic lowers pd, waits 50 reference cycles for the bias, raises vco_en and holds hold
 high for 100 cycles of precharge and for the band search. The ring's band lines settle while hold
 keeps their filters bypassed. The start deck (benches/ring_start.sp) follows this sequence from pd
-falling and finds the ring within 0.1% of its settled frequency at the start of the first count
-at every corner (766.96 MHz against 767.62 MHz at tt, and −0.086%, −0.091% and +0.002% at tt, ss
-and ff, extracted ring, from scratch runs of the decks of the clean-clone CI run of revision
-19e2b13 with the ring's nodes held as the deck now holds them). The deck runs the interval with
+falling and finds the ring within 0.12% of its settled frequency at the start of the first count
+at every corner (767.06 MHz against 767.70 MHz at tt, and −0.083%, −0.093% and −0.114% at tt, ss
+and ff, extracted ring, from the clean-clone CI run of revision 27e8e8f). The deck runs the interval with
 the ring stopped as its own transient at a 1 ns step and starts the running ring from the state it
 ends with (doc/notes/ring_start_seam.rst). The settled run holds the ring's nodes at their stopped
 levels in its operating point, because from the ring's metastable point it failed to converge at

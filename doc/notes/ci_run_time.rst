@@ -517,3 +517,8 @@ failed its operating point in that run (ring_start_extraction_order.rst). The du
 against 5,829 s with no change to it, so the machine's load moves a bench by 10% or more between
 runs, and the duty bench's rise was not split between the two. No bench was made cheaper in this
 round, so the run is over the 50-minute bound.
+
+The clean-clone CI run of revision 27e8e8f, with the start deck's hold and the regulated core's
+pump cells of 6.9 µA, took 3,722 s and exited 0. Its benches' wall times add up to 22,999 s and
+the faults' to 742 s, with ring_start at 1,800 s and model_regulated at 629 s, two of its runs
+stopping at the filter fit again.

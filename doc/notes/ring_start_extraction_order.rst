@@ -54,3 +54,8 @@ against a row of ±1%.
 Tried and not kept: ``.option gminsteps=0 rshunt=1e12``, as the ring decks use, got past the
 failing operating point with the CI run's ordering, but at ss it spent over 25 minutes in
 transient operating points with either ordering before it was stopped.
+
+The clean-clone CI run of revision 27e8e8f, with the hold and with an extraction of its own, gave
+−0.083, −0.093 and −0.114% at tt, ss and ff, in 363, 862 and 575 s. At ff the figure moved by
+0.12% against the scratch run above on the CI run of 19e2b13's extraction, so the ordering of the
+extracted netlist alone moves the figure by about a tenth of a percent there.
