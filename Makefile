@@ -7,6 +7,8 @@ loop: layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # the drawn ring, from the kit's device generators
+# Magic numbers the extracted capacitors in a new order on every run, and the order steers
+# ngspice to its operating points, so they are sorted
 layout:
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring_vco.tcl </dev/null >magic.log 2>&1
@@ -14,6 +16,7 @@ layout:
 	test -s build/gds/ring_vco.gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/extract.tcl </dev/null >extract.log 2>&1
 	! grep -i "error" build/gds/extract.log
+	python3 layout/order_capacitors.py build/gds/ring_vco.spice
 	test -s build/gds/ring_vco.spice
 
 test:

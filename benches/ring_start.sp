@@ -62,6 +62,15 @@ cspine clk_out 0 200f
 * orderings of the extracted netlist it failed to converge at ss.
 .ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd} v(xring.n5)=0
 
+* The running ring's operating point sits at its metastable point, which at ss fails to converge
+* with some orderings of the extracted netlist, so the settled run's op pins the ring at its stopped
+* levels through these. They are open otherwise. The held nodes come out the same either way (tt).
+rpin1 xring.n1 0 1e15
+rpin2 xring.n2 vdd 1e15
+rpin3 xring.n3 0 1e15
+rpin4 xring.n4 vdd 1e15
+rpin5 xring.n5 0 1e15
+
 * The first count of the search starts after 100 cycles of precharge and 4 of settling, at 3.08 us.
 * The running part starts at 1 us, 10 ns before vco_en rises, so the count starts at 2.08 us in it.
 .control
@@ -72,7 +81,15 @@ set phase = 0
 * stopped ring from pd falling, settled ring, then the running ring from the stopped run's end
 repeat 3
   if $phase lt 2
+    if $phase eq 1
+      foreach pin rpin1 rpin2 rpin3 rpin4 rpin5
+        alter $pin = 1
+      end
+    end
     op
+    foreach pin rpin1 rpin2 rpin3 rpin4 rpin5
+      alter $pin = 1e15
+    end
     if $phase eq 0
       let supply = v(vdd)
       set high = "$&supply"

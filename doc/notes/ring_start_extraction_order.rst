@@ -59,3 +59,30 @@ The clean-clone CI run of revision 27e8e8f, with the hold and with an extraction
 −0.083, −0.093 and −0.114% at tt, ss and ff, in 363, 862 and 575 s. At ff the figure moved by
 0.12% against the scratch run above on the CI run of 19e2b13's extraction, so the ordering of the
 extracted netlist alone moves the figure by about a tenth of a percent there.
+
+Seen again, and the order fixed
+-------------------------------
+
+In the clean-clone CI run of revision 2656e1b the deck's ``op`` before the settled run failed at ss
+with yet another ordering. Direct Newton, gmin and source stepping all failed at the running
+ring's metastable point, and ngspice fell back to its transient operating point, which runs the
+oscillating ring and had not ended when the run reached its 30-minute time-out. The same ``op``
+failed in the same way in scratch runs with a ``.nodeset`` of the ring's nodes at 0.85 V, with
+``gminsteps=50``, with ``srcsteps=50 itl1=300`` and with the Sparse solver in place of KLU.
+
+Two changes:
+
+* ``make layout`` sorts the extracted capacitors by their nets and value and numbers them in that
+  order (layout/order_capacitors.py), so every build of the same layout gives the same netlist.
+  Two builds gave identical files.
+* The deck pins the ring's five nodes at their stopped levels through 1 Ω for the settled run's
+  ``op`` only, and leaves the pins at 1e15 Ω otherwise. The eight held nodes do not depend on the
+  ring's levels. At tt, where the unpinned ``op`` converges, the pinned one gave the same values
+  for all eight to the ten digits printed. At ss the pinned ``op`` converged by gmin stepping in
+  under 3 s on the CI run's netlist and on the sorted one, and gave vpb 0.5311 V and vnb 1.0104 V,
+  within 10 µV of the values the transient operating point had reached in the CI run.
+
+The order also moves the model bench's jitter estimate at ff and −40 °C. In ``signoff sim`` runs
+of the model bench at ff on two builds of the same layout, the estimate there was 11.72 ps with one
+unsorted order and 10.51 ps with the sorted order, against the 12 ps stretch. The figure at ff and
+125 °C was 11.29 ps in both. The cause of that spread was not looked into here.
