@@ -108,13 +108,15 @@ Operation
 The control logic lowers pd, waits 50 reference cycles for the bias, raises vco_en and holds hold
 high for 100 cycles of precharge and for the band search. The ring's band lines settle while hold
 keeps their filters bypassed. The start deck (benches/ring_start.sp) follows this sequence from pd
-falling and finds the ring within 0.12% of its settled frequency at the start of the first count
-at every corner (767.06 MHz against 767.70 MHz at tt, and −0.083%, −0.093% and −0.114% at tt, ss
-and ff, extracted ring, from the clean-clone CI run of revision 27e8e8f). The deck runs the interval with
+falling and finds the ring within 0.08% of its settled frequency at the start of the first count
+at every corner (767.11 MHz against 767.68 MHz at tt, and −0.075%, −0.079% and −0.074% at tt, ss
+and ff, extracted ring, from the clean-clone CI run of revision 46eddc8). The deck runs the interval with
 the ring stopped as its own transient at a 1 ns step and starts the running ring from the state it
 ends with (doc/notes/ring_start_seam.rst). The settled run holds the ring's nodes at their stopped
-levels in its operating point, because from the ring's metastable point it failed to converge at
-ss with one ordering of the extracted netlist (doc/notes/ring_start_extraction_order.rst). hold falls
+levels in its operating point, and pins them there through 1 Ω in the ``op`` that gives its held
+nodes, because from the ring's metastable point both failed to converge at ss with some orderings
+of the extracted netlist. ``make layout`` writes the extracted capacitors in a fixed order, so every
+build of the layout gives the same netlist (doc/notes/ring_start_extraction_order.rst). hold falls
 on a reference edge, which releases the pfd, the pump and the ring's filters together and closes
 the loop.
 

@@ -82,6 +82,12 @@ Two changes:
   under 3 s on the CI run's netlist and on the sorted one, and gave vpb 0.5311 V and vnb 1.0104 V,
   within 10 µV of the values the transient operating point had reached in the CI run.
 
+The clean-clone CI run of revision 46eddc8, with both changes, gave −0.075, −0.079 and −0.074% at
+tt, ss and ff, in 741, 659 and 1,102 s. At tt a ``signoff sim`` run of the deck on the same sorted
+netlist without the pins had given −0.105%. The pins add five elements to the matrix, and the
+figure moved by 0.03% with them, within the tenth of a percent by which the ordering alone moved it
+before.
+
 The order also moves the model bench's jitter estimate at ff and −40 °C. In ``signoff sim`` runs
 of the model bench at ff on two builds of the same layout, the estimate there was 11.72 ps with one
 unsorted order and 10.51 ps with the sorted order, against the 12 ps stretch. The figure at ff and

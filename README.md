@@ -85,7 +85,7 @@ as `signoff sim signoff/lulring.toml BENCH --corner C` (with `--at temp=T` for t
 | 700 MHz inside the window of the band chosen at the other temperature extreme | ≥ 0% | 17.15 | | | extracted ring | ring_drift |
 | N × 50 MHz inside the window of the band held from calibration, N = 8 to 14, after the die moves between −40, 25 and 125 °C at the corner's supply | ≥ 0% | 16.30 | 6.03 | 25.22 | extracted ring | band_hold |
 | the same, after the supply moves from 1.8 V to 1.71 or 1.89 V at −40, 25 and 125 °C | ≥ 0% | 7.44 | 2.74 | 16.25 | extracted ring | band_hold |
-| ring frequency at the search's first count against the settled ring | ±1% | −0.083 | −0.093 | −0.114 | extracted ring | ring_start |
+| ring frequency at the search's first count against the settled ring | ±1% | −0.075 | −0.079 | −0.074 | extracted ring | ring_start |
 | smallest band step at a major carry of the code, against its neighbours' mean, vdd/2 | ≥ 0.5 | 0.973 | 0.944 | 0.973 | extracted ring | band_steps |
 | largest band step at a major carry, same | ≤ 1.5 | 1.010 | 1.031 | 1.006 | extracted ring | band_steps |
 | duty cycle at clk_out, 400 to 700 MHz, 10 mismatch samples | 45 to 55% | 47.0 to 49.4 | 47.5 to 50.0 | 46.4 to 49.4 | extracted ring | duty |
@@ -268,8 +268,9 @@ nodes at their stopped levels in that operating point (doc/notes/ring_start_extr
 The clean-clone run of revision 27e8e8f, with that deck and with the regulated core's pump cells
 of 6.9 µA, took 3,722 s, exited 0 and ended SIGNOFF OPEN for lulring (47 of 55 rows met, and every
 row that failed on the pending list; 4 of 4 faults caught in 742 s) and SIGNOFF PASS for ring_vco.
-The start row above comes from that run, and its band hold figures were those of the run of
-19e2b13. Both runs are over the 50-minute bound and the 30-minute aim (doc/notes/ci_run_time.rst). The wall times of the benches, from their run folders,
+Its band hold figures were those of the run of 19e2b13. The start row above comes from the
+clean-clone run of revision 46eddc8, whose build sorts the extracted capacitors and whose start
+deck pins the ring in its settled run's operating point (doc/notes/ring_start_extraction_order.rst). Both runs are over the 50-minute bound and the 30-minute aim (doc/notes/ci_run_time.rst). The wall times of the benches, from their run folders,
 were:
 
 | Bench | Runs | Wall time a run | Sum |
